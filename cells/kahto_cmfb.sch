@@ -1,0 +1,153 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {kahto_cmfb: typed out by cells/table_to_schematic.py from cells/tables/kahto_cmfb.tbl} 0 -300 0 0 0.25 0.25 {}
+C {iopin.sym} -400 40 0 0 {name=p1 lab=vdd sim_pinnumber=1}
+C {iopin.sym} -400 80 0 0 {name=p2 lab=vss sim_pinnumber=2}
+C {iopin.sym} -400 120 0 0 {name=p3 lab=sense sim_pinnumber=3}
+C {iopin.sym} -400 160 0 0 {name=p4 lab=ref sim_pinnumber=4}
+C {iopin.sym} -400 200 0 0 {name=p5 lab=cmfb sim_pinnumber=5}
+C {iopin.sym} -400 240 0 0 {name=p6 lab=tail1 sim_pinnumber=6}
+C {iopin.sym} -400 280 0 0 {name=p7 lab=tail2 sim_pinnumber=7}
+C {iopin.sym} -400 320 0 0 {name=p8 lab=vbn sim_pinnumber=8}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M7a_1 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=tail1}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
+T {DDA tail unit: the bias unit at 100 nA, seven give 700 nA for two 350 nA quad halves} 120 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M7a_2 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 -30 0 0 {name=l5 sig_type=std_logic lab=tail1}
+C {lab_pin.sym} 880 0 0 0 {name=l6 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 920 30 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 0 0 0 {name=l8 sig_type=std_logic lab=vss}
+T {DDA tail unit, same as M7a_1} 1020 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M7a_3 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1820 -30 0 0 {name=l9 sig_type=std_logic lab=tail1}
+C {lab_pin.sym} 1780 0 0 0 {name=l10 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1820 30 0 0 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 0 0 0 {name=l12 sig_type=std_logic lab=vss}
+T {DDA tail unit, same as M7a_1} 1920 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=M7a_4 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 -30 0 0 {name=l13 sig_type=std_logic lab=tail1}
+C {lab_pin.sym} 2680 0 0 0 {name=l14 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2720 30 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 0 0 0 {name=l16 sig_type=std_logic lab=vss}
+T {DDA tail unit, same as M7a_1} 2820 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=M7a_5 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 190 0 0 {name=l17 sig_type=std_logic lab=tail1}
+C {lab_pin.sym} -20 220 0 0 {name=l18 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 250 0 0 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 220 0 0 {name=l20 sig_type=std_logic lab=vss}
+T {DDA tail unit, same as M7a_1} 120 200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 220 0 0 {name=M7a_6 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 190 0 0 {name=l21 sig_type=std_logic lab=tail1}
+C {lab_pin.sym} 880 220 0 0 {name=l22 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 920 250 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 220 0 0 {name=l24 sig_type=std_logic lab=vss}
+T {DDA tail unit, same as M7a_1} 1020 200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 220 0 0 {name=M7a_7 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1820 190 0 0 {name=l25 sig_type=std_logic lab=tail1}
+C {lab_pin.sym} 1780 220 0 0 {name=l26 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1820 250 0 0 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 220 0 0 {name=l28 sig_type=std_logic lab=vss}
+T {DDA tail unit, same as M7a_1} 1920 200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 220 0 0 {name=M7b_1 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 190 0 0 {name=l29 sig_type=std_logic lab=tail2}
+C {lab_pin.sym} 2680 220 0 0 {name=l30 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2720 250 0 0 {name=l31 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 220 0 0 {name=l32 sig_type=std_logic lab=vss}
+T {DDA tail unit, same as M7a_1} 2820 200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=M7b_2 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 410 0 0 {name=l33 sig_type=std_logic lab=tail2}
+C {lab_pin.sym} -20 440 0 0 {name=l34 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 470 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 440 0 0 {name=l36 sig_type=std_logic lab=vss}
+T {DDA tail unit, same as M7a_1} 120 420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 440 0 0 {name=M7b_3 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 410 0 0 {name=l37 sig_type=std_logic lab=tail2}
+C {lab_pin.sym} 880 440 0 0 {name=l38 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 920 470 0 0 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 440 0 0 {name=l40 sig_type=std_logic lab=vss}
+T {DDA tail unit, same as M7a_1} 1020 420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 440 0 0 {name=M7b_4 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1820 410 0 0 {name=l41 sig_type=std_logic lab=tail2}
+C {lab_pin.sym} 1780 440 0 0 {name=l42 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1820 470 0 0 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 440 0 0 {name=l44 sig_type=std_logic lab=vss}
+T {DDA tail unit, same as M7a_1} 1920 420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 440 0 0 {name=M7b_5 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 410 0 0 {name=l45 sig_type=std_logic lab=tail2}
+C {lab_pin.sym} 2680 440 0 0 {name=l46 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2720 470 0 0 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 440 0 0 {name=l48 sig_type=std_logic lab=vss}
+T {DDA tail unit, same as M7a_1} 2820 420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=M7b_6 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 630 0 0 {name=l49 sig_type=std_logic lab=tail2}
+C {lab_pin.sym} -20 660 0 0 {name=l50 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 690 0 0 {name=l51 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 660 0 0 {name=l52 sig_type=std_logic lab=vss}
+T {DDA tail unit, same as M7a_1} 120 640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 660 0 0 {name=M7b_7 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 630 0 0 {name=l53 sig_type=std_logic lab=tail2}
+C {lab_pin.sym} 880 660 0 0 {name=l54 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 920 690 0 0 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 660 0 0 {name=l56 sig_type=std_logic lab=vss}
+T {DDA tail unit, same as M7a_1} 1020 640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 660 0 0 {name=M6a W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {lab_pin.sym} 1820 630 0 0 {name=l57 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 660 0 0 {name=l58 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1820 690 0 0 {name=l59 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1820 660 0 0 {name=l60 sig_type=std_logic lab=vdd}
+T {lvt diode in weak inversion at 700 nA holds sense near vdd - 0.5 V, far above the DDA tails} 1920 640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 660 0 0 {name=M6b W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 630 0 0 {name=l61 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2680 660 0 0 {name=l62 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 2720 690 0 0 {name=l63 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 2720 660 0 0 {name=l64 sig_type=std_logic lab=vdd}
+T {balances M6a so both halves of the quad see the same drain voltage} 2820 640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 880 0 0 {name=M8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {lab_pin.sym} 20 850 0 0 {name=l65 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 880 0 0 {name=l66 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 20 910 0 0 {name=l67 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 20 880 0 0 {name=l68 sig_type=std_logic lab=vdd}
+T {mirrors the sense current 1:1 into M10, same device as M6a} 120 860 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 880 0 0 {name=M10_1 W=0.5 L=6.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 850 0 0 {name=l69 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 880 880 0 0 {name=l70 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 920 910 0 0 {name=l71 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 880 0 0 {name=l72 sig_type=std_logic lab=vss}
+T {sink unit as in M5a/b, two against three give K 1.5, keeps the cmfb gate area near 26 um2} 1020 860 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 880 0 0 {name=M10_2 W=0.5 L=6.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1820 850 0 0 {name=l73 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 1780 880 0 0 {name=l74 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 1820 910 0 0 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 880 0 0 {name=l76 sig_type=std_logic lab=vss}
+T {sink unit, same as M10_1} 1920 860 0 0 0.25 0.25 {}
+C {capa.sym} 0 1320 0 0 {name=Cw_cmfb m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 1290 0 0 {name=l77 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 0 1350 0 0 {name=l78 sig_type=std_logic lab=vss}
+T {cmfb strap to the sinks in kahto_fold} 60 1300 0 0 0.25 0.25 {}
+C {capa.sym} 900 1320 0 0 {name=Cw_sense m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 900 1290 0 0 {name=l79 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 900 1350 0 0 {name=l80 sig_type=std_logic lab=vss}
+T {strap from the quad to M6a and M8} 960 1300 0 0 0.25 0.25 {}
+C {capa.sym} 1800 1320 0 0 {name=Cw_ref m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1800 1290 0 0 {name=l81 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 1800 1350 0 0 {name=l82 sig_type=std_logic lab=vss}
+T {strap from the quad to M6b} 1860 1300 0 0 0.25 0.25 {}
+C {capa.sym} 2700 1320 0 0 {name=Cw_tail1 m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2700 1290 0 0 {name=l83 sig_type=std_logic lab=tail1}
+C {lab_pin.sym} 2700 1350 0 0 {name=l84 sig_type=std_logic lab=vss}
+T {strap from the quad to M7a} 2760 1300 0 0 0.25 0.25 {}
+C {capa.sym} 0 1540 0 0 {name=Cw_tail2 m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 1510 0 0 {name=l85 sig_type=std_logic lab=tail2}
+C {lab_pin.sym} 0 1570 0 0 {name=l86 sig_type=std_logic lab=vss}
+T {strap from the quad to M7b} 60 1520 0 0 0.25 0.25 {}
+C {capa.sym} 900 1540 0 0 {name=Cw_vbn m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 900 1510 0 0 {name=l87 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 900 1570 0 0 {name=l88 sig_type=std_logic lab=vss}
+T {gate strap across the tail units} 960 1520 0 0 0.25 0.25 {}
