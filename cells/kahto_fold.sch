@@ -143,25 +143,25 @@ C {lab_pin.sym} -20 1100 0 0 {name=l82 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 1130 0 0 {name=l83 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} 20 1100 0 0 {name=l84 sig_type=std_logic lab=vdd}
 T {source unit, same as M2a_1} 120 1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1100 0 0 {name=M4a W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1100 0 0 {name=M4a W=32 L=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {lab_pin.sym} 920 1070 0 0 {name=l85 sig_type=std_logic lab=fold_n}
 C {lab_pin.sym} 880 1100 0 0 {name=l86 sig_type=std_logic lab=vbp_casc}
 C {lab_pin.sym} 920 1130 0 0 {name=l87 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 920 1100 0 0 {name=l88 sig_type=std_logic lab=vdd}
-T {lvt so vbp_casc stays 0.45 V or more at ss_cold, W/L 8 keeps VSG near 0.5 V at 1.05 uA and the folding pole near 50 MHz} 1020 1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1100 0 0 {name=M4b W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+T {lvt so vbp_casc stays 0.45 V or more at ss_cold, W/L 8 keeps VSG near 0.5 V at 1.05 uA, L 3 for gm4 r_o4 near 150 with the folding pole still near 10 MHz} 1020 1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1100 0 0 {name=M4b W=32 L=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {lab_pin.sym} 1820 1070 0 0 {name=l89 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} 1780 1100 0 0 {name=l90 sig_type=std_logic lab=vbp_casc}
 C {lab_pin.sym} 1820 1130 0 0 {name=l91 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1820 1100 0 0 {name=l92 sig_type=std_logic lab=vdd}
 T {same as M4a} 1920 1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1100 0 0 {name=M3a W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1100 0 0 {name=M3a W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 1070 0 0 {name=l93 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2680 1100 0 0 {name=l94 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 2720 1130 0 0 {name=l95 sig_type=std_logic lab=sink_n}
 C {lab_pin.sym} 2720 1100 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {W/L 4 keeps VGS low at 1.05 uA so the output swings down to about 0.35 V, L 1 for gain} 2820 1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=M3b W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {W/L 4 keeps VGS low at 1.05 uA so the output swings down to about 0.45 V, L 2 for gm3 r_o3 near 300} 2820 1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=M3b W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 1290 0 0 {name=l97 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 1320 0 0 {name=l98 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 20 1350 0 0 {name=l99 sig_type=std_logic lab=sink_p}

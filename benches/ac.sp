@@ -1,0 +1,57 @@
+* kahto open-loop ac
+.include $ROOT/src/kahto_ota.spice
+
+* supply, reference and trim pins at code zero
+vsupply vdd 0 {vdd}
+vref vcm_src 0 0.9
+rvcm vcm_src vcm 1k
+iref vdd iref 1u
+vtrim trim_low 0 0
+rsign trim_low trim_sign 1k
+rt4 trim_low trim4 1k
+rt3 trim_low trim3 1k
+rt2 trim_low trim2 1k
+rt1 trim_low trim1 1k
+rt0 trim_low trim0 1k
+
+xdut vdd 0 inp inn outp outn vcm iref trim_sign trim4 trim3 trim2 trim1 trim0 kahto_ota
+
+* next stage
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+* DC feedback through 1 TH, open above a millihertz; at 1 Hz the inductors are a thousand times the output resistance
+lfbp outn inp 1e12
+lfbn outp inn 1e12
+vinp sigp 0 dc 0 ac 0.5
+vinn sign 0 dc 0 ac -0.5
+cinp sigp inp 1
+cinn sign inn 1
+
+.control
+set units=degrees
+save outp outn inp inn vdd xdut.fold_n xdut.fold_p xdut.sense xdut.ref xdut.tail1 xdut.tail2 @m.xdut.xfold.xm2a_1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xfold.xm2b_1.msky130_fd_pr__pfet_01v8[vdsat]
+op
+
+* headroom from the operating point
+* smaller of two is (a + b - |a - b|) / 2, since ngspice has no two-argument min
+let drain_low = (v(xdut.sense) + v(xdut.ref) - abs(v(xdut.sense) - v(xdut.ref))) / 2
+let tail_high = (v(xdut.tail1) + v(xdut.tail2) + abs(v(xdut.tail1) - v(xdut.tail2))) / 2
+let m9_margin_v = drain_low - tail_high
+let m2a_margin = v(vdd) - v(xdut.fold_n) - abs(@m.xdut.xfold.xm2a_1.msky130_fd_pr__pfet_01v8[vdsat])
+let m2b_margin = v(vdd) - v(xdut.fold_p) - abs(@m.xdut.xfold.xm2b_1.msky130_fd_pr__pfet_01v8[vdsat])
+let m2_margin_v = (m2a_margin + m2b_margin - abs(m2a_margin - m2b_margin)) / 2
+let out_cm_v = (v(outp) + v(outn)) / 2
+print m9_margin_v m2_margin_v out_cm_v
+
+* open-loop differential response
+ac dec 40 1 1e9
+let adiff = (v(outp) - v(outn)) / (v(inp) - v(inn))
+meas ac gain_db find vdb(adiff) at=1
+meas ac ugf_hz when vdb(adiff)=0 fall=1
+meas ac phase_ugf find vp(adiff) when vdb(adiff)=0 fall=1
+let ugf_mhz = ugf_hz / 1e6
+let pm_deg = 180 + phase_ugf
+print gain_db ugf_mhz pm_deg
+.endc
+.end
