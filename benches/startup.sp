@@ -1,0 +1,107 @@
+* kahto start-up from either rail
+.include $ROOT/src/kahto_ota.spice
+
+* settled supply and reference shared by the held cases
+vsupply vdd 0 {vdd}
+vref vcm_src 0 0.9
+rvcm vcm_src vcm 1k
+iref vdd iref 1u
+vtrim trim_low 0 0
+rsign trim_low trim_sign 1k
+rt4 trim_low trim4 1k
+rt3 trim_low trim3 1k
+rt2 trim_low trim2 1k
+rt1 trim_low trim1 1k
+rt0 trim_low trim0 1k
+
+* hold drives: asserted until 2 us, released with a 10 ns edge through 1 kohm
+vhold hold_src 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
+rhold hold_src hold 1k
+vhold_b hold_b_src 0 pwl(0 0 2u 0 2.01u {vdd})
+rhold_b hold_b_src hold_b 1k
+
+* case low: outputs held at vss by kit nfet switches
+xlow vdd 0 inp_l inn_l outp_l outn_l vcm iref trim_sign trim4 trim3 trim2 trim1 trim0 kahto_ota
+rfbp_l outn_l inp_l 1k
+rfbn_l outp_l inn_l 1k
+cloadp_l outp_l 0 1p
+cloadn_l outn_l 0 1p
+xswp_l outp_l hold 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswn_l outn_l hold 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* case high: outputs held at vdd by kit pfet switches, own reference pin
+iref_h vdd iref_h 1u
+xhigh vdd 0 inp_h inn_h outp_h outn_h vcm iref_h trim_sign trim4 trim3 trim2 trim1 trim0 kahto_ota
+rfbp_h outn_h inp_h 1k
+rfbn_h outp_h inn_h 1k
+cloadp_h outp_h 0 1p
+cloadn_h outn_h 0 1p
+xswp_h outp_h hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswn_h outn_h hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* case ramp: supply ramped from 0 V over 10 us, no hold
+vramp vdd_r 0 pwl(0 0 10u {vdd})
+iref_r vdd_r iref_r 1u
+vtrim_r trim_low_r 0 0
+xramp vdd_r 0 inp_r inn_r outp_r outn_r vcm iref_r trim_low_r trim_low_r trim_low_r trim_low_r trim_low_r trim_low_r kahto_ota
+rfbp_r outn_r inp_r 1k
+rfbn_r outp_r inn_r 1k
+cloadp_r outp_r 0 1p
+cloadn_r outn_r 0 1p
+
+.control
+save vdd vdd_r vcm outp_l outn_l outp_h outn_h outp_r outn_r
+tran 10n 60u
+let cm_low = abs((v(outp_l) + v(outn_l)) / 2 - v(vcm))
+let cm_high = abs((v(outp_h) + v(outn_h)) / 2 - v(vcm))
+let cm_ramp = abs((v(outp_r) + v(outn_r)) / 2 - v(vcm))
+
+* held levels just before release, in mV from their rails
+meas tran held_low_p find v(outp_l) at=1.99u
+meas tran held_low_n find v(outn_l) at=1.99u
+meas tran held_high_p find v(outp_h) at=1.99u
+meas tran held_high_n find v(outn_h) at=1.99u
+meas tran supply_held find v(vdd) at=1.99u
+let held_low_mv = 1e3 * (held_low_p + held_low_n + abs(held_low_p - held_low_n)) / 2
+let high_p = supply_held - held_high_p
+let high_n = supply_held - held_high_n
+let held_high_mv = 1e3 * (high_p + high_n + abs(high_p - high_n)) / 2
+print held_low_mv held_high_mv
+
+* settling: last time the common mode leaves the 10 mV band, counted from release
+meas tran last_low when cm_low=0.01 cross=last
+meas tran last_high when cm_high=0.01 cross=last
+meas tran last_ramp when cm_ramp=0.01 cross=last
+meas tran end_low find cm_low at=60u
+meas tran end_high find cm_high at=60u
+meas tran end_ramp find cm_ramp at=60u
+
+* A hold more than 50 mV off its rail voids the case, so its figure is not printed.
+if held_low_mv lt 50
+  if end_low lt 0.01
+    let settle_low_us = (last_low - 2.01e-6) * 1e6
+    print settle_low_us
+  else
+    echo "low case: the common mode has not settled by 60 us"
+  end
+else
+  echo "low case: the held level is more than 50 mV from vss"
+end
+if held_high_mv lt 50
+  if end_high lt 0.01
+    let settle_high_us = (last_high - 2.01e-6) * 1e6
+    print settle_high_us
+  else
+    echo "high case: the common mode has not settled by 60 us"
+  end
+else
+  echo "high case: the held level is more than 50 mV from vdd"
+end
+if end_ramp lt 0.01
+  let settle_ramp_us = last_ramp * 1e6
+  print settle_ramp_us
+else
+  echo "ramp case: the common mode has not settled by 60 us"
+end
+.endc
+.end

@@ -1,0 +1,440 @@
+#!/usr/bin/env python3
+# KAHTO offset trim
+
+import argparse
+import contextlib
+import csv
+import ctypes
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DUT = ROOT / "src" / "kahto_ota.spice"
+LIBRARY = "/usr/local/lib/libngspice.so"
+
+FULL_SCALE = 31
+TRIM_PINS = ("trim_sign", "trim4", "trim3", "trim2", "trim1", "trim0")
+REFERENCE_CM = 0.9
+PVT_SUPPLIES = (1.62, 1.8, 1.98)
+PVT_TEMPERATURES = (0, 27, 70)
+ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+               "SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_SEED")
+
+# A DAC that moves the offset by less than this from code -31 to +31 is taken as
+# disconnected, and the run stops instead of guessing its polarity.
+SMALLEST_SPAN = 1e-3
+
+# An output further than this outside the rails is a runaway behavioural source
+# (ngspice clamps a division by zero to 1e32), not a circuit result.
+RAIL_MARGIN = 0.5
+
+FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|aborted|timestep too small|cannot recover|there aren't any circuits|"
+                     r"no such command|undefined parameter|unable to open|could not find|unknown subckt|"
+                     r"too (few|many) parameters", re.I)
+
+
+class TrimError(Exception):
+    pass
+
+
+def say(text):
+    print(f"trim: {text}", file=sys.stderr, flush=True)
+
+
+# Pure logic
+
+def trim_levels(code):
+    """Pin levels (True for the supply) that set code -31..31 in sign-magnitude."""
+    if not isinstance(code, int) or abs(code) > FULL_SCALE:
+        raise TrimError(f"trim code {code!r} is outside -{FULL_SCALE}..{FULL_SCALE}")
+    magnitude = abs(code)
+    levels = {"trim_sign": code < 0}
+    for bit in range(4, -1, -1):
+        levels[f"trim{bit}"] = bool(magnitude >> bit & 1)
+    return levels
+
+
+def search(measure, full_scale=FULL_SCALE):
+    """Bisect for the code with the smallest |offset|. Returns (code, {code: offset})."""
+    seen = {}
+
+    def offset(code):
+        if code not in seen:
+            seen[code] = measure(code)
+        return seen[code]
+
+    # untrimmed offset
+    offset(0)
+
+    # DAC polarity from the end codes
+    low, high = -full_scale, full_scale
+    span = offset(high) - offset(low)
+    if not abs(span) >= SMALLEST_SPAN:
+        raise TrimError(f"the trim DAC moves the offset by only {span * 1e3:.4g} mV from code {low} to {high}")
+    direction = 1 if span > 0 else -1
+
+    def rising(code):
+        return direction * offset(code)
+
+    # offset beyond the trim range
+    if rising(low) >= 0:
+        return low, seen
+    if rising(high) <= 0:
+        return high, seen
+
+    # bisection on the zero crossing
+    while high - low > 1:
+        middle = (low + high) // 2
+        if rising(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    best = min((low, high), key=lambda code: (abs(offset(code)), abs(code)))
+    return best, seen
+
+
+def reversals(seen, direction):
+    """Adjacent measured codes whose offsets step against the DAC direction."""
+    codes = sorted(seen)
+    return [(first, second) for first, second in zip(codes, codes[1:])
+            if direction * (seen[second] - seen[first]) < 0]
+
+
+def measured(values, names, low=-math.inf, high=math.inf):
+    """The named results as floats, each present, numeric, finite and within low..high."""
+    numbers = []
+    for name in names:
+        value = values.get(name)
+        if value is None:
+            raise TrimError(f"ngspice gave no result for {name}")
+        try:
+            number = float(value)
+        except (TypeError, ValueError):
+            raise TrimError(f"the result for {name} is not a number: {value!r}") from None
+        if not math.isfinite(number):
+            raise TrimError(f"the result for {name} is {number}")
+        if not low <= number <= high:
+            raise TrimError(f"the result for {name} ({number:.6g} V) lies outside {low:g} to {high:g} V")
+        numbers.append(number)
+    return numbers
+
+
+def largest(values):
+    """Largest magnitude of the values. Rejects an empty list and non-finite entries."""
+    values = list(values)
+    if not values:
+        raise TrimError("no values to take the largest of")
+    for value in values:
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise TrimError(f"cannot take the largest of a list holding {value!r}")
+    return max(abs(value) for value in values)
+
+
+# Run settings
+
+@dataclass
+class Settings:
+    header: Path
+    netlist: Path
+    folder: Path
+    vdd: float
+    temp: float
+    corner: str
+    process: str
+    seed: str
+
+
+def number(name, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise TrimError(f"{name} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise TrimError(f"{name} is not a finite number: {text!r}")
+    return value
+
+
+def read_environment(environ):
+    missing = [name for name in ENVIRONMENT if name not in environ]
+    if missing:
+        raise TrimError(f"missing environment variables: {', '.join(missing)}")
+    settings = Settings(
+        header=Path(environ["SIGNOFF_HEADER"]).resolve(),
+        netlist=Path(environ["SIGNOFF_NETLIST"]).resolve(),
+        folder=Path(environ["SIGNOFF_DIR"]).resolve(),
+        vdd=number("SIGNOFF_VDD", environ["SIGNOFF_VDD"]),
+        temp=number("SIGNOFF_TEMP", environ["SIGNOFF_TEMP"]),
+        corner=environ["SIGNOFF_CORNER"],
+        process=environ["SIGNOFF_PROCESS"],
+        seed=environ["SIGNOFF_SEED"],
+    )
+    for name, path in (("SIGNOFF_HEADER", settings.header), ("SIGNOFF_NETLIST", settings.netlist)):
+        if not path.is_file():
+            raise TrimError(f"{name} names no file: {path}")
+    if not settings.folder.is_dir():
+        raise TrimError(f"SIGNOFF_DIR names no folder: {settings.folder}")
+    return settings
+
+
+# ngspice shared library
+
+class VectorInfo(ctypes.Structure):
+    _fields_ = [("v_name", ctypes.c_char_p), ("v_type", ctypes.c_int), ("v_flags", ctypes.c_short),
+                ("v_realdata", ctypes.POINTER(ctypes.c_double)), ("v_compdata", ctypes.c_void_p),
+                ("v_length", ctypes.c_int)]
+
+
+OUTPUT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+@contextlib.contextmanager
+def working_folder(folder):
+    before = os.getcwd()
+    os.chdir(folder)
+    try:
+        yield
+    finally:
+        os.chdir(before)
+
+
+class Ngspice:
+    def __init__(self, library, log):
+        try:
+            self.library = ctypes.CDLL(library)
+        except OSError as error:
+            raise TrimError(f"cannot load the ngspice library: {error}") from None
+        self.log = log
+        self.problems = []
+        self.stopped = None
+        self.fallback = False
+        self.plot = ""
+
+        self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.library.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
+        self.library.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
+
+        # keep the callbacks referenced for the life of the library
+        self.callbacks = (OUTPUT(self._output), OUTPUT(self._status), EXIT(self._exit), RUNNING(self._running))
+
+        # The library reads .spiceinit only from the working folder and ignores
+        # SPICE_USERINIT_DIR, which the sign-off tool uses to set ngbehavior=hsa
+        # for the kit models. Start it from that folder to pick the file up.
+        startup = os.environ.get("SPICE_USERINIT_DIR") or os.getcwd()
+        with working_folder(startup):
+            status = self.library.ngSpice_Init(self.callbacks[0], self.callbacks[1], self.callbacks[2],
+                                               None, None, self.callbacks[3], None)
+        self._check("start-up", status)
+        self.command("set num_threads=1")
+
+    def _output(self, text, ident, user):
+        line = text.decode(errors="replace")
+        _, _, message = line.partition(" ")
+        self.log.write(message + "\n")
+        if FAILURE.search(message):
+            self.problems.append(message.strip())
+        if "transient op" in message.lower():
+            self.fallback = True
+        return 0
+
+    def _status(self, text, ident, user):
+        return 0
+
+    def _exit(self, status, unload, quit, ident, user):
+        self.stopped = status
+        return 0
+
+    def _running(self, running, ident, user):
+        return 0
+
+    def _check(self, what, status):
+        if self.stopped is not None:
+            raise TrimError(f"ngspice gave up during {what}: {'; '.join(self.problems[:3]) or 'no message'}")
+        if status or self.problems:
+            raise TrimError(f"ngspice failed during {what}: {'; '.join(self.problems[:3]) or f'status {status}'}")
+
+    def command(self, text):
+        if self.stopped is not None:
+            raise TrimError(f"ngspice has stopped and cannot run {text}")
+        self.problems.clear()
+        self._check(text, self.library.ngSpice_Command(text.encode()))
+
+    def load(self, lines):
+        self.problems.clear()
+        array = (ctypes.c_char_p * (len(lines) + 1))(*[line.encode() for line in lines], None)
+        self._check("loading the bench", self.library.ngSpice_Circ(array))
+
+    def vector(self, name):
+        pointer = self.library.ngGet_Vec_Info(name.encode())
+        if not pointer:
+            return None
+        info = pointer.contents
+        if info.v_length != 1 or not info.v_realdata:
+            return None
+        return info.v_realdata[0]
+
+    def op(self, nodes):
+        """Node voltages of a new operating point, None for any that it lacks."""
+        self.fallback = False
+        self.command("op")
+
+        # A failed op can leave the previous plot current, and a bare name can
+        # resolve to a constant (v(c) gives the speed of light), so read only
+        # from the new plot by its full name.
+        plot = (self.library.ngSpice_CurPlot() or b"").decode()
+        if plot == self.plot or not plot.startswith("op"):
+            raise TrimError(f"op left no new plot (current plot {plot or 'none'})")
+        self.plot = plot
+        if self.fallback:
+            say("the operating point converged only through the transient fallback")
+        return {node: self.vector(f"{plot}.v({node})") for node in nodes}
+
+
+# Bench
+
+def bench_deck(settings, dut):
+    lines = ["* KAHTO trim bench",
+             f'.include "{settings.header}"',
+             f'.include "{settings.netlist}"',
+             f'.include "{dut}"',
+             "xdut vdd vss inp inn outp outn vcm iref " + " ".join(TRIM_PINS) + " kahto_ota",
+             "* supplies and references",
+             "vsupply vdd 0 {vdd}",
+             "vground vss 0 0",
+             f"vreference vcm 0 {REFERENCE_CM}",
+             "* source pushes 1 uA from vdd into the iref pin",
+             "ireference vdd iref 1u",
+             "* unity-gain feedback",
+             "rplus inp outn 1k",
+             "rminus inn outp 1k",
+             "* trim pins"]
+    for pin in TRIM_PINS:
+        lines += [f"v{pin} {pin}_drive 0 0", f"r{pin} {pin}_drive {pin} 1k"]
+    return lines + [".end"]
+
+
+class Bench:
+    def __init__(self, spice):
+        self.spice = spice
+
+    def measure(self, code, supply, temperature):
+        """(Vos, output common mode less the reference) in volts, in unity-gain feedback."""
+        self.spice.command(f"option temp={temperature:g}")
+        self.spice.command(f"alter vsupply dc={supply:g}")
+        for pin, high in trim_levels(code).items():
+            self.spice.command(f"alter v{pin} dc={supply if high else 0:g}")
+        values = self.spice.op(("outp", "outn"))
+        outp, outn = measured(values, ("outp", "outn"), -RAIL_MARGIN, supply + RAIL_MARGIN)
+        return outp - outn, (outp + outn) / 2 - REFERENCE_CM
+
+
+# Output files
+
+def write_csv(path, header, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(rows)
+
+
+def divert(log_path):
+    """Keep Python's streams and point descriptors 1 and 2 at the log."""
+    # The sign-off tool reads figures from both streams, and ngspice's C code can
+    # write to them directly, so only Python's duplicated streams stay on them.
+    sys.stdout.flush()
+    sys.stderr.flush()
+    sys.stdout = os.fdopen(os.dup(1), "w", buffering=1)
+    sys.stderr = os.fdopen(os.dup(2), "w", buffering=1)
+    log = os.open(log_path, os.O_WRONLY | os.O_CREAT | os.O_TRUNC | os.O_APPEND, 0o644)
+    os.dup2(log, 1)
+    os.dup2(log, 2)
+    os.close(log)
+
+
+def run(settings, dut, library):
+    if not dut.is_file():
+        raise TrimError(f"no amplifier netlist at {dut}")
+    os.chdir(settings.folder)
+    log_path = settings.folder / "trim_ngspice.log"
+    divert(log_path)
+    say(f"corner {settings.corner}, seed {settings.seed or 'none'}, log in {log_path}")
+
+    # one session for the whole sample
+    deck = bench_deck(settings, dut)
+    (settings.folder / "trim_bench.spice").write_text("\n".join(deck) + "\n")
+    with open(log_path, "a", buffering=1) as log:
+        spice = Ngspice(library, log)
+        spice.load(deck)
+        bench = Bench(spice)
+
+        # search at the trim condition
+        def offset_at(code):
+            vos, _ = bench.measure(code, settings.vdd, settings.temp)
+            say(f"code {code:+d} gives {vos * 1e3:+.4f} mV")
+            return vos
+
+        code, seen = search(offset_at)
+        direction = 1 if seen[FULL_SCALE] > seen[-FULL_SCALE] else -1
+        for first, second in reversals(seen, direction):
+            say(f"the trim DAC is not monotonic between codes {first:+d} and {second:+d}")
+        if abs(code) == FULL_SCALE:
+            say(f"the offset lies outside the trim range, so the end code {code:+d} is kept")
+        say(f"chose code {code:+d} after {len(seen)} operating points")
+        write_csv(settings.folder / "trim_search.csv", ("code", "vos_mv"),
+                  [(searched, f"{vos * 1e3:.6f}") for searched, vos in seen.items()])
+        write_csv(settings.folder / "trim_code.csv",
+                  ("seed", "corner", "process", "code", "vos_pre_mv", "vos_trimmed_mv"),
+                  [(settings.seed, settings.corner, settings.process, code,
+                    f"{seen[0] * 1e3:.6f}", f"{seen[code] * 1e3:.6f}")])
+
+        # supply and temperature sweep with the code
+        points = []
+        for temperature in PVT_TEMPERATURES:
+            for supply in PVT_SUPPLIES:
+                vos, common = bench.measure(code, supply, temperature)
+                say(f"{supply:g} V {temperature:g} C gives {vos * 1e3:+.4f} mV, "
+                    f"common mode {common * 1e3:+.3f} mV off")
+                points.append((supply, temperature, vos, common))
+        write_csv(settings.folder / "trim_pvt.csv",
+                  ("seed", "corner", "code", "vdd", "temp", "vos_mv", "cm_error_mv"),
+                  [(settings.seed, settings.corner, code, f"{supply:g}", f"{temperature:g}",
+                    f"{vos * 1e3:.6f}", f"{common * 1e3:.6f}") for supply, temperature, vos, common in points])
+
+    return {
+        "code": str(code),
+        "offset_pre_mv": f"{seen[0] * 1e3:.4f}",
+        "offset_mv": f"{abs(seen[code]) * 1e3:.4f}",
+        "offset_pvt_mv": f"{largest(point[2] for point in points) * 1e3:.4f}",
+        "cm_error_mv": f"{largest(point[3] for point in points) * 1e3:.4f}",
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Offset trim search and supply/temperature check of kahto_ota.")
+    parser.add_argument("--dut", default=os.environ.get("KAHTO_DUT", str(DUT)),
+                        help="netlist that defines kahto_ota (default: KAHTO_DUT or src/kahto_ota.spice)")
+    parser.add_argument("--library", default=os.environ.get("KAHTO_LIBNGSPICE", LIBRARY),
+                        help="ngspice shared library (default: KAHTO_LIBNGSPICE or %(default)s)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        settings = read_environment(os.environ)
+        figures = run(settings, Path(arguments.dut).resolve(), arguments.library)
+    except TrimError as error:
+        print(f"Error: trim: {error}", file=sys.stderr, flush=True)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
