@@ -68,7 +68,8 @@ let high_n = supply_held - held_high_n
 let held_high_mv = 1e3 * (high_p + high_n + abs(high_p - high_n)) / 2
 print held_low_mv held_high_mv
 
-* settling: last time the common mode leaves the 10 mV band, counted from release
+* settling: last time the common mode leaves the 10 mV band, counted from release;
+* a case that never settles has no crossing, which the end values below catch
 meas tran last_low when cm_low=0.01 cross=last
 meas tran last_high when cm_high=0.01 cross=last
 meas tran last_ramp when cm_ramp=0.01 cross=last
@@ -82,7 +83,9 @@ if held_low_mv lt 50
     let settle_low_us = (last_low - 2.01e-6) * 1e6
     print settle_low_us
   else
-    echo "low case: the common mode has not settled by 60 us"
+    echo "low case: the common mode has not settled by 60 us, so the whole window is printed"
+    let settle_low_us = (60e-6 - 2.01e-6) * 1e6
+    print settle_low_us
   end
 else
   echo "low case: the held level is more than 50 mV from vss"
@@ -92,7 +95,9 @@ if held_high_mv lt 50
     let settle_high_us = (last_high - 2.01e-6) * 1e6
     print settle_high_us
   else
-    echo "high case: the common mode has not settled by 60 us"
+    echo "high case: the common mode has not settled by 60 us, so the whole window is printed"
+    let settle_high_us = (60e-6 - 2.01e-6) * 1e6
+    print settle_high_us
   end
 else
   echo "high case: the held level is more than 50 mV from vdd"
@@ -101,7 +106,9 @@ if end_ramp lt 0.01
   let settle_ramp_us = last_ramp * 1e6
   print settle_ramp_us
 else
-  echo "ramp case: the common mode has not settled by 60 us"
+  echo "ramp case: the common mode has not settled by 60 us, so the whole window is printed"
+  let settle_ramp_us = 60
+  print settle_ramp_us
 end
 .endc
 .end

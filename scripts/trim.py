@@ -255,10 +255,11 @@ class Ngspice:
         return 0
 
     def _check(self, what, status):
+        messages = "; ".join(list(dict.fromkeys(self.problems))[:3])
         if self.stopped is not None:
-            raise TrimError(f"ngspice gave up during {what}: {'; '.join(self.problems[:3]) or 'no message'}")
+            raise TrimError(f"ngspice gave up during {what}: {messages or 'no message'}")
         if status or self.problems:
-            raise TrimError(f"ngspice failed during {what}: {'; '.join(self.problems[:3]) or f'status {status}'}")
+            raise TrimError(f"ngspice failed during {what}: {messages or f'status {status}'}")
 
     def command(self, text):
         if self.stopped is not None:

@@ -1,0 +1,39 @@
+# KAHTO build
+
+CELLS := kahto_pair kahto_fold kahto_cmfb_quad kahto_cmfb kahto_bias kahto_trim
+NETLISTS := $(CELLS:%=build/%.spice)
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+
+.PHONY: all cells schematics test clean
+.SECONDARY:
+
+# netlist the cells and run the integrator at tt
+all: cells
+	signoff sim signoff/kahto.toml integrator --corner tt
+
+cells: $(NETLISTS)
+
+# type out the schematics from their device tables
+schematics: $(CELLS:%=cells/%.sch)
+
+cells/%.sch: cells/tables/%.tbl cells/table_to_schematic.py
+	$(PYTHON) cells/table_to_schematic.py $< $@
+
+# netlist one cell; xschem needs its user folder even with an empty HOME
+build/%.spice: cells/%.sch
+	@mkdir -p build "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build $< > build/$*.xschem.log 2>&1
+	@grep -q "^.subckt $* " $@ || { echo "xschem wrote no subcircuit $*"; cat build/$*.xschem.log; exit 1; }
+
+# own tests, then every sign-off configuration
+test: cells
+	$(PYTHON) -m pytest -q tests
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,303 @@
+# Offset trim tests
+
+import csv
+import importlib.util
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "scripts" / "trim.py"
+CASES = Path(__file__).resolve().parent / "cases"
+FIGURES = ("code", "offset_pre_mv", "offset_mv", "offset_pvt_mv", "cm_error_mv")
+FIGURE_LINE = re.compile(r"([a-z_]+) = ([-+]?\d+(?:\.\d+)?)")
+LSB = 0.33e-3
+
+specification = importlib.util.spec_from_file_location("trim", SCRIPT)
+trim = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(trim)
+
+
+def linear_amplifier(offset, lsb, calls=None):
+    def measure(code):
+        if calls is not None:
+            calls.append(code)
+        return offset + code * lsb
+    return measure
+
+
+def offset_at(code, vos0, lsb=LSB, tc=0.0, psr=0.0, supply=1.8, temperature=27):
+    return vos0 + code * lsb + tc * (temperature - 27) + psr * (supply - 1.8)
+
+
+# Search on a known amplifier
+
+@pytest.mark.parametrize("vos0, expected", [(4.1e-3, -12), (-4.1e-3, 12)])
+def test_search_finds_code(vos0, expected):
+    print(f"searching a linear amplifier with {vos0 * 1e3:+.1f} mV")
+    calls = []
+    code, seen = trim.search(linear_amplifier(vos0, LSB, calls))
+    assert code == expected
+    assert seen[0] == pytest.approx(vos0)
+    assert len(calls) == len(set(calls)) <= 9
+
+
+@pytest.mark.parametrize("vos0, expected", [(4.1e-3, 12), (-4.1e-3, -12)])
+def test_search_follows_reversed_dac(vos0, expected):
+    print(f"searching a reversed DAC with {vos0 * 1e3:+.1f} mV")
+    code, _ = trim.search(linear_amplifier(vos0, -LSB))
+    assert code == expected
+
+
+def test_expected_codes_separate_wrong_models():
+    print("checking that a doubled LSB or a swapped DAC sign gives other codes")
+    assert trim.search(linear_amplifier(4.1e-3, 2 * LSB))[0] != -12
+    assert trim.search(linear_amplifier(-4.1e-3, 2 * LSB))[0] != 12
+    assert trim.search(linear_amplifier(4.1e-3, -LSB))[0] != -12
+
+
+def test_search_matches_exhaustive_scan():
+    print("comparing the bisection with all 63 codes over -10..10 mV")
+    for step in range(-40, 41):
+        vos0 = step * 0.2537e-3
+        calls = []
+        measure = linear_amplifier(vos0, LSB, calls)
+        code, _ = trim.search(measure)
+        assert len(calls) <= 9
+        best = min(abs(vos0 + candidate * LSB) for candidate in range(-31, 32))
+        assert abs(vos0 + code * LSB) == pytest.approx(best, abs=1e-12), vos0
+
+
+@pytest.mark.parametrize("vos0, expected", [(15e-3, -31), (-15e-3, 31)])
+def test_search_keeps_end_code_beyond_range(vos0, expected):
+    print(f"searching an offset of {vos0 * 1e3:+.1f} mV beyond the trim range")
+    assert trim.search(linear_amplifier(vos0, LSB))[0] == expected
+
+
+def test_search_rejects_dead_dac():
+    print("searching a DAC that does nothing")
+    with pytest.raises(trim.TrimError, match="trim DAC"):
+        trim.search(linear_amplifier(4.1e-3, 0.0))
+
+
+def test_reversals_flag_non_monotonic_steps():
+    print("checking the monotonicity warning")
+    seen = {-31: -10e-3, 0: 1e-3, 1: 0.5e-3, 31: 10e-3}
+    assert trim.reversals(seen, 1) == [(0, 1)]
+    assert trim.reversals({code: -value for code, value in seen.items()}, -1) == [(0, 1)]
+
+
+# Trim pin levels
+
+@pytest.mark.parametrize("code, levels", [
+    (0, "000000"), (1, "000001"), (12, "001100"), (-12, "101100"), (31, "011111"), (-31, "111111"), (-1, "100001"),
+])
+def test_trim_levels(code, levels):
+    print(f"pin levels of code {code:+d}")
+    pins = trim.trim_levels(code)
+    assert list(pins) == list(trim.TRIM_PINS)
+    assert "".join("1" if high else "0" for high in pins.values()) == levels
+
+
+@pytest.mark.parametrize("code", [32, -32, 1.5, "3"])
+def test_trim_levels_reject_bad_codes(code):
+    print(f"pin levels of bad code {code!r}")
+    with pytest.raises(trim.TrimError):
+        trim.trim_levels(code)
+
+
+# Largest over the sweep
+
+@pytest.mark.parametrize("values, expected", [
+    ([-0.9, 0.3, 0.5, -0.1], 0.9),
+    ([0.3, 0.5, -0.1, -0.9], 0.9),
+    ([0.7, -0.2, 0.1, -0.6], 0.7),
+    ([-0.6, 0.1, -0.2, 0.7], 0.7),
+    ([-1e-3, -2e-3, -3e-3], 3e-3),
+])
+def test_largest_takes_magnitude_in_any_order(values, expected):
+    print(f"largest magnitude of {values}")
+    assert trim.largest(values) == expected
+    assert trim.largest(reversed(values)) == expected
+
+
+@pytest.mark.parametrize("values", [[], [0.1, math.nan], [math.nan, 0.1], [0.1, math.inf], [0.1, "0.2"], [None]])
+def test_largest_rejects_bad_lists(values):
+    print(f"largest magnitude of bad list {values}")
+    with pytest.raises(trim.TrimError):
+        trim.largest(values)
+
+
+# Result checks
+
+@pytest.mark.parametrize("values", [
+    {"outp": 0.9},
+    {"outp": 0.9, "outn": None},
+    {"outp": 0.9, "outn": "abc"},
+    {"outp": 0.9, "outn": "0.9V"},
+    {"outp": 0.9, "outn": "nan"},
+    {"outp": math.nan, "outn": 0.9},
+    {"outp": 0.9, "outn": -math.inf},
+    {"outp": 1e32, "outn": 0.9},
+])
+def test_measured_rejects_garbled_results(values):
+    print(f"checking results {values}")
+    with pytest.raises(trim.TrimError):
+        trim.measured(values, ("outp", "outn"), -0.5, 2.3)
+
+
+def test_measured_passes_good_results():
+    print("checking good results")
+    assert trim.measured({"outp": 0.91, "outn": "0.89"}, ("outp", "outn"), -0.5, 2.3) == [0.91, 0.89]
+
+
+def environment_for(folder):
+    return {"SIGNOFF_HEADER": str(CASES / "fake_header.spice"), "SIGNOFF_NETLIST": str(CASES / "fake_header.spice"),
+            "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27", "SIGNOFF_CORNER": "tt",
+            "SIGNOFF_PROCESS": "tt", "SIGNOFF_SEED": ""}
+
+
+def test_environment_accepts_empty_seed(tmp_path):
+    print("reading a complete environment")
+    settings = trim.read_environment(environment_for(tmp_path))
+    assert settings.vdd == 1.8 and settings.temp == 27 and settings.seed == ""
+
+
+@pytest.mark.parametrize("name, value", [
+    ("SIGNOFF_VDD", "1.8V"), ("SIGNOFF_VDD", "nan"), ("SIGNOFF_TEMP", ""), ("SIGNOFF_HEADER", "/nonexistent/header.spice"),
+    ("SIGNOFF_DIR", "/nonexistent/run"), ("SIGNOFF_PROCESS", None),
+])
+def test_environment_rejects_bad_values(tmp_path, name, value):
+    print(f"reading an environment with {name} set to {value!r}")
+    environment = environment_for(tmp_path)
+    if value is None:
+        del environment[name]
+    else:
+        environment[name] = value
+    with pytest.raises(trim.TrimError):
+        trim.read_environment(environment)
+
+
+# End to end through ngspice
+
+def run_trim(tmp_path, dut="synthetic_ota.spice", startup=None, extra=None, **parameters):
+    header = tmp_path / "header.spice"
+    overrides = " ".join(f"{name}={value}" for name, value in parameters.items())
+    header.write_text((CASES / "fake_header.spice").read_text() + (f".param {overrides}\n" if overrides else ""))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    folder = tmp_path / "run"
+    folder.mkdir()
+
+    environment = {name: value for name, value in os.environ.items()
+                   if not name.startswith(("SIGNOFF_", "KAHTO_")) and name != "SPICE_USERINIT_DIR"}
+    environment |= {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder),
+                    "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27", "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt",
+                    "SIGNOFF_SEED": "7", "KAHTO_DUT": str(CASES / dut)}
+    if startup:
+        environment["SPICE_USERINIT_DIR"] = str(startup)
+    for name, value in (extra or {}).items():
+        if value is None:
+            environment.pop(name, None)
+        else:
+            environment[name] = value
+
+    print(f"running trim.py on {dut} with {overrides or 'default parameters'}")
+    done = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    print(done.stderr)
+    return done, folder
+
+
+def figures(stdout):
+    values = {}
+    for line in stdout.splitlines():
+        match = FIGURE_LINE.fullmatch(line)
+        assert match, f"stdout holds a line that is not a figure: {line!r}"
+        values[match[1]] = float(match[2])
+    return values
+
+
+@pytest.mark.parametrize("vos0, expected", [(4.1e-3, -12), (-4.1e-3, 12)])
+def test_trims_synthetic_amplifier(tmp_path, vos0, expected):
+    done, folder = run_trim(tmp_path, vos0=vos0)
+    assert done.returncode == 0
+    values = figures(done.stdout)
+    assert tuple(values) == FIGURES
+    assert values["code"] == expected
+    assert values["offset_pre_mv"] == pytest.approx(vos0 * 1e3, abs=1e-3)
+    trimmed = abs(offset_at(expected, vos0)) * 1e3
+    assert values["offset_mv"] == pytest.approx(trimmed, abs=1e-3)
+    assert values["offset_pvt_mv"] == pytest.approx(trimmed, abs=1e-3)
+    assert values["cm_error_mv"] == pytest.approx(0, abs=1e-3)
+
+    with open(folder / "trim_code.csv") as handle:
+        rows = list(csv.DictReader(handle))
+    assert len(rows) == 1 and int(rows[0]["code"]) == expected and rows[0]["seed"] == "7"
+
+
+def test_trims_reversed_dac(tmp_path):
+    done, _ = run_trim(tmp_path, vos0=4.1e-3, lsb=-LSB)
+    assert done.returncode == 0
+    assert figures(done.stdout)["code"] == 12
+
+
+def test_sweep_follows_supply_and_temperature(tmp_path):
+    drift = {"vos0": -4.1e-3, "tc": 5e-6, "psr": 1e-3, "cm0": 2e-3, "cms": 10e-3}
+    done, folder = run_trim(tmp_path, **drift)
+    assert done.returncode == 0
+    values = figures(done.stdout)
+    assert values["code"] == 12
+
+    # Trim pins left at 1.8 V while the supply moves would shift the code by about 1.
+    points = [(supply, temperature) for temperature in (0, 27, 70) for supply in (1.62, 1.8, 1.98)]
+    expected = max(abs(offset_at(12, drift["vos0"], tc=drift["tc"], psr=drift["psr"], supply=supply,
+                                 temperature=temperature)) for supply, temperature in points)
+    assert values["offset_pvt_mv"] == pytest.approx(expected * 1e3, abs=1e-3)
+    assert values["cm_error_mv"] == pytest.approx((drift["cm0"] + drift["cms"] * 0.18) * 1e3, abs=1e-3)
+
+    with open(folder / "trim_pvt.csv") as handle:
+        rows = list(csv.DictReader(handle))
+    assert [(float(row["vdd"]), float(row["temp"])) for row in rows] == points
+
+
+def test_runs_with_signoff_startup_file(tmp_path):
+    startup = tmp_path / "startup"
+    startup.mkdir()
+    (startup / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                                        "set ngbehavior=hsa\n")
+    done, folder = run_trim(tmp_path, startup=startup, vos0=4.1e-3)
+    assert done.returncode == 0
+    assert figures(done.stdout)["code"] == -12
+    assert "Compatibility modes selected: hs a" in (folder / "trim_ngspice.log").read_text()
+
+
+def test_offset_beyond_trim_range_keeps_end_code(tmp_path):
+    done, _ = run_trim(tmp_path, vos0=15e-3)
+    assert done.returncode == 0
+    values = figures(done.stdout)
+    assert values["code"] == -31
+    assert values["offset_mv"] == pytest.approx(abs(offset_at(-31, 15e-3)) * 1e3, abs=1e-3)
+
+
+@pytest.mark.parametrize("dut, parameters, extra, message", [
+    ("failing_op_ota.spice", {}, {}, "out of range for sqrt"),
+    ("runaway_ota.spice", {}, {}, "outside"),
+    ("misnamed_ota.spice", {}, {}, "unknown subckt"),
+    ("synthetic_ota.spice", {"vos0": 4.1e-3, "lsb": 0}, {}, "trim DAC"),
+    ("missing_ota.spice", {}, {}, "no amplifier netlist"),
+    ("synthetic_ota.spice", {"undefined_parameter": "{nokit}"}, {}, "ngspice"),
+    ("synthetic_ota.spice", {}, {"KAHTO_LIBNGSPICE": "/nonexistent/libngspice.so"}, "ngspice library"),
+    ("synthetic_ota.spice", {}, {"SIGNOFF_VDD": "1.8V"}, "SIGNOFF_VDD"),
+    ("synthetic_ota.spice", {}, {"SIGNOFF_TEMP": None}, "SIGNOFF_TEMP"),
+])
+def test_failure_exits_without_figures(tmp_path, dut, parameters, extra, message):
+    done, _ = run_trim(tmp_path, dut=dut, extra=extra, **parameters)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert message in done.stderr
