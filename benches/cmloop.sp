@@ -55,38 +55,69 @@ let m9_margin_v = drain_low - tail_high
 let out_cm_v = (v(outp) + v(outn)) / 2
 print m9_margin_v out_cm_v
 
-* differential loop
-ac dec 40 10 1e9
-let adiff = (v(outp) - v(outn)) / (v(inp) - v(inn))
-meas ac ugf_dm_hz when vdb(adiff)=0 fall=1
-meas ac phase_dm find vp(adiff) when vdb(adiff)=0 fall=1
+* Run both loops at Vod = 0, then at the ends of the usable range, +0.1 V and -0.1 V.
+* Results cross from each analysis plot to the const plot as variables.
+setplot const
+let vod_points = vector(3)
+let vod_points[1] = 0.1
+let vod_points[2] = -0.1
+let ratio = vector(3)
+let margin = vector(3)
+let point = 0
+while point lt 3
+  let vod_now = vod_points[point]
+  alter vodset dc = $&vod_now
 
-* common-mode loop, voltage injection
-alter @vinp[acmag] = 0
-alter @vinn[acmag] = 0
-alter @vprobe[acmag] = 1
-ac dec 40 10 1e9
-let tv = -v(cmfb_drive) / v(cmfb_load)
+  * differential loop
+  alter @vinp[acmag] = 0.5
+  alter @vinn[acmag] = -0.5
+  alter @vprobe[acmag] = 0
+  alter @iprobe[acmag] = 0
+  ac dec 40 10 1e9
+  let adiff = (v(outp) - v(outn)) / (v(inp) - v(inn))
+  meas ac ugf_dm when vdb(adiff)=0 fall=1
+  meas ac phase_dm find vp(adiff) when vdb(adiff)=0 fall=1
+  set ugf_dm_text = "$&ugf_dm"
+  set phase_dm_text = "$&phase_dm"
 
-* common-mode loop, current injection
-alter @vprobe[acmag] = 0
-alter @iprobe[acmag] = 1
-ac dec 40 10 1e9
-let il = -i(vprobe)
-let ti = (1 - il) / il
-let tv_copy = ac2.tv
-let tcm = (tv_copy * ti - 1) / (tv_copy + ti + 2)
-meas ac cm_gain_db find vdb(tcm) at=10
-meas ac ugf_cm_hz when vdb(tcm)=0 fall=1
-meas ac phase_cm find vp(tcm) when vdb(tcm)=0 fall=1
+  * common-mode loop, voltage injection
+  alter @vinp[acmag] = 0
+  alter @vinn[acmag] = 0
+  alter @vprobe[acmag] = 1
+  ac dec 40 10 1e9
+  let tv = -v(cmfb_drive) / v(cmfb_load)
+  set voltage_plot = $curplot
 
-let ugf_dm_copy = ac1.ugf_dm_hz
-let phase_dm_copy = ac1.phase_dm
-let ugf_dm_mhz = ugf_dm_copy / 1e6
-let ugf_cm_mhz = ugf_cm_hz / 1e6
-let ugf_ratio = ugf_cm_hz / ugf_dm_copy
-let pm_deg = 180 + phase_cm
-let pm_dm_deg = 180 + phase_dm_copy
-print ugf_dm_mhz ugf_cm_mhz ugf_ratio pm_deg pm_dm_deg
+  * common-mode loop, current injection, combined after Middlebrook
+  alter @vprobe[acmag] = 0
+  alter @iprobe[acmag] = 1
+  ac dec 40 10 1e9
+  let il = -i(vprobe)
+  let ti = (1 - il) / il
+  let tv_copy = {$voltage_plot}.tv
+  let tcm = (tv_copy * ti - 1) / (tv_copy + ti + 2)
+  meas ac ugf_cm when vdb(tcm)=0 fall=1
+  meas ac phase_cm find vp(tcm) when vdb(tcm)=0 fall=1
+  set ugf_cm_text = "$&ugf_cm"
+  set phase_cm_text = "$&phase_cm"
+
+  setplot const
+  let ratio[point] = $ugf_cm_text / $ugf_dm_text
+  let margin[point] = 180 + $phase_cm_text
+  if point eq 0
+    let ugf_dm_mhz = $ugf_dm_text / 1e6
+    let ugf_cm_mhz = $ugf_cm_text / 1e6
+    let pm_dm_deg = 180 + $phase_dm_text
+    print ugf_dm_mhz ugf_cm_mhz pm_dm_deg
+  end
+  let point = point + 1
+end
+
+* figures at Vod = 0, and the worse end of the usable range
+let ugf_ratio = ratio[0]
+let pm_deg = margin[0]
+let ugf_ratio_swing = vecmin(ratio[1,2])
+let pm_deg_swing = vecmin(margin[1,2])
+print ugf_ratio pm_deg ugf_ratio_swing pm_deg_swing
 .endc
 .end
