@@ -49,12 +49,56 @@ rfbn_r outp_r inn_r 1k
 cloadp_r outp_r 0 1p
 cloadn_r outn_r 0 1p
 
+* integrator cases: reset switches across the capacitors stay closed, outputs held at a rail
+.subckt input_arm a b sub
+xr1 a n1 sub sky130_fd_pr__res_xhigh_po_0p35 l=271
+xr2 n1 n2 sub sky130_fd_pr__res_xhigh_po_0p35 l=271
+xr3 n2 n3 sub sky130_fd_pr__res_xhigh_po_0p35 l=271
+xr4 n3 n4 sub sky130_fd_pr__res_xhigh_po_0p35 l=271
+xr5 n4 n5 sub sky130_fd_pr__res_xhigh_po_0p35 l=271
+xr6 n5 n6 sub sky130_fd_pr__res_xhigh_po_0p35 l=271
+xr7 n6 n7 sub sky130_fd_pr__res_xhigh_po_0p35 l=271
+xr8 n7 n8 sub sky130_fd_pr__res_xhigh_po_0p35 l=271
+xr9 n8 n9 sub sky130_fd_pr__res_xhigh_po_0p35 l=271
+xr10 n9 b sub sky130_fd_pr__res_xhigh_po_0p35 l=271
+.ends input_arm
+.subckt feedback_cap input output reset sub
+xcap input output sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xreset input reset output sub sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends feedback_cap
+vin_src in_src 0 0.9
+rin_src in_src in_cm 1k
+
+iref_il vdd iref_il 1u
+xint_l vdd 0 inp_il inn_il outp_il outn_il vcm iref_il trim_sign trim4 trim3 trim2 trim1 trim0 kahto_ota
+xarm_pl in_cm inp_il 0 input_arm
+xarm_nl in_cm inn_il 0 input_arm
+xcap_pl inp_il outn_il vdd 0 feedback_cap
+xcap_nl inn_il outp_il vdd 0 feedback_cap
+cloadp_il outp_il 0 1p
+cloadn_il outn_il 0 1p
+xswp_il outp_il hold 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswn_il outn_il hold 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+iref_ih vdd iref_ih 1u
+xint_h vdd 0 inp_ih inn_ih outp_ih outn_ih vcm iref_ih trim_sign trim4 trim3 trim2 trim1 trim0 kahto_ota
+xarm_ph in_cm inp_ih 0 input_arm
+xarm_nh in_cm inn_ih 0 input_arm
+xcap_ph inp_ih outn_ih vdd 0 feedback_cap
+xcap_nh inn_ih outp_ih vdd 0 feedback_cap
+cloadp_ih outp_ih 0 1p
+cloadn_ih outn_ih 0 1p
+xswp_ih outp_ih hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswn_ih outn_ih hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 .control
-save vdd vdd_r vcm outp_l outn_l outp_h outn_h outp_r outn_r
+save vdd vdd_r vcm outp_l outn_l outp_h outn_h outp_r outn_r outp_il outn_il outp_ih outn_ih
 tran 10n 60u
 let cm_low = abs((v(outp_l) + v(outn_l)) / 2 - v(vcm))
 let cm_high = abs((v(outp_h) + v(outn_h)) / 2 - v(vcm))
 let cm_ramp = abs((v(outp_r) + v(outn_r)) / 2 - v(vcm))
+let cm_int_low = abs((v(outp_il) + v(outn_il)) / 2 - v(vcm))
+let cm_int_high = abs((v(outp_ih) + v(outn_ih)) / 2 - v(vcm))
 
 * held levels just before release, in mV from their rails
 meas tran held_low_p find v(outp_l) at=1.99u
@@ -76,6 +120,15 @@ meas tran last_ramp when cm_ramp=0.01 cross=last
 meas tran end_low find cm_low at=60u
 meas tran end_high find cm_high at=60u
 meas tran end_ramp find cm_ramp at=60u
+meas tran last_int_low when cm_int_low=0.01 cross=last
+meas tran last_int_high when cm_int_high=0.01 cross=last
+meas tran end_int_low find cm_int_low at=60u
+meas tran end_int_high find cm_int_high at=60u
+meas tran held_int_low_p find v(outp_il) at=1.99u
+meas tran held_int_high_p find v(outp_ih) at=1.99u
+let held_int_low_mv = 1e3 * held_int_low_p
+let held_int_high_mv = 1e3 * (supply_held - held_int_high_p)
+print held_int_low_mv held_int_high_mv
 
 * A hold more than 50 mV off its rail voids the case, so its figure is not printed.
 if held_low_mv lt 50
@@ -101,6 +154,30 @@ if held_high_mv lt 50
   end
 else
   echo "high case: the held level is more than 50 mV from vdd"
+end
+if held_int_low_mv lt 50
+  if end_int_low lt 0.01
+    let settle_int_low_us = (last_int_low - 2.01e-6) * 1e6
+    print settle_int_low_us
+  else
+    echo "integrator low case: the common mode has not settled by 60 us, so the whole window is printed"
+    let settle_int_low_us = (60e-6 - 2.01e-6) * 1e6
+    print settle_int_low_us
+  end
+else
+  echo "integrator low case: the held level is more than 50 mV from vss"
+end
+if held_int_high_mv lt 50
+  if end_int_high lt 0.01
+    let settle_int_high_us = (last_int_high - 2.01e-6) * 1e6
+    print settle_int_high_us
+  else
+    echo "integrator high case: the common mode has not settled by 60 us, so the whole window is printed"
+    let settle_int_high_us = (60e-6 - 2.01e-6) * 1e6
+    print settle_int_high_us
+  end
+else
+  echo "integrator high case: the held level is more than 50 mV from vdd"
 end
 if end_ramp lt 0.01
   let settle_ramp_us = last_ramp * 1e6

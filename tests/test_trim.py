@@ -277,6 +277,15 @@ def test_runs_with_signoff_startup_file(tmp_path):
     assert "Compatibility modes selected: hs a" in (folder / "trim_ngspice.log").read_text()
 
 
+def test_ngspice_output_stays_off_stdout(tmp_path):
+    done, folder = run_trim(tmp_path, dut="chatty_ota.spice", vos0=4.1e-3)
+    assert done.returncode == 0
+    values = figures(done.stdout)
+    assert values["code"] == -12 and values["offset_mv"] > 0
+    assert "code = 99" not in done.stderr
+    assert "code = 99" in (folder / "trim_ngspice.log").read_text()
+
+
 def test_offset_beyond_trim_range_keeps_end_code(tmp_path):
     done, _ = run_trim(tmp_path, vos0=15e-3)
     assert done.returncode == 0
