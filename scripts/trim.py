@@ -45,7 +45,7 @@ def say(text):
     print(f"trim: {text}", file=sys.stderr, flush=True)
 
 
-# Pure logic
+# Search and result checks
 
 def trim_levels(code):
     """Pin levels (True for the supply) that set code -31..31 in sign-magnitude."""
@@ -336,7 +336,7 @@ class Bench:
         return outp - outn, (outp + outn) / 2 - REFERENCE_CM
 
 
-# Output files
+# Output streams and files
 
 def write_csv(path, header, rows):
     with open(path, "w", newline="") as handle:
@@ -358,6 +358,8 @@ def divert(log_path):
     os.dup2(log, 2)
     os.close(log)
 
+
+# One sample
 
 def run(settings, dut, library):
     if not dut.is_file():
