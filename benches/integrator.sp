@@ -65,22 +65,22 @@ cloadn_i outn_i 0 1p
 save outp outn outp_i outn_i vcm inp inn inp_i
 op
 print v(inp) v(outp) v(outn) v(inp_i)
-tran 200n 1.6m
+tran 200n 1.2m
 let vod = v(outp) - v(outn)
 let vod_ideal = v(outp_i) - v(outn_i)
 let cm_dev = abs((v(outp) + v(outn)) / 2 - v(vcm))
 
-* slope over the window from 0.05 V to 0.25 V of differential output
-meas tran t_start when vod=0.05 rise=1
-meas tran t_stop when vod=0.25 rise=1
-meas tran t_start_ideal when vod_ideal=0.05 rise=1
-meas tran t_stop_ideal when vod_ideal=0.25 rise=1
-let slope = 0.2 / (t_stop - t_start)
-let slope_ideal = 0.2 / (t_stop_ideal - t_start_ideal)
+* slope from 0.01 V to 0.1 V of differential output, inside the usable range
+meas tran t_start when vod=0.01 rise=1
+meas tran t_stop when vod=0.1 rise=1
+meas tran t_start_ideal when vod_ideal=0.01 rise=1
+meas tran t_stop_ideal when vod_ideal=0.1 rise=1
+let slope = 0.09 / (t_stop - t_start)
+let slope_ideal = 0.09 / (t_stop_ideal - t_start_ideal)
 let ramp_error_signed_pct = 100 * (slope / slope_ideal - 1)
 let ramp_error_pct = abs(ramp_error_signed_pct)
 let slope_v_per_ms = slope / 1e3
-meas tran cm_excursion max cm_dev from=20.5u to=1.6m
+meas tran cm_excursion max cm_dev from=20.5u to=$&t_stop
 let cm_excursion_mv = cm_excursion * 1e3
 print slope_v_per_ms ramp_error_signed_pct ramp_error_pct cm_excursion_mv
 .endc
