@@ -1,0 +1,115 @@
+# KAHTO
+
+KAHTO is a trimmed, microwatt, fully differential folded-cascode OTA hard macro
+for the SkyWater SKY130 process at 1.8 V. It is the offset-cancellation
+integrator of an optical receiver, where a slow loop around the limiting
+amplifier nulls the DC offset on a few microamps. An NMOS input pair in weak
+inversion folds into cascode branches. A differential difference amplifier
+(DDA) compares both outputs with the 0.9 V reference and steers the NMOS sinks,
+so the output common mode is set by matching rather than by process. A 6-bit
+sign-magnitude current DAC sinks a trim current from one folding node, so a
+production trim nulls the input offset to well under 0.4 mV.
+
+```
+  iref --> [kahto_bias] -- vbn, vbp, vbn_casc, vbp_casc, vbn_dac --> all blocks
+
+  inp, inn --> [kahto_pair] -- fold_n, fold_p --> [kahto_fold] --+--> outn, outp
+                    | tail                           ^     ^      |
+  trim_sign,   --> [kahto_trim] -- sinks from -------+     | cmfb |
+  trim4..trim0                     fold_n or fold_p        |      |
+                                                    [kahto_cmfb]  |
+                                                        ^ sense, ref, tail1, tail2
+  vcm ----------------------------> [kahto_cmfb_quad] <-+-- outp, outn
+```
+
+## Results
+
+All figures below come from one run of `signoff run signoff/kahto.toml`
+(`make test`) on the schematic netlists with estimated wire loads. No block is
+drawn yet, so nothing here is from an extracted layout. Sampled rows use 30
+fixed-seed mismatch samples at each corner. The corners are tt (27 C, 1.8 V),
+ss_cold (0 C, 1.62 V) and ff_hot (70 C, 1.98 V).
+
+| Figure | Limit | Worst | Where | View |
+|---|---|---|---|---|
+| DC gain | at least 80 dB | 82.3 dB | ss_cold | schematic |
+| Unity-gain frequency, 1 pF per output | at least 0.8 MHz | 0.98 MHz | ff_hot | schematic |
+| Phase margin | at least 60 deg | 80.9 deg | ff_hot | schematic |
+| Common-mode over differential loop speed | at least 1.0 | 1.42 | ss_cold | schematic |
+| Common-mode phase margin | at least 50 deg | 56.0 deg | ss_cold | schematic |
+| Start-up from the low rail | at most 20 us | 1.5 us | tt | schematic |
+| Start-up from the high rail | at most 20 us | 2.4 us | ff_hot | schematic |
+| Offset after trim, 27 C, 1.8 V | at most 0.4 mV | 0.18 mV | ss_cold, sample 2 | schematic |
+| Offset over supply and temperature | at most 1.5 mV | 0.90 mV | ff_hot, sample 21 | schematic |
+| Output common-mode error | at most 10 mV | **14.0 mV (missed)** | ff_hot, sample 24 | schematic |
+| Untrimmed offset, sigma | reported | 3.3 mV | tt | schematic |
+| Trim range | at least 10 mV | 10.37 mV | ss_cold | schematic |
+| Trim step | at most 0.35 mV | 0.341 mV | ff_hot | schematic |
+| Supply current with the reference | at most 8 uA | 6.39 uA | tt | schematic |
+| Integrator ramp error | at most 2% | 0.76% / 1.01% | tt / ff_hot | schematic |
+| Input noise at 100 kHz (stretch) | at most 150 nV/rtHz | **180.7 nV/rtHz (missed)** | ff_hot | schematic |
+| Loop speed at Vod = +-0.1 V | at least 1.0 | **0.990 (missed)** | ss_cold | schematic |
+| Common-mode phase margin at Vod = +-0.1 V | at least 50 deg | 65.1 deg | ff_hot | schematic |
+| Integrator start-up, reset closed, from either rail | at most 20 us | 2.3 us | ff_hot | schematic |
+| Model against transistors | at most 10% | not built | | |
+
+The missed rows and every part not built yet are listed in `signoff/pending`,
+which CI prints. The reasons and the attempts so far are in
+`doc/design_notes.rst`, and the findings of the plan review in
+`doc/design_review.rst`.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, ground and substrate |
+| inp, inn | input | differential input, common mode 0.9 V |
+| outp, outn | output | differential output, common mode held at vcm |
+| vcm | input | 0.9 V common-mode reference, gate load only |
+| iref | input | 1 uA reference current sunk into the macro from a source on vdd |
+| trim_sign | input | 0 sinks the trim current from fold_n (positive shift), 1 from fold_p |
+| trim4 .. trim0 | input | trim magnitude, binary, CMOS levels of vdd |
+
+Code c = m for trim_sign = 0 and c = -m for trim_sign = 1 shifts the
+input-referred offset by about c times 0.34 mV.
+
+## Using the macro
+
+- The usable differential output range is +-0.1 V. The DDA runs in weak
+  inversion, so the common-mode loop loses speed beyond it (see the design
+  review, item C1).
+- In the integrator, keep the reset switches across the feedback capacitors
+  closed until the supply, the 1 uA reference and the bias have settled (at
+  least 20 us after iref is applied). With reset closed the macro starts from
+  either rail within a few microseconds.
+- The trim code is found at 27 C and 1.8 V by `scripts/trim.py`, which works
+  as a production tester would (bisection on operating points in unity-gain
+  feedback).
+
+## Building and testing
+
+The project needs xschem, ngspice (with its shared library), Python 3 and the
+SKY130 PDK under `$PDK_ROOT`, as well as `signoff`, the sign-off command of
+this machine, which judges every row against the locked limits. Only a run
+whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
+that failed is listed in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make` | netlists the six leaf cells into `build/` and runs the integrator bench at tt with `signoff sim` |
+| `make test` | runs the pytest cases of the trim tester, then `signoff run` on every configuration in `signoff/` |
+
+`.ci/run` installs the Python packages (pytest, numpy), prints the pending
+list and runs `make test` from a clean build.
+
+## Layout of the tree
+
+| Folder | Contents |
+|---|---|
+| `cells/` | xschem leaf cells, typed out by `cells/table_to_schematic.py` from the device tables in `cells/tables/` (the tables are hand-written and carry the reason for each size) |
+| `src/` | the hand-written top level `kahto_ota.spice` |
+| `benches/` | ngspice decks of the sign-off benches |
+| `scripts/` | the trim tester |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | design review table and design notes |
