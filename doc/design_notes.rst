@@ -60,3 +60,58 @@ analysis, the ``lt`` operator, and pass loop results to the ``const`` plot as
 variables. The first start-up deck used ``uic``, which started the bias from
 zero as well as the outputs; the held case now starts from a computed
 operating point with the supply settled.
+
+Output common-mode error over mismatch
+--------------------------------------
+
+The trim bench gives a worst common-mode error of 14.0 mV at ff_hot (sample
+24) against 10 mV, with 11 of 90 samples over the limit. The common-mode
+error has a sigma of about 4.3 mV and a mean of -2.3 to -5.4 mV, largest at
+70 C. A nominal run with a 1 mV threshold shift on one device at a time shows
+that the sense mirror (M6a and M8, in weak inversion at 700 nA) moves the
+common mode by about 1.1 mV per mV, and the M10 diode, the M5a/b sinks and
+the vbp diode of kahto_bias follow. The mean comes from M8 running at a
+larger V_SD than the M6a diode. Three attempts were made, each judged by the
+nominal common mode and by ``cmloop`` at tt:
+
+1. A self-cascoding device above M10, to hold M10 at the V_DS of M5a/b. The
+   body effect kept M10 at 0.23 V against 0.36 V for M5a/b even at W 40, and
+   the common-mode error grew to -12 mV. Removed.
+2. M6a, M6b and M8 at W 12 L 3 instead of W 8 L 2, for 1.5 times better
+   matching and less channel-length modulation. The nominal error fell to
+   -0.8 mV, but the sense pole moved down and the common-mode phase margin
+   fell to 50.5 degrees, too close to the 50-degree limit. Reverted.
+3. Feedforward capacitors of 35 fF from each output to cmfb, to lift the
+   phase margin of attempt 2. The margin fell to 49.3 degrees and the loop
+   speed ratio dropped. Removed.
+
+The row stays open. The trade is between the area of the sense mirror and
+the sense pole, and it needs a common-mode loop with more phase margin to
+spare.
+
+Loop speed at the ends of the output range
+------------------------------------------
+
+The quad runs in weak inversion, so the common-mode loop loses gain as the
+differential output grows. At tt, ``cmloop`` with the output shifted gives a
+speed ratio of 1.08 at 0.1 V, 0.48 at 0.2 V and 0.19 at 0.3 V, and the
+common mode moves by 26 mV at 0.3 V. The usable range is therefore stated as
++-0.1 V, where ss_cold still falls just short at 0.990. Raising K or the quad
+current speeds the common-mode loop up, but costs supply current and the
+phase margin that the sense pole leaves.
+
+Integrator window at ss_cold
+----------------------------
+
+The first integrator deck measured the slope from 0.05 V to 0.25 V of
+differential output. At ss_cold with high resistors the ramp did not reach
+0.25 V within 1.6 ms, so the measure failed. The window is now 0.01 V to
+0.1 V, inside the usable range, and the largest common-mode excursion is
+taken over the same window.
+
+Input noise
+-----------
+
+The stretch goal of 150 nV/rtHz at 100 kHz is missed: 157 nV/rtHz at tt and
+181 nV/rtHz at ff_hot. Flicker noise of M5a/b and M2a/b, which run in strong
+inversion with small areas for the cmfb pole, is the larger part.
