@@ -113,5 +113,5 @@ Input noise
 -----------
 
 The stretch goal of 150 nV/rtHz at 100 kHz is missed: 157 nV/rtHz at tt and
-181 nV/rtHz at ff_hot. Flicker noise of M5a/b and M2a/b, which run in strong
-inversion with small areas for the cmfb pole, is the larger part.
+181 nV/rtHz at ff_hot. The contributions of the devices have not been broken
+down yet. The stretch row gates nothing.
