@@ -19,6 +19,13 @@ to 2.3 mV.
 M2 at its knee
 --------------
 
+A replica of M2 stacked with a replica of M4 does not define vbp_casc by
+itself, because a saturated M2 replica carries its current at almost any
+drain voltage, so the node between the replicas has no fixed level. vbp_casc
+comes instead from a long lvt diode fed by one bias unit. Being lvt like M4,
+its threshold tracks that of M4, and its extra overdrive sets the drain
+margin of M2.
+
 With vbp_casc from a W 0.5 L 20 lvt diode the folding nodes sat at 1.48 V and
 M2 had only 0.06 V over its V_DSsat. The diode is now two such devices in
 series (W 0.5 L 40), which gives 0.18 V of margin at tt, 0.17 V at ss_cold and

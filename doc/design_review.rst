@@ -89,7 +89,7 @@ C1 and C2.
        stated as +-0.1 V of differential output, and both loops are gated
        there as well as at zero.
      - rows ``cm_loop_speed_swing`` and ``cm_loop_phase_margin_swing``
-       (``cmloop``)
+       (``cmloop``), and ``cm_error_swing`` on 30 samples (``trim``)
    * - C2
      - With the reference arriving late, an integrator whose outputs start at
        a rail can drag its inputs through C_f and cut off the input pair for

@@ -21,6 +21,7 @@ TRIM_PINS = ("trim_sign", "trim4", "trim3", "trim2", "trim1", "trim0")
 REFERENCE_CM = 0.9
 PVT_SUPPLIES = (1.62, 1.8, 1.98)
 PVT_TEMPERATURES = (0, 27, 70)
+SWING_ENDS = (0.1, -0.1)
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP",
                "SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_SEED")
 
@@ -312,8 +313,9 @@ def bench_deck(settings, dut):
              f"vreference vcm 0 {REFERENCE_CM}",
              "* source pushes 1 uA from vdd into the iref pin",
              "ireference vdd iref 1u",
-             "* unity-gain feedback",
-             "rplus inp outn 1k",
+             "* unity-gain feedback; vswing shifts the differential output to an end of its range",
+             "vswing swing outn 0",
+             "rplus inp swing 1k",
              "rminus inn outp 1k",
              "* trim pins"]
     for pin in TRIM_PINS:
@@ -325,10 +327,14 @@ class Bench:
     def __init__(self, spice):
         self.spice = spice
 
-    def measure(self, code, supply, temperature):
-        """(Vos, output common mode less the reference) in volts, in unity-gain feedback."""
+    def measure(self, code, supply, temperature, swing=0.0):
+        """(Vod, output common mode less the reference) in volts, in unity-gain feedback.
+
+        With swing at zero Vod is the offset Vos; otherwise Vod is about swing + Vos.
+        """
         self.spice.command(f"option temp={temperature:g}")
         self.spice.command(f"alter vsupply dc={supply:g}")
+        self.spice.command(f"alter vswing dc={swing:g}")
         for pin, high in trim_levels(code).items():
             self.spice.command(f"alter v{pin} dc={supply if high else 0:g}")
         values = self.spice.op(("outp", "outn"))
@@ -410,12 +416,27 @@ def run(settings, dut, library):
                   [(settings.seed, settings.corner, code, f"{supply:g}", f"{temperature:g}",
                     f"{vos * 1e3:.6f}", f"{common * 1e3:.6f}") for supply, temperature, vos, common in points])
 
+        # common mode at both ends of the usable output range
+        ends = []
+        for temperature in PVT_TEMPERATURES:
+            for supply in PVT_SUPPLIES:
+                for swing in SWING_ENDS:
+                    vod, common = bench.measure(code, supply, temperature, swing)
+                    say(f"{supply:g} V {temperature:g} C with {vod * 1e3:+.1f} mV out gives "
+                        f"common mode {common * 1e3:+.3f} mV off")
+                    ends.append((supply, temperature, swing, vod, common))
+        write_csv(settings.folder / "trim_swing.csv",
+                  ("seed", "corner", "code", "vdd", "temp", "swing_v", "vod_mv", "cm_error_mv"),
+                  [(settings.seed, settings.corner, code, f"{supply:g}", f"{temperature:g}", f"{swing:g}",
+                    f"{vod * 1e3:.6f}", f"{common * 1e3:.6f}") for supply, temperature, swing, vod, common in ends])
+
     return {
         "code": str(code),
         "offset_pre_mv": f"{seen[0] * 1e3:.4f}",
         "offset_mv": f"{abs(seen[code]) * 1e3:.4f}",
         "offset_pvt_mv": f"{largest(point[2] for point in points) * 1e3:.4f}",
         "cm_error_mv": f"{largest(point[3] for point in points) * 1e3:.4f}",
+        "cm_error_swing_mv": f"{largest(end[4] for end in ends) * 1e3:.4f}",
     }
 
 

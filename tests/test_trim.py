@@ -14,7 +14,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "trim.py"
 CASES = Path(__file__).resolve().parent / "cases"
-FIGURES = ("code", "offset_pre_mv", "offset_mv", "offset_pvt_mv", "cm_error_mv")
+FIGURES = ("code", "offset_pre_mv", "offset_mv", "offset_pvt_mv", "cm_error_mv", "cm_error_swing_mv")
 FIGURE_LINE = re.compile(r"([a-z_]+) = ([-+]?\d+(?:\.\d+)?)")
 LSB = 0.33e-3
 
@@ -264,6 +264,30 @@ def test_sweep_follows_supply_and_temperature(tmp_path):
     with open(folder / "trim_pvt.csv") as handle:
         rows = list(csv.DictReader(handle))
     assert [(float(row["vdd"]), float(row["temp"])) for row in rows] == points
+
+
+def test_swing_ends_shift_output_and_common_mode(tmp_path):
+    # Vod moves to about +-0.1 V; the linear term tells the two ends apart and the
+    # square term checks the size of the shift.
+    shape = {"vos0": 4.1e-3, "cm0": 1e-3, "cml": 0.02, "cmq": 0.5}
+    done, folder = run_trim(tmp_path, **shape)
+    assert done.returncode == 0
+    values = figures(done.stdout)
+    trimmed = offset_at(-12, shape["vos0"])
+
+    with open(folder / "trim_swing.csv") as handle:
+        rows = list(csv.DictReader(handle))
+    assert len(rows) == 18
+    for row in rows:
+        vod = float(row["swing_v"]) + trimmed
+        assert float(row["vod_mv"]) == pytest.approx(vod * 1e3, abs=1e-3)
+        common = shape["cm0"] + shape["cml"] * vod + shape["cmq"] * vod * vod
+        assert float(row["cm_error_mv"]) == pytest.approx(common * 1e3, abs=1e-3)
+
+    worst = shape["cm0"] + shape["cml"] * (0.1 + trimmed) + shape["cmq"] * (0.1 + trimmed) ** 2
+    assert values["cm_error_swing_mv"] == pytest.approx(worst * 1e3, abs=1e-3)
+    assert values["cm_error_mv"] == pytest.approx((shape["cm0"] + shape["cml"] * trimmed
+                                                   + shape["cmq"] * trimmed ** 2) * 1e3, abs=1e-3)
 
 
 def test_runs_with_signoff_startup_file(tmp_path):

@@ -12,12 +12,16 @@ rcode code vss 1meg
 boffset offset vss v = {vos0} + {lsb}*v(code,vss) + {tc}*(temper - 27) + {psr}*(v(vdd,vss) - 1.8)
 roffset offset vss 1meg
 
-* output common mode, off by the iref pin voltage less 0.1 V
-bcommon common vss v = v(vcm,vss) + {cm0} + {cms}*(v(vdd,vss) - 1.8) + v(iref,vss) - 0.1
+* differential output before the common mode is added
+bdiff diff vss v = {gain}*(v(inp,inn) + v(offset,vss))
+rdiff diff vss 1meg
+
+* output common mode, off by the iref pin voltage less 0.1 V, and by terms in the differential output
+bcommon common vss v = v(vcm,vss) + {cm0} + {cms}*(v(vdd,vss) - 1.8) + v(iref,vss) - 0.1 + {cml}*v(diff,vss) + {cmq}*v(diff,vss)*v(diff,vss)
 rcommon common vss 1meg
 
 * differential outputs
-boutp outp vss v = v(common,vss) + 0.5*{gain}*(v(inp,inn) + v(offset,vss))
-boutn outn vss v = v(common,vss) - 0.5*{gain}*(v(inp,inn) + v(offset,vss))
+boutp outp vss v = v(common,vss) + 0.5*v(diff,vss)
+boutn outn vss v = v(common,vss) - 0.5*v(diff,vss)
 
 .ends kahto_ota
