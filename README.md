@@ -50,6 +50,7 @@ ss_cold (0 C, 1.62 V) and ff_hot (70 C, 1.98 V).
 | Input noise at 100 kHz (stretch) | at most 150 nV/rtHz | **180.7 nV/rtHz (missed)** | ff_hot | schematic |
 | Loop speed at Vod = +-0.1 V | at least 1.0 | **0.990 (missed)** | ss_cold | schematic |
 | Common-mode phase margin at Vod = +-0.1 V | at least 50 deg | 65.1 deg | ff_hot | schematic |
+| Output common-mode error at Vod = +-0.1 V | at most 10 mV | **18.7 mV (missed)** | ff_hot, sample 24 | schematic |
 | Integrator start-up, reset closed, from either rail | at most 20 us | 2.3 us | ff_hot | schematic |
 | Model against transistors | at most 10% | not built | | |
 
