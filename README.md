@@ -100,7 +100,7 @@ that failed is listed in `signoff/pending`.
 | `make` | netlists the six leaf cells into `build/` and runs the integrator bench at tt with `signoff sim` |
 | `make test` | runs the pytest cases of the trim tester, then `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs the Python packages (pytest, numpy), prints the pending
+`.ci/run` installs the Python package it needs (pytest), prints the pending
 list and runs `make test` from a clean build.
 
 ## Layout of the tree
