@@ -102,7 +102,7 @@ C {lab_pin.sym} 1820 630 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 660 0 0 {name=l58 sig_type=std_logic lab=vbp_casc}
 C {lab_pin.sym} 1820 690 0 0 {name=l59 sig_type=std_logic lab=pc_mid}
 C {lab_pin.sym} 1820 660 0 0 {name=l60 sig_type=std_logic lab=vdd}
-T {upper half of a W 0.5 L 40 lvt diode: at 100 nA its VSG sits about 0.48 V above that of M4, so M2 keeps 0.15 V over its V_DSsat} 1920 640 0 0 0.25 0.25 {}
+T {upper half of a W 0.5 L 40 lvt diode: at 100 nA its VSG sits about 0.45 V above that of M4, so M2 keeps more than 0.15 V over its V_DSsat} 1920 640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 660 0 0 {name=Mpc_bottom W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 630 0 0 {name=l61 sig_type=std_logic lab=pc_mid}
 C {lab_pin.sym} 2680 660 0 0 {name=l62 sig_type=std_logic lab=vbp_casc}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 920 850 0 0 {name=l69 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 880 880 0 0 {name=l70 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 920 910 0 0 {name=l71 sig_type=std_logic lab=nc_1}
 C {lab_pin.sym} 920 880 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {top of a W 0.42 L 40 diode: at 200 nA it sets vbn_casc so M5a/b keep about 0.2 V over their V_DSsat under M3, for r_o5} 1020 860 0 0 0.25 0.25 {}
+T {top of a W 0.42 L 40 diode: at 200 nA it sets vbn_casc so M5a/b keep about 0.17 V over their V_DSsat under M3, for r_o5} 1020 860 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 880 0 0 {name=Mnc_2 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1820 850 0 0 {name=l73 sig_type=std_logic lab=nc_1}
 C {lab_pin.sym} 1780 880 0 0 {name=l74 sig_type=std_logic lab=vbn_casc}

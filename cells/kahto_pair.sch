@@ -16,7 +16,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=fold_n}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {half of M1a: W/L 3 puts 350 nA per side in weak inversion for gm1 near 8.3 uA/V, L 3.2 keeps r_o1 above the M2 sources and 64 um2 per side keeps the pair sigma near 0.6 mV} 120 -20 0 0 0.25 0.25 {}
+T {half of M1a: W/L 3 puts 350 nA per side in weak inversion for gm1 near 8.3 uA/V, L 3.2 brings r_o1 up to that of the M2 sources and 64 um2 per side keeps the pair sigma near 0.6 mV} 120 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M1b_1 W=10 L=3.2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 920 -30 0 0 {name=l5 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} 880 0 0 0 {name=l6 sig_type=std_logic lab=inn}
