@@ -110,9 +110,13 @@ meas tran last_int_high when cm_int_high=0.01 cross=last
 meas tran end_int_low find cm_int_low at=60u
 meas tran end_int_high find cm_int_high at=60u
 meas tran held_int_low_p find v(outp_il) at=1.99u
+meas tran held_int_low_n find v(outn_il) at=1.99u
 meas tran held_int_high_p find v(outp_ih) at=1.99u
-let held_int_low_mv = 1e3 * held_int_low_p
-let held_int_high_mv = 1e3 * (supply_held - held_int_high_p)
+meas tran held_int_high_n find v(outn_ih) at=1.99u
+let held_int_low_mv = 1e3 * (held_int_low_p + held_int_low_n + abs(held_int_low_p - held_int_low_n)) / 2
+let int_high_p = supply_held - held_int_high_p
+let int_high_n = supply_held - held_int_high_n
+let held_int_high_mv = 1e3 * (int_high_p + int_high_n + abs(int_high_p - int_high_n)) / 2
 print held_int_low_mv held_int_high_mv
 
 * A hold more than 50 mV off its rail voids the case, so its figure is not printed.
