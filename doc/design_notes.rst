@@ -122,3 +122,12 @@ Input noise
 The stretch goal of 150 nV/rtHz at 100 kHz is missed: 157 nV/rtHz at tt and
 181 nV/rtHz at ff_hot. The contributions of the devices have not been broken
 down yet. The stretch row gates nothing.
+
+Start-up case that never settles
+--------------------------------
+
+With the planted quad fault the outputs stay at the rail, the common mode
+never crosses its 10 mV band, and the settling measure found nothing, so the
+run gave no value instead of a failing figure. The deck now checks the
+common-mode error at the end of the window. A case that has not settled
+prints the whole window (58 us) as its settling time, which fails the row.
