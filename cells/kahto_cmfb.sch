@@ -13,6 +13,8 @@ C {iopin.sym} -400 200 0 0 {name=p5 lab=cmfb sim_pinnumber=5}
 C {iopin.sym} -400 240 0 0 {name=p6 lab=tail1 sim_pinnumber=6}
 C {iopin.sym} -400 280 0 0 {name=p7 lab=tail2 sim_pinnumber=7}
 C {iopin.sym} -400 320 0 0 {name=p8 lab=vbn sim_pinnumber=8}
+C {iopin.sym} -400 360 0 0 {name=p9 lab=vbp sim_pinnumber=9}
+C {iopin.sym} -400 400 0 0 {name=p10 lab=vbp_casc sim_pinnumber=10}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M7a_1 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=tail1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vbn}
@@ -97,57 +99,127 @@ C {lab_pin.sym} 880 660 0 0 {name=l54 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 920 690 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 660 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {DDA tail unit, same as M7a_1} 1020 640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 660 0 0 {name=M6a W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 660 0 0 {name=MIb_1 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1820 630 0 0 {name=l57 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1780 660 0 0 {name=l58 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 1820 690 0 0 {name=l59 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1780 660 0 0 {name=l58 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1820 690 0 0 {name=l59 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 1820 660 0 0 {name=l60 sig_type=std_logic lab=vdd}
-T {lvt diode in weak inversion at 700 nA holds sense near vdd - 0.5 V, far above the DDA tails} 1920 640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 660 0 0 {name=M6b W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+T {M2 unit at 200 nA, seven give the 1.4 uA fold source: 0.7 uA for M9b/c and 0.7 uA for M10} 1920 640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 660 0 0 {name=MIb_2 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 630 0 0 {name=l61 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2680 660 0 0 {name=l62 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 2680 660 0 0 {name=l62 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2720 690 0 0 {name=l63 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 2720 660 0 0 {name=l64 sig_type=std_logic lab=vdd}
-T {balances M6a so both halves of the quad see the same drain voltage} 2820 640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 880 0 0 {name=M8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+T {fold source unit, same as MIb_1} 2820 640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=MIb_3 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 850 0 0 {name=l65 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 880 0 0 {name=l66 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 20 910 0 0 {name=l67 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} -20 880 0 0 {name=l66 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 20 910 0 0 {name=l67 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 20 880 0 0 {name=l68 sig_type=std_logic lab=vdd}
-T {mirrors the sense current 1:1 into M10, same device as M6a} 120 860 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 880 0 0 {name=M10_1 W=0.5 L=6.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 920 850 0 0 {name=l69 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 880 880 0 0 {name=l70 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 920 910 0 0 {name=l71 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 880 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {sink unit as in M5a/b, two against three give K 1.5, keeps the cmfb gate area near 26 um2} 1020 860 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 880 0 0 {name=M10_2 W=0.5 L=6.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 1820 850 0 0 {name=l73 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 1780 880 0 0 {name=l74 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 1820 910 0 0 {name=l75 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1820 880 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {sink unit, same as M10_1} 1920 860 0 0 0.25 0.25 {}
-C {capa.sym} 0 1320 0 0 {name=Cw_cmfb m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1290 0 0 {name=l77 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 0 1350 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {cmfb strap to the sinks in kahto_fold} 60 1300 0 0 0.25 0.25 {}
-C {capa.sym} 900 1320 0 0 {name=Cw_sense m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 1290 0 0 {name=l79 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 900 1350 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {strap from the quad to M6a and M8} 960 1300 0 0 0.25 0.25 {}
-C {capa.sym} 1800 1320 0 0 {name=Cw_ref m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 1290 0 0 {name=l81 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 1800 1350 0 0 {name=l82 sig_type=std_logic lab=vss}
-T {strap from the quad to M6b} 1860 1300 0 0 0.25 0.25 {}
-C {capa.sym} 2700 1320 0 0 {name=Cw_tail1 m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2700 1290 0 0 {name=l83 sig_type=std_logic lab=tail1}
-C {lab_pin.sym} 2700 1350 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {strap from the quad to M7a} 2760 1300 0 0 0.25 0.25 {}
-C {capa.sym} 0 1540 0 0 {name=Cw_tail2 m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1510 0 0 {name=l85 sig_type=std_logic lab=tail2}
-C {lab_pin.sym} 0 1570 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {strap from the quad to M7b} 60 1520 0 0 0.25 0.25 {}
-C {capa.sym} 900 1540 0 0 {name=Cw_vbn m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 1510 0 0 {name=l87 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 900 1570 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {gate strap across the tail units} 960 1520 0 0 0.25 0.25 {}
+T {fold source unit, same as MIb_1} 120 860 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 880 0 0 {name=MIb_4 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 850 0 0 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 880 880 0 0 {name=l70 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 920 910 0 0 {name=l71 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 920 880 0 0 {name=l72 sig_type=std_logic lab=vdd}
+T {fold source unit, same as MIb_1} 1020 860 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 880 0 0 {name=MIb_5 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1820 850 0 0 {name=l73 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 880 0 0 {name=l74 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1820 910 0 0 {name=l75 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 1820 880 0 0 {name=l76 sig_type=std_logic lab=vdd}
+T {fold source unit, same as MIb_1} 1920 860 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 880 0 0 {name=MIb_6 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 850 0 0 {name=l77 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2680 880 0 0 {name=l78 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2720 910 0 0 {name=l79 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 2720 880 0 0 {name=l80 sig_type=std_logic lab=vdd}
+T {fold source unit, same as MIb_1} 2820 860 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MIb_7 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 1070 0 0 {name=l81 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1100 0 0 {name=l82 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 20 1130 0 0 {name=l83 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 20 1100 0 0 {name=l84 sig_type=std_logic lab=vdd}
+T {fold source unit, same as MIb_1} 120 1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1100 0 0 {name=M11 W=10.7 L=2 nf=1 ad=3.103 as=3.103 pd=21.98 ps=21.98 nrd=0.0271 nrs=0.0271 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {lab_pin.sym} 920 1070 0 0 {name=l85 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 880 1100 0 0 {name=l86 sig_type=std_logic lab=vbp_casc}
+C {lab_pin.sym} 920 1130 0 0 {name=l87 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 920 1100 0 0 {name=l88 sig_type=std_logic lab=vdd}
+T {lvt on vbp_casc at the W/L and current density of M4, so ref sits at the level of the folding nodes; L 2 keeps its gate off the cmfb pole} 1020 1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1100 0 0 {name=M10_1 W=0.5 L=6.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1820 1070 0 0 {name=l89 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 1780 1100 0 0 {name=l90 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 1820 1130 0 0 {name=l91 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 1100 0 0 {name=l92 sig_type=std_logic lab=vss}
+T {sink unit as in M5a/b, two against three give K 1.5, keeps the cmfb gate area near 26 um2} 1920 1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1100 0 0 {name=M10_2 W=0.5 L=6.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 1070 0 0 {name=l93 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 2680 1100 0 0 {name=l94 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 2720 1130 0 0 {name=l95 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 1100 0 0 {name=l96 sig_type=std_logic lab=vss}
+T {sink unit, same as M10_1} 2820 1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=MIs_1 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 1290 0 0 {name=l97 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1320 0 0 {name=l98 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 20 1350 0 0 {name=l99 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 20 1320 0 0 {name=l100 sig_type=std_logic lab=vdd}
+T {M2 unit, five give 1.0 uA: 0.7 uA for M9a/d and 0.3 uA through M12} 120 1300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1320 0 0 {name=MIs_2 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 1290 0 0 {name=l101 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 880 1320 0 0 {name=l102 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 920 1350 0 0 {name=l103 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 920 1320 0 0 {name=l104 sig_type=std_logic lab=vdd}
+T {balance source unit, same as MIs_1} 1020 1300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1320 0 0 {name=MIs_3 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1820 1290 0 0 {name=l105 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 1320 0 0 {name=l106 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1820 1350 0 0 {name=l107 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1820 1320 0 0 {name=l108 sig_type=std_logic lab=vdd}
+T {balance source unit, same as MIs_1} 1920 1300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 1320 0 0 {name=MIs_4 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 1290 0 0 {name=l109 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2680 1320 0 0 {name=l110 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2720 1350 0 0 {name=l111 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 2720 1320 0 0 {name=l112 sig_type=std_logic lab=vdd}
+T {balance source unit, same as MIs_1} 2820 1300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1540 0 0 {name=MIs_5 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 1510 0 0 {name=l113 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1540 0 0 {name=l114 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 20 1570 0 0 {name=l115 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 20 1540 0 0 {name=l116 sig_type=std_logic lab=vdd}
+T {balance source unit, same as MIs_1} 120 1520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1540 0 0 {name=M12 W=4.6 L=2 nf=1 ad=1.334 as=1.334 pd=9.78 ps=9.78 nrd=0.063 nrs=0.063 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {lab_pin.sym} 920 1510 0 0 {name=l117 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 880 1540 0 0 {name=l118 sig_type=std_logic lab=vbp_casc}
+C {lab_pin.sym} 920 1570 0 0 {name=l119 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 1540 0 0 {name=l120 sig_type=std_logic lab=vdd}
+T {lvt on vbp_casc at the density of M11 for 0.3 uA, so sense sits at the voltage of ref} 1020 1520 0 0 0.25 0.25 {}
+C {capa.sym} 0 1980 0 0 {name=Cw_cmfb m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 1950 0 0 {name=l121 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 0 2010 0 0 {name=l122 sig_type=std_logic lab=vss}
+T {cmfb strap to the sinks in kahto_fold} 60 1960 0 0 0.25 0.25 {}
+C {capa.sym} 900 1980 0 0 {name=Cw_sense m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 900 1950 0 0 {name=l123 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 900 2010 0 0 {name=l124 sig_type=std_logic lab=vss}
+T {strap from the quad to the balance source and M12} 960 1960 0 0 0.25 0.25 {}
+C {capa.sym} 1800 1980 0 0 {name=Cw_ref m=1 value=6f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1800 1950 0 0 {name=l125 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 1800 2010 0 0 {name=l126 sig_type=std_logic lab=vss}
+T {strap from the quad to the fold source and M11} 1860 1960 0 0 0.25 0.25 {}
+C {capa.sym} 2700 1980 0 0 {name=Cw_tail1 m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2700 1950 0 0 {name=l127 sig_type=std_logic lab=tail1}
+C {lab_pin.sym} 2700 2010 0 0 {name=l128 sig_type=std_logic lab=vss}
+T {strap from the quad to M7a} 2760 1960 0 0 0.25 0.25 {}
+C {capa.sym} 0 2200 0 0 {name=Cw_tail2 m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 2170 0 0 {name=l129 sig_type=std_logic lab=tail2}
+C {lab_pin.sym} 0 2230 0 0 {name=l130 sig_type=std_logic lab=vss}
+T {strap from the quad to M7b} 60 2180 0 0 0.25 0.25 {}
+C {capa.sym} 900 2200 0 0 {name=Cw_vbn m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 900 2170 0 0 {name=l131 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 900 2230 0 0 {name=l132 sig_type=std_logic lab=vss}
+T {gate strap across the tail units} 960 2180 0 0 0.25 0.25 {}
+C {capa.sym} 1800 2200 0 0 {name=Cw_vbp m=1 value=3f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1800 2170 0 0 {name=l133 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1800 2230 0 0 {name=l134 sig_type=std_logic lab=vss}
+T {gate strap across the source units} 1860 2180 0 0 0.25 0.25 {}
