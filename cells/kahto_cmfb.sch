@@ -99,43 +99,43 @@ C {lab_pin.sym} 880 660 0 0 {name=l54 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 920 690 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 660 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {DDA tail unit, same as M7a_1} 1020 640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 660 0 0 {name=MIb_1 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 660 0 0 {name=MIb_1 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1820 630 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 660 0 0 {name=l58 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1820 690 0 0 {name=l59 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 1820 660 0 0 {name=l60 sig_type=std_logic lab=vdd}
 T {M2 unit at 200 nA, seven give the 1.4 uA fold source: 0.7 uA for M9b/c and 0.7 uA for M10} 1920 640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 660 0 0 {name=MIb_2 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 660 0 0 {name=MIb_2 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 630 0 0 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2680 660 0 0 {name=l62 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2720 690 0 0 {name=l63 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 2720 660 0 0 {name=l64 sig_type=std_logic lab=vdd}
 T {fold source unit, same as MIb_1} 2820 640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=MIb_3 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=MIb_3 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 850 0 0 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 880 0 0 {name=l66 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 910 0 0 {name=l67 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 20 880 0 0 {name=l68 sig_type=std_logic lab=vdd}
 T {fold source unit, same as MIb_1} 120 860 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 880 0 0 {name=MIb_4 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 900 880 0 0 {name=MIb_4 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 920 850 0 0 {name=l69 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 880 0 0 {name=l70 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 920 910 0 0 {name=l71 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 920 880 0 0 {name=l72 sig_type=std_logic lab=vdd}
 T {fold source unit, same as MIb_1} 1020 860 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 880 0 0 {name=MIb_5 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 880 0 0 {name=MIb_5 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1820 850 0 0 {name=l73 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 880 0 0 {name=l74 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1820 910 0 0 {name=l75 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 1820 880 0 0 {name=l76 sig_type=std_logic lab=vdd}
 T {fold source unit, same as MIb_1} 1920 860 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 880 0 0 {name=MIb_6 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 880 0 0 {name=MIb_6 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 850 0 0 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2680 880 0 0 {name=l78 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2720 910 0 0 {name=l79 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 2720 880 0 0 {name=l80 sig_type=std_logic lab=vdd}
 T {fold source unit, same as MIb_1} 2820 860 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MIb_7 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MIb_7 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 1070 0 0 {name=l81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 1100 0 0 {name=l82 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 1130 0 0 {name=l83 sig_type=std_logic lab=ref}
@@ -159,31 +159,31 @@ C {lab_pin.sym} 2680 1100 0 0 {name=l94 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 2720 1130 0 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2720 1100 0 0 {name=l96 sig_type=std_logic lab=vss}
 T {sink unit, same as M10_1} 2820 1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=MIs_1 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=MIs_1 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 1290 0 0 {name=l97 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 1320 0 0 {name=l98 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 1350 0 0 {name=l99 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 20 1320 0 0 {name=l100 sig_type=std_logic lab=vdd}
 T {M2 unit, five give 1.0 uA: 0.7 uA for M9a/d and 0.3 uA through M12} 120 1300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1320 0 0 {name=MIs_2 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1320 0 0 {name=MIs_2 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 920 1290 0 0 {name=l101 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 1320 0 0 {name=l102 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 920 1350 0 0 {name=l103 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 920 1320 0 0 {name=l104 sig_type=std_logic lab=vdd}
 T {balance source unit, same as MIs_1} 1020 1300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1320 0 0 {name=MIs_3 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1320 0 0 {name=MIs_3 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1820 1290 0 0 {name=l105 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 1320 0 0 {name=l106 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1820 1350 0 0 {name=l107 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1820 1320 0 0 {name=l108 sig_type=std_logic lab=vdd}
 T {balance source unit, same as MIs_1} 1920 1300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 1320 0 0 {name=MIs_4 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 1320 0 0 {name=MIs_4 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 1290 0 0 {name=l109 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2680 1320 0 0 {name=l110 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2720 1350 0 0 {name=l111 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 2720 1320 0 0 {name=l112 sig_type=std_logic lab=vdd}
 T {balance source unit, same as MIs_1} 2820 1300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1540 0 0 {name=MIs_5 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1540 0 0 {name=MIs_5 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 1510 0 0 {name=l113 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 1540 0 0 {name=l114 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 1570 0 0 {name=l115 sig_type=std_logic lab=sense}

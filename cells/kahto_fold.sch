@@ -59,97 +59,97 @@ C {lab_pin.sym} 1780 220 0 0 {name=l26 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1820 250 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 220 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {tail unit, same as M0_1} 1920 200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 220 0 0 {name=M2a_1 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 220 0 0 {name=M2a_1 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 190 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2680 220 0 0 {name=l30 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2720 250 0 0 {name=l31 sig_type=std_logic lab=fold_n}
 C {lab_pin.sym} 2720 220 0 0 {name=l32 sig_type=std_logic lab=vdd}
 T {source unit: 200 nA at W/L 1/14 runs in strong inversion (gm2 about gm1), 98 um2 per side keeps its offset share near 1 mV} 2820 200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=M2a_2 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=M2a_2 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 410 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 440 0 0 {name=l34 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 470 0 0 {name=l35 sig_type=std_logic lab=fold_n}
 C {lab_pin.sym} 20 440 0 0 {name=l36 sig_type=std_logic lab=vdd}
 T {source unit, same as M2a_1} 120 420 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 440 0 0 {name=M2a_3 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 900 440 0 0 {name=M2a_3 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 920 410 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 440 0 0 {name=l38 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 920 470 0 0 {name=l39 sig_type=std_logic lab=fold_n}
 C {lab_pin.sym} 920 440 0 0 {name=l40 sig_type=std_logic lab=vdd}
 T {source unit, same as M2a_1} 1020 420 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 440 0 0 {name=M2a_4 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 440 0 0 {name=M2a_4 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1820 410 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 440 0 0 {name=l42 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1820 470 0 0 {name=l43 sig_type=std_logic lab=fold_n}
 C {lab_pin.sym} 1820 440 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {source unit, same as M2a_1} 1920 420 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 440 0 0 {name=M2a_5 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 440 0 0 {name=M2a_5 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 410 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2680 440 0 0 {name=l46 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2720 470 0 0 {name=l47 sig_type=std_logic lab=fold_n}
 C {lab_pin.sym} 2720 440 0 0 {name=l48 sig_type=std_logic lab=vdd}
 T {source unit, same as M2a_1} 2820 420 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=M2a_6 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=M2a_6 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 630 0 0 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 660 0 0 {name=l50 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 690 0 0 {name=l51 sig_type=std_logic lab=fold_n}
 C {lab_pin.sym} 20 660 0 0 {name=l52 sig_type=std_logic lab=vdd}
 T {source unit, same as M2a_1} 120 640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 660 0 0 {name=M2a_7 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 900 660 0 0 {name=M2a_7 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 920 630 0 0 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 660 0 0 {name=l54 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 920 690 0 0 {name=l55 sig_type=std_logic lab=fold_n}
 C {lab_pin.sym} 920 660 0 0 {name=l56 sig_type=std_logic lab=vdd}
 T {source unit, same as M2a_1} 1020 640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 660 0 0 {name=M2b_1 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 660 0 0 {name=M2b_1 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1820 630 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 660 0 0 {name=l58 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1820 690 0 0 {name=l59 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} 1820 660 0 0 {name=l60 sig_type=std_logic lab=vdd}
 T {source unit, same as M2a_1} 1920 640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 660 0 0 {name=M2b_2 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 660 0 0 {name=M2b_2 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 630 0 0 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2680 660 0 0 {name=l62 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2720 690 0 0 {name=l63 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} 2720 660 0 0 {name=l64 sig_type=std_logic lab=vdd}
 T {source unit, same as M2a_1} 2820 640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=M2b_3 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=M2b_3 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 850 0 0 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 880 0 0 {name=l66 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 910 0 0 {name=l67 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} 20 880 0 0 {name=l68 sig_type=std_logic lab=vdd}
 T {source unit, same as M2a_1} 120 860 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 880 0 0 {name=M2b_4 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 900 880 0 0 {name=M2b_4 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 920 850 0 0 {name=l69 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 880 0 0 {name=l70 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 920 910 0 0 {name=l71 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} 920 880 0 0 {name=l72 sig_type=std_logic lab=vdd}
 T {source unit, same as M2a_1} 1020 860 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 880 0 0 {name=M2b_5 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 880 0 0 {name=M2b_5 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1820 850 0 0 {name=l73 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 880 0 0 {name=l74 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1820 910 0 0 {name=l75 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} 1820 880 0 0 {name=l76 sig_type=std_logic lab=vdd}
 T {source unit, same as M2a_1} 1920 860 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 880 0 0 {name=M2b_6 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 880 0 0 {name=M2b_6 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 850 0 0 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2680 880 0 0 {name=l78 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2720 910 0 0 {name=l79 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} 2720 880 0 0 {name=l80 sig_type=std_logic lab=vdd}
 T {source unit, same as M2a_1} 2820 860 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=M2b_7 W=1 L=14 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=M2b_7 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 1070 0 0 {name=l81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 1100 0 0 {name=l82 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 1130 0 0 {name=l83 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} 20 1100 0 0 {name=l84 sig_type=std_logic lab=vdd}
 T {source unit, same as M2a_1} 120 1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1100 0 0 {name=M4a W=32 L=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1100 0 0 {name=M4a W=48 L=6 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {lab_pin.sym} 920 1070 0 0 {name=l85 sig_type=std_logic lab=fold_n}
 C {lab_pin.sym} 880 1100 0 0 {name=l86 sig_type=std_logic lab=vbp_casc}
 C {lab_pin.sym} 920 1130 0 0 {name=l87 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 920 1100 0 0 {name=l88 sig_type=std_logic lab=vdd}
 T {lvt so vbp_casc stays 0.45 V or more at ss_cold, W/L 8 keeps VSG near 0.6 V at 1.05 uA, L 4 for gm4 r_o4 near 200 while the phase margin stays above 80 deg} 1020 1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1100 0 0 {name=M4b W=32 L=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.0091 nrs=0.0091 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1100 0 0 {name=M4b W=48 L=6 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {lab_pin.sym} 1820 1070 0 0 {name=l89 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} 1780 1100 0 0 {name=l90 sig_type=std_logic lab=vbp_casc}
 C {lab_pin.sym} 1820 1130 0 0 {name=l91 sig_type=std_logic lab=outp}
