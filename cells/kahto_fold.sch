@@ -155,13 +155,13 @@ C {lab_pin.sym} 1780 1100 0 0 {name=l90 sig_type=std_logic lab=vbp_casc}
 C {lab_pin.sym} 1820 1130 0 0 {name=l91 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1820 1100 0 0 {name=l92 sig_type=std_logic lab=vdd}
 T {same as M4a} 1920 1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1100 0 0 {name=M3a W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1100 0 0 {name=M3a W=12 L=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 1070 0 0 {name=l93 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2680 1100 0 0 {name=l94 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 2720 1130 0 0 {name=l95 sig_type=std_logic lab=sink_n}
 C {lab_pin.sym} 2720 1100 0 0 {name=l96 sig_type=std_logic lab=vss}
 T {W/L 4 keeps VGS low at 1.05 uA so the output swings down to about 0.45 V, L 4 for gm3 r_o3 near 250} 2820 1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=M3b W=16 L=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=M3b W=12 L=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 1290 0 0 {name=l97 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 1320 0 0 {name=l98 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 20 1350 0 0 {name=l99 sig_type=std_logic lab=sink_p}

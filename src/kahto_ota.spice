@@ -10,7 +10,7 @@ xfold vdd vss fold_n fold_p outn outp tail cmfb vbn vbp vbn_casc vbp_casc kahto_
 
 * common-mode feedback
 xquad outp outn vcm sense ref tail1 tail2 vss kahto_cmfb_quad
-xcmfb vdd vss sense ref cmfb tail1 tail2 vbn vbp vbp_casc kahto_cmfb
+xcmfb vdd vss sense ref cmfb tail1 tail2 vbn vbp vbp_casc vbn_casc kahto_cmfb
 
 * offset trim
 xtrim vdd vss fold_n fold_p trim_sign trim4 trim3 trim2 trim1 trim0 vbn_dac vbn_casc kahto_trim
