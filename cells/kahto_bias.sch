@@ -104,216 +104,222 @@ C {lab_pin.sym} 1820 690 0 0 {name=l59 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1820 660 0 0 {name=l60 sig_type=std_logic lab=vdd}
 T {lvt cascode at the current density of M4 (600 nA at W/L 4.5), so the diode units sit at the V_SD of M2} 1920 640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 660 0 0 {name=Mp_sink_1 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 2720 630 0 0 {name=l61 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2720 630 0 0 {name=l61 sig_type=std_logic lab=vbp_sink}
 C {lab_pin.sym} 2680 660 0 0 {name=l62 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2720 690 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2720 660 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {bias unit, 100 nA into the vbp diode} 2820 640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=Mp_sink_2 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 20 850 0 0 {name=l65 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 20 850 0 0 {name=l65 sig_type=std_logic lab=vbp_sink}
 C {lab_pin.sym} -20 880 0 0 {name=l66 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 910 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 880 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {bias unit, same as Mp_sink_1} 120 860 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 880 0 0 {name=Mp_sink_3 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 920 850 0 0 {name=l69 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 920 850 0 0 {name=l69 sig_type=std_logic lab=vbp_sink}
 C {lab_pin.sym} 880 880 0 0 {name=l70 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 920 910 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 880 0 0 {name=l72 sig_type=std_logic lab=vss}
 T {bias unit, same as Mp_sink_1} 1020 860 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 880 0 0 {name=Mp_sink_4 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 1820 850 0 0 {name=l73 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1820 850 0 0 {name=l73 sig_type=std_logic lab=vbp_sink}
 C {lab_pin.sym} 1780 880 0 0 {name=l74 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1820 910 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 880 0 0 {name=l76 sig_type=std_logic lab=vss}
 T {bias unit, same as Mp_sink_1} 1920 860 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 880 0 0 {name=Mp_sink_5 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 2720 850 0 0 {name=l77 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2720 850 0 0 {name=l77 sig_type=std_logic lab=vbp_sink}
 C {lab_pin.sym} 2680 880 0 0 {name=l78 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2720 910 0 0 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2720 880 0 0 {name=l80 sig_type=std_logic lab=vss}
 T {bias unit, same as Mp_sink_1} 2820 860 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=Mp_sink_6 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 20 1070 0 0 {name=l81 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 20 1070 0 0 {name=l81 sig_type=std_logic lab=vbp_sink}
 C {lab_pin.sym} -20 1100 0 0 {name=l82 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 1130 0 0 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1100 0 0 {name=l84 sig_type=std_logic lab=vss}
 T {bias unit, same as Mp_sink_1} 120 1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1100 0 0 {name=Mpl_source W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 920 1070 0 0 {name=l85 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 880 1100 0 0 {name=l86 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 920 1130 0 0 {name=l87 sig_type=std_logic lab=pc_level}
-C {lab_pin.sym} 920 1100 0 0 {name=l88 sig_type=std_logic lab=vdd}
-T {M2 unit replica, 200 nA at exactly the V_SD that M2 gets} 1020 1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1100 0 0 {name=Mpl_follower W=48 L=2 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 1820 1070 0 0 {name=l89 sig_type=std_logic lab=pc_level}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1100 0 0 {name=Mp_sink_casc W=40 L=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.0072 nrs=0.0072 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
+C {lab_pin.sym} 920 1070 0 0 {name=l85 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 880 1100 0 0 {name=l86 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 920 1130 0 0 {name=l87 sig_type=std_logic lab=vbp_sink}
+C {lab_pin.sym} 920 1100 0 0 {name=l88 sig_type=std_logic lab=vss}
+T {wide lvt cascode on vbn: its VGS at 600 nA sits near 0.18 V below that of a bias unit, so the sinks keep their V_DS whatever vdd does} 1020 1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1100 0 0 {name=Mpl_source W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1820 1070 0 0 {name=l89 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 1100 0 0 {name=l90 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1820 1130 0 0 {name=l91 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1820 1100 0 0 {name=l92 sig_type=std_logic lab=pc_level}
-T {follower on vbp in weak inversion at 100 nA: its VSG sits below that of the vbp diode by V_DSsat2 plus about 0.12 V, which sets pc_level; body on its source so both thresholds track} 1920 1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 1100 0 0 {name=Mpc_diode W=4.5 L=6 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0.0644 nrs=0.0644 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {lab_pin.sym} 1820 1130 0 0 {name=l91 sig_type=std_logic lab=pc_level}
+C {lab_pin.sym} 1820 1100 0 0 {name=l92 sig_type=std_logic lab=vdd}
+T {M2 unit replica, 200 nA at exactly the V_SD that M2 gets} 1920 1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 1100 0 0 {name=Mpl_follower W=48 L=2 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 1070 0 0 {name=l93 sig_type=std_logic lab=pc_level}
-C {lab_pin.sym} 2680 1100 0 0 {name=l94 sig_type=std_logic lab=vbp_casc}
-C {lab_pin.sym} 2720 1130 0 0 {name=l95 sig_type=std_logic lab=vbp_casc}
-C {lab_pin.sym} 2720 1100 0 0 {name=l96 sig_type=std_logic lab=vdd}
-T {lvt diode at the current density of M4 (100 nA at W/L 0.75), so M4 puts the folding nodes at pc_level} 2820 1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=Mpc_sink W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 20 1290 0 0 {name=l97 sig_type=std_logic lab=vbp_casc}
-C {lab_pin.sym} -20 1320 0 0 {name=l98 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 1350 0 0 {name=l99 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1320 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {bias unit, 100 nA into the vbp_casc diode} 120 1300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1320 0 0 {name=Mnc_1 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 920 1290 0 0 {name=l101 sig_type=std_logic lab=vbn_casc}
-C {lab_pin.sym} 880 1320 0 0 {name=l102 sig_type=std_logic lab=vbn_casc}
-C {lab_pin.sym} 920 1350 0 0 {name=l103 sig_type=std_logic lab=nc_1}
+C {lab_pin.sym} 2680 1100 0 0 {name=l94 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2720 1130 0 0 {name=l95 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 1100 0 0 {name=l96 sig_type=std_logic lab=pc_level}
+T {follower on vbp in weak inversion at 100 nA: its VSG sits below that of the vbp diode by V_DSsat2 plus about 0.12 V, which sets pc_level; body on its source so both thresholds track} 2820 1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1320 0 0 {name=Mpc_diode W=4.5 L=6 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0.0644 nrs=0.0644 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {lab_pin.sym} 20 1290 0 0 {name=l97 sig_type=std_logic lab=pc_level}
+C {lab_pin.sym} -20 1320 0 0 {name=l98 sig_type=std_logic lab=vbp_casc}
+C {lab_pin.sym} 20 1350 0 0 {name=l99 sig_type=std_logic lab=vbp_casc}
+C {lab_pin.sym} 20 1320 0 0 {name=l100 sig_type=std_logic lab=vdd}
+T {lvt diode at the current density of M4 (100 nA at W/L 0.75), so M4 puts the folding nodes at pc_level} 120 1300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1320 0 0 {name=Mpc_sink W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 1290 0 0 {name=l101 sig_type=std_logic lab=vbp_casc}
+C {lab_pin.sym} 880 1320 0 0 {name=l102 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 920 1350 0 0 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 1320 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {top of a W 0.42 L 40 diode: at 200 nA it sets vbn_casc so M5a/b keep about 0.17 V over their V_DSsat under M3, for r_o5} 1020 1300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1320 0 0 {name=Mnc_2 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 1820 1290 0 0 {name=l105 sig_type=std_logic lab=nc_1}
+T {bias unit, 100 nA into the vbp_casc diode} 1020 1300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1320 0 0 {name=Mnc_1 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1820 1290 0 0 {name=l105 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 1780 1320 0 0 {name=l106 sig_type=std_logic lab=vbn_casc}
-C {lab_pin.sym} 1820 1350 0 0 {name=l107 sig_type=std_logic lab=nc_2}
+C {lab_pin.sym} 1820 1350 0 0 {name=l107 sig_type=std_logic lab=nc_1}
 C {lab_pin.sym} 1820 1320 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {vbn_casc diode, four L 10 devices in series because the L 20 bin fails at ss} 1920 1300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1320 0 0 {name=Mnc_3 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 2720 1290 0 0 {name=l109 sig_type=std_logic lab=nc_2}
+T {top of a W 0.42 L 40 diode: at 200 nA it sets vbn_casc so M5a/b keep about 0.17 V over their V_DSsat under M3, for r_o5} 1920 1300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1320 0 0 {name=Mnc_2 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 1290 0 0 {name=l109 sig_type=std_logic lab=nc_1}
 C {lab_pin.sym} 2680 1320 0 0 {name=l110 sig_type=std_logic lab=vbn_casc}
-C {lab_pin.sym} 2720 1350 0 0 {name=l111 sig_type=std_logic lab=nc_3}
+C {lab_pin.sym} 2720 1350 0 0 {name=l111 sig_type=std_logic lab=nc_2}
 C {lab_pin.sym} 2720 1320 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {vbn_casc diode, series device} 2820 1300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1540 0 0 {name=Mnc_4 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 20 1510 0 0 {name=l113 sig_type=std_logic lab=nc_3}
+T {vbn_casc diode, four L 10 devices in series because the L 20 bin fails at ss} 2820 1300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1540 0 0 {name=Mnc_3 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 1510 0 0 {name=l113 sig_type=std_logic lab=nc_2}
 C {lab_pin.sym} -20 1540 0 0 {name=l114 sig_type=std_logic lab=vbn_casc}
-C {lab_pin.sym} 20 1570 0 0 {name=l115 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1570 0 0 {name=l115 sig_type=std_logic lab=nc_3}
 C {lab_pin.sym} 20 1540 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {vbn_casc diode, bottom device} 120 1520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1540 0 0 {name=Mnc_source W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 920 1510 0 0 {name=l117 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 880 1540 0 0 {name=l118 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 920 1570 0 0 {name=l119 sig_type=std_logic lab=vbn_casc}
-C {lab_pin.sym} 920 1540 0 0 {name=l120 sig_type=std_logic lab=vdd}
-T {M2 unit, 200 nA into the vbn_casc diode} 1020 1520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1540 0 0 {name=Mds_1 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 1820 1510 0 0 {name=l121 sig_type=std_logic lab=dac_mirror}
-C {lab_pin.sym} 1780 1540 0 0 {name=l122 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1820 1570 0 0 {name=l123 sig_type=std_logic lab=dac_s3}
-C {lab_pin.sym} 1820 1540 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {bias unit in a series stack of four, about 28 nA, so the LSB is counted in units only} 1920 1520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1540 0 0 {name=Mds_2 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 2720 1510 0 0 {name=l125 sig_type=std_logic lab=dac_s3}
+T {vbn_casc diode, series device} 120 1520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1540 0 0 {name=Mnc_4 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 1510 0 0 {name=l117 sig_type=std_logic lab=nc_3}
+C {lab_pin.sym} 880 1540 0 0 {name=l118 sig_type=std_logic lab=vbn_casc}
+C {lab_pin.sym} 920 1570 0 0 {name=l119 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 1540 0 0 {name=l120 sig_type=std_logic lab=vss}
+T {vbn_casc diode, bottom device} 1020 1520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1540 0 0 {name=Mnc_source W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1820 1510 0 0 {name=l121 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 1540 0 0 {name=l122 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1820 1570 0 0 {name=l123 sig_type=std_logic lab=vbn_casc}
+C {lab_pin.sym} 1820 1540 0 0 {name=l124 sig_type=std_logic lab=vdd}
+T {M2 unit, 200 nA into the vbn_casc diode} 1920 1520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1540 0 0 {name=Mds_1 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 1510 0 0 {name=l125 sig_type=std_logic lab=dac_mirror}
 C {lab_pin.sym} 2680 1540 0 0 {name=l126 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2720 1570 0 0 {name=l127 sig_type=std_logic lab=dac_s2}
+C {lab_pin.sym} 2720 1570 0 0 {name=l127 sig_type=std_logic lab=dac_s3}
 C {lab_pin.sym} 2720 1540 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {bias unit, series stack} 2820 1520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=Mds_3 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 20 1730 0 0 {name=l129 sig_type=std_logic lab=dac_s2}
+T {bias unit in a series stack of four, about 28 nA, so the LSB is counted in units only} 2820 1520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=Mds_2 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 1730 0 0 {name=l129 sig_type=std_logic lab=dac_s3}
 C {lab_pin.sym} -20 1760 0 0 {name=l130 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 1790 0 0 {name=l131 sig_type=std_logic lab=dac_s1}
+C {lab_pin.sym} 20 1790 0 0 {name=l131 sig_type=std_logic lab=dac_s2}
 C {lab_pin.sym} 20 1760 0 0 {name=l132 sig_type=std_logic lab=vss}
 T {bias unit, series stack} 120 1740 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1760 0 0 {name=Mds_4 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 920 1730 0 0 {name=l133 sig_type=std_logic lab=dac_s1}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1760 0 0 {name=Mds_3 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 1730 0 0 {name=l133 sig_type=std_logic lab=dac_s2}
 C {lab_pin.sym} 880 1760 0 0 {name=l134 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 920 1790 0 0 {name=l135 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 1790 0 0 {name=l135 sig_type=std_logic lab=dac_s1}
 C {lab_pin.sym} 920 1760 0 0 {name=l136 sig_type=std_logic lab=vss}
 T {bias unit, series stack} 1020 1740 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1760 0 0 {name=Mdm_diode W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
-C {lab_pin.sym} 1820 1730 0 0 {name=l137 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1780 1760 0 0 {name=l138 sig_type=std_logic lab=dac_mirror}
-C {lab_pin.sym} 1820 1790 0 0 {name=l139 sig_type=std_logic lab=dac_mirror}
-C {lab_pin.sym} 1820 1760 0 0 {name=l140 sig_type=std_logic lab=vdd}
-T {1:1 PMOS mirror, lvt for headroom over the stack at ss_cold, 16 um2 for matching} 1920 1740 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 1760 0 0 {name=Mdm_out W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1760 0 0 {name=Mds_4 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1820 1730 0 0 {name=l137 sig_type=std_logic lab=dac_s1}
+C {lab_pin.sym} 1780 1760 0 0 {name=l138 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1820 1790 0 0 {name=l139 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 1760 0 0 {name=l140 sig_type=std_logic lab=vss}
+T {bias unit, series stack} 1920 1740 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 1760 0 0 {name=Mdm_diode W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 1730 0 0 {name=l141 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2680 1760 0 0 {name=l142 sig_type=std_logic lab=dac_mirror}
-C {lab_pin.sym} 2720 1790 0 0 {name=l143 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 2720 1790 0 0 {name=l143 sig_type=std_logic lab=dac_mirror}
 C {lab_pin.sym} 2720 1760 0 0 {name=l144 sig_type=std_logic lab=vdd}
-T {1:1 PMOS mirror output into the DAC diode} 2820 1740 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1980 0 0 {name=Mdac_1 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 20 1950 0 0 {name=l145 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} -20 1980 0 0 {name=l146 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 20 2010 0 0 {name=l147 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1980 0 0 {name=l148 sig_type=std_logic lab=vss}
-T {bias unit as DAC diode: ten units share the stack current so each DAC unit sinks one LSB of about 2.8 nA} 120 1960 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1980 0 0 {name=Mdac_2 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {1:1 PMOS mirror, lvt for headroom over the stack at ss_cold, 16 um2 for matching} 2820 1740 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1980 0 0 {name=Mdm_out W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {lab_pin.sym} 20 1950 0 0 {name=l145 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1980 0 0 {name=l146 sig_type=std_logic lab=dac_mirror}
+C {lab_pin.sym} 20 2010 0 0 {name=l147 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 20 1980 0 0 {name=l148 sig_type=std_logic lab=vdd}
+T {1:1 PMOS mirror output into the DAC diode} 120 1960 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1980 0 0 {name=Mdac_1 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 920 1950 0 0 {name=l149 sig_type=std_logic lab=vbn_dac}
 C {lab_pin.sym} 880 1980 0 0 {name=l150 sig_type=std_logic lab=vbn_dac}
 C {lab_pin.sym} 920 2010 0 0 {name=l151 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 1980 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {bias unit, same as Mdac_1} 1020 1960 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1980 0 0 {name=Mdac_3 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {bias unit as DAC diode: ten units share the stack current so each DAC unit sinks one LSB of about 2.8 nA} 1020 1960 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1980 0 0 {name=Mdac_2 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1820 1950 0 0 {name=l153 sig_type=std_logic lab=vbn_dac}
 C {lab_pin.sym} 1780 1980 0 0 {name=l154 sig_type=std_logic lab=vbn_dac}
 C {lab_pin.sym} 1820 2010 0 0 {name=l155 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 1980 0 0 {name=l156 sig_type=std_logic lab=vss}
 T {bias unit, same as Mdac_1} 1920 1960 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1980 0 0 {name=Mdac_4 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1980 0 0 {name=Mdac_3 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 1950 0 0 {name=l157 sig_type=std_logic lab=vbn_dac}
 C {lab_pin.sym} 2680 1980 0 0 {name=l158 sig_type=std_logic lab=vbn_dac}
 C {lab_pin.sym} 2720 2010 0 0 {name=l159 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2720 1980 0 0 {name=l160 sig_type=std_logic lab=vss}
 T {bias unit, same as Mdac_1} 2820 1960 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=Mdac_5 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=Mdac_4 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 2170 0 0 {name=l161 sig_type=std_logic lab=vbn_dac}
 C {lab_pin.sym} -20 2200 0 0 {name=l162 sig_type=std_logic lab=vbn_dac}
 C {lab_pin.sym} 20 2230 0 0 {name=l163 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2200 0 0 {name=l164 sig_type=std_logic lab=vss}
 T {bias unit, same as Mdac_1} 120 2180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2200 0 0 {name=Mdac_6 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2200 0 0 {name=Mdac_5 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 920 2170 0 0 {name=l165 sig_type=std_logic lab=vbn_dac}
 C {lab_pin.sym} 880 2200 0 0 {name=l166 sig_type=std_logic lab=vbn_dac}
 C {lab_pin.sym} 920 2230 0 0 {name=l167 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 2200 0 0 {name=l168 sig_type=std_logic lab=vss}
 T {bias unit, same as Mdac_1} 1020 2180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 2200 0 0 {name=Mdac_7 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2200 0 0 {name=Mdac_6 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1820 2170 0 0 {name=l169 sig_type=std_logic lab=vbn_dac}
 C {lab_pin.sym} 1780 2200 0 0 {name=l170 sig_type=std_logic lab=vbn_dac}
 C {lab_pin.sym} 1820 2230 0 0 {name=l171 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 2200 0 0 {name=l172 sig_type=std_logic lab=vss}
 T {bias unit, same as Mdac_1} 1920 2180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 2200 0 0 {name=Mdac_8 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 2200 0 0 {name=Mdac_7 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 2170 0 0 {name=l173 sig_type=std_logic lab=vbn_dac}
 C {lab_pin.sym} 2680 2200 0 0 {name=l174 sig_type=std_logic lab=vbn_dac}
 C {lab_pin.sym} 2720 2230 0 0 {name=l175 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2720 2200 0 0 {name=l176 sig_type=std_logic lab=vss}
 T {bias unit, same as Mdac_1} 2820 2180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2420 0 0 {name=Mdac_9 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2420 0 0 {name=Mdac_8 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 2390 0 0 {name=l177 sig_type=std_logic lab=vbn_dac}
 C {lab_pin.sym} -20 2420 0 0 {name=l178 sig_type=std_logic lab=vbn_dac}
 C {lab_pin.sym} 20 2450 0 0 {name=l179 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2420 0 0 {name=l180 sig_type=std_logic lab=vss}
 T {bias unit, same as Mdac_1} 120 2400 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2420 0 0 {name=Mdac_10 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2420 0 0 {name=Mdac_9 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 920 2390 0 0 {name=l181 sig_type=std_logic lab=vbn_dac}
 C {lab_pin.sym} 880 2420 0 0 {name=l182 sig_type=std_logic lab=vbn_dac}
 C {lab_pin.sym} 920 2450 0 0 {name=l183 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 2420 0 0 {name=l184 sig_type=std_logic lab=vss}
 T {bias unit, same as Mdac_1} 1020 2400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2420 0 0 {name=Mdac_10 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1820 2390 0 0 {name=l185 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 1780 2420 0 0 {name=l186 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 1820 2450 0 0 {name=l187 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 2420 0 0 {name=l188 sig_type=std_logic lab=vss}
+T {bias unit, same as Mdac_1} 1920 2400 0 0 0.25 0.25 {}
 C {capa.sym} 0 2860 0 0 {name=Cw_iref m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 2830 0 0 {name=l185 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 0 2890 0 0 {name=l186 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 2830 0 0 {name=l189 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 0 2890 0 0 {name=l190 sig_type=std_logic lab=vss}
 T {strap from the pin to the reference diode} 60 2840 0 0 0.25 0.25 {}
 C {capa.sym} 900 2860 0 0 {name=Cw_vbn m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 2830 0 0 {name=l187 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 900 2890 0 0 {name=l188 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 2830 0 0 {name=l191 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 900 2890 0 0 {name=l192 sig_type=std_logic lab=vss}
 T {bias line to the tail, DDA tail and bias units across the macro} 960 2840 0 0 0.25 0.25 {}
 C {capa.sym} 1800 2860 0 0 {name=Cw_vbp m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 2830 0 0 {name=l189 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1800 2890 0 0 {name=l190 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1800 2830 0 0 {name=l193 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1800 2890 0 0 {name=l194 sig_type=std_logic lab=vss}
 T {bias line to the source units and the vbn_casc source} 1860 2840 0 0 0.25 0.25 {}
 C {capa.sym} 2700 2860 0 0 {name=Cw_vbn_casc m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2700 2830 0 0 {name=l191 sig_type=std_logic lab=vbn_casc}
-C {lab_pin.sym} 2700 2890 0 0 {name=l192 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2700 2830 0 0 {name=l195 sig_type=std_logic lab=vbn_casc}
+C {lab_pin.sym} 2700 2890 0 0 {name=l196 sig_type=std_logic lab=vss}
 T {bias line to M3a/b and the trim cascode gate drivers} 2760 2840 0 0 0.25 0.25 {}
 C {capa.sym} 0 3080 0 0 {name=Cw_vbp_casc m=1 value=8f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 3050 0 0 {name=l193 sig_type=std_logic lab=vbp_casc}
-C {lab_pin.sym} 0 3110 0 0 {name=l194 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 3050 0 0 {name=l197 sig_type=std_logic lab=vbp_casc}
+C {lab_pin.sym} 0 3110 0 0 {name=l198 sig_type=std_logic lab=vss}
 T {bias line to M4a/b} 60 3060 0 0 0.25 0.25 {}
 C {capa.sym} 900 3080 0 0 {name=Cw_vbn_dac m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 3050 0 0 {name=l195 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 900 3110 0 0 {name=l196 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 3050 0 0 {name=l199 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 900 3110 0 0 {name=l200 sig_type=std_logic lab=vss}
 T {bias line to the 31 DAC units} 960 3060 0 0 0.25 0.25 {}
 C {capa.sym} 1800 3080 0 0 {name=Cw_dac_mirror m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 3050 0 0 {name=l197 sig_type=std_logic lab=dac_mirror}
-C {lab_pin.sym} 1800 3110 0 0 {name=l198 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1800 3050 0 0 {name=l201 sig_type=std_logic lab=dac_mirror}
+C {lab_pin.sym} 1800 3110 0 0 {name=l202 sig_type=std_logic lab=vss}
 T {short strap inside the DAC reference} 1860 3060 0 0 0.25 0.25 {}
