@@ -30,7 +30,7 @@ cinn sign inn 1
 
 .control
 set units=degrees
-save outp outn inp inn vdd xdut.fold_n xdut.fold_p xdut.sense xdut.ref xdut.tail1 xdut.tail2 @m.xdut.xfold.xm2a_1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xfold.xm2b_1.msky130_fd_pr__pfet_01v8[vdsat]
+save outp outn inp inn vdd xdut.sense xdut.ref xdut.tail1 xdut.tail2
 op
 
 * headroom from the operating point
@@ -38,11 +38,29 @@ op
 let drain_low = (v(xdut.sense) + v(xdut.ref) - abs(v(xdut.sense) - v(xdut.ref))) / 2
 let tail_high = (v(xdut.tail1) + v(xdut.tail2) + abs(v(xdut.tail1) - v(xdut.tail2))) / 2
 let m9_margin_v = drain_low - tail_high
-let m2a_margin = v(vdd) - v(xdut.fold_n) - abs(@m.xdut.xfold.xm2a_1.msky130_fd_pr__pfet_01v8[vdsat])
-let m2b_margin = v(vdd) - v(xdut.fold_p) - abs(@m.xdut.xfold.xm2b_1.msky130_fd_pr__pfet_01v8[vdsat])
-let m2_margin_v = (m2a_margin + m2b_margin - abs(m2a_margin - m2b_margin)) / 2
 let out_cm_v = (v(outp) + v(outn)) / 2
-print m9_margin_v m2_margin_v out_cm_v
+print m9_margin_v out_cm_v
+
+* device operating points for the post script
+* ngspice reports vds and vdsat of a PMOS as magnitudes, as for an NMOS,
+* and a device reversed by its bias shows a negative vds.
+print v(xdut.sense) v(xdut.ref)
+print @m.xdut.xpair.xm1a_1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpair.xm1a_1.msky130_fd_pr__nfet_01v8[vdsat]
+print @m.xdut.xpair.xm1b_1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpair.xm1b_1.msky130_fd_pr__nfet_01v8[vdsat]
+print @m.xdut.xfold.xm2a_1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xfold.xm2a_1.msky130_fd_pr__pfet_01v8[vdsat]
+print @m.xdut.xfold.xm2b_1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xfold.xm2b_1.msky130_fd_pr__pfet_01v8[vdsat]
+print @m.xdut.xfold.xm3a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xfold.xm3a.msky130_fd_pr__nfet_01v8[vdsat]
+print @m.xdut.xfold.xm3b.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xfold.xm3b.msky130_fd_pr__nfet_01v8[vdsat]
+print @m.xdut.xfold.xm4a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xfold.xm4a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+print @m.xdut.xfold.xm4b.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xfold.xm4b.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+print @m.xdut.xfold.xm5a_1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xfold.xm5a_1.msky130_fd_pr__nfet_01v8[vdsat]
+print @m.xdut.xfold.xm5b_1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xfold.xm5b_1.msky130_fd_pr__nfet_01v8[vdsat]
+print @m.xdut.xquad.xm9a_1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xquad.xm9a_1.msky130_fd_pr__nfet_01v8[vdsat]
+print @m.xdut.xquad.xm9b_1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xquad.xm9b_1.msky130_fd_pr__nfet_01v8[vdsat]
+print @m.xdut.xquad.xm9c_1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xquad.xm9c_1.msky130_fd_pr__nfet_01v8[vdsat]
+print @m.xdut.xquad.xm9d_1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xquad.xm9d_1.msky130_fd_pr__nfet_01v8[vdsat]
+print @m.xdut.xcmfb.xmib_1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcmfb.xmib_1.msky130_fd_pr__pfet_01v8[vdsat]
+print @m.xdut.xcmfb.xm11.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcmfb.xm11.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * open-loop differential response
 ac dec 40 1 1e9

@@ -41,7 +41,7 @@ C1 and C2.
      - vbp_casc comes from a long lvt diode whose source-gate voltage sits
        about 0.45 V above that of M4, so M2 keeps more than 0.15 V over its
        V_DSsat. Cascodes are long (M4 L 4, M3 L 4).
-     - ``ac`` prints ``m2_margin_v`` at every corner
+     - ``ac`` prints ``m2a_margin_v`` and ``m2b_margin_v`` at every corner
    * - R4
      - A start-up bench that ramps vdd from 0 V cannot start the outputs at
        vdd, so the high case repeats the low one.

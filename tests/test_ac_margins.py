@@ -1,0 +1,204 @@
+# Saturation margin tests
+
+import importlib.util
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "benches" / "ac_margins.py"
+CASE = Path(__file__).resolve().parent / "cases" / "ac_margins_run.log"
+FIGURE_LINE = re.compile(r"([a-z0-9_]+) = ([-+]?\d+(?:\.\d+)?(?:e[-+]?\d+)?)")
+
+# margins of the case log, V_DS - V_DSsat of each device
+EXPECTED = {
+    "m1a_margin_v": 0.95, "m1b_margin_v": 0.93, "m2a_margin_v": 0.18, "m2b_margin_v": 0.19,
+    "m3a_margin_v": 0.48, "m3b_margin_v": 0.46, "m4a_margin_v": 0.38, "m4b_margin_v": 0.39,
+    "m5a_margin_v": 0.16, "m5b_margin_v": 0.17, "m9a_margin_v": 0.953, "m9b_margin_v": 0.973,
+    "m9c_margin_v": 0.983, "m9d_margin_v": 0.943, "ib_margin_v": 0.14, "m11_margin_v": 0.525,
+    "sense_less_ref_v": -0.06, "margin_worst_v": 0.14,
+}
+
+specification = importlib.util.spec_from_file_location("ac_margins", SCRIPT)
+ac_margins = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(ac_margins)
+
+
+def device_vector(name, quantity):
+    instance, model = {device: (path, kind) for device, path, kind in ac_margins.DEVICES}[name]
+    return ac_margins.vector(instance, model, quantity)
+
+
+def edited(replace=None, drop=None, add=None):
+    """The case log with printed vectors given new value texts, one dropped, or one line added."""
+    replace = replace or {}
+    lines = []
+    for line in CASE.read_text().splitlines():
+        name = line.partition(" = ")[0]
+        if name == drop:
+            continue
+        if name in replace:
+            line = f"{name} = {replace[name]}"
+        lines.append(line)
+    if add:
+        lines.append(add)
+    return "\n".join(lines) + "\n"
+
+
+def run_script(*arguments, environment=None):
+    if environment is None:
+        environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    done = subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    print(done.stderr)
+    return done
+
+
+# Known answer
+
+def test_case_log_gives_known_margins():
+    print("computing the margins of the case log")
+    result = ac_margins.figures(CASE.read_text())
+    assert list(result) == list(EXPECTED)
+    for name, value in EXPECTED.items():
+        assert result[name] == pytest.approx(value, abs=1e-9), name
+
+
+def test_script_prints_only_figures():
+    print("running the margin script on the case log")
+    done = run_script(CASE)
+    assert done.returncode == 0
+    printed = {}
+    for line in done.stdout.splitlines():
+        match = FIGURE_LINE.fullmatch(line)
+        assert match, f"stdout holds a line that is not a figure: {line!r}"
+        printed[match[1]] = float(match[2])
+    assert printed == pytest.approx(EXPECTED, abs=1e-6)
+    assert "worst margin 0.1400 V at ib (xcmfb.xmib_1)" in done.stderr
+
+
+def test_script_reads_run_log_from_signoff_dir(tmp_path):
+    print("running the margin script in a run folder")
+    (tmp_path / "run.log").write_text(CASE.read_text())
+    done = run_script(environment=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode == 0
+    assert "margin_worst_v = 0.14" in done.stdout
+
+
+# Worst and sign
+
+@pytest.mark.parametrize("low, high", [("m2a", "m5b"), ("m5b", "m2a"), ("m1a", "m11"), ("m11", "m1a")])
+def test_worst_takes_smallest_in_either_order(low, high):
+    print(f"worst of {low} at 0.05 V and {high} at 0.08 V")
+    margins = {name: 0.5 for name, _, _ in ac_margins.DEVICES}
+    margins[low] = 0.05
+    margins[high] = 0.08
+    assert ac_margins.worst(margins) == (low, 0.05)
+
+
+def test_worst_is_negative_for_linear_region():
+    print("worst of a set with a device out of saturation")
+    margins = {"m1a": 0.3, "m3b": -0.02, "m4a": 0.01}
+    assert ac_margins.worst(margins) == ("m3b", -0.02)
+
+
+@pytest.mark.parametrize("values", [{}, {"m1a": float("nan")}, {"m1a": 0.2, "m2a": None}])
+def test_worst_rejects_bad_sets(values):
+    print(f"worst of bad set {values}")
+    with pytest.raises(ac_margins.MarginError):
+        ac_margins.worst(values)
+
+
+@pytest.mark.parametrize("sense, ref, expected", [("1.30", "1.36", -0.06), ("1.36", "1.30", 0.06)])
+def test_sense_less_ref_keeps_its_sign(sense, ref, expected):
+    print(f"sense at {sense} V, ref at {ref} V")
+    text = edited(replace={"v(xdut.sense)": sense, "v(xdut.ref)": ref})
+    assert ac_margins.figures(text)["sense_less_ref_v"] == pytest.approx(expected, abs=1e-9)
+
+
+def test_reversed_device_gives_negative_margin():
+    print("M3b with a negative vds")
+    result = ac_margins.figures(edited(replace={device_vector("m3b", "vds"): "-1.0e-01"}))
+    assert result["m3b_margin_v"] == pytest.approx(-0.16, abs=1e-9)
+    assert result["margin_worst_v"] == pytest.approx(-0.16, abs=1e-9)
+
+
+# Missing and garbled values
+
+@pytest.mark.parametrize("device, quantity", [("m1a", "vds"), ("m9d", "vdsat"), ("m11", "vds")])
+def test_missing_device_fails(device, quantity):
+    print(f"log without {device} {quantity}")
+    with pytest.raises(ac_margins.MarginError, match="no value"):
+        ac_margins.figures(edited(drop=device_vector(device, quantity)))
+
+
+@pytest.mark.parametrize("node", ["v(xdut.sense)", "v(xdut.ref)"])
+def test_missing_node_fails(node):
+    print(f"log without {node}")
+    with pytest.raises(ac_margins.MarginError, match="no value"):
+        ac_margins.figures(edited(drop=node))
+
+
+@pytest.mark.parametrize("text", ["abc", "", "nan", "inf", "-inf", "1e32", "0.4V"])
+def test_garbled_value_fails(text):
+    print(f"M2a vds printed as {text!r}")
+    with pytest.raises(ac_margins.MarginError):
+        ac_margins.figures(edited(replace={device_vector("m2a", "vds"): text}))
+
+
+@pytest.mark.parametrize("text", ["0", "-2.6e-01"])
+def test_non_positive_vdsat_fails(text):
+    print(f"M4a vdsat printed as {text}")
+    with pytest.raises(ac_margins.MarginError, match="V_DSsat"):
+        ac_margins.figures(edited(replace={device_vector("m4a", "vdsat"): text}))
+
+
+def test_value_printed_twice_fails():
+    print("log with M5a vds twice")
+    with pytest.raises(ac_margins.MarginError, match="twice"):
+        ac_margins.figures(edited(add=f"{device_vector('m5a', 'vds')} = 3.0e-01"))
+
+
+def test_garbled_log_fails_the_script(tmp_path):
+    print("running the margin script on a log without M1b")
+    log = tmp_path / "run.log"
+    log.write_text(edited(drop=device_vector("m1b", "vdsat")))
+    done = run_script(log)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "Error: ac_margins:" in done.stderr and "xm1b_1" in done.stderr
+
+
+@pytest.mark.parametrize("arguments", [("/nonexistent/run.log",), ()])
+def test_missing_log_fails_the_script(arguments):
+    print(f"running the margin script with {arguments or 'no log'}")
+    done = run_script(*arguments)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "Error: ac_margins:" in done.stderr
+
+
+# Deck and configuration
+
+def test_deck_prints_every_vector_the_script_reads():
+    print("checking benches/ac.sp against the device list")
+    printed = set()
+    for line in (ROOT / "benches" / "ac.sp").read_text().lower().splitlines():
+        if line.startswith("print "):
+            printed.update(line.split()[1:])
+    wanted = {ac_margins.SENSE, ac_margins.REF}
+    for _, instance, model in ac_margins.DEVICES:
+        wanted |= {ac_margins.vector(instance, model, "vds"), ac_margins.vector(instance, model, "vdsat")}
+    assert wanted <= printed, sorted(wanted - printed)
+
+
+def test_ac_bench_runs_the_script():
+    print("checking the post script of the ac bench")
+    configuration = tomllib.loads((ROOT / "signoff" / "kahto.toml").read_text())
+    benches = {bench["name"]: bench for bench in configuration["bench"]}
+    assert benches["ac"]["post"] == "python3 benches/ac_margins.py"
