@@ -57,7 +57,11 @@ print m9_margin_v out_cm_v
 
 * Run both loops at Vod = 0, then at the ends of the usable range, +0.1 V and -0.1 V.
 * Results cross from each analysis plot to the const plot as variables.
+* A measure that finds nothing leaves its name unset, and ngspice then reads a
+* stale const vector of that name or computes on, so each result is preset in
+* its own plot to a value no measure returns and the run stops if it is still there.
 setplot const
+let missing = -1e30
 let vod_points = vector(3)
 let vod_points[1] = 0.1
 let vod_points[2] = -0.1
@@ -75,8 +79,18 @@ while point lt 3
   alter @iprobe[acmag] = 0
   ac dec 40 10 1e9
   let adiff = (v(outp) - v(outn)) / (v(inp) - v(inn))
+  let ugf_dm = missing
+  let phase_dm = missing
   meas ac ugf_dm when vdb(adiff)=0 fall=1
   meas ac phase_dm find vp(adiff) when vdb(adiff)=0 fall=1
+  if ugf_dm eq missing
+    echo "Error: cmloop: ugf_dm found no 0 dB crossing of the differential gain at Vod = $&vod_now V"
+    quit 1
+  end
+  if phase_dm eq missing
+    echo "Error: cmloop: phase_dm found no 0 dB crossing of the differential gain at Vod = $&vod_now V"
+    quit 1
+  end
   set ugf_dm_text = "$&ugf_dm"
   set phase_dm_text = "$&phase_dm"
 
@@ -96,8 +110,18 @@ while point lt 3
   let ti = (1 - il) / il
   let tv_copy = {$voltage_plot}.tv
   let tcm = (tv_copy * ti - 1) / (tv_copy + ti + 2)
+  let ugf_cm = missing
+  let phase_cm = missing
   meas ac ugf_cm when vdb(tcm)=0 fall=1
   meas ac phase_cm find vp(tcm) when vdb(tcm)=0 fall=1
+  if ugf_cm eq missing
+    echo "Error: cmloop: ugf_cm found no 0 dB crossing of the common-mode loop gain at Vod = $&vod_now V"
+    quit 1
+  end
+  if phase_cm eq missing
+    echo "Error: cmloop: phase_cm found no 0 dB crossing of the common-mode loop gain at Vod = $&vod_now V"
+    quit 1
+  end
   set ugf_cm_text = "$&ugf_cm"
   set phase_cm_text = "$&phase_cm"
 

@@ -1,7 +1,11 @@
 # Bench structure tests
 
+import math
 import re
+import subprocess
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -39,3 +43,102 @@ def test_cmloop_copy_split_is_real():
     cells = {fields[-1]: fields for fields in copy}
     assert "cmfb_drive" in cells["kahto_cmfb"] and "cmfb_load" not in cells["kahto_cmfb"]
     assert "cmfb_load" in cells["kahto_fold"] and "cmfb_drive" not in cells["kahto_fold"]
+
+
+# Common-mode loop deck on a synthetic amplifier
+
+CASES = Path(__file__).resolve().parent / "cases"
+SYNTHETIC = {"dm_gain": 1000, "dm_pole1": 1e3, "dm_pole2": 5e6, "cm_gain": 100, "cm_swing": 2, "cm_pole2": 4e6,
+             "cm_cap": 10e-12}
+FIGURE_LINE = re.compile(r"([a-z0-9_]+) = ([-+]?\d+(?:\.\d+)?(?:e[-+]?\d+)?)")
+MEASURES = {
+    "ugf_dm": "meas ac ugf_dm when vdb(adiff)=0 fall=1",
+    "phase_dm": "meas ac phase_dm find vp(adiff) when vdb(adiff)=0 fall=1",
+    "ugf_cm": "meas ac ugf_cm when vdb(tcm)=0 fall=1",
+    "phase_cm": "meas ac phase_cm find vp(tcm) when vdb(tcm)=0 fall=1",
+}
+
+
+def unity_crossing(gain, poles):
+    """(frequency, phase in degrees) where gain / prod(1 + j f / p) falls through 1."""
+    def magnitude(frequency):
+        return abs(gain / math.prod(1 + 1j * frequency / pole for pole in poles))
+
+    low, high = 10.0, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    return low, -sum(math.degrees(math.atan(low / pole)) for pole in poles)
+
+
+def expected_figures(parameters):
+    """Figures of benches/cmloop.sp on the synthetic amplifier, worked from its poles."""
+    dm_ugf, dm_phase = unity_crossing(parameters["dm_gain"], (parameters["dm_pole1"], parameters["dm_pole2"]))
+    drive_pole = 1 / (2 * math.pi * 1e6 * parameters["cm_cap"])
+    ratios, margins = [], []
+    for vod in (0, 0.1, -0.1):
+        # the DC feedback sets Vod to minus the offset source, less the gain error
+        diff = -vod * parameters["dm_gain"] / (1 + parameters["dm_gain"])
+        cm_ugf, cm_phase = unity_crossing(parameters["cm_gain"] * (1 + parameters["cm_swing"] * diff),
+                                          (drive_pole, parameters["cm_pole2"]))
+        ratios.append(cm_ugf / dm_ugf)
+        margins.append(180 + cm_phase)
+    return {"ugf_ratio": ratios[0], "pm_deg": margins[0], "ugf_ratio_swing": min(ratios[1:]),
+            "pm_deg_swing": min(margins[1:]), "pm_dm_deg": 180 + dm_phase, "ugf_dm_mhz": dm_ugf / 1e6}
+
+
+def run_cmloop(tmp_path, edit=None, **overrides):
+    """Run benches/cmloop.sp with its probed copy of kahto_ota replaced by the synthetic one."""
+    deck = (ROOT / "benches/cmloop.sp").read_text()
+    deck = re.sub(r"(?ms)^\.subckt kahto_ota_cmprobe .*?^\.ends kahto_ota_cmprobe\n", "", deck)
+    if edit:
+        assert deck.count(edit[0]) == 1, edit[0]
+        deck = deck.replace(edit[0], edit[1])
+    body = [line for line in deck.splitlines()[1:] if not line.startswith(".include")]
+    parameters = SYNTHETIC | overrides
+    head = ["* cmloop on the synthetic amplifier", ".param vdd=1.8",
+            ".param " + " ".join(f"{name}={value:g}" for name, value in parameters.items()),
+            f".include {CASES / 'cmloop_ota.spice'}"]
+    (tmp_path / "cmloop.sp").write_text("\n".join(head + body) + "\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+
+    print(f"running cmloop.sp on the synthetic amplifier with {overrides or 'default parameters'}")
+    done = subprocess.run(["ngspice", "-b", "cmloop.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    figures = {match[1]: float(match[2]) for match in map(FIGURE_LINE.fullmatch, done.stdout.splitlines()) if match}
+    return done, figures, parameters
+
+
+@pytest.mark.parametrize("swing", [2, -2])
+def test_cmloop_figures_on_synthetic_amplifier(tmp_path, swing):
+    done, figures, parameters = run_cmloop(tmp_path, cm_swing=swing)
+    assert done.returncode == 0, done.stdout[-2000:]
+    expected = expected_figures(parameters)
+    print(f"expected {expected}")
+    for name in ("ugf_ratio", "ugf_ratio_swing", "ugf_dm_mhz"):
+        assert figures[name] == pytest.approx(expected[name], rel=0.01), name
+    for name in ("pm_deg", "pm_deg_swing", "pm_dm_deg"):
+        assert figures[name] == pytest.approx(expected[name], abs=0.5), name
+    assert figures["m9_margin_v"] == pytest.approx(0.99, abs=1e-9)
+
+    # the swing figures are the worse end, not the Vod = 0 values
+    assert figures["ugf_ratio_swing"] < 0.9 * figures["ugf_ratio"]
+    assert figures["pm_deg_swing"] < figures["pm_deg"] - 2
+
+
+@pytest.mark.parametrize("swing, vod", [(9.96, "0.1"), (-9.96, "-0.1")])
+def test_cmloop_stops_when_a_later_pass_finds_no_crossing(tmp_path, swing, vod):
+    # The loop gain falls to 0.5 at one end of the range only, after Vod = 0 has measured.
+    done, figures, _ = run_cmloop(tmp_path, cm_swing=swing)
+    assert done.returncode != 0
+    assert f"Error: cmloop: ugf_cm found no 0 dB crossing of the common-mode loop gain at Vod = {vod} V" in done.stdout
+    assert "ugf_cm_mhz" in figures
+    assert not {"ugf_ratio", "pm_deg", "ugf_ratio_swing", "pm_deg_swing"} & set(figures)
+
+
+@pytest.mark.parametrize("name", list(MEASURES))
+def test_cmloop_stops_on_each_failed_measure(tmp_path, name):
+    done, figures, _ = run_cmloop(tmp_path, edit=(MEASURES[name], MEASURES[name].replace("fall=1", "fall=9")))
+    assert done.returncode != 0
+    assert f"Error: cmloop: {name} found no 0 dB crossing" in done.stdout
+    assert "at Vod = 0 V" in done.stdout
+    assert not {"ugf_ratio", "pm_deg", "ugf_ratio_swing", "pm_deg_swing"} & set(figures)
