@@ -22,6 +22,7 @@ REFERENCE_CM = 0.9
 PVT_SUPPLIES = (1.62, 1.8, 1.98)
 PVT_TEMPERATURES = (0, 27, 70)
 SWING_ENDS = (0.1, -0.1)
+COMMON_MODE_CODES = (-FULL_SCALE, 0, FULL_SCALE)
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP",
                "SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_SEED")
 
@@ -133,6 +134,39 @@ def largest(values):
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise TrimError(f"cannot take the largest of a list holding {value!r}")
     return max(abs(value) for value in values)
+
+
+def signed_largest(values):
+    """The value of largest magnitude, with its sign. A tie between signs goes to the positive one."""
+    values = list(values)
+    magnitude = largest(values)
+    return max(value for value in values if abs(value) == magnitude)
+
+
+def code_label(code):
+    """Figure name part of a code: m31, 0, p31."""
+    return f"m{-code}" if code < 0 else f"p{code}" if code > 0 else "0"
+
+
+def code_sweep(common_at):
+    """(code, supply, temperature, common mode error) at each common-mode code and supply/temperature point."""
+    return [(code, supply, temperature, common_at(code, supply, temperature))
+            for code in COMMON_MODE_CODES for temperature in PVT_TEMPERATURES for supply in PVT_SUPPLIES]
+
+
+def code_figures(rows):
+    """Signed largest common-mode error of each code and the largest magnitude of all, in volts."""
+    points = len(PVT_SUPPLIES) * len(PVT_TEMPERATURES)
+    figures = {}
+    for code in COMMON_MODE_CODES:
+        errors = [common for trial, _, _, common in rows if trial == code]
+        if len(errors) != points:
+            raise TrimError(f"code {code:+d} has {len(errors)} common-mode points, not {points}")
+        figures[f"cm_code_{code_label(code)}_mv"] = signed_largest(errors)
+    if len(rows) != points * len(COMMON_MODE_CODES):
+        raise TrimError(f"the common-mode sweep holds {len(rows)} points, not {points * len(COMMON_MODE_CODES)}")
+    figures["cm_codes_mv"] = largest(row[3] for row in rows)
+    return figures
 
 
 # Run settings
@@ -384,9 +418,12 @@ def run(settings, dut, library):
         bench = Bench(spice)
 
         # search at the trim condition
+        commons = {}
+
         def offset_at(code):
-            vos, _ = bench.measure(code, settings.vdd, settings.temp)
-            say(f"code {code:+d} gives {vos * 1e3:+.4f} mV")
+            vos, common = bench.measure(code, settings.vdd, settings.temp)
+            commons[code] = common
+            say(f"code {code:+d} gives {vos * 1e3:+.4f} mV, common mode {common * 1e3:+.3f} mV off")
             return vos
 
         code, seen = search(offset_at)
@@ -430,6 +467,18 @@ def run(settings, dut, library):
                   [(settings.seed, settings.corner, code, f"{supply:g}", f"{temperature:g}", f"{swing:g}",
                     f"{vod * 1e3:.6f}", f"{common * 1e3:.6f}") for supply, temperature, swing, vod, common in ends])
 
+        # common mode at the end codes and code zero over the same points
+        def common_at(trial, supply, temperature):
+            _, common = bench.measure(trial, supply, temperature)
+            say(f"code {trial:+d} at {supply:g} V {temperature:g} C gives common mode {common * 1e3:+.3f} mV off")
+            return common
+
+        coded = code_sweep(common_at)
+        write_csv(settings.folder / "trim_cm_codes.csv", ("seed", "corner", "code", "vdd", "temp", "cm_error_mv"),
+                  [(settings.seed, settings.corner, trial, f"{supply:g}", f"{temperature:g}", f"{common * 1e3:.6f}")
+                   for trial, supply, temperature, common in coded])
+        code_errors = code_figures(coded)
+
     return {
         "code": str(code),
         "offset_pre_mv": f"{seen[0] * 1e3:.4f}",
@@ -437,6 +486,8 @@ def run(settings, dut, library):
         "offset_pvt_mv": f"{largest(point[2] for point in points) * 1e3:.4f}",
         "cm_error_mv": f"{largest(point[3] for point in points) * 1e3:.4f}",
         "cm_error_swing_mv": f"{largest(end[4] for end in ends) * 1e3:.4f}",
+        "cm_trim_mv": f"{commons[code] * 1e3:.4f}",
+        **{name: f"{value * 1e3:.4f}" for name, value in code_errors.items()},
     }
 
 

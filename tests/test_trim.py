@@ -14,8 +14,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "trim.py"
 CASES = Path(__file__).resolve().parent / "cases"
-FIGURES = ("code", "offset_pre_mv", "offset_mv", "offset_pvt_mv", "cm_error_mv", "cm_error_swing_mv")
-FIGURE_LINE = re.compile(r"([a-z_]+) = ([-+]?\d+(?:\.\d+)?)")
+FIGURES = ("code", "offset_pre_mv", "offset_mv", "offset_pvt_mv", "cm_error_mv", "cm_error_swing_mv", "cm_trim_mv",
+           "cm_code_m31_mv", "cm_code_0_mv", "cm_code_p31_mv", "cm_codes_mv")
+FIGURE_LINE = re.compile(r"([a-z0-9_]+) = ([-+]?\d+(?:\.\d+)?)")
+POINTS = [(supply, temperature) for temperature in (0, 27, 70) for supply in (1.62, 1.8, 1.98)]
 LSB = 0.33e-3
 
 specification = importlib.util.spec_from_file_location("trim", SCRIPT)
@@ -133,6 +135,86 @@ def test_largest_rejects_bad_lists(values):
         trim.largest(values)
 
 
+# Signed largest and the common-mode codes
+
+@pytest.mark.parametrize("values, expected", [
+    ([-0.9, 0.3, 0.5, -0.1], -0.9),
+    ([0.3, 0.5, -0.1, -0.9], -0.9),
+    ([0.7, -0.2, 0.1, -0.6], 0.7),
+    ([-0.6, 0.1, -0.2, 0.7], 0.7),
+    ([-1e-3, -2e-3, -3e-3], -3e-3),
+    ([0.4, -0.4, 0.1], 0.4),
+    ([-0.4, 0.4, 0.1], 0.4),
+])
+def test_signed_largest_keeps_sign_in_any_order(values, expected):
+    print(f"signed largest of {values}")
+    assert trim.signed_largest(values) == expected
+    assert trim.signed_largest(reversed(values)) == expected
+
+
+@pytest.mark.parametrize("values", [[], [0.1, math.nan], [math.nan, 0.1], [0.1, -math.inf], ["0.2"], [None]])
+def test_signed_largest_rejects_bad_lists(values):
+    print(f"signed largest of bad list {values}")
+    with pytest.raises(trim.TrimError):
+        trim.signed_largest(values)
+
+
+@pytest.mark.parametrize("code, label", [(-31, "m31"), (0, "0"), (31, "p31"), (-1, "m1")])
+def test_code_label(code, label):
+    print(f"label of code {code:+d}")
+    assert trim.code_label(code) == label
+
+
+def cm_model(code, supply, temperature, cm0=0.3e-3, cms=2e-3, cmt=20e-6, cmc=0.05e-3):
+    return cm0 + cms * (supply - 1.8) + cmt * (temperature - 27) + cmc * code
+
+
+def test_code_sweep_visits_each_code_and_point():
+    print("sweeping a model of the common mode over the codes")
+    rows = trim.code_sweep(cm_model)
+    assert [(code, supply, temperature) for code, supply, temperature, _ in rows] == [
+        (code, supply, temperature) for code in (-31, 0, 31) for supply, temperature in POINTS]
+
+
+@pytest.mark.parametrize("cmc, expected", [
+    (0.05e-3, {"cm_code_m31_mv": -2.15e-3, "cm_code_0_mv": 1.52e-3, "cm_code_p31_mv": 3.07e-3, "cm_codes_mv": 3.07e-3}),
+    (-0.05e-3, {"cm_code_m31_mv": 3.07e-3, "cm_code_0_mv": 1.52e-3, "cm_code_p31_mv": -2.15e-3, "cm_codes_mv": 3.07e-3}),
+])
+def test_code_figures_take_signed_worst_per_code(cmc, expected):
+    print(f"common-mode figures with {cmc * 1e3:+.2f} mV per code")
+    rows = trim.code_sweep(lambda code, supply, temperature: cm_model(code, supply, temperature, cmc=cmc))
+    for order in (rows, rows[::-1]):
+        assert trim.code_figures(order) == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("damage", ["nan", "missing code", "short", "extra"])
+def test_code_figures_reject_damaged_sweeps(damage):
+    print(f"common-mode figures of a sweep with {damage}")
+    rows = trim.code_sweep(cm_model)
+    if damage == "nan":
+        rows[13] = rows[13][:3] + (math.nan,)
+    elif damage == "missing code":
+        rows = [row for row in rows if row[0] != 31]
+    elif damage == "short":
+        rows = rows[:-1]
+    else:
+        rows.append((12, 1.8, 27, 0.0))
+    with pytest.raises(trim.TrimError):
+        trim.code_figures(rows)
+
+
+def test_code_sweep_stops_on_failed_point():
+    print("sweeping with an operating point that fails")
+
+    def failing(code, supply, temperature):
+        if code == 31 and temperature == 70:
+            raise trim.TrimError("op failed")
+        return 0.0
+
+    with pytest.raises(trim.TrimError, match="op failed"):
+        trim.code_sweep(failing)
+
+
 # Result checks
 
 @pytest.mark.parametrize("values", [
@@ -235,6 +317,8 @@ def test_trims_synthetic_amplifier(tmp_path, vos0, expected):
     assert values["offset_mv"] == pytest.approx(trimmed, abs=1e-3)
     assert values["offset_pvt_mv"] == pytest.approx(trimmed, abs=1e-3)
     assert values["cm_error_mv"] == pytest.approx(0, abs=1e-3)
+    assert values["cm_trim_mv"] == pytest.approx(0, abs=1e-3)
+    assert values["cm_codes_mv"] == pytest.approx(0, abs=1e-3)
 
     with open(folder / "trim_code.csv") as handle:
         rows = list(csv.DictReader(handle))
@@ -334,3 +418,33 @@ def test_failure_exits_without_figures(tmp_path, dut, parameters, extra, message
     assert done.returncode != 0
     assert done.stdout == ""
     assert message in done.stderr
+
+
+@pytest.mark.parametrize("cmc", [0.05e-3, -0.05e-3])
+def test_common_mode_at_trim_code_and_end_codes(tmp_path, cmc):
+    model = {"cm0": 0.3e-3, "cms": 2e-3, "cmt": 20e-6, "cmc": cmc}
+    done, folder = run_trim(tmp_path, vos0=4.1e-3, **model)
+    assert done.returncode == 0
+    values = figures(done.stdout)
+    assert tuple(values) == FIGURES
+    assert values["code"] == -12
+
+    # signed, at 1.8 V and 27 C with the recorded code
+    assert values["cm_trim_mv"] == pytest.approx(cm_model(-12, 1.8, 27, cmc=cmc) * 1e3, abs=1e-3)
+
+    worst = {code: max((cm_model(code, supply, temperature, cmc=cmc) for supply, temperature in POINTS), key=abs)
+             for code in (-31, 0, 31)}
+    assert values["cm_code_m31_mv"] == pytest.approx(worst[-31] * 1e3, abs=1e-3)
+    assert values["cm_code_0_mv"] == pytest.approx(worst[0] * 1e3, abs=1e-3)
+    assert values["cm_code_p31_mv"] == pytest.approx(worst[31] * 1e3, abs=1e-3)
+    assert values["cm_codes_mv"] == pytest.approx(max(map(abs, worst.values())) * 1e3, abs=1e-3)
+    assert (values["cm_code_m31_mv"] < 0) == (cmc > 0)
+
+    with open(folder / "trim_cm_codes.csv") as handle:
+        rows = list(csv.DictReader(handle))
+    assert [(int(row["code"]), float(row["vdd"]), float(row["temp"])) for row in rows] == [
+        (code, supply, temperature) for code in (-31, 0, 31) for supply, temperature in POINTS]
+    for row in rows:
+        expected = cm_model(int(row["code"]), float(row["vdd"]), float(row["temp"]), cmc=cmc)
+        assert float(row["cm_error_mv"]) == pytest.approx(expected * 1e3, abs=1e-3)
+        assert row["seed"] == "7"

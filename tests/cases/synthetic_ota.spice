@@ -16,8 +16,9 @@ roffset offset vss 1meg
 bdiff diff vss v = {gain}*(v(inp,inn) + v(offset,vss))
 rdiff diff vss 1meg
 
-* output common mode, off by the iref pin voltage less 0.1 V, and by terms in the differential output
-bcommon common vss v = v(vcm,vss) + {cm0} + {cms}*(v(vdd,vss) - 1.8) + v(iref,vss) - 0.1 + {cml}*v(diff,vss) + {cmq}*v(diff,vss)*v(diff,vss)
+* output common mode, off by the iref pin voltage less 0.1 V, by terms in the differential output,
+* and by terms in the trim code and the temperature
+bcommon common vss v = v(vcm,vss) + {cm0} + {cms}*(v(vdd,vss) - 1.8) + v(iref,vss) - 0.1 + {cml}*v(diff,vss) + {cmq}*v(diff,vss)*v(diff,vss) + {cmc}*v(code,vss) + {cmt}*(temper - 27)
 rcommon common vss 1meg
 
 * differential outputs
