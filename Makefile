@@ -5,8 +5,10 @@ NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+CROSSINGS_RUNS ?= build/crossings
+NOISE_RUNS ?= build/noise_breakdown
 
-.PHONY: all cells schematics test clean
+.PHONY: all cells schematics test clean crossings noise-breakdown
 .SECONDARY:
 
 # netlist the cells and run the integrator at tt
@@ -34,6 +36,14 @@ test: cells
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# short benches once at each crossing, outside CI
+crossings: cells
+	$(PYTHON) scripts/crossings.py --runs $(CROSSINGS_RUNS)
+
+# input-referred noise of each device group at tt and ff_hot
+noise-breakdown: cells
+	$(PYTHON) scripts/noise_breakdown.py --runs $(NOISE_RUNS)
 
 clean:
 	rm -rf build

@@ -98,7 +98,15 @@ that failed is listed in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make` | netlists the six leaf cells into `build/` and runs the integrator bench at tt with `signoff sim` |
-| `make test` | runs the pytest cases of the trim tester, then `signoff run` on every configuration in `signoff/` |
+| `make test` | runs the pytest cases in `tests/`, then `signoff run` on every configuration in `signoff/` |
+| `make crossings` | runs every short bench once at each of the five crossings and writes the crossings page in `doc/` |
+| `make noise-breakdown` | lists the input-referred noise of each device group at tt and ff_hot on the noise breakdown page in `doc/` |
+
+The last two are reports outside CI. Their crossing corners and the noise
+breakdown bench are defined in `reports/kahto.toml`, which includes
+`signoff/kahto.toml`, so CI never signs them off. Both exit non-zero when a
+run fails. Give `CROSSINGS_RUNS=` or `NOISE_RUNS=` to keep the runs outside
+`build/`.
 
 `.ci/run` installs the Python package it needs (pytest), prints the pending
 list and runs `make test` from a clean build.
@@ -110,7 +118,8 @@ list and runs `make test` from a clean build.
 | `cells/` | xschem leaf cells, typed out by `cells/table_to_schematic.py` from the device tables in `cells/tables/` (the tables are hand-written and carry the reason for each size) |
 | `src/` | the hand-written top level `kahto_ota.spice` |
 | `benches/` | ngspice decks of the sign-off benches |
-| `scripts/` | the trim tester |
+| `scripts/` | the trim tester and the two report scripts |
+| `reports/` | the configuration of the reports outside CI |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes and the generated crossings and noise breakdown pages |
