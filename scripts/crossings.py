@@ -4,6 +4,7 @@
 import argparse
 import math
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -166,7 +167,8 @@ def signoff_failure(returncode, output):
         if "; see " in line and "run.log" in line:
             return line.strip()
     if returncode != 0 and not re.search(r"^row \S+, missed", output, re.M):
-        return f"signoff sim exited with {returncode}"
+        last = [line.strip() for line in output.splitlines() if line.strip()]
+        return f"signoff sim exited with {returncode}" + (f": {last[-1]}" if last else "")
     return None
 
 
@@ -191,9 +193,14 @@ def collect(bench, folder, returncode, output, limits):
 
 def run_one(config, bench, corner, runs):
     folder = runs / f"{bench}__{corner['name']}"
+    # clear the folder so a run that never starts cannot leave an old run.log to read
+    shutil.rmtree(folder, ignore_errors=True)
     command = ["signoff", "sim", config, bench, "--corner", corner["name"],
                "--at", f"vdd={corner['vdd']}", "--at", f"temp={corner['temp']}", "-j", "1", "--out", str(folder)]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    try:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except OSError as error:
+        return folder, 127, f"signoff sim did not start: {error}"
     return folder, done.returncode, done.stdout + done.stderr
 
 

@@ -4,6 +4,7 @@
 import argparse
 import math
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -223,6 +224,8 @@ def collect(folder, corner):
 
 def simulate(corner, runs):
     folder = runs / f"{BENCH}_{corner}"
+    # clear the folder so a run that never starts cannot leave an old run.log to read
+    shutil.rmtree(folder, ignore_errors=True)
     command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--schematic", "-j", "1",
                "--out", str(folder)]
     say(f"running {BENCH} at {corner}")

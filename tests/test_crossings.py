@@ -160,3 +160,14 @@ def test_failed_run_writes_page_and_exits_non_zero(tmp_path, monkeypatch):
     assert "- ac at tt_hot_low_vdd: signoff sim exited with 1" in written
     assert "- ac.gain_db at ss_cold_high_vdd: 79 (missed)" in written
     assert "- noise at ff_hot_high_rc: expected one run.log, found 0" in written
+
+
+def test_signoff_that_never_starts_fails(tmp_path, monkeypatch):
+    print("running with no signoff command on the path")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    corner = {"name": "tt_hot_low_vdd", "vdd": 1.62, "temp": 70}
+    folder, returncode, output = crossings.run_one(crossings.CONFIG, "ac", corner, tmp_path)
+    assert returncode != 0 and "did not start" in output
+    cells, problems = crossings.collect("ac", folder, returncode, output, ac_limits())
+    assert {cell[1] for cell in cells.values()} == {"failed"}
+    assert "did not start" in problems[0]

@@ -141,3 +141,17 @@ def test_failed_simulation_exits_non_zero(tmp_path, monkeypatch):
     page = tmp_path / "noise_breakdown.rst"
     assert noise_breakdown.main(["--runs", str(tmp_path / "runs"), "--page", str(page)]) == 1
     assert not page.exists()
+
+
+def test_deck_matches_noise_bench():
+    print("comparing the circuit of the breakdown deck with the noise bench")
+
+    def circuit(path):
+        text = (ROOT / "benches" / path).read_text()
+        lines = text[:text.index(".control")].splitlines()[1:]
+        return [line for line in lines if line.strip() and not line.startswith("*")]
+
+    assert circuit("noise_breakdown.sp") == circuit("noise.sp")
+    control = (ROOT / "benches" / "noise_breakdown.sp").read_text().split(".control")[1]
+    assert "option sparse" in control
+    assert "noise v(outp, outn) vinp lin 1 100k 100k 1" in control
