@@ -5,7 +5,8 @@ The plan of KAHTO was reviewed against the specification before any circuit
 was drawn. Each finding below was a concrete failing case worked by hand from
 the kit's model files. The table gives the fix that the circuit carries and the
 bench of this project that covers it. A second reading of the plan added cases
-C1 and C2.
+C1 and C2. The plan was read again after the first schematic (R9 to R13) and
+once more with the folded sense current (R14 to R18).
 
 .. list-table::
    :header-rows: 1
@@ -38,9 +39,9 @@ C1 and C2.
      - Folding nodes planned at vdd less V_DSsat2 left M2 at its knee, and
        the DC gain came to 72 to 79 dB.
      - breaks ``dc_gain``
-     - vbp_casc comes from a long lvt diode whose source-gate voltage sits
-       about 0.45 V above that of M4, so M2 keeps more than 0.15 V over its
-       V_DSsat. Cascodes are long (M4 L 4, M3 L 4).
+     - vbp_casc is a level set by an M2-unit replica and a follower, plus
+       the source-gate voltage of an lvt diode at the density of M4 (see
+       R13 and R16). M4 is W 48 L 6.
      - ``ac`` prints ``m2a_margin_v`` and ``m2b_margin_v`` at every corner
    * - R4
      - A start-up bench that ramps vdd from 0 V cannot start the outputs at
@@ -100,3 +101,91 @@ C1 and C2.
        integrator starts from either rail like the unity-gain amplifier.
      - rows ``integrator_startup_from_low`` and
        ``integrator_startup_from_high`` (``startup``)
+   * - R9
+     - A strong-inversion lvt sense mirror at the same sense pole matches no
+       better than the weak-inversion one, and a longer mirror costs the
+       common-mode phase margin, so the sense mirror alone kept the common-
+       mode sigma at 3.4 mV or more.
+     - breaks ``cm_error`` or ``cm_loop_phase_margin``
+     - The sense current is folded: M9b and M9c drain from the node ref, fed
+       by a fixed source Ib of seven M2 units, and the lvt cascode M11 passes
+       the rest into M10. The lvt mirror is gone.
+     - ``cm_sigma`` (30 samples, 2.1 mV at tt on the ``ac`` operating point),
+       ``cmloop`` at five corners
+   * - R10
+     - A strong-inversion sense diode put the sense node below cmfb at
+       sf_low_cold, so the mirror output could not be cascoded to the diode's
+       V_SD.
+     - breaks the 1 mV mean
+     - Removed with R9. The fold node sits near the folding nodes of the
+       core, and M11 keeps more than 0.3 V over its V_DSsat.
+     - ``ac`` prints ``m11_margin_v`` at every corner
+   * - R11
+     - A common-mode step moves the sense current by gm9, so each 1% of I2
+       costs about 1.1 mV. The DAC only added sink current (-0.11 mV per
+       code), and M2 copied 0.995 of its vbp diode because their V_SD
+       differed.
+     - breaks the 1 mV mean at tt
+     - The DAC sinks a constant 31 LSB (R14, R15). The vbp diode is three M2
+       units whose drain is cascoded to the V_SD of M2, and Ib runs at the
+       same V_SD.
+     - ``cm_nominal`` (codes -31, 0, +31 over the trim sweep), ``cm_mean``
+       and ``cm_sigma``
+   * - R12
+     - At Vod = +-0.1 V the speed ratio was 0.990 at ss_cold and 0.988 at
+       sf_low_cold, and the fold lowered it to 0.95.
+     - breaks ``cm_loop_speed_swing``
+     - K is raised to about 1.6 by a two-unit stack that sinks about 51 nA
+       from ref and by M10 halves of L 7.3 against the M5 units of L 6.5. M11
+       at L 1 and M3 at L 3 give back the phase margin.
+     - ``cm_loop_speed_swing`` and ``cm_loop_phase_margin`` at five corners
+   * - R13
+     - At fs, 1.62 V and 70 C the strong-inversion vbp_casc diode gave M2
+       0.22 V over V_DSsat and M4 only 0.06 V at 0.95 V of output, which cost
+       the DC gain (75.2 dB).
+     - breaks ``dc_gain`` at fs_low_hot
+     - vbp_casc is built as R16 describes. The M2 unit is W 2 L 14, which
+       lowers V_DSsat2 to about 0.18 V, and M4 is W 48 L 6.
+     - ``dc_gain`` at five corners (83.6 dB worst, sf_low_cold), ``ac``
+       prints every saturation margin and ``margin_worst_v``
+   * - R14
+     - With a constant total DAC sink, every code sits where code +-31 sat
+       before, 3 to 4 mV below the reference.
+     - breaks the mean budget
+     - The constant sink of 43 nA per side is part of the current balance
+       that sets the fixed sink on ref and the length of M10.
+     - ``cm_nominal`` at five corners
+   * - R15
+     - A single LSB unit cannot be split evenly between both sides, so either
+       the steps alternate between 0 and 2 LSB or the split adds DNL.
+     - breaks ``trim_step`` or risks ``offset_trimmed``
+     - Every bit is two equal halves on their own cascodes, the LSB is two
+       half-current units, and the DAC diode is twenty units.
+     - ``trim_dac`` (all 63 codes, ``cm_span_mv``) at five corners, ``trim``
+       on 30 samples
+   * - R16
+     - A vbp_casc diode at the density of M4 alone lifts the folding nodes to
+       vdd and leaves M2 and Ib no drain voltage.
+     - breaks ``dc_gain`` and the common-mode rows
+     - An M2-unit replica on vbp feeds a follower on vbp, whose VSG sits
+       V_DSsat2 plus about 0.15 V below that of the vbp diode. The lvt diode
+       at the density of M4 hangs from that level, so the folding nodes sit
+       at it.
+     - ``ac`` prints ``m2a_margin_v``, ``m4a_margin_v`` and ``ib_margin_v``
+       at five corners
+   * - R17
+     - The diode M6a held the M9a and M9d drains up to 0.33 V away from the
+       fold node, which moved the common mode by up to 1.6 mV.
+     - takes most of the mean budget at the cold corners
+     - The balance node sense is a copy of the fold: five M2 units feed it
+       and an lvt device on vbp_casc takes what M9a and M9d leave.
+     - ``ac`` prints ``sense_less_ref_v`` at every corner (within 30 mV)
+   * - R18
+     - The bias units that feed the vbp diode had their drains on vbp, which
+       follows vdd, so I2 and Ib rose about 4% from 1.62 to 1.98 V and the
+       common mode fell 5.8 mV per volt.
+     - breaks the mean budget
+     - The six units hang under one wide lvt cascode whose gate is vbn, so
+       their V_DS stays near 0.16 V. The supply slope fell to about 0.2 mV
+       per volt.
+     - ``cm_nominal`` over 1.62, 1.8 and 1.98 V at five corners
