@@ -36,6 +36,7 @@ let supply_now = v(vdd)
 set vsup = "$&supply_now"
 setplot const
 let offset = vector(63)
+let common = vector(63)
 let codes = vector(63) - 31
 let index = 0
 
@@ -64,11 +65,18 @@ while index lt 63
   alter v1 dc = $&level
   let level = b0 * $vsup
   alter v0 dc = $&level
+  * Seed both results with a flag value in the const plot, so a failed op,
+  * which leaves no outp to read, carries the flag instead of the last code's result.
+  let value = 1e30
+  let common_now = 1e30
   op
   let value = (v(outp) - v(outn)) * 1e3
+  let common_now = ((v(outp) + v(outn)) / 2 - v(vcm)) * 1e3
   set result = "$&value"
+  set common_result = "$&common_now"
   setplot const
   let offset[index] = $result
+  let common[index] = $common_result
   let index = index + 1
 end
 
@@ -81,6 +89,17 @@ let steps = offset[1,62] - offset[0,61]
 let step_mv = vecmax(abs(steps))
 let step_min_mv = vecmin(steps)
 let offset_zero_mv = zero
-print range_mv step_mv step_min_mv offset_zero_mv
+
+* output common mode less vcm: spread over the 63 codes, and at code zero
+let cm_span_mv = vecmax(common) - vecmin(common)
+let cm_zero_mv = common[31]
+
+* figures only when every code had its operating point
+let largest_result = vecmax(abs(offset)) + vecmax(abs(common))
+if largest_result lt 1e20
+  print range_mv step_mv step_min_mv offset_zero_mv cm_span_mv cm_zero_mv
+else
+  echo "Error: trim_dac: an operating point failed, so no figures are given"
+end
 .endc
 .end
