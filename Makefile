@@ -21,6 +21,10 @@ schematics: $(CELLS:%=cells/%.sch)
 cells/%.sch: cells/tables/%.tbl cells/table_to_schematic.py
 	$(PYTHON) cells/table_to_schematic.py $< $@
 
+# the trim DAC table is generated
+cells/tables/kahto_trim.tbl: cells/trim_table.py
+	$(PYTHON) cells/trim_table.py $@
+
 # netlist one cell; xschem needs its user folder even with an empty HOME
 build/%.spice: cells/%.sch
 	@mkdir -p build "$(HOME)/.xschem"

@@ -9,7 +9,7 @@ xpair inp inn fold_n fold_p tail vss kahto_pair
 xfold vdd vss fold_n fold_p outn outp tail cmfb_load vbn vbp vbn_casc vbp_casc kahto_fold
 xquad outp outn vcm sense ref tail1 tail2 vss kahto_cmfb_quad
 xcmfb vdd vss sense ref cmfb_drive tail1 tail2 vbn vbp vbp_casc kahto_cmfb
-xtrim vdd vss fold_n fold_p trim_sign trim4 trim3 trim2 trim1 trim0 vbn_dac vbn_casc kahto_trim
+xtrim vdd vss fold_n fold_p ref trim_sign trim4 trim3 trim2 trim1 trim0 vbn_dac vbn_casc kahto_trim
 .ends kahto_ota_cmprobe
 
 * supply, reference and trim pins at code zero

@@ -186,7 +186,7 @@ C {lab_pin.sym} 20 1510 0 0 {name=l113 sig_type=std_logic lab=vbn_dac}
 C {lab_pin.sym} -20 1540 0 0 {name=l114 sig_type=std_logic lab=vbn_dac}
 C {lab_pin.sym} 20 1570 0 0 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1540 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {bias unit as DAC diode: ten units share the stack current so each DAC unit sinks one LSB of about 2.8 nA} 120 1520 0 0 0.25 0.25 {}
+T {bias unit as DAC diode: twenty units share the stack current of about 28 nA, so each DAC half-unit sinks about 1.4 nA and the LSB of two half-units stays near 2.8 nA} 120 1520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1540 0 0 {name=Mdac_2 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 920 1510 0 0 {name=l117 sig_type=std_logic lab=vbn_dac}
 C {lab_pin.sym} 880 1540 0 0 {name=l118 sig_type=std_logic lab=vbn_dac}
@@ -241,31 +241,91 @@ C {lab_pin.sym} 880 1980 0 0 {name=l150 sig_type=std_logic lab=vbn_dac}
 C {lab_pin.sym} 920 2010 0 0 {name=l151 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 1980 0 0 {name=l152 sig_type=std_logic lab=vss}
 T {bias unit, same as Mdac_1} 1020 1960 0 0 0.25 0.25 {}
-C {capa.sym} 0 2420 0 0 {name=Cw_iref m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 2390 0 0 {name=l153 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 0 2450 0 0 {name=l154 sig_type=std_logic lab=vss}
-T {strap from the pin to the reference diode} 60 2400 0 0 0.25 0.25 {}
-C {capa.sym} 900 2420 0 0 {name=Cw_vbn m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 2390 0 0 {name=l155 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 900 2450 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {bias line to the tail, DDA tail and bias units across the macro} 960 2400 0 0 0.25 0.25 {}
-C {capa.sym} 1800 2420 0 0 {name=Cw_vbp m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 2390 0 0 {name=l157 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1800 2450 0 0 {name=l158 sig_type=std_logic lab=vss}
-T {bias line to the source units and the vbn_casc source} 1860 2400 0 0 0.25 0.25 {}
-C {capa.sym} 2700 2420 0 0 {name=Cw_vbn_casc m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2700 2390 0 0 {name=l159 sig_type=std_logic lab=vbn_casc}
-C {lab_pin.sym} 2700 2450 0 0 {name=l160 sig_type=std_logic lab=vss}
-T {bias line to M3a/b and the trim cascode gate drivers} 2760 2400 0 0 0.25 0.25 {}
-C {capa.sym} 0 2640 0 0 {name=Cw_vbp_casc m=1 value=8f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 2610 0 0 {name=l161 sig_type=std_logic lab=vbp_casc}
-C {lab_pin.sym} 0 2670 0 0 {name=l162 sig_type=std_logic lab=vss}
-T {bias line to M4a/b} 60 2620 0 0 0.25 0.25 {}
-C {capa.sym} 900 2640 0 0 {name=Cw_vbn_dac m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 2610 0 0 {name=l163 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 900 2670 0 0 {name=l164 sig_type=std_logic lab=vss}
-T {bias line to the 31 DAC units} 960 2620 0 0 0.25 0.25 {}
-C {capa.sym} 1800 2640 0 0 {name=Cw_dac_mirror m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 2610 0 0 {name=l165 sig_type=std_logic lab=dac_mirror}
-C {lab_pin.sym} 1800 2670 0 0 {name=l166 sig_type=std_logic lab=vss}
-T {short strap inside the DAC reference} 1860 2620 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1980 0 0 {name=Mdac_11 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1820 1950 0 0 {name=l153 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 1780 1980 0 0 {name=l154 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 1820 2010 0 0 {name=l155 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 1980 0 0 {name=l156 sig_type=std_logic lab=vss}
+T {bias unit, same as Mdac_1} 1920 1960 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1980 0 0 {name=Mdac_12 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 1950 0 0 {name=l157 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 2680 1980 0 0 {name=l158 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 2720 2010 0 0 {name=l159 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 1980 0 0 {name=l160 sig_type=std_logic lab=vss}
+T {bias unit, same as Mdac_1} 2820 1960 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=Mdac_13 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 2170 0 0 {name=l161 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} -20 2200 0 0 {name=l162 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 20 2230 0 0 {name=l163 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2200 0 0 {name=l164 sig_type=std_logic lab=vss}
+T {bias unit, same as Mdac_1} 120 2180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2200 0 0 {name=Mdac_14 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 2170 0 0 {name=l165 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 880 2200 0 0 {name=l166 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 920 2230 0 0 {name=l167 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 2200 0 0 {name=l168 sig_type=std_logic lab=vss}
+T {bias unit, same as Mdac_1} 1020 2180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2200 0 0 {name=Mdac_15 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1820 2170 0 0 {name=l169 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 1780 2200 0 0 {name=l170 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 1820 2230 0 0 {name=l171 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 2200 0 0 {name=l172 sig_type=std_logic lab=vss}
+T {bias unit, same as Mdac_1} 1920 2180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 2200 0 0 {name=Mdac_16 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 2170 0 0 {name=l173 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 2680 2200 0 0 {name=l174 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 2720 2230 0 0 {name=l175 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 2200 0 0 {name=l176 sig_type=std_logic lab=vss}
+T {bias unit, same as Mdac_1} 2820 2180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2420 0 0 {name=Mdac_17 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 2390 0 0 {name=l177 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} -20 2420 0 0 {name=l178 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 20 2450 0 0 {name=l179 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2420 0 0 {name=l180 sig_type=std_logic lab=vss}
+T {bias unit, same as Mdac_1} 120 2400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2420 0 0 {name=Mdac_18 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 2390 0 0 {name=l181 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 880 2420 0 0 {name=l182 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 920 2450 0 0 {name=l183 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 2420 0 0 {name=l184 sig_type=std_logic lab=vss}
+T {bias unit, same as Mdac_1} 1020 2400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2420 0 0 {name=Mdac_19 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1820 2390 0 0 {name=l185 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 1780 2420 0 0 {name=l186 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 1820 2450 0 0 {name=l187 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 2420 0 0 {name=l188 sig_type=std_logic lab=vss}
+T {bias unit, same as Mdac_1} 1920 2400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 2420 0 0 {name=Mdac_20 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 2390 0 0 {name=l189 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 2680 2420 0 0 {name=l190 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 2720 2450 0 0 {name=l191 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 2420 0 0 {name=l192 sig_type=std_logic lab=vss}
+T {bias unit, same as Mdac_1} 2820 2400 0 0 0.25 0.25 {}
+C {capa.sym} 0 2860 0 0 {name=Cw_iref m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 2830 0 0 {name=l193 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 0 2890 0 0 {name=l194 sig_type=std_logic lab=vss}
+T {strap from the pin to the reference diode} 60 2840 0 0 0.25 0.25 {}
+C {capa.sym} 900 2860 0 0 {name=Cw_vbn m=1 value=20f footprint=1206 device="wire load"}
+C {lab_pin.sym} 900 2830 0 0 {name=l195 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 900 2890 0 0 {name=l196 sig_type=std_logic lab=vss}
+T {bias line to the tail, DDA tail and bias units across the macro} 960 2840 0 0 0.25 0.25 {}
+C {capa.sym} 1800 2860 0 0 {name=Cw_vbp m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1800 2830 0 0 {name=l197 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1800 2890 0 0 {name=l198 sig_type=std_logic lab=vss}
+T {bias line to the source units and the vbn_casc source} 1860 2840 0 0 0.25 0.25 {}
+C {capa.sym} 2700 2860 0 0 {name=Cw_vbn_casc m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2700 2830 0 0 {name=l199 sig_type=std_logic lab=vbn_casc}
+C {lab_pin.sym} 2700 2890 0 0 {name=l200 sig_type=std_logic lab=vss}
+T {bias line to M3a/b and the trim cascode gate drivers} 2760 2840 0 0 0.25 0.25 {}
+C {capa.sym} 0 3080 0 0 {name=Cw_vbp_casc m=1 value=8f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 3050 0 0 {name=l201 sig_type=std_logic lab=vbp_casc}
+C {lab_pin.sym} 0 3110 0 0 {name=l202 sig_type=std_logic lab=vss}
+T {bias line to M4a/b} 60 3060 0 0 0.25 0.25 {}
+C {capa.sym} 900 3080 0 0 {name=Cw_vbn_dac m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} 900 3050 0 0 {name=l203 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 900 3110 0 0 {name=l204 sig_type=std_logic lab=vss}
+T {bias line to the 31 DAC units} 960 3060 0 0 0.25 0.25 {}
+C {capa.sym} 1800 3080 0 0 {name=Cw_dac_mirror m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1800 3050 0 0 {name=l205 sig_type=std_logic lab=dac_mirror}
+C {lab_pin.sym} 1800 3110 0 0 {name=l206 sig_type=std_logic lab=vss}
+T {short strap inside the DAC reference} 1860 3060 0 0 0.25 0.25 {}

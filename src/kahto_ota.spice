@@ -13,6 +13,6 @@ xquad outp outn vcm sense ref tail1 tail2 vss kahto_cmfb_quad
 xcmfb vdd vss sense ref cmfb tail1 tail2 vbn vbp vbp_casc kahto_cmfb
 
 * offset trim
-xtrim vdd vss fold_n fold_p trim_sign trim4 trim3 trim2 trim1 trim0 vbn_dac vbn_casc kahto_trim
+xtrim vdd vss fold_n fold_p ref trim_sign trim4 trim3 trim2 trim1 trim0 vbn_dac vbn_casc kahto_trim
 
 .ends kahto_ota

@@ -7,8 +7,9 @@ amplifier nulls the DC offset on a few microamps. An NMOS input pair in weak
 inversion folds into cascode branches. A differential difference amplifier
 (DDA) compares both outputs with the 0.9 V reference and steers the NMOS sinks,
 so the output common mode is set by matching rather than by process. A 6-bit
-sign-magnitude current DAC sinks a trim current from one folding node, so a
-production trim nulls the input offset to well under 0.4 mV.
+sign-magnitude current DAC steers a constant sink current between the two
+folding nodes, so a production trim nulls the input offset to well under
+0.4 mV without moving the output common mode.
 
 ```
   iref --> [kahto_bias] -- vbn, vbp, vbn_casc, vbp_casc, vbn_dac --> all blocks
@@ -16,7 +17,7 @@ production trim nulls the input offset to well under 0.4 mV.
   inp, inn --> [kahto_pair] -- fold_n, fold_p --> [kahto_fold] --+--> outn, outp
                     | tail                           ^     ^      |
   trim_sign,   --> [kahto_trim] -- sinks from -------+     | cmfb |
-  trim4..trim0                     fold_n or fold_p        |      |
+  trim4..trim0                     fold_n and fold_p       |      |
                                                     [kahto_cmfb]  |
                                                         ^ sense, ref, tail1, tail2
   vcm ----------------------------> [kahto_cmfb_quad] <-+-- outp, outn
@@ -68,7 +69,7 @@ which CI prints. The reasons and the attempts so far are in
 | outp, outn | output | differential output, common mode held at vcm |
 | vcm | input | 0.9 V common-mode reference, gate load only |
 | iref | input | 1 uA reference current sunk into the macro from a source on vdd |
-| trim_sign | input | 0 sinks the trim current from fold_n (positive shift), 1 from fold_p |
+| trim_sign | input | 0 steers the set bits to fold_n (positive shift), 1 to fold_p |
 | trim4 .. trim0 | input | trim magnitude, binary, CMOS levels of vdd |
 
 Code c = m for trim_sign = 0 and c = -m for trim_sign = 1 shifts the
@@ -107,7 +108,7 @@ list and runs `make test` from a clean build.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | xschem leaf cells, typed out by `cells/table_to_schematic.py` from the device tables in `cells/tables/` (the tables are hand-written and carry the reason for each size) |
+| `cells/` | xschem leaf cells, typed out by `cells/table_to_schematic.py` from the device tables in `cells/tables/` (the tables carry the reason for each size and are hand-written, except `kahto_trim.tbl`, which `cells/trim_table.py` generates) |
 | `src/` | the hand-written top level `kahto_ota.spice` |
 | `benches/` | ngspice decks of the sign-off benches |
 | `scripts/` | the trim tester |
