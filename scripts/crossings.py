@@ -17,7 +17,7 @@ BENCHES = ("ac", "cmloop", "startup", "integrator", "trim_dac", "noise")
 
 # printed beside the judged figures, with no row of their own
 REPORTED = {
-    "ac": ("m9_margin_v", "m2_margin_v", "out_cm_v"),
+    "ac": ("m9_margin_v", "sense_less_ref_v", "out_cm_v"),
     "integrator": ("cm_excursion_mv",),
 }
 
@@ -181,7 +181,10 @@ def collect(bench, folder, returncode, output, limits):
         failure = f"expected one run.log, found {len(logs)}"
     values, problems = {name: [] for name in names}, {}
     if len(logs) == 1:
-        values, problems = read_figures(logs[0].read_text(errors="replace"), names)
+        # a post script prints its figures into post.log beside the deck's run.log
+        text = "\n".join(log.read_text(errors="replace") for log in (logs[0], logs[0].with_name("post.log"))
+                          if log.is_file())
+        values, problems = read_figures(text, names)
     cells = {}
     for name in names:
         if failure or name in problems:

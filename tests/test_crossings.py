@@ -7,7 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-AC_FIGURES = ["gain_db", "ugf_mhz", "pm_deg", "m9_margin_v", "m2_margin_v", "out_cm_v"]
+AC_FIGURES = ["gain_db", "ugf_mhz", "pm_deg", "m9_margin_v", "out_cm_v"]
 
 specification = importlib.util.spec_from_file_location("crossings", ROOT / "scripts" / "crossings.py")
 crossings = importlib.util.module_from_spec(specification)
@@ -23,6 +23,7 @@ def write_run(folder, bench, text):
     run = folder / "spec" / bench / "crossing"
     run.mkdir(parents=True)
     (run / "run.log").write_text(text)
+    (run / "post.log").write_text((CASES / "crossings_ac_post.log").read_text())
     return folder
 
 
@@ -33,7 +34,7 @@ def test_reads_known_log():
     assert values["gain_db"] == [pytest.approx(84.36214), pytest.approx(84.36214)]
     assert values["ugf_mhz"] == [pytest.approx(1.092382)]
     assert values["pm_deg"] == [pytest.approx(81.22655)]
-    assert values["m2_margin_v"] == [pytest.approx(0.184607, rel=1e-5)]
+    assert values["m9_margin_v"] == [pytest.approx(0.998502, rel=1e-5)]
 
 
 def test_missing_figure_fails(tmp_path):
