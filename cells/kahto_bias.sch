@@ -355,31 +355,43 @@ C {lab_pin.sym} -20 3080 0 0 {name=l226 sig_type=std_logic lab=vbn_dac}
 C {lab_pin.sym} 20 3110 0 0 {name=l227 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 3080 0 0 {name=l228 sig_type=std_logic lab=vss}
 T {bias unit, same as Mdac_1} 120 3060 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 3080 0 0 {name=Cbyp_nc W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 3050 0 0 {name=l229 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 3080 0 0 {name=l230 sig_type=std_logic lab=vbn_casc}
+C {lab_pin.sym} 920 3110 0 0 {name=l231 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 3080 0 0 {name=l232 sig_type=std_logic lab=vss}
+T {gate capacitor of about 0.9 pF holds vbn_casc still against the cascode gates that couple into it} 1020 3060 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 3080 0 0 {name=Cbyp_pc W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1820 3050 0 0 {name=l233 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 3080 0 0 {name=l234 sig_type=std_logic lab=vbp_casc}
+C {lab_pin.sym} 1820 3110 0 0 {name=l235 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 3080 0 0 {name=l236 sig_type=std_logic lab=vdd}
+T {gate capacitor of about 0.9 pF to vdd holds vbp_casc still against M4, M11 and M12} 1920 3060 0 0 0.25 0.25 {}
 C {capa.sym} 0 3520 0 0 {name=Cw_iref m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 3490 0 0 {name=l229 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 0 3550 0 0 {name=l230 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 3490 0 0 {name=l237 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 0 3550 0 0 {name=l238 sig_type=std_logic lab=vss}
 T {strap from the pin to the reference diode} 60 3500 0 0 0.25 0.25 {}
 C {capa.sym} 900 3520 0 0 {name=Cw_vbn m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 3490 0 0 {name=l231 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 900 3550 0 0 {name=l232 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 3490 0 0 {name=l239 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 900 3550 0 0 {name=l240 sig_type=std_logic lab=vss}
 T {bias line to the tail, DDA tail and bias units across the macro} 960 3500 0 0 0.25 0.25 {}
 C {capa.sym} 1800 3520 0 0 {name=Cw_vbp m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 3490 0 0 {name=l233 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1800 3550 0 0 {name=l234 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1800 3490 0 0 {name=l241 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1800 3550 0 0 {name=l242 sig_type=std_logic lab=vss}
 T {bias line to the source units and the vbn_casc source} 1860 3500 0 0 0.25 0.25 {}
 C {capa.sym} 2700 3520 0 0 {name=Cw_vbn_casc m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2700 3490 0 0 {name=l235 sig_type=std_logic lab=vbn_casc}
-C {lab_pin.sym} 2700 3550 0 0 {name=l236 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2700 3490 0 0 {name=l243 sig_type=std_logic lab=vbn_casc}
+C {lab_pin.sym} 2700 3550 0 0 {name=l244 sig_type=std_logic lab=vss}
 T {bias line to M3a/b and the trim cascode gate drivers} 2760 3500 0 0 0.25 0.25 {}
 C {capa.sym} 0 3740 0 0 {name=Cw_vbp_casc m=1 value=8f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 3710 0 0 {name=l237 sig_type=std_logic lab=vbp_casc}
-C {lab_pin.sym} 0 3770 0 0 {name=l238 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 3710 0 0 {name=l245 sig_type=std_logic lab=vbp_casc}
+C {lab_pin.sym} 0 3770 0 0 {name=l246 sig_type=std_logic lab=vss}
 T {bias line to M4a/b} 60 3720 0 0 0.25 0.25 {}
 C {capa.sym} 900 3740 0 0 {name=Cw_vbn_dac m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 3710 0 0 {name=l239 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 900 3770 0 0 {name=l240 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 3710 0 0 {name=l247 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 900 3770 0 0 {name=l248 sig_type=std_logic lab=vss}
 T {bias line to the 31 DAC units} 960 3720 0 0 0.25 0.25 {}
 C {capa.sym} 1800 3740 0 0 {name=Cw_dac_mirror m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 3710 0 0 {name=l241 sig_type=std_logic lab=dac_mirror}
-C {lab_pin.sym} 1800 3770 0 0 {name=l242 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1800 3710 0 0 {name=l249 sig_type=std_logic lab=dac_mirror}
+C {lab_pin.sym} 1800 3770 0 0 {name=l250 sig_type=std_logic lab=vss}
 T {short strap inside the DAC reference} 1860 3720 0 0 0.25 0.25 {}
