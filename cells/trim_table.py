@@ -45,7 +45,7 @@ def units():
                 name = f"MU{bit}{half.upper()}_{index}"
                 reason = f"bit {bit} half {half.upper()} unit {index} of {count}, same as MU4A_1"
                 if name == "MU4A_1":
-                    reason = ("DAC half-unit, the same W 2 L 5 device as the twenty-unit DAC diode in kahto_bias, "
+                    reason = ("DAC half-unit, the same W 2 L 5 device as the nineteen-unit DAC diode in kahto_bias, "
                               "so it sinks about 1.4 nA and two half-units make the LSB of about 2.8 nA")
                 lines.append(mos(name, "nfet_01v8", 2, 5, f"drain{bit}{half}", "vbn_dac", "vss", "vss", reason))
 

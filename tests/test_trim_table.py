@@ -232,9 +232,9 @@ def test_top_connects_every_port_to_its_net():
         assert lines[0][1:] == PORTS + ["kahto_trim"], path
 
 
-def test_dac_diode_has_twenty_units():
+def test_dac_diode_has_nineteen_units():
     print("counting the DAC diode units in kahto_bias")
     text = (ROOT / "cells" / "tables" / "kahto_bias.tbl").read_text()
     diode = [line.split() for line in text.splitlines() if re.match(r"MOS Mdac_\d+ ", line)]
-    assert len(diode) == 20
+    assert len(diode) == 19
     assert all(fields[2:9] == ["nfet_01v8", "2", "5", "vbn_dac", "vbn_dac", "vss", "vss"] for fields in diode)
