@@ -1,8 +1,8 @@
 Design notes
 ============
 
-These notes keep each failure met while the first schematic was built, with
-its cause and its fix. Figures are from schematic simulations at tt unless a
+These notes keep each failure met while the schematic was built and then
+closed at five corners, with its cause and its fix. Figures are from schematic simulations at tt unless a
 corner is named.
 
 Sinks in triode, 16 mV of common-mode error
@@ -92,20 +92,18 @@ nominal common mode and by ``cmloop`` at tt:
    phase margin of attempt 2. The margin fell to 49.3 degrees and the loop
    speed ratio dropped. Removed.
 
-The row stays open. The trade is between the area of the sense mirror and
-the sense pole, and it needs a common-mode loop with more phase margin to
-spare.
+The trade was between the area of the sense mirror and the sense pole. It
+was removed by folding the sense current, see the next notes.
 
 Loop speed at the ends of the output range
 ------------------------------------------
 
 The quad runs in weak inversion, so the common-mode loop loses gain as the
-differential output grows. At tt, ``cmloop`` with the output shifted gives a
-speed ratio of 1.08 at 0.1 V, 0.48 at 0.2 V and 0.19 at 0.3 V, and the
-common mode moves by 26 mV at 0.3 V. The usable range is therefore stated as
-+-0.1 V, where ss_cold still falls just short at 0.990. Raising K or the quad
-current speeds the common-mode loop up, but costs supply current and the
-phase margin that the sense pole leaves.
+differential output grows. At tt, ``cmloop`` with the output shifted gave a
+speed ratio of 1.08 at 0.1 V, 0.48 at 0.2 V and 0.19 at 0.3 V with K = 1.5,
+and the common mode moved by 26 mV at 0.3 V. The usable range is therefore
++-0.1 V. The folded sense lowered the ratio at 0.1 V to 0.95 at ss_cold,
+which the change of K below fixed.
 
 Integrator window at ss_cold
 ----------------------------
@@ -119,9 +117,11 @@ taken over the same window.
 Input noise
 -----------
 
-The stretch goal of 150 nV/rtHz at 100 kHz is missed: 157 nV/rtHz at tt and
-181 nV/rtHz at ff_hot. The contributions of the devices have not been broken
-down yet. The stretch row gates nothing.
+The stretch goal of 150 nV/rtHz at 100 kHz is missed. The noise breakdown
+page lists the share of each device group from ``.noise``: the M5 sinks
+carry about 60% of the noise power, because their gm per side is 1.1 to 1.2
+times gm1 and a third of their noise is still flicker at 100 kHz, M1 carries
+24% and M2 16%. The stretch row gates nothing.
 
 Start-up case that never settles
 --------------------------------
@@ -131,3 +131,108 @@ never crosses its 10 mV band, and the settling measure found nothing, so the
 run gave no value instead of a failing figure. The deck now checks the
 common-mode error at the end of the window. A case that has not settled
 prints the whole window (58 us) as its settling time, which fails the row.
+
+Folded sense current
+--------------------
+
+The sense mirror was replaced by a fold, so M9b and M9c drain from the node
+ref, which seven M2 units feed, and the lvt cascode M11 passes the rest into
+M10. On the ``ac`` operating point with 30 samples the common-mode sigma fell
+from 4.1 to 2.3 mV at tt, and the common-mode phase margin rose to 58 to
+60 deg. The diode M6a held the M9a and M9d drains up to 0.3 V away from ref,
+so the balance node is now a copy of the fold (five M2 units and an lvt
+device on vbp_casc), and ``sense_less_ref_v`` stays within 30 mV at every
+corner.
+
+DC gain 75.2 dB at fs_low_hot
+-----------------------------
+
+At fs, 1.62 V and 70 C the old vbp_casc diode gave M2 0.23 V over its
+V_DSsat and left M4 at 0.11 V, where r_o4 had fallen from 12 to 2.8 Mohm.
+vbp_casc is now a level plus a source-gate voltage: an M2-unit replica on
+vbp feeds pc_level, a pfet follower with its gate on vbp and its body on its
+source sets pc_level, and an lvt diode at the density of M4 hangs from it.
+The first follower (W 32 L 2) ran at too high a VSG and left M2 only 0.075 V
+of margin, where r_o2 collapsed and the gain fell to 78 dB at tt. At W 48 L 2
+the margin of M2 is 0.13 to 0.14 V at every corner, which still gave only
+78.5 dB at fs_low_hot because M2 and M4 shared 0.72 V. The M2 unit was then
+widened to W 2 L 14, which lowers V_DSsat2 from 0.28 to 0.18 V, and M4 was
+lengthened to W 48 L 6. The gain is now 83.6 dB or more at all five
+corners, with a differential phase margin of 74 to 78 deg.
+
+Speed ratio 0.95 at the ends of the range
+-----------------------------------------
+
+With K = 1.5 the common-mode loop reached only 0.954 times the speed of the
+differential loop at Vod = +-0.1 V at ss_cold. K cannot change in whole sink
+units without making the cmfb node far larger, so the control diode M10 is
+now two W 0.5 halves of L 7.3 against the W 0.5 L 6.5 units of M5, and a
+fixed sink on ref leaves M10 the current that balances the sinks. Three
+settings were tried:
+
+1. One cascoded bias unit (100 nA) on ref and M10 at L 7.9. The ratio at the
+   ends rose to 1.15 at ss_cold, but the common-mode phase margin fell to
+   51.7 deg.
+2. A stack of two bias units (51 nA) on ref and M10 at L 7.3, with M11 at
+   L 1 and M3 at W 12 L 3. The ratio was 1.07 and the margin 55.8 deg at
+   ss_cold.
+3. The constant-sink DAC added 43 nA per side to the balance, so the fixed
+   sink moved into kahto_trim as 59 always-on half-units (about 83 nA) on
+   ref. Their cascode coupled into vbn_casc and the margin fell to 53.6 deg,
+   which bypass capacitors of about 0.9 pF on vbn_casc and vbp_casc brought
+   back to 54.8 deg. The ratio is now 1.07 to 1.22 and the margin 54.8 to
+   58.6 deg at Vod = 0.
+
+Common mode falling 5.8 mV per volt of supply
+---------------------------------------------
+
+The nominal common-mode error fell from +1.0 mV at 1.62 V to -1.1 mV at
+1.98 V. The six bias units that feed the vbp diode had their drains on vbp,
+which follows vdd, so their current rose about 4% over the supply range and
+every PMOS source followed. An NMOS cascode on vbn_casc was ruled out,
+because vbn_casc is made from vbp and would give the bias a zero-current
+state. The units now hang under one wide nfet_01v8_lvt cascode (W 40 L 1)
+whose gate is vbn, so they keep about 0.16 V of V_DS, and the slope fell to
+about 0.2 mV per volt.
+
+Common-mode sigma over the bias
+-------------------------------
+
+A nominal run with a 1 mV threshold shift on each device in turn, weighted
+by the kit's matching constants, put most of the common-mode variance in the
+two bias units that fed the vbp diode, in M10 and in the single vbp diode
+unit. Note that the kit multiplies the threshold mismatch of an nfet_01v8 by
+a width factor, 1.46 at W 0.5, so the narrow M10 and M5 count twice their
+Pelgrom share. The vbp diode is now three M2 units fed by six bias units.
+The sigma on 30 samples is 1.96 to 2.02 mV at the trim condition.
+
+Trim range spread by the DAC mirror
+-----------------------------------
+
+The weak-inversion lvt PMOS mirror of the DAC reference spread the range
+with a sigma of 0.52 mV on 30 samples, and one sample reached only 9.38 mV.
+The reference is now seven M2 units in series on vbp into a nineteen-unit
+DAC diode. The sigma fell to 0.17 mV and every sample covers 10.04 mV or
+more, while the nominal range is 10.40 to 10.44 mV and the step 0.340 mV at
+every corner. The largest step on a sample is still 0.47 mV, from the unit
+mismatch at the carry into bit 4, and it is reported by
+``trim_step_sampled``.
+
+Slow power-up of the trim reference
+-----------------------------------
+
+The DAC reference charges about 140 unit gates with 27 nA, so after a supply
+ramp vbn_dac needs 50 to 82 us to settle within 1%, and the output common
+mode needs 45 to 78 us to stay within 1 mV (``power_up`` at five corners).
+The held start-up cases start from a settled bias and do not show it. The
+integrator reset must therefore stay closed for 100 us after power-up, which
+the row ``power_up_settled`` holds.
+
+Common-mode loop measures that kept old values
+----------------------------------------------
+
+A ``meas`` that finds nothing in the ``cmloop`` loop took the value of a
+vector of the same name from the const plot, so a lost crossing at one end
+of the range printed the figure of the other end. Each measure is now preset
+to a flag value in its own plot, and the deck stops with an error when the
+flag is still there. The trim DAC bench guards its op loop the same way.

@@ -6,7 +6,9 @@ was drawn. Each finding below was a concrete failing case worked by hand from
 the kit's model files. The table gives the fix that the circuit carries and the
 bench of this project that covers it. A second reading of the plan added cases
 C1 and C2. The plan was read again after the first schematic (R9 to R13) and
-once more with the folded sense current (R14 to R18).
+once more with the folded sense current (R14 to R18). A last reading of the
+plan as built on the schematic, with single-device and sub-circuit runs,
+added R19 to R22.
 
 .. list-table::
    :header-rows: 1
@@ -189,3 +191,55 @@ once more with the folded sense current (R14 to R18).
        their V_DS stays near 0.16 V. The supply slope fell to about 0.2 mV
        per volt.
      - ``cm_nominal`` over 1.62, 1.8 and 1.98 V at five corners
+   * - R19
+     - The LSB current is a fixed share of the reference while gm1 falls as
+       1/T, so the input-referred LSB moves by about -9% at 0 C and +13% at
+       70 C against a window of about +-4% between 10 mV/31 and 0.35 mV.
+     - breaks ``trim_range`` or ``trim_step`` if they were judged away from
+       the trim condition
+     - None in the circuit. Range and step are the specification's trim
+       figures at the trim condition, 27 C and 1.8 V, where the locked rows
+       judge them at every process corner. The offset over temperature with
+       the recorded code is judged by ``offset_trimmed_pvt``.
+     - ``trim_range`` and ``trim_step`` at five corners (10.40 to 10.44 mV,
+       at most 0.340 mV), ``offset_trimmed_pvt`` on 30 samples, and the
+       crossings page, which prints the DAC at each crossing's own
+       temperature
+   * - R20
+     - The weak-inversion lvt mirror of the DAC reference spread the LSB by 4
+       to 11%, so samples covered less than 10 mV, and unit mismatch makes
+       the carry into bit 4 step by more than 0.35 mV on most samples.
+     - risks the trim range on samples, and the step on samples
+     - The DAC reference is seven M2 units in series on vbp into a nineteen-
+       unit diode, which cut the sigma of the range from 0.52 to 0.17 mV (all
+       30 samples at 10.04 mV or more). The per-sample step (0.341 to 0.466
+       mV) stays above 0.35 mV; a thermometer-coded MSB with larger units
+       would be needed. The trimmed offset stays under 0.2 mV.
+     - ``trim_range_sampled`` and ``trim_step_sampled`` (30 samples, reported
+       only), ``offset_trimmed`` on 30 samples at three corners
+   * - R21
+     - The DAC reference charges about 140 unit gates with about 27 nA, so
+       after a supply ramp the trim current and the compensating sink need 50
+       to 80 us to settle, far longer than the 2 to 6 us of the held start-up
+       cases.
+     - risks the integrator at power-up
+     - The integrator reset stays closed for at least 100 us after supply and
+       reference are applied; the README and the ports table say so.
+     - ``power_up_settled`` (at most 100 us, 45 to 78 us at five corners),
+       which also prints ``dac_settle_us``
+   * - R22
+     - The M5 sinks, M1 and M2 alone give about 160 nV/rtHz at 100 kHz at tt
+       and 180 at ff_hot.
+     - stretch row only
+     - None. Longer M5 and M10 would cut it to about 140 nV/rtHz but move the
+       cmfb pole down by almost three times, which the common-mode phase
+       margin cannot absorb.
+     - ``input_noise`` (stretch) and the noise breakdown page
+
+The last reading also checked and found consistent: the supply-current sum
+(7.0 uA with the reference), the vbp generator over 1.5 to 2.0 V at five
+corners, the saturation margins of M2, M3, M4 and M5 with the outputs at
+0.85 and 0.95 V, K across the corners (1.62 to 1.63), the DDA and pair-tail
+headroom, the absence of a zero-current state in the bias, the sign of the
+common-mode start-up from either rail, and the on-resistance of the reset
+switch against 20 Mohm.
