@@ -5,21 +5,25 @@ for the SkyWater SKY130 process at 1.8 V. It is the offset-cancellation
 integrator of an optical receiver, where a slow loop around the limiting
 amplifier nulls the DC offset on a few microamps. An NMOS input pair in weak
 inversion folds into cascode branches. A differential difference amplifier
-(DDA) compares both outputs with the 0.9 V reference and steers the NMOS sinks,
-so the output common mode is set by matching rather than by process. A 6-bit
-sign-magnitude current DAC steers a constant sink current between the two
-folding nodes, so a production trim nulls the input offset to well under
-0.4 mV without moving the output common mode.
+(DDA) compares both outputs with the 0.9 V reference. Its reference halves
+draw from a fold node fed by a fixed source, and the rest of that source flows
+through an lvt cascode into the diode M10, which drives the NMOS sinks with a
+ratio K near 1.6. The output common mode is therefore set by matching rather
+than by process, and the common-mode loop stays faster than the differential
+one at the ends of the usable range. A 6-bit sign-magnitude current DAC steers
+a constant sink current between the two folding nodes, so a production trim
+nulls the input offset to well under 0.4 mV without moving the output common
+mode.
 
 ```
   iref --> [kahto_bias] -- vbn, vbp, vbn_casc, vbp_casc, vbn_dac --> all blocks
 
   inp, inn --> [kahto_pair] -- fold_n, fold_p --> [kahto_fold] --+--> outn, outp
                     | tail                           ^     ^      |
-  trim_sign,   --> [kahto_trim] -- sinks from -------+     | cmfb |
-  trim4..trim0                     fold_n and fold_p       |      |
-                                                    [kahto_cmfb]  |
-                                                        ^ sense, ref, tail1, tail2
+  trim_sign,   --> [kahto_trim] -- steers between ---+     | cmfb |
+  trim4..trim0        |            fold_n and fold_p       |      |
+                      +-- fixed sink on ref --------> [kahto_cmfb]|
+                                    Ib -> ref -> M11 -> M10 ^ sense, ref, tail1, tail2
   vcm ----------------------------> [kahto_cmfb_quad] <-+-- outp, outn
 ```
 
@@ -81,9 +85,11 @@ input-referred offset by about c times 0.34 mV.
   inversion, so the common-mode loop loses speed beyond it (see the design
   review, item C1).
 - In the integrator, keep the reset switches across the feedback capacitors
-  closed until the supply, the 1 uA reference and the bias have settled (at
-  least 20 us after iref is applied). With reset closed the macro starts from
-  either rail within a few microseconds.
+  closed for at least 100 us after the supply and the 1 uA reference are
+  applied. The trim reference charges its unit gates with about 27 nA and
+  needs up to 82 us to settle within 1% after a supply ramp (`power_up` at
+  five corners, schematic). With reset closed the macro starts from either
+  rail within a few microseconds once the bias has settled.
 - The trim code is found at 27 C and 1.8 V by `scripts/trim.py`, which works
   as a production tester would (bisection on operating points in unity-gain
   feedback).
