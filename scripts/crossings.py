@@ -196,10 +196,12 @@ def collect(bench, folder, returncode, output, limits):
 
 def run_one(config, bench, corner, runs):
     folder = runs / f"{bench}__{corner['name']}"
-    # clear the folder so a run that never starts cannot leave an old run.log to read
+    # clear the folder so a run that never starts cannot leave an old run.log to read;
+    # the crossings are nominal runs, so rows with mismatch samples are run without them
     shutil.rmtree(folder, ignore_errors=True)
     command = ["signoff", "sim", config, bench, "--corner", corner["name"],
-               "--at", f"vdd={corner['vdd']}", "--at", f"temp={corner['temp']}", "-j", "1", "--out", str(folder)]
+               "--at", f"vdd={corner['vdd']}", "--at", f"temp={corner['temp']}", "--samples", "0", "-j", "1",
+               "--out", str(folder)]
     try:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     except OSError as error:
