@@ -119,9 +119,10 @@ Input noise
 
 The stretch goal of 150 nV/rtHz at 100 kHz is missed. The noise breakdown
 page lists the share of each device group from ``.noise``: the M5 sinks
-carry about 60% of the noise power, because their gm per side is 1.1 to 1.2
-times gm1 and a third of their noise is still flicker at 100 kHz, M1 carries
-24% and M2 16%. The stretch row gates nothing.
+carry 54% of the noise power, because their gm per side is about 1.1 times
+gm1 and a third of their noise is still flicker at 100 kHz, M1 carries 23%,
+M2 20% and the trim DAC 3% (160.5 nV/rtHz at tt and 183.4 nV/rtHz at
+ff_hot, ``make noise-breakdown`` on the schematic). The stretch row gates nothing.
 
 Start-up case that never settles
 --------------------------------
