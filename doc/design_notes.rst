@@ -158,7 +158,7 @@ of margin, where r_o2 collapsed and the gain fell to 78 dB at tt. At W 48 L 2
 the margin of M2 is 0.13 to 0.14 V at every corner, which still gave only
 78.5 dB at fs_low_hot because M2 and M4 shared 0.72 V. The M2 unit was then
 widened to W 2 L 14, which lowers V_DSsat2 from 0.28 to 0.18 V, and M4 was
-lengthened to W 48 L 6. The gain is now 83.6 dB or more at all five
+lengthened to W 48 L 6. The gain is now 84.0 dB or more at all five
 corners, with a differential phase margin of 74 to 78 deg.
 
 Speed ratio 0.95 at the ends of the range
@@ -205,7 +205,7 @@ two bias units that fed the vbp diode, in M10 and in the single vbp diode
 unit. Note that the kit multiplies the threshold mismatch of an nfet_01v8 by
 a width factor, 1.46 at W 0.5, so the narrow M10 and M5 count twice their
 Pelgrom share. The vbp diode is now three M2 units fed by six bias units.
-The sigma on 30 samples is 1.96 to 2.02 mV at the trim condition.
+The sigma on 30 samples is 1.76 to 1.87 mV at the trim condition (CI run, tt, ss_cold and ff_hot).
 
 Trim range spread by the DAC mirror
 -----------------------------------

@@ -148,7 +148,7 @@ added R19 to R22.
      - breaks ``dc_gain`` at fs_low_hot
      - vbp_casc is built as R16 describes. The M2 unit is W 2 L 14, which
        lowers V_DSsat2 to about 0.18 V, and M4 is W 48 L 6.
-     - ``dc_gain`` at five corners (83.6 dB worst, sf_low_cold), ``ac``
+     - ``dc_gain`` at five corners (84.0 dB worst, sf_low_cold), ``ac``
        prints every saturation margin and ``margin_worst_v``
    * - R14
      - With a constant total DAC sink, every code sits where code +-31 sat

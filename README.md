@@ -29,40 +29,54 @@ mode.
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/kahto.toml`
-(`make test`) on the schematic netlists with estimated wire loads. No block is
-drawn yet, so nothing here is from an extracted layout. Sampled rows use 30
-fixed-seed mismatch samples at each corner. The corners are tt (27 C, 1.8 V),
-ss_cold (0 C, 1.62 V) and ff_hot (70 C, 1.98 V).
+All figures below come from one run of `.ci/run` on a clean clone, which
+runs `signoff run signoff/kahto.toml` (`make test`) on the schematic netlists
+with estimated wire loads. No block is drawn yet, so nothing here is from an
+extracted layout. Unsampled rows are judged at all five corners: tt (tt,
+27 C, 1.8 V), ss_cold (ss, 0 C, 1.62 V, high passives), ff_hot (ff, 70 C,
+1.98 V, low passives), fs_low_hot (fs, 70 C, 1.62 V, low passives) and
+sf_low_cold (sf, 0 C, 1.62 V, high passives). Sampled rows use 30 fixed-seed
+mismatch samples at tt, ss_cold and ff_hot, and the trim bench sweeps 1.62,
+1.8 and 1.98 V at 0, 27 and 70 C itself.
 
 | Figure | Limit | Worst | Where | View |
 |---|---|---|---|---|
-| DC gain | at least 80 dB | 82.3 dB | ss_cold | schematic |
-| Unity-gain frequency, 1 pF per output | at least 0.8 MHz | 0.98 MHz | ff_hot | schematic |
-| Phase margin | at least 60 deg | 80.9 deg | ff_hot | schematic |
-| Common-mode over differential loop speed | at least 1.0 | 1.42 | ss_cold | schematic |
-| Common-mode phase margin | at least 50 deg | 56.0 deg | ss_cold | schematic |
-| Start-up from the low rail | at most 20 us | 1.5 us | tt | schematic |
-| Start-up from the high rail | at most 20 us | 2.4 us | ff_hot | schematic |
-| Offset after trim, 27 C, 1.8 V | at most 0.4 mV | 0.18 mV | ss_cold, sample 2 | schematic |
-| Offset over supply and temperature | at most 1.5 mV | 0.90 mV | ff_hot, sample 21 | schematic |
-| Output common-mode error | at most 10 mV | **14.0 mV (missed)** | ff_hot, sample 24 | schematic |
-| Untrimmed offset, sigma | reported | 3.3 mV | tt | schematic |
-| Trim range | at least 10 mV | 10.37 mV | ss_cold | schematic |
-| Trim step | at most 0.35 mV | 0.341 mV | ff_hot | schematic |
-| Supply current with the reference | at most 8 uA | 6.39 uA | tt | schematic |
-| Integrator ramp error | at most 2% | 0.76% / 1.01% | tt / ff_hot | schematic |
-| Input noise at 100 kHz (stretch) | at most 150 nV/rtHz | **180.7 nV/rtHz (missed)** | ff_hot | schematic |
-| Loop speed at Vod = +-0.1 V | at least 1.0 | **0.990 (missed)** | ss_cold | schematic |
-| Common-mode phase margin at Vod = +-0.1 V | at least 50 deg | 65.1 deg | ff_hot | schematic |
-| Output common-mode error at Vod = +-0.1 V | at most 10 mV | **18.7 mV (missed)** | ff_hot, sample 24 | schematic |
-| Integrator start-up, reset closed, from either rail | at most 20 us | 2.3 us | ff_hot | schematic |
+| DC gain | at least 80 dB | 84.0 dB | sf_low_cold | schematic |
+| Unity-gain frequency, 1 pF per output | at least 0.8 MHz | 0.96 MHz | fs_low_hot | schematic |
+| Phase margin | at least 60 deg | 73.7 deg | fs_low_hot | schematic |
+| Common-mode over differential loop speed | at least 1.0 | 1.55 | ss_cold | schematic |
+| Common-mode phase margin | at least 50 deg | 54.8 deg | ss_cold | schematic |
+| Loop speed at Vod = +-0.1 V | at least 1.0 | 1.07 | sf_low_cold | schematic |
+| Common-mode phase margin at Vod = +-0.1 V | at least 50 deg | 64.6 deg | fs_low_hot | schematic |
+| Start-up from the low rail | at most 20 us | 1.9 us | fs_low_hot | schematic |
+| Start-up from the high rail | at most 20 us | 6.3 us | ff_hot | schematic |
+| Integrator start-up, reset closed, from either rail | at most 20 us | 6.0 us | ff_hot | schematic |
+| Power-up from a supply ramp, common mode within 1 mV | at most 100 us | 78 us | fs_low_hot | schematic |
+| Offset after trim, 27 C, 1.8 V | at most 0.4 mV | 0.17 mV | ss_cold, sample 6 | schematic |
+| Offset over supply and temperature | at most 1.5 mV | 0.69 mV | tt, sample 2 | schematic |
+| Output common-mode error | at most 10 mV | 4.9 mV | ff_hot, sample 15 | schematic |
+| Output common-mode error at Vod = +-0.1 V | at most 10 mV | 7.8 mV | ff_hot, sample 15 | schematic |
+| Output common-mode error without mismatch, codes -31, 0, +31 | at most 2 mV | 0.35 mV | ff_hot | schematic |
+| Output common-mode error, sigma | at most 2.5 mV | 1.87 mV | ff_hot | schematic |
+| Output common-mode error, mean | reported | -0.06 to 0.18 mV | tt, ss_cold, ff_hot | schematic |
+| Untrimmed offset, sigma | reported | 2.78 to 2.98 mV | tt, ss_cold, ff_hot | schematic |
+| Trim range | at least 10 mV | 10.40 mV | sf_low_cold | schematic |
+| Trim step | at most 0.35 mV | 0.340 mV | ss_cold | schematic |
+| Trim range on samples (reported) | at least 10 mV | 10.04 mV | tt, sample 5 | schematic |
+| Trim step on samples (reported) | at most 0.35 mV | **0.466 mV (missed)** | tt, sample 20 | schematic |
+| Worst saturation margin (M1 to M5, M9, Ib, M11) | at least 0.1 V | 0.149 V | sf_low_cold | schematic |
+| Supply current with the reference | at most 8 uA | 6.99 uA | tt | schematic |
+| Integrator ramp error | at most 2% | 0.75% / 1.02% | tt / fs_low_hot | schematic |
+| Input noise at 100 kHz (stretch) | at most 150 nV/rtHz | **184.1 nV/rtHz (missed)** | fs_low_hot | schematic |
 | Model against transistors | at most 10% | not built | | |
 
-The missed rows and every part not built yet are listed in `signoff/pending`,
-which CI prints. The reasons and the attempts so far are in
-`doc/design_notes.rst`, and the findings of the plan review in
-`doc/design_review.rst`.
+The sampled trim step is a report beside the locked trim rows, which judge
+the DAC without mismatch, and it gates nothing. The missed stretch rows and
+every part not built yet are listed in `signoff/pending`, which CI prints. The
+reasons and the attempts are in `doc/design_notes.rst`, and the findings of
+the plan reviews in `doc/design_review.rst`. The crossings of the ranges
+(`make crossings`, `doc/crossings.rst`) and the noise of each device group
+(`make noise-breakdown`, `doc/noise_breakdown.rst`) are runs outside CI.
 
 ## Ports
 
