@@ -84,7 +84,7 @@ C {lab_pin.sym} 2720 410 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2680 440 0 0 {name=l46 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2720 470 0 0 {name=l47 sig_type=std_logic lab=pd_mid}
 C {lab_pin.sym} 2720 440 0 0 {name=l48 sig_type=std_logic lab=vdd}
-T {M2 unit as the vbp diode at 200 nA, so every source unit copies it; three units and six sinks cut the vbp share of the common-mode sigma by three} 2820 420 0 0 0.25 0.25 {}
+T {M2 unit as the vbp diode at 190 nA, so every source unit copies it; three units and six sinks cut the vbp share of the common-mode sigma by three} 2820 420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=Mp_diode_2 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 630 0 0 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 660 0 0 {name=l50 sig_type=std_logic lab=vbp}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 1820 630 0 0 {name=l57 sig_type=std_logic lab=pd_mid}
 C {lab_pin.sym} 1780 660 0 0 {name=l58 sig_type=std_logic lab=vbp_casc}
 C {lab_pin.sym} 1820 690 0 0 {name=l59 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1820 660 0 0 {name=l60 sig_type=std_logic lab=vdd}
-T {lvt cascode at the current density of M4 (600 nA at W/L 4.5), so the diode units sit at the V_SD of M2} 1920 640 0 0 0.25 0.25 {}
+T {lvt cascode at the current density of M4 (576 nA at W/L 4.5), so the diode units sit at the V_SD of M2} 1920 640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 660 0 0 {name=Mp_sink_1 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 630 0 0 {name=l61 sig_type=std_logic lab=vbp_sink}
 C {lab_pin.sym} 2680 660 0 0 {name=l62 sig_type=std_logic lab=vbn}
@@ -150,13 +150,13 @@ C {lab_pin.sym} 1820 1070 0 0 {name=l89 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 1100 0 0 {name=l90 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1820 1130 0 0 {name=l91 sig_type=std_logic lab=pc_level}
 C {lab_pin.sym} 1820 1100 0 0 {name=l92 sig_type=std_logic lab=vdd}
-T {M2 unit replica, 200 nA at exactly the V_SD that M2 gets} 1920 1080 0 0 0.25 0.25 {}
+T {M2 unit replica, 190 nA at exactly the V_SD that M2 gets} 1920 1080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 1100 0 0 {name=Mpl_follower W=48 L=2 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 1070 0 0 {name=l93 sig_type=std_logic lab=pc_level}
 C {lab_pin.sym} 2680 1100 0 0 {name=l94 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2720 1130 0 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2720 1100 0 0 {name=l96 sig_type=std_logic lab=pc_level}
-T {follower on vbp in weak inversion at 100 nA: its VSG sits below that of the vbp diode by V_DSsat2 plus about 0.12 V, which sets pc_level; body on its source so both thresholds track} 2820 1080 0 0 0.25 0.25 {}
+T {follower on vbp in weak inversion at about 90 nA: its VSG sits below that of the vbp diode by V_DSsat2 plus about 0.15 V, which sets pc_level; body on its source so both thresholds track} 2820 1080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1320 0 0 {name=Mpc_diode W=4.5 L=6 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0.0644 nrs=0.0644 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {lab_pin.sym} 20 1290 0 0 {name=l97 sig_type=std_logic lab=pc_level}
 C {lab_pin.sym} -20 1320 0 0 {name=l98 sig_type=std_logic lab=vbp_casc}
@@ -174,7 +174,7 @@ C {lab_pin.sym} 1820 1290 0 0 {name=l105 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 1780 1320 0 0 {name=l106 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 1820 1350 0 0 {name=l107 sig_type=std_logic lab=nc_1}
 C {lab_pin.sym} 1820 1320 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {top of a W 0.42 L 40 diode: at 200 nA it sets vbn_casc so M5a/b keep about 0.17 V over their V_DSsat under M3, for r_o5} 1920 1300 0 0 0.25 0.25 {}
+T {top of a W 0.42 L 40 diode: at 190 nA it sets vbn_casc so M5a/b keep about 0.17 V over their V_DSsat under M3, for r_o5} 1920 1300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 1320 0 0 {name=Mnc_2 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 1290 0 0 {name=l109 sig_type=std_logic lab=nc_1}
 C {lab_pin.sym} 2680 1320 0 0 {name=l110 sig_type=std_logic lab=vbn_casc}
@@ -198,7 +198,7 @@ C {lab_pin.sym} 1820 1510 0 0 {name=l121 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 1540 0 0 {name=l122 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1820 1570 0 0 {name=l123 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 1820 1540 0 0 {name=l124 sig_type=std_logic lab=vdd}
-T {M2 unit, 200 nA into the vbn_casc diode} 1920 1520 0 0 0.25 0.25 {}
+T {M2 unit, 190 nA into the vbn_casc diode} 1920 1520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 1540 0 0 {name=Mdr_1 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 1510 0 0 {name=l125 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2680 1540 0 0 {name=l126 sig_type=std_logic lab=vbp}
@@ -390,4 +390,4 @@ T {bias line to M4a/b} 60 3720 0 0 0.25 0.25 {}
 C {capa.sym} 900 3740 0 0 {name=Cw_vbn_dac m=1 value=10f footprint=1206 device="wire load"}
 C {lab_pin.sym} 900 3710 0 0 {name=l247 sig_type=std_logic lab=vbn_dac}
 C {lab_pin.sym} 900 3770 0 0 {name=l248 sig_type=std_logic lab=vss}
-T {bias line to the 31 DAC units} 960 3720 0 0 0.25 0.25 {}
+T {bias line from the DAC diode to kahto_trim} 960 3720 0 0 0.25 0.25 {}

@@ -105,7 +105,7 @@ C {lab_pin.sym} 1820 630 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 660 0 0 {name=l58 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1820 690 0 0 {name=l59 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 1820 660 0 0 {name=l60 sig_type=std_logic lab=vdd}
-T {M2 unit at 200 nA, seven give the 1.4 uA fold source: 0.7 uA for M9b/c and 0.7 uA for M10} 1920 640 0 0 0.25 0.25 {}
+T {M2 unit at 190 nA, seven give the 1.34 uA fold source: 0.7 uA for M9b/c, about 83 nA for the compensating sink of kahto_trim and the rest for M10} 1920 640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 660 0 0 {name=MIb_2 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 630 0 0 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2680 660 0 0 {name=l62 sig_type=std_logic lab=vbp}
@@ -165,7 +165,7 @@ C {lab_pin.sym} 20 1290 0 0 {name=l97 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 1320 0 0 {name=l98 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 1350 0 0 {name=l99 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 20 1320 0 0 {name=l100 sig_type=std_logic lab=vdd}
-T {M2 unit, five give 1.0 uA: 0.7 uA for M9a/d and 0.3 uA through M12} 120 1300 0 0 0.25 0.25 {}
+T {M2 unit, five give 0.96 uA: 0.7 uA for M9a/d and the rest through M12} 120 1300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1320 0 0 {name=MIs_2 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 920 1290 0 0 {name=l101 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 1320 0 0 {name=l102 sig_type=std_logic lab=vbp}
@@ -195,7 +195,7 @@ C {lab_pin.sym} 920 1510 0 0 {name=l117 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 880 1540 0 0 {name=l118 sig_type=std_logic lab=vbp_casc}
 C {lab_pin.sym} 920 1570 0 0 {name=l119 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 1540 0 0 {name=l120 sig_type=std_logic lab=vdd}
-T {lvt on vbp_casc at the density of M11 for 0.3 uA, so sense sits at the voltage of ref} 1020 1520 0 0 0.25 0.25 {}
+T {lvt on vbp_casc near the density of M11 for about 0.27 uA, so sense sits within 15 mV of ref} 1020 1520 0 0 0.25 0.25 {}
 C {capa.sym} 0 1980 0 0 {name=Cw_cmfb m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 0 1950 0 0 {name=l121 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 0 2010 0 0 {name=l122 sig_type=std_logic lab=vss}

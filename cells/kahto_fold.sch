@@ -64,7 +64,7 @@ C {lab_pin.sym} 2720 190 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2680 220 0 0 {name=l30 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2720 250 0 0 {name=l31 sig_type=std_logic lab=fold_n}
 C {lab_pin.sym} 2720 220 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {source unit: 200 nA at W/L 1/14 runs in strong inversion (gm2 about gm1), 98 um2 per side keeps its offset share near 1 mV} 2820 200 0 0 0.25 0.25 {}
+T {source unit: 190 nA at W/L 2/14 runs in strong inversion with V_DSsat near 0.18 V, so M2 and M4 fit under the outputs at 1.62 V; 196 um2 per side keeps its offset share near 0.6 mV} 2820 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=M2a_2 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 410 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 440 0 0 {name=l34 sig_type=std_logic lab=vbp}
@@ -148,7 +148,7 @@ C {lab_pin.sym} 920 1070 0 0 {name=l85 sig_type=std_logic lab=fold_n}
 C {lab_pin.sym} 880 1100 0 0 {name=l86 sig_type=std_logic lab=vbp_casc}
 C {lab_pin.sym} 920 1130 0 0 {name=l87 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 920 1100 0 0 {name=l88 sig_type=std_logic lab=vdd}
-T {lvt so vbp_casc stays 0.45 V or more at ss_cold, W/L 8 keeps VSG near 0.6 V at 1.05 uA, L 4 for gm4 r_o4 near 200 while the phase margin stays above 80 deg} 1020 1080 0 0 0.25 0.25 {}
+T {lvt so vbp_casc stays 0.45 V or more at ss_cold, W/L 8 keeps it in weak inversion at 1.0 uA, L 6 for gm4 r_o4 near 300 with 0.24 V of margin at fs_low_hot while the phase margin stays above 73 deg} 1020 1080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1100 0 0 {name=M4b W=48 L=6 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {lab_pin.sym} 1820 1070 0 0 {name=l89 sig_type=std_logic lab=fold_p}
 C {lab_pin.sym} 1780 1100 0 0 {name=l90 sig_type=std_logic lab=vbp_casc}
@@ -160,7 +160,7 @@ C {lab_pin.sym} 2720 1070 0 0 {name=l93 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2680 1100 0 0 {name=l94 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 2720 1130 0 0 {name=l95 sig_type=std_logic lab=sink_n}
 C {lab_pin.sym} 2720 1100 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {W/L 4 keeps VGS low at 1.05 uA so the output swings down to about 0.45 V, L 4 for gm3 r_o3 near 250} 2820 1080 0 0 0.25 0.25 {}
+T {W/L 4 keeps VGS low at 1.0 uA so the output swings down to about 0.45 V; L 3 gives gm3 r_o3 near 200 and keeps the sink-node pole off the common-mode loop} 2820 1080 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=M3b W=12 L=3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 1290 0 0 {name=l97 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 1320 0 0 {name=l98 sig_type=std_logic lab=vbn_casc}
@@ -172,7 +172,7 @@ C {lab_pin.sym} 920 1290 0 0 {name=l101 sig_type=std_logic lab=sink_n}
 C {lab_pin.sym} 880 1320 0 0 {name=l102 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 920 1350 0 0 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 1320 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {sink unit: 350 nA in strong inversion, long L for matching and r_o, three units against the two of M10 give K 1.5 with 26 um2 on cmfb} 1020 1300 0 0 0.25 0.25 {}
+T {sink unit: 335 nA in strong inversion, long L for matching and r_o, three units against the two longer halves of M10 give K near 1.6 with 27 um2 on cmfb} 1020 1300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1320 0 0 {name=M5a_2 W=0.5 L=6.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1820 1290 0 0 {name=l105 sig_type=std_logic lab=sink_n}
 C {lab_pin.sym} 1780 1320 0 0 {name=l106 sig_type=std_logic lab=cmfb}
