@@ -2,13 +2,15 @@
 
 CELLS := kahto_pair kahto_fold kahto_cmfb_quad kahto_cmfb kahto_bias kahto_trim
 NETLISTS := $(CELLS:%=build/%.spice)
+LAYOUTS := kahto_pair kahto_cmfb_quad
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CROSSINGS_RUNS ?= build/crossings
 NOISE_RUNS ?= build/noise_breakdown
 
-.PHONY: all cells schematics test clean crossings noise-breakdown
+.PHONY: all cells schematics layout test clean crossings noise-breakdown
 .SECONDARY:
 
 # netlist the cells and run the integrator at tt
@@ -33,8 +35,21 @@ build/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build $< > build/$*.xschem.log 2>&1
 	@grep -q "^.subckt $* " $@ || { echo "xschem wrote no subcircuit $*"; cat build/$*.xschem.log; exit 1; }
 
+# draw the matched rows with Magic; each cell gets its own folder for the generated devices
+layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=doc/%_layout.png)
+
+build/layout/%.gds: layout/%.tcl layout/row.tcl
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1
+	@grep -q "Generating output for cell $*" build/layout/$*/magic.log || { echo "Magic wrote no GDS for $*"; cat build/layout/$*/magic.log; exit 1; }
+	@! grep -n "^Error\|error while" build/layout/$*/magic.log
+	mv build/layout/$*/$*.gds $@
+
+doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
+	$(PYTHON) scripts/layout_png.py $< $@
+
 # own tests, then every sign-off configuration
-test: cells
+test: cells layout
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \

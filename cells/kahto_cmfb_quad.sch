@@ -73,31 +73,3 @@ C {lab_pin.sym} 880 440 0 0 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 470 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 440 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {end dummy, same size as the quad halves} 1020 420 0 0 0.25 0.25 {}
-C {capa.sym} 0 880 0 0 {name=Cw_sense m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 850 0 0 {name=l41 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 0 910 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {drain strap of M9a and M9d to M6a} 60 860 0 0 0.25 0.25 {}
-C {capa.sym} 900 880 0 0 {name=Cw_ref m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 850 0 0 {name=l43 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 900 910 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {drain strap of M9b and M9c to M6b} 960 860 0 0 0.25 0.25 {}
-C {capa.sym} 1800 880 0 0 {name=Cw_tail1 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 850 0 0 {name=l45 sig_type=std_logic lab=tail1}
-C {lab_pin.sym} 1800 910 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {source strap of M9a and M9b} 1860 860 0 0 0.25 0.25 {}
-C {capa.sym} 2700 880 0 0 {name=Cw_tail2 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2700 850 0 0 {name=l47 sig_type=std_logic lab=tail2}
-C {lab_pin.sym} 2700 910 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {source strap of M9c and M9d} 2760 860 0 0 0.25 0.25 {}
-C {capa.sym} 0 1100 0 0 {name=Cw_outp m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1070 0 0 {name=l49 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 0 1130 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {gate strap from the output} 60 1080 0 0 0.25 0.25 {}
-C {capa.sym} 900 1100 0 0 {name=Cw_outn m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 1070 0 0 {name=l51 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 900 1130 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {gate strap from the output} 960 1080 0 0 0.25 0.25 {}
-C {capa.sym} 1800 1100 0 0 {name=Cw_vcm m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 1070 0 0 {name=l53 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1800 1130 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {gate strap from the reference pin} 1860 1080 0 0 0.25 0.25 {}

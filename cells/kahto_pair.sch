@@ -47,23 +47,3 @@ C {lab_pin.sym} 880 220 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 250 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 220 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {end dummy, same size as the pair halves} 1020 200 0 0 0.25 0.25 {}
-C {capa.sym} 0 660 0 0 {name=Cw_tail m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 630 0 0 {name=l25 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 0 690 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {tail strap across the four halves and down to M0} 60 640 0 0 0.25 0.25 {}
-C {capa.sym} 900 660 0 0 {name=Cw_fold_n m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 630 0 0 {name=l27 sig_type=std_logic lab=fold_n}
-C {lab_pin.sym} 900 690 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {drain strap to kahto_fold and kahto_trim} 960 640 0 0 0.25 0.25 {}
-C {capa.sym} 1800 660 0 0 {name=Cw_fold_p m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 630 0 0 {name=l29 sig_type=std_logic lab=fold_p}
-C {lab_pin.sym} 1800 690 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {drain strap to kahto_fold and kahto_trim} 1860 640 0 0 0.25 0.25 {}
-C {capa.sym} 2700 660 0 0 {name=Cw_inp m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2700 630 0 0 {name=l31 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 2700 690 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {gate strap from the pin} 2760 640 0 0 0.25 0.25 {}
-C {capa.sym} 0 880 0 0 {name=Cw_inn m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 850 0 0 {name=l33 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 0 910 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {gate strap from the pin} 60 860 0 0 0.25 0.25 {}

@@ -1,0 +1,129 @@
+# Matched device row
+
+# Paint one rectangle, corners in microns
+proc row_rect {layer x0 y0 x1 y1} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+# Drop a via1 with its metal pads, centred at x y
+proc row_via1 {x y} {
+    row_rect metal1 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
+    row_rect metal2 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
+    row_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Label a port on a metal rectangle
+proc row_port {name index layer x0 y0 x1 y1} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    label $name c $layer
+    port make $index
+}
+
+# Draw a substrate ring on li and metal1, centre line on the box given
+proc row_ring {x0 y0 x1 y1} {
+    set half 0.3
+    foreach side [list \
+            [list $x0 $y0 $x1 $y0] [list $x0 $y1 $x1 $y1] \
+            [list $x0 $y0 $x0 $y1] [list $x1 $y0 $x1 $y1]] {
+        lassign $side a b c d
+        set left [expr {$a - $half}]
+        set bottom [expr {$b - $half}]
+        set right [expr {$c + $half}]
+        set top [expr {$d + $half}]
+        row_rect psd $left $bottom $right $top
+        row_rect locali $left $bottom $right $top
+        row_rect metal1 $left $bottom $right $top
+    }
+
+    # Inset the contact strips so that they stop short of the corners
+    foreach side [list \
+            [list [expr {$x0 + 0.5}] $y0 [expr {$x1 - 0.5}] $y0] \
+            [list [expr {$x0 + 0.5}] $y1 [expr {$x1 - 0.5}] $y1] \
+            [list $x0 [expr {$y0 + 0.5}] $x0 [expr {$y1 - 0.5}]] \
+            [list $x1 [expr {$y0 + 0.5}] $x1 [expr {$y1 - 0.5}]]] {
+        lassign $side a b c d
+        row_rect psc [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+        row_rect viali [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+    }
+}
+
+# Place a row of equal nfets and strap them to metal2 buses
+#   devices: {name gate left right} from left to right; a net of "vss" goes to the ring
+#   gate_tracks, drain_tracks: net -> y of its metal2 bus above and below the row
+# The generator draws each device around its origin, with the diffusion 0.155 um below
+# centre when only the top gate contact is drawn, so the straps are placed from w and l.
+proc row_draw {devices w l pitch gate_tracks drain_tracks ground} {
+    set half_l [expr {$l / 2.0}]
+    set diff_bottom [expr {-$w / 2.0 - 0.155}]
+    set diff_top [expr {$w / 2.0 - 0.155}]
+    set strap_bottom [expr {$w / 2.0 + 0.005}]
+    set strap_top [expr {$w / 2.0 + 0.235}]
+    set stripe_inner [expr {$half_l + 0.03}]
+    set stripe_outer [expr {$half_l + 0.26}]
+    set stripe_centre [expr {$half_l + 0.145}]
+
+    # Find the ring and bus extents
+    set count [llength $devices]
+    set first_x [expr {-$stripe_outer}]
+    set last_x [expr {($count - 1) * $pitch + $stripe_outer}]
+    set lowest 0
+    dict for {net y} $drain_tracks { if {$y < $lowest} { set lowest $y } }
+    set highest $strap_top
+    dict for {net y} $gate_tracks { if {$y > $highest} { set highest $y } }
+    set ring_x0 [expr {$first_x - 1.2}]
+    set ring_x1 [expr {$last_x + 1.2}]
+    set ring_y0 [expr {$lowest - 1.2}]
+    set ring_y1 [expr {$highest + 1.2}]
+
+    # Place the devices
+    set index 0
+    foreach device $devices {
+        lassign $device name gate left right
+        set x [expr {$index * $pitch}]
+        box [expr {$x - $stripe_outer - 0.03}]um [expr {-$w / 2.0 - 0.285}]um \
+            [expr {$x - $stripe_outer - 0.03}]um [expr {-$w / 2.0 - 0.285}]um
+        magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $w l $l nf 1 guard 0 topc 1 botc 0
+        incr index
+    }
+
+    # Strap gates, sources and drains
+    set index 0
+    foreach device $devices {
+        lassign $device name gate left right
+        set x [expr {$index * $pitch}]
+
+        if {$gate eq $ground} {
+            row_rect metal1 [expr {$x - $stripe_outer}] [expr {$diff_top - 0.05}] \
+                [expr {$x - $half_l + 0.3}] $strap_top
+        } else {
+            set y [dict get $gate_tracks $gate]
+            row_rect metal1 [expr {$x - 0.15}] $strap_bottom [expr {$x + 0.15}] [expr {$y + 0.21}]
+            row_via1 $x $y
+        }
+
+        foreach net [list $left $right] side {-1 1} {
+            set centre [expr {$x + $side * $stripe_centre}]
+            set inner [expr {$centre - 0.115}]
+            set outer [expr {$centre + 0.115}]
+            if {$net eq $ground} {
+                row_rect metal1 $inner $ring_y0 $outer $diff_bottom
+            } else {
+                set y [dict get $drain_tracks $net]
+                row_rect metal1 $inner [expr {$y - 0.21}] $outer $diff_bottom
+                row_via1 $centre $y
+            }
+        }
+        incr index
+    }
+
+    # Run the buses across the row
+    set bus_x0 [expr {$pitch - $stripe_outer}]
+    set bus_x1 [expr {($count - 2) * $pitch + $stripe_outer}]
+    dict for {net y} [dict merge $gate_tracks $drain_tracks] {
+        row_rect metal2 $bus_x0 [expr {$y - 0.25}] $bus_x1 [expr {$y + 0.25}]
+    }
+
+    row_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1
+    return [list $bus_x0 $bus_x1 $ring_x0 $ring_y0 $ring_x1 $ring_y1]
+}
