@@ -28,9 +28,45 @@ vinn sign 0 dc 0 ac -0.5
 cinp sigp inp 1
 cinn sign inn 1
 
+* copy one half of M1a, M1b and M9a..d into top-level replicas
+* Extraction renumbers the devices of the drawn pair and quad, so their margins are read from
+* replicas of the same size. A replica's gate, drain and bulk sit on ideal copies of the real
+* device's V_GS, V_DS and V_BS with its source at ground, so it loads no node of the amplifier.
+* Under mismatch samples a replica takes its own draw.
+egate_m1a replica_m1a_g 0 inp xdut.tail 1
+edrain_m1a replica_m1a_d 0 xdut.fold_n xdut.tail 1
+ebulk_m1a replica_m1a_b 0 0 xdut.tail 1
+xreplica_m1a replica_m1a_d replica_m1a_g 0 replica_m1a_b sky130_fd_pr__nfet_01v8 L=3.2 W=10 nf=1 ad=2.9 as=2.9
++ pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+egate_m1b replica_m1b_g 0 inn xdut.tail 1
+edrain_m1b replica_m1b_d 0 xdut.fold_p xdut.tail 1
+ebulk_m1b replica_m1b_b 0 0 xdut.tail 1
+xreplica_m1b replica_m1b_d replica_m1b_g 0 replica_m1b_b sky130_fd_pr__nfet_01v8 L=3.2 W=10 nf=1 ad=2.9 as=2.9
++ pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+egate_m9a replica_m9a_g 0 outp xdut.tail1 1
+edrain_m9a replica_m9a_d 0 xdut.sense xdut.tail1 1
+ebulk_m9a replica_m9a_b 0 0 xdut.tail1 1
+xreplica_m9a replica_m9a_d replica_m9a_g 0 replica_m9a_b sky130_fd_pr__nfet_01v8 L=3.2 W=10 nf=1 ad=2.9 as=2.9
++ pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+egate_m9b replica_m9b_g 0 vcm xdut.tail1 1
+edrain_m9b replica_m9b_d 0 xdut.ref xdut.tail1 1
+ebulk_m9b replica_m9b_b 0 0 xdut.tail1 1
+xreplica_m9b replica_m9b_d replica_m9b_g 0 replica_m9b_b sky130_fd_pr__nfet_01v8 L=3.2 W=10 nf=1 ad=2.9 as=2.9
++ pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+egate_m9c replica_m9c_g 0 vcm xdut.tail2 1
+edrain_m9c replica_m9c_d 0 xdut.ref xdut.tail2 1
+ebulk_m9c replica_m9c_b 0 0 xdut.tail2 1
+xreplica_m9c replica_m9c_d replica_m9c_g 0 replica_m9c_b sky130_fd_pr__nfet_01v8 L=3.2 W=10 nf=1 ad=2.9 as=2.9
++ pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+egate_m9d replica_m9d_g 0 outn xdut.tail2 1
+edrain_m9d replica_m9d_d 0 xdut.sense xdut.tail2 1
+ebulk_m9d replica_m9d_b 0 0 xdut.tail2 1
+xreplica_m9d replica_m9d_d replica_m9d_g 0 replica_m9d_b sky130_fd_pr__nfet_01v8 L=3.2 W=10 nf=1 ad=2.9 as=2.9
++ pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+
 .control
 set units=degrees
-save outp outn inp inn vdd xdut.sense xdut.ref xdut.tail1 xdut.tail2
+save outp outn inp inn vcm vdd xdut.fold_n xdut.fold_p xdut.tail xdut.sense xdut.ref xdut.tail1 xdut.tail2
 op
 
 * headroom from the operating point
@@ -44,9 +80,8 @@ print m9_margin_v out_cm_v
 * device operating points for the post script
 * ngspice reports vds and vdsat of a PMOS as magnitudes, as for an NMOS,
 * and a device reversed by its bias shows a negative vds.
-print v(xdut.sense) v(xdut.ref)
-print @m.xdut.xpair.xm1a_1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpair.xm1a_1.msky130_fd_pr__nfet_01v8[vdsat]
-print @m.xdut.xpair.xm1b_1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpair.xm1b_1.msky130_fd_pr__nfet_01v8[vdsat]
+print v(inp) v(inn) v(outp) v(outn) v(vcm)
+print v(xdut.fold_n) v(xdut.fold_p) v(xdut.tail) v(xdut.sense) v(xdut.ref) v(xdut.tail1) v(xdut.tail2)
 print @m.xdut.xfold.xm2a_1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xfold.xm2a_1.msky130_fd_pr__pfet_01v8[vdsat]
 print @m.xdut.xfold.xm2b_1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xfold.xm2b_1.msky130_fd_pr__pfet_01v8[vdsat]
 print @m.xdut.xfold.xm3a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xfold.xm3a.msky130_fd_pr__nfet_01v8[vdsat]
@@ -55,12 +90,14 @@ print @m.xdut.xfold.xm4a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xfold.xm4a.ms
 print @m.xdut.xfold.xm4b.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xfold.xm4b.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 print @m.xdut.xfold.xm5a_1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xfold.xm5a_1.msky130_fd_pr__nfet_01v8[vdsat]
 print @m.xdut.xfold.xm5b_1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xfold.xm5b_1.msky130_fd_pr__nfet_01v8[vdsat]
-print @m.xdut.xquad.xm9a_1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xquad.xm9a_1.msky130_fd_pr__nfet_01v8[vdsat]
-print @m.xdut.xquad.xm9b_1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xquad.xm9b_1.msky130_fd_pr__nfet_01v8[vdsat]
-print @m.xdut.xquad.xm9c_1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xquad.xm9c_1.msky130_fd_pr__nfet_01v8[vdsat]
-print @m.xdut.xquad.xm9d_1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xquad.xm9d_1.msky130_fd_pr__nfet_01v8[vdsat]
 print @m.xdut.xcmfb.xmib_1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcmfb.xmib_1.msky130_fd_pr__pfet_01v8[vdsat]
 print @m.xdut.xcmfb.xm11.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcmfb.xm11.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+print @m.xreplica_m1a.msky130_fd_pr__nfet_01v8[vgs] @m.xreplica_m1a.msky130_fd_pr__nfet_01v8[vds] @m.xreplica_m1a.msky130_fd_pr__nfet_01v8[vbs] @m.xreplica_m1a.msky130_fd_pr__nfet_01v8[vdsat]
+print @m.xreplica_m1b.msky130_fd_pr__nfet_01v8[vgs] @m.xreplica_m1b.msky130_fd_pr__nfet_01v8[vds] @m.xreplica_m1b.msky130_fd_pr__nfet_01v8[vbs] @m.xreplica_m1b.msky130_fd_pr__nfet_01v8[vdsat]
+print @m.xreplica_m9a.msky130_fd_pr__nfet_01v8[vgs] @m.xreplica_m9a.msky130_fd_pr__nfet_01v8[vds] @m.xreplica_m9a.msky130_fd_pr__nfet_01v8[vbs] @m.xreplica_m9a.msky130_fd_pr__nfet_01v8[vdsat]
+print @m.xreplica_m9b.msky130_fd_pr__nfet_01v8[vgs] @m.xreplica_m9b.msky130_fd_pr__nfet_01v8[vds] @m.xreplica_m9b.msky130_fd_pr__nfet_01v8[vbs] @m.xreplica_m9b.msky130_fd_pr__nfet_01v8[vdsat]
+print @m.xreplica_m9c.msky130_fd_pr__nfet_01v8[vgs] @m.xreplica_m9c.msky130_fd_pr__nfet_01v8[vds] @m.xreplica_m9c.msky130_fd_pr__nfet_01v8[vbs] @m.xreplica_m9c.msky130_fd_pr__nfet_01v8[vdsat]
+print @m.xreplica_m9d.msky130_fd_pr__nfet_01v8[vgs] @m.xreplica_m9d.msky130_fd_pr__nfet_01v8[vds] @m.xreplica_m9d.msky130_fd_pr__nfet_01v8[vbs] @m.xreplica_m9d.msky130_fd_pr__nfet_01v8[vdsat]
 
 * open-loop differential response
 ac dec 40 1 1e9

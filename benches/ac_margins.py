@@ -7,27 +7,40 @@ import re
 import sys
 from pathlib import Path
 
-# figure name, instance under xdut, kit device
+# figure name, instance, kit device
 DEVICES = (
-    ("m1a", "xpair.xm1a_1", "nfet_01v8"),
-    ("m1b", "xpair.xm1b_1", "nfet_01v8"),
-    ("m2a", "xfold.xm2a_1", "pfet_01v8"),
-    ("m2b", "xfold.xm2b_1", "pfet_01v8"),
-    ("m3a", "xfold.xm3a", "nfet_01v8"),
-    ("m3b", "xfold.xm3b", "nfet_01v8"),
-    ("m4a", "xfold.xm4a", "pfet_01v8_lvt"),
-    ("m4b", "xfold.xm4b", "pfet_01v8_lvt"),
-    ("m5a", "xfold.xm5a_1", "nfet_01v8"),
-    ("m5b", "xfold.xm5b_1", "nfet_01v8"),
-    ("m9a", "xquad.xm9a_1", "nfet_01v8"),
-    ("m9b", "xquad.xm9b_1", "nfet_01v8"),
-    ("m9c", "xquad.xm9c_1", "nfet_01v8"),
-    ("m9d", "xquad.xm9d_1", "nfet_01v8"),
-    ("ib", "xcmfb.xmib_1", "pfet_01v8"),
-    ("m11", "xcmfb.xm11", "pfet_01v8_lvt"),
+    ("m1a", "xreplica_m1a", "nfet_01v8"),
+    ("m1b", "xreplica_m1b", "nfet_01v8"),
+    ("m2a", "xdut.xfold.xm2a_1", "pfet_01v8"),
+    ("m2b", "xdut.xfold.xm2b_1", "pfet_01v8"),
+    ("m3a", "xdut.xfold.xm3a", "nfet_01v8"),
+    ("m3b", "xdut.xfold.xm3b", "nfet_01v8"),
+    ("m4a", "xdut.xfold.xm4a", "pfet_01v8_lvt"),
+    ("m4b", "xdut.xfold.xm4b", "pfet_01v8_lvt"),
+    ("m5a", "xdut.xfold.xm5a_1", "nfet_01v8"),
+    ("m5b", "xdut.xfold.xm5b_1", "nfet_01v8"),
+    ("m9a", "xreplica_m9a", "nfet_01v8"),
+    ("m9b", "xreplica_m9b", "nfet_01v8"),
+    ("m9c", "xreplica_m9c", "nfet_01v8"),
+    ("m9d", "xreplica_m9d", "nfet_01v8"),
+    ("ib", "xdut.xcmfb.xmib_1", "pfet_01v8"),
+    ("m11", "xdut.xcmfb.xm11", "pfet_01v8_lvt"),
 )
+
+# drain, gate and source of the real device behind each replica; every bulk is on ground
+REPLICAS = {
+    "m1a": ("v(xdut.fold_n)", "v(inp)", "v(xdut.tail)"),
+    "m1b": ("v(xdut.fold_p)", "v(inn)", "v(xdut.tail)"),
+    "m9a": ("v(xdut.sense)", "v(outp)", "v(xdut.tail1)"),
+    "m9b": ("v(xdut.ref)", "v(vcm)", "v(xdut.tail1)"),
+    "m9c": ("v(xdut.ref)", "v(vcm)", "v(xdut.tail2)"),
+    "m9d": ("v(xdut.sense)", "v(outn)", "v(xdut.tail2)"),
+}
 SENSE = "v(xdut.sense)"
 REF = "v(xdut.ref)"
+
+# A replica's terminal voltages come from ideal sources, so they agree with the nodes to microvolts.
+REPLICA_TOLERANCE = 1e-3
 
 # No voltage in a 1.98 V macro is this large; a larger one is a failed operating point.
 LARGEST_VOLTAGE = 5.0
@@ -44,7 +57,7 @@ def say(text):
 
 
 def vector(instance, model, quantity):
-    return f"@m.xdut.{instance}.msky130_fd_pr__{model}[{quantity}]"
+    return f"@m.{instance}.msky130_fd_pr__{model}[{quantity}]"
 
 
 def printed_values(text):
@@ -75,8 +88,27 @@ def voltage(values, name):
     return number
 
 
+def check_replicas(values):
+    """Fail unless every replica sits at the V_GS, V_DS and V_BS of the nodes it copies."""
+    instances = {name: (instance, model) for name, instance, model in DEVICES}
+    for name, (drain, gate, source) in REPLICAS.items():
+        instance, model = instances[name]
+        source_voltage = voltage(values, source)
+        wanted = {
+            "vgs": voltage(values, gate) - source_voltage,
+            "vds": voltage(values, drain) - source_voltage,
+            "vbs": -source_voltage,
+        }
+        for quantity, expected in wanted.items():
+            found = voltage(values, vector(instance, model, quantity))
+            if abs(found - expected) > REPLICA_TOLERANCE:
+                raise MarginError(f"the replica of {name} has {quantity} {found:.6g} V, "
+                                  f"but its nodes give {expected:.6g} V")
+
+
 def margins(values):
     """{figure name: V_DS - V_DSsat} of every device, in the order of DEVICES."""
+    check_replicas(values)
     found = {}
     for name, instance, model in DEVICES:
         vds = voltage(values, vector(instance, model, "vds"))

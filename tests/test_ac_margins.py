@@ -20,8 +20,8 @@ EXPECTED = {
     "m1a_margin_v": 0.95, "m1b_margin_v": 0.93, "m2a_margin_v": 0.18, "m2b_margin_v": 0.19,
     "m3a_margin_v": 0.48, "m3b_margin_v": 0.46, "m4a_margin_v": 0.38, "m4b_margin_v": 0.39,
     "m5a_margin_v": 0.16, "m5b_margin_v": 0.17, "m9a_margin_v": 0.953, "m9b_margin_v": 0.973,
-    "m9c_margin_v": 0.983, "m9d_margin_v": 0.943, "ib_margin_v": 0.14, "m11_margin_v": 0.525,
-    "sense_less_ref_v": -0.06, "margin_worst_v": 0.14,
+    "m9c_margin_v": 0.983, "m9d_margin_v": 0.963, "ib_margin_v": 0.14, "m11_margin_v": 0.525,
+    "sense_less_ref_v": -0.02, "margin_worst_v": 0.14,
 }
 
 specification = importlib.util.spec_from_file_location("ac_margins", SCRIPT)
@@ -79,7 +79,7 @@ def test_script_prints_only_figures():
         assert match, f"stdout holds a line that is not a figure: {line!r}"
         printed[match[1]] = float(match[2])
     assert printed == pytest.approx(EXPECTED, abs=1e-6)
-    assert "worst margin 0.1400 V at ib (xcmfb.xmib_1)" in done.stderr
+    assert "worst margin 0.1400 V at ib (xdut.xcmfb.xmib_1)" in done.stderr
 
 
 def test_script_reads_run_log_from_signoff_dir(tmp_path):
@@ -114,11 +114,16 @@ def test_worst_rejects_bad_sets(values):
         ac_margins.worst(values)
 
 
-@pytest.mark.parametrize("sense, ref, expected", [("1.30", "1.36", -0.06), ("1.36", "1.30", 0.06)])
+@pytest.mark.parametrize("sense, ref, expected", [(1.34, 1.36, -0.02), (1.36, 1.34, 0.02)])
 def test_sense_less_ref_keeps_its_sign(sense, ref, expected):
-    print(f"sense at {sense} V, ref at {ref} V")
-    text = edited(replace={"v(xdut.sense)": sense, "v(xdut.ref)": ref})
-    assert ac_margins.figures(text)["sense_less_ref_v"] == pytest.approx(expected, abs=1e-9)
+    print(f"sense at {sense} V, ref at {ref} V, with the M9 replicas moved along")
+    replace = {"v(xdut.sense)": sense, "v(xdut.ref)": ref}
+    for device, drain, source in (("m9a", sense, 0.34), ("m9b", ref, 0.34), ("m9c", ref, 0.33), ("m9d", sense, 0.33)):
+        replace[device_vector(device, "vds")] = f"{drain - source:.6f}"
+    result = ac_margins.figures(edited(replace=replace))
+    assert result["sense_less_ref_v"] == pytest.approx(expected, abs=1e-9)
+    assert result["m9a_margin_v"] == pytest.approx(sense - 0.34 - 0.047, abs=1e-9)
+    assert result["m9c_margin_v"] == pytest.approx(ref - 0.33 - 0.047, abs=1e-9)
 
 
 def test_reversed_device_gives_negative_margin():
@@ -137,7 +142,7 @@ def test_missing_device_fails(device, quantity):
         ac_margins.figures(edited(drop=device_vector(device, quantity)))
 
 
-@pytest.mark.parametrize("node", ["v(xdut.sense)", "v(xdut.ref)"])
+@pytest.mark.parametrize("node", ["v(xdut.sense)", "v(xdut.ref)", "v(inp)", "v(xdut.tail2)", "v(vcm)"])
 def test_missing_node_fails(node):
     print(f"log without {node}")
     with pytest.raises(ac_margins.MarginError, match="no value"):
@@ -171,7 +176,39 @@ def test_garbled_log_fails_the_script(tmp_path):
     done = run_script(log)
     assert done.returncode != 0
     assert done.stdout == ""
-    assert "Error: ac_margins:" in done.stderr and "xm1b_1" in done.stderr
+    assert "Error: ac_margins:" in done.stderr and "xreplica_m1b" in done.stderr
+
+
+# Replicas
+
+@pytest.mark.parametrize("device, quantity, text", [
+    ("m1a", "vds", "1.0020"), ("m1a", "vds", "0.9980"), ("m1b", "vgs", "0.5590"),
+    ("m9c", "vbs", "-0.3400"), ("m9d", "vgs", "0.5750"), ("m9b", "vds", "-1.0200"),
+])
+def test_replica_off_its_nodes_fails(device, quantity, text):
+    print(f"replica of {device} with {quantity} printed as {text}")
+    with pytest.raises(ac_margins.MarginError, match=f"replica of {device} has {quantity}"):
+        ac_margins.figures(edited(replace={device_vector(device, quantity): text}))
+
+
+@pytest.mark.parametrize("shift", [0.0005, -0.0005])
+def test_replica_within_a_millivolt_passes(shift):
+    print(f"replica of M1a with vds off by {shift * 1e3:+.1f} mV")
+    result = ac_margins.figures(edited(replace={device_vector("m1a", "vds"): f"{1.0 + shift:.6f}"}))
+    assert result["m1a_margin_v"] == pytest.approx(0.95 + shift, abs=1e-9)
+
+
+def test_gate_node_moved_without_replica_fails():
+    print("inp moved by 10 mV while the M1a replica keeps its gate")
+    with pytest.raises(ac_margins.MarginError, match="replica of m1a has vgs"):
+        ac_margins.figures(edited(replace={"v(inp)": "0.910"}))
+
+
+@pytest.mark.parametrize("text", ["abc", "", "nan"])
+def test_garbled_replica_voltage_fails(text):
+    print(f"M9a replica vbs printed as {text!r}")
+    with pytest.raises(ac_margins.MarginError):
+        ac_margins.figures(edited(replace={device_vector("m9a", "vbs"): text}))
 
 
 @pytest.mark.parametrize("arguments", [("/nonexistent/run.log",), ()])
@@ -185,16 +222,56 @@ def test_missing_log_fails_the_script(arguments):
 
 # Deck and configuration
 
+def deck_lines():
+    return [line.split() for line in (ROOT / "benches" / "ac.sp").read_text().lower().splitlines() if line.strip()]
+
+
 def test_deck_prints_every_vector_the_script_reads():
     print("checking benches/ac.sp against the device list")
     printed = set()
-    for line in (ROOT / "benches" / "ac.sp").read_text().lower().splitlines():
-        if line.startswith("print "):
-            printed.update(line.split()[1:])
+    for fields in deck_lines():
+        if fields[0] == "print":
+            printed.update(fields[1:])
     wanted = {ac_margins.SENSE, ac_margins.REF}
     for _, instance, model in ac_margins.DEVICES:
         wanted |= {ac_margins.vector(instance, model, "vds"), ac_margins.vector(instance, model, "vdsat")}
+    for name, nodes in ac_margins.REPLICAS.items():
+        wanted |= set(nodes) | {device_vector(name, "vgs"), device_vector(name, "vbs")}
     assert wanted <= printed, sorted(wanted - printed)
+
+
+def test_deck_reads_nothing_inside_the_drawn_cells():
+    print("checking that benches/ac.sp probes no device of kahto_pair or kahto_cmfb_quad")
+    text = (ROOT / "benches" / "ac.sp").read_text().lower()
+    assert "@m.xdut.xpair." not in text and "@m.xdut.xquad." not in text
+
+
+def test_deck_replicas_copy_the_nodes_the_script_names():
+    print("checking the sources that bias each replica in benches/ac.sp")
+    sources = {fields[0]: fields[1:] for fields in deck_lines() if fields[0][0] == "e"}
+    instances = {fields[0]: fields[1:] for fields in deck_lines() if fields[0].startswith("xreplica_")}
+    assert len(instances) == len(ac_margins.REPLICAS)
+    for name, (drain, gate, source) in ac_margins.REPLICAS.items():
+        node = {vector: vector[2:-1] for vector in (drain, gate, source)}
+        terminals = {"gate": node[gate], "drain": node[drain], "bulk": "0"}
+        for terminal, plus in terminals.items():
+            assert sources[f"e{terminal}_{name}"] == [f"replica_{name}_{terminal[0]}", "0", plus, node[source], "1"]
+        instance = instances[f"xreplica_{name}"]
+        assert instance[:5] == [f"replica_{name}_d", f"replica_{name}_g", "0", f"replica_{name}_b",
+                                "sky130_fd_pr__nfet_01v8"]
+        assert "l=3.2" in instance and "w=10" in instance
+
+
+@pytest.mark.parametrize("table, device", [("kahto_pair", "M1a_1"), ("kahto_pair", "M1b_1"),
+                                           ("kahto_cmfb_quad", "M9a_1"), ("kahto_cmfb_quad", "M9d_2")])
+def test_replica_size_matches_the_table(table, device):
+    print(f"checking the replica size against {device} of {table}")
+    for line in (ROOT / "cells" / "tables" / f"{table}.tbl").read_text().splitlines():
+        fields = line.split()
+        if fields[:2] == ["MOS", device]:
+            assert fields[2:5] == ["nfet_01v8", "10", "3.2"]
+            return
+    pytest.fail(f"{table} has no device {device}")
 
 
 def test_ac_bench_runs_the_script():
