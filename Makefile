@@ -3,7 +3,7 @@
 CELLS := kahto_pair kahto_fold kahto_cmfb_quad kahto_cmfb kahto_bias kahto_trim
 NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CROSSINGS_RUNS ?= build/crossings
 NOISE_RUNS ?= build/noise_breakdown

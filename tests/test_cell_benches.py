@@ -1,0 +1,236 @@
+# Cell bench tests
+
+import math
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+FIGURE_LINE = re.compile(r"([a-z0-9_]+) = ([-+]?\d+(?:\.\d+)?(?:e[-+]?\d+)?)")
+TAIL = 700e-9
+I0 = 350e-9
+COMMON = 0.9
+PAIR = {"vth_n": 0.56, "vth_p": 0.56, "slope_n": 0.040, "slope_p": 0.042}
+QUAD = {"vth_a": 0.56, "vth_b": 0.56, "vth_c": 0.56, "vth_d": 0.56,
+        "slope_a": 0.040, "slope_b": 0.041, "slope_c": 0.043, "slope_d": 0.039}
+
+
+def bisect(function, low, high, steps=200):
+    """Root of an increasing function between low and high."""
+    assert function(low) < 0 < function(high)
+    for _ in range(steps):
+        middle = (low + high) / 2
+        low, high = (middle, high) if function(middle) < 0 else (low, middle)
+    return (low + high) / 2
+
+
+def current(gate, source, vth, slope):
+    return I0 * math.exp((gate - source - vth) / slope)
+
+
+def tail_voltage(*devices):
+    """Tail node voltage at which the devices, (gate, vth, slope) each, share the tail current."""
+    return bisect(lambda tail: TAIL - sum(current(gate, tail, vth, slope) for gate, vth, slope in devices), -1, 2)
+
+
+def run_deck(tmp_path, deck_name, cell_file, parameters, edit=None):
+    """Run a bench deck with its cell replaced by a synthetic one."""
+    deck = (ROOT / "benches" / deck_name).read_text()
+    if edit:
+        assert deck.count(edit[0]) == 1, edit[0]
+        deck = deck.replace(edit[0], edit[1])
+    body = [line for line in deck.splitlines()[1:] if not line.startswith(".include")]
+
+    # Start the tails near their level, because Newton runs away on the bare exponentials from zero,
+    # and tighten reltol, at whose default these stop up to 0.1% off in current.
+    tails = ["tail"] if cell_file == "synthetic_pair.spice" else ["tail1", "tail2"]
+    head = [f"* {deck_name} on a synthetic cell", ".param vdd=1.8", f".param i0={I0:g}",
+            ".param " + " ".join(f"{name}={value:g}" for name, value in parameters.items()),
+            f".include {CASES / cell_file}", ".nodeset " + " ".join(f"v({tail})=0.34" for tail in tails),
+            ".option reltol=1e-6"]
+    (tmp_path / deck_name).write_text("\n".join(head + body) + "\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+
+    print(f"running {deck_name} on {cell_file} with {parameters}")
+    done = subprocess.run(["ngspice", "-b", deck_name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    figures = {match[1]: float(match[2]) for match in map(FIGURE_LINE.fullmatch, done.stdout.splitlines()) if match}
+    return done, figures
+
+
+# Input pair
+
+def pair_expected(parameters):
+    """Figures of benches/pair_offset.sp on the synthetic pair, worked from its two devices."""
+    n = (COMMON, parameters["vth_n"], parameters["slope_n"])
+    p = (COMMON, parameters["vth_p"], parameters["slope_p"])
+    tail = tail_voltage(n, p)
+    id_n = current(COMMON, tail, *n[1:])
+    id_p = current(COMMON, tail, *p[1:])
+    gm_n = id_n / parameters["slope_n"]
+    gm_p = id_p / parameters["slope_p"]
+
+    # equal currents put each side at the V_GS that carries half the tail
+    gate_source_n = parameters["vth_n"] + parameters["slope_n"] * math.log(TAIL / 2 / I0)
+    gate_source_p = parameters["vth_p"] + parameters["slope_p"] * math.log(TAIL / 2 / I0)
+    return {"pair_offset_mv": (gate_source_n - gate_source_p) * 1e3, "id_fold_n_na": id_n * 1e9,
+            "id_fold_p_na": id_p * 1e9, "gm_fold_n_ua_per_v": gm_n * 1e6, "gm_fold_p_ua_per_v": gm_p * 1e6,
+            "pair_gm_ua_per_v": 2 * gm_n * gm_p / (gm_n + gm_p) * 1e6, "tail_v": tail}
+
+
+@pytest.mark.parametrize("vth_n, vth_p", [(0.563, 0.560), (0.560, 0.563), (0.5605, 0.560)])
+def test_pair_offset_on_synthetic_pair(tmp_path, vth_n, vth_p):
+    parameters = PAIR | {"vth_n": vth_n, "vth_p": vth_p}
+    done, figures = run_deck(tmp_path, "pair_offset.sp", "synthetic_pair.spice", parameters)
+    assert done.returncode == 0, done.stdout[-2000:]
+    expected = pair_expected(parameters)
+    print(f"expected {expected}")
+    assert figures["pair_offset_mv"] == pytest.approx(expected["pair_offset_mv"], abs=0.002)
+    for name in ("id_fold_n_na", "id_fold_p_na", "gm_fold_n_ua_per_v", "gm_fold_p_ua_per_v", "pair_gm_ua_per_v"):
+        assert figures[name] == pytest.approx(expected[name], rel=1e-3), name
+    assert figures["tail_v"] == pytest.approx(expected["tail_v"], abs=1e-4)
+
+
+def test_pair_without_crossing_fails(tmp_path):
+    parameters = PAIR | {"vth_n": 0.60}
+    done, figures = run_deck(tmp_path, "pair_offset.sp", "synthetic_pair.spice", parameters)
+    assert done.returncode != 0
+    assert "Error: pair_offset: the drain currents do not cross within +-30 mV" in done.stdout
+    assert "pair_offset_mv" not in figures
+
+
+def test_pair_without_zero_point_fails(tmp_path):
+    # The currents cross at -5 mV, but a sweep that stops short of zero has no zero-input values.
+    parameters = PAIR | {"vth_n": 0.555}
+    done, figures = run_deck(tmp_path, "pair_offset.sp", "synthetic_pair.spice", parameters,
+                             edit=("dc vdiff -30m 30m 0.1m", "dc vdiff -30m -1m 0.1m"))
+    assert done.returncode != 0
+    assert "Error: pair_offset: a value at zero input was not measured" in done.stdout
+    assert "pair_offset_mv" not in figures
+
+
+# DDA quad
+
+def quad_expected(parameters):
+    """Figures of benches/quad_balance.sp on the synthetic quad, worked from its four devices."""
+    def halves(common):
+        tail1 = tail_voltage((common, parameters["vth_a"], parameters["slope_a"]),
+                             (COMMON, parameters["vth_b"], parameters["slope_b"]))
+        tail2 = tail_voltage((COMMON, parameters["vth_c"], parameters["slope_c"]),
+                             (common, parameters["vth_d"], parameters["slope_d"]))
+        gates = {"a": (common, tail1), "b": (COMMON, tail1), "c": (COMMON, tail2), "d": (common, tail2)}
+        return {half: current(gate, source, parameters[f"vth_{half}"], parameters[f"slope_{half}"])
+                for half, (gate, source) in gates.items()}
+
+    def imbalance(common):
+        currents = halves(common)
+        return currents["a"] + currents["d"] - currents["b"] - currents["c"]
+
+    balance = bisect(imbalance, COMMON - 0.1, COMMON + 0.1)
+    currents = halves(balance)
+    gm = {half: currents[half] / parameters[f"slope_{half}"] for half in "abcd"}
+    mean = sum(gm.values()) / 4
+    expected = {f"gm_m9{half}_ua_per_v": value * 1e6 for half, value in gm.items()}
+    expected["quad_offset_mv"] = (balance - COMMON) * 1e3
+    expected["quad_gm_spread_pct"] = max(abs(value - mean) for value in gm.values()) / mean * 100
+    return expected
+
+
+@pytest.mark.parametrize("shifts", [
+    {"vth_a": 0.562}, {"vth_b": 0.562}, {"vth_d": 0.563, "vth_c": 0.561}, {"vth_c": 0.563, "vth_a": 0.561},
+])
+def test_quad_balance_on_synthetic_quad(tmp_path, shifts):
+    parameters = QUAD | shifts
+    done, figures = run_deck(tmp_path, "quad_balance.sp", "synthetic_quad.spice", parameters)
+    assert done.returncode == 0, done.stdout[-2000:]
+    expected = quad_expected(parameters)
+    print(f"expected {expected}")
+    assert figures["quad_offset_mv"] == pytest.approx(expected["quad_offset_mv"], abs=0.002)
+    for half in "abcd":
+        name = f"gm_m9{half}_ua_per_v"
+        assert figures[name] == pytest.approx(expected[name], rel=1e-3), name
+    assert figures["quad_gm_spread_pct"] == pytest.approx(expected["quad_gm_spread_pct"], abs=0.02)
+    assert figures["i_sense_na"] == pytest.approx(700, rel=1e-3)
+    assert figures["i_ref_na"] == pytest.approx(700, rel=1e-3)
+
+
+def test_quad_offset_is_half_the_sum_of_the_threshold_steps(tmp_path):
+    # With equal slopes the balance lies at half of (vth_a - vth_b) + (vth_d - vth_c).
+    parameters = QUAD | {f"slope_{half}": 0.040 for half in "abcd"} | {"vth_a": 0.563, "vth_c": 0.561}
+    done, figures = run_deck(tmp_path, "quad_balance.sp", "synthetic_quad.spice", parameters)
+    assert done.returncode == 0, done.stdout[-2000:]
+    assert figures["quad_offset_mv"] == pytest.approx(((0.563 - 0.560) + (0.560 - 0.561)) / 2 * 1e3, abs=0.002)
+
+
+def test_quad_without_crossing_fails(tmp_path):
+    parameters = QUAD | {"vth_a": 0.62, "vth_d": 0.62}
+    done, figures = run_deck(tmp_path, "quad_balance.sp", "synthetic_quad.spice", parameters)
+    assert done.returncode != 0
+    assert "Error: quad_balance: the sense and ref currents do not cross within +-30 mV" in done.stdout
+    assert "quad_offset_mv" not in figures
+    assert "quad_gm_spread_pct" not in figures
+
+
+def test_quad_with_a_dead_half_fails(tmp_path):
+    # A half whose ac run reads nothing must stop the deck, not give a spread.
+    done, figures = run_deck(tmp_path, "quad_balance.sp", "synthetic_quad.spice", dict(QUAD),
+                             edit=("alter @voutn[acmag] = 1", "alter @voutn[acmag] = 0"))
+    assert done.returncode != 0
+    assert "Error: quad_balance: a half has no positive gm" in done.stdout
+    assert "quad_gm_spread_pct" not in figures
+
+
+# Decks and configurations
+
+@pytest.mark.parametrize("deck, cell, instance", [
+    ("pair_offset.sp", "kahto_pair", "xpair inp inn fold_n fold_p tail 0 kahto_pair"),
+    ("quad_balance.sp", "kahto_cmfb_quad", "xquad outp outn vcm_gate sense ref tail1 tail2 0 kahto_cmfb_quad"),
+])
+def test_deck_instantiates_its_cell_alone(deck, cell, instance):
+    print(f"checking the instance in benches/{deck}")
+    lines = (ROOT / "benches" / deck).read_text().splitlines()
+    assert f".include $ROOT/build/{cell}.spice" in lines
+    assert [line for line in lines if line.lower().startswith("x")] == [instance]
+    ports = (ROOT / "cells" / "tables" / f"{cell}.tbl").read_text().splitlines()[1].split()[1:]
+    assert len(ports) == len(instance.split()) - 2
+
+
+def corners(path):
+    return tomllib.loads((ROOT / path).read_text())["corner"]
+
+
+@pytest.mark.parametrize("config, cell, bench, row, figure", [
+    ("kahto_pair", "kahto_pair", "pair_offset", "pair_offset_sigma", "pair_offset.pair_offset_mv"),
+    ("kahto_cmfb_quad", "kahto_cmfb_quad", "quad_balance", "quad_offset_sigma", "quad_balance.quad_offset_mv"),
+])
+def test_cell_configuration(config, cell, bench, row, figure):
+    print(f"checking signoff/{config}.toml")
+    configuration = tomllib.loads((ROOT / "signoff" / f"{config}.toml").read_text())
+    assert configuration["kind"] == "analog"
+    assert configuration["include"] == "signoff/kahto_cells.corners.toml"
+    assert configuration["spice"] == tomllib.loads((ROOT / "signoff" / "kahto.toml").read_text())["spice"]
+    assert [entry["name"] for entry in configuration["cell"]] == [cell]
+    assert configuration["cell"][0]["schematic"] == f"build/{cell}.spice"
+    assert [entry["name"] for entry in configuration["bench"]] == [bench]
+    (spec,) = configuration["spec"]
+    assert (spec["name"], spec["figure"], spec["samples"], spec["statistic"], spec["max"]) == \
+        (row, figure, 30, "sigma", 0.75)
+    assert spec["corners"] == [corner["name"] for corner in corners("signoff/kahto.limits.toml")]
+
+
+def test_cell_corners_are_the_specification_corners():
+    print("comparing the cell corners with the specification's")
+    assert corners("signoff/kahto_cells.corners.toml") == corners("signoff/kahto.limits.toml")
+
+
+def test_make_runs_configurations_only():
+    print("listing the configurations that make test runs")
+    done = subprocess.run(["make", "-n", "test"], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    loop = re.search(r"for config in ([^;]*);", done.stdout)
+    assert loop, done.stdout
+    assert sorted(loop[1].split()) == ["signoff/kahto.toml", "signoff/kahto_cmfb_quad.toml",
+                                       "signoff/kahto_pair.toml"]

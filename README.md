@@ -132,6 +132,29 @@ run fails. Give `CROSSINGS_RUNS=` or `NOISE_RUNS=` to keep the runs outside
 `.ci/run` installs the Python package it needs (pytest), prints the pending
 list and runs `make test` from a clean build.
 
+The input pair and the DDA quad also have configurations of their own, for
+the time when they are drawn and their extracted netlists are simulated.
+
+| Configuration | Bench | Row |
+|---|---|---|
+| `signoff/kahto_pair.toml` | `pair_offset`: 700 nA from an ideal source into the tail, both drains at vdd less 0.35 V, inputs about 0.9 V | `pair_offset_sigma`, sigma of the differential input at which the drain currents are equal, at most 0.75 mV |
+| `signoff/kahto_cmfb_quad.toml` | `quad_balance`: 700 nA into each tail, sense and ref at vdd less 0.38 V, vcm at 0.9 V, outp and outn together | `quad_offset_sigma`, sigma of the output common mode less vcm at which the sense and ref currents are equal, at most 0.75 mV |
+
+Both rows take 30 mismatch samples at each of the five corners, which the two
+configurations include from `signoff/kahto_cells.corners.toml` (`make test`
+does not run that file as a configuration). On the schematic the pair gives
+0.71 mV and the quad 0.54 mV at every corner. Until the cells are drawn
+(`layout = ""`), both rows are met on the schematic only and are listed as
+pending. The benches also print each side's gm (about 8.5 uA/V at tt), and
+the quad bench prints the largest deviation of a half's gm from the mean of
+the four.
+
+Extraction renumbers the devices inside a drawn cell, so the ac bench reads
+the saturation margins of M1a, M1b and M9a to M9d from replicas at the top
+level. Each is a device of the same size whose gate, drain and bulk are held
+at the real device's V_GS, V_DS and V_BS by ideal sources, with its source at
+ground, so it loads no node of the macro.
+
 ## Layout of the tree
 
 | Folder | Contents |
@@ -141,6 +164,6 @@ list and runs `make test` from a clean build.
 | `benches/` | ngspice decks of the sign-off benches |
 | `scripts/` | the trim tester and the two report scripts |
 | `reports/` | the configuration of the reports outside CI |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations of the macro and of the pair and quad, their shared corners, the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review table, design notes and the generated crossings and noise breakdown pages |
