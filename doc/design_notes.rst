@@ -237,3 +237,32 @@ vector of the same name from the const plot, so a lost crossing at one end
 of the range printed the figure of the other end. Each measure is now preset
 to a flag value in its own plot, and the deck stops with an error when the
 flag is still there. The trim DAC bench guards its op loop the same way.
+
+Layout of the pair and the quad
+-------------------------------
+
+The pair and the quad are single rows of the kit's nfet generator at W 10
+L 3.2, with a gate contact on top only, the sources of each half turned
+outward and the second half of each row mirroring the first. Both cells met
+Magic's full rules, the kit's KLayout deck and LVS at the first run of
+``signoff run`` on ``signoff/kahto_pair.toml`` and
+``signoff/kahto_cmfb_quad.toml``, so no DRC, LVS or extraction failure was
+met. The planted finger on fold_p is caught by LVS as a short of fold_n and
+fold_p.
+
+The capacitance-only extraction gives 26.8 fF of wiring in the pair and
+63.4 fF in the quad, two to four times the 2 to 5 fF per net that the
+schematic carried as estimated loads. Most of it is bus and ring capacitance
+to vss. The drain buses lie below the row in the order tail, fold_n, fold_p,
+so fold_n carries 7.9 fF and fold_p 5.8 fF. Both are small against the M4
+gates on the folding nodes. With the extracted cells, ``signoff sim`` of the
+ac and cmloop benches at five corners moved the unity-gain frequency and the
+phase margin by less than 0.1 MHz and 0.2 deg, and the common-mode phase
+margin at ss_cold from 54.8 to 54.0 deg.
+
+The cell benches judge the offset of each cell alone on 30 samples. On the
+extracted netlists the sigma is 0.64 mV for the pair and 0.36 mV for the
+quad, against 0.71 and 0.54 mV on the schematic. Extraction changes the
+order of the devices and so the draw of each fixed seed. On 300 samples at
+tt the quad gives 0.40 mV extracted and 0.44 mV on the schematic, so the
+difference is mostly sampling.
