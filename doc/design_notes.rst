@@ -255,10 +255,12 @@ The capacitance-only extraction gives 26.8 fF of wiring in the pair and
 schematic carried as estimated loads. Most of it is bus and ring capacitance
 to vss. The drain buses lie below the row in the order tail, fold_n, fold_p,
 so fold_n carries 7.9 fF and fold_p 5.8 fF. Both are small against the M4
-gates on the folding nodes. With the extracted cells, ``signoff sim`` of the
-ac and cmloop benches at five corners moved the unity-gain frequency and the
-phase margin by less than 0.1 MHz and 0.2 deg, and the common-mode phase
-margin at ss_cold from 54.8 to 54.0 deg.
+gates on the folding nodes. Against the schematic without loads (``signoff
+sim --schematic``), the extracted cells lower the unity-gain frequency by
+about 1% and the phase margin by less than 0.2 deg at each of the five
+corners (ac bench), and the common-mode phase margin by about 1 deg (cmloop
+bench), to 54.0 deg at ss_cold against 55.0 deg. The schematic with the
+estimated loads gave 54.8 deg there.
 
 The cell benches judge the offset of each cell alone on 30 samples. On the
 extracted netlists the sigma is 0.64 mV for the pair and 0.36 mV for the
