@@ -110,7 +110,7 @@ input-referred offset by about c times 0.34 mV.
 
 ## Building and testing
 
-The project needs xschem, ngspice (with its shared library), Python 3 and the
+The project needs xschem, ngspice (with its shared library), Magic, Python 3 and the
 SKY130 PDK under `$PDK_ROOT`, as well as `signoff`, the sign-off command of
 this machine, which judges every row against the locked limits. Only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
@@ -119,7 +119,8 @@ that failed is listed in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make` | netlists the six leaf cells into `build/` and runs the integrator bench at tt with `signoff sim` |
-| `make test` | runs the pytest cases in `tests/`, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws the pair and the quad with Magic into `build/layout/` and their pictures into `doc/` |
+| `make test` | builds the netlists and the layouts, runs the pytest cases in `tests/`, then `signoff run` on every configuration in `signoff/` |
 | `make crossings` | runs every short bench once at each of the five crossings and writes the crossings page in `doc/` |
 | `make noise-breakdown` | lists the input-referred noise of each device group at tt and ff_hot on the noise breakdown page in `doc/` |
 
@@ -129,11 +130,32 @@ breakdown bench are defined in `reports/kahto.toml`, which includes
 run fails. Give `CROSSINGS_RUNS=` or `NOISE_RUNS=` to keep the runs outside
 `build/`.
 
-`.ci/run` installs the Python package it needs (pytest), prints the pending
-list and runs `make test` from a clean build.
+`.ci/run` installs the Python packages it needs (pytest, and klayout for
+the layout pictures), prints the pending list and runs `make test` from a
+clean build.
 
-The input pair and the DDA quad also have configurations of their own, for
-the time when they are drawn and their extracted netlists are simulated.
+## Layout of the pair and the quad
+
+The input pair and the DDA quad are drawn, because their matching sets the
+offset and the common-mode error. `layout/kahto_pair.tcl` and
+`layout/kahto_cmfb_quad.tcl` place the kit's nfet generator (W 10, L 3.2) in
+one row each, ABBA and ABCDDCBA, with a dummy of the same size at each end.
+The second half of each row mirrors the first, and each half turns its
+source outward. Gates are contacted on top and strapped to metal2 buses
+above the row, sources and drains to metal2 buses below it, and a p+ ring
+with taps on li and metal1 carries vss. `layout/row.tcl` holds the row
+procedure that both scripts call. `make layout` runs Magic in batch, writes
+the GDS into `build/layout/` and draws the pictures below with
+`scripts/layout_png.py`.
+
+![kahto_pair layout](doc/kahto_pair_layout.png)
+
+![kahto_cmfb_quad layout](doc/kahto_cmfb_quad_layout.png)
+
+Every bench of `signoff/kahto.toml` simulates the capacitance-only netlists
+that `signoff` extracts from these two cells, and the other four cells as
+schematics. Each drawn cell also has a configuration of its own, which runs
+DRC (Magic and KLayout), LVS, the extraction and one row on the cell alone.
 
 | Configuration | Bench | Row |
 |---|---|---|
@@ -142,12 +164,17 @@ the time when they are drawn and their extracted netlists are simulated.
 
 Both rows take 30 mismatch samples at each of the five corners, which the two
 configurations include from `signoff/kahto_cells.corners.toml` (`make test`
-does not run that file as a configuration). On the schematic the pair gives
-0.71 mV and the quad 0.54 mV at every corner. Until the cells are drawn
-(`layout = ""`), both rows are met on the schematic only and are listed as
-pending. The benches also print each side's gm (about 8.5 uA/V at tt), and
-the quad bench prints the largest deviation of a half's gm from the mean of
-the four.
+does not run that file as a configuration). On the extracted cells the pair
+gives 0.64 mV and the quad 0.36 mV at every corner. The benches also print
+each side's gm (about 8.5 uA/V at tt), and the quad bench prints the largest
+deviation of a half's gm from the mean of the four. The pair's configuration
+also plants a layout fault, a finger of M1a strapped to fold_p, which LVS
+must catch.
+
+| Cell | Area | Wiring capacitance |
+|---|---|---|
+| kahto_pair | 565 um2 | 26.8 fF |
+| kahto_cmfb_quad | 989 um2 | 63.4 fF |
 
 Extraction renumbers the devices inside a drawn cell, so the ac bench reads
 the saturation margins of M1a, M1b and M9a to M9d from replicas at the top
@@ -161,9 +188,10 @@ ground, so it loads no node of the macro.
 |---|---|
 | `cells/` | xschem leaf cells, typed out by `cells/table_to_schematic.py` from the device tables in `cells/tables/` (the tables carry the reason for each size and are hand-written, except `kahto_trim.tbl`, which `cells/trim_table.py` generates) |
 | `src/` | the hand-written top level `kahto_ota.spice` |
+| `layout/` | Magic Tcl scripts of the drawn pair and quad |
 | `benches/` | ngspice decks of the sign-off benches |
-| `scripts/` | the trim tester and the two report scripts |
+| `scripts/` | the trim tester, the two report scripts and the layout pictures |
 | `reports/` | the configuration of the reports outside CI |
 | `signoff/` | sign-off configurations of the macro and of the pair and quad, their shared corners, the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review table, design notes and the generated crossings and noise breakdown pages |
+| `doc/` | design review table, design notes, the generated crossings and noise breakdown pages, and the layout pictures that `make layout` draws |
