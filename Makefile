@@ -35,10 +35,12 @@ build/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build $< > build/$*.xschem.log 2>&1
 	@grep -q "^.subckt $* " $@ || { echo "xschem wrote no subcircuit $*"; cat build/$*.xschem.log; exit 1; }
 
-# draw the matched rows with Magic; each cell gets its own folder for the generated devices
+# draw the matched rows with Magic; each cell gets its own folder for the generated devices, emptied
+# first because Magic would load and paint over a cell left from the previous run
 layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=doc/%_layout.png)
 
 build/layout/%.gds: layout/%.tcl layout/row.tcl
+	@rm -rf build/layout/$*
 	@mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1
 	@grep -q "Generating output for cell $*" build/layout/$*/magic.log || { echo "Magic wrote no GDS for $*"; cat build/layout/$*/magic.log; exit 1; }

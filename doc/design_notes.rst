@@ -247,8 +247,16 @@ outward and the second half of each row mirroring the first. Both cells met
 Magic's full rules, the kit's KLayout deck and LVS at the first run of
 ``signoff run`` on ``signoff/kahto_pair.toml`` and
 ``signoff/kahto_cmfb_quad.toml``, so no DRC, LVS or extraction failure was
-met. The planted finger on fold_p is caught by LVS as a short of fold_n and
-fold_p.
+met in the cells themselves. The planted finger on fold_p is caught by LVS as
+a short of fold_n and fold_p.
+
+The first full run with the drawn quad missed the planted quad fault, whose
+patch now swaps the drains in the layout script as well as in the table.
+The fault's copy of the project kept the built folder, and Magic loaded the
+quad left there by the clean build and painted the swapped row over it, so
+the extraction found sense and ref shorted and every start-up run failed
+without a figure. ``make`` now empties a cell's layout folder before Magic
+draws it.
 
 The capacitance-only extraction gives 26.8 fF of wiring in the pair and
 63.4 fF in the quad, two to four times the 2 to 5 fF per net that the
