@@ -250,13 +250,13 @@ Magic's full rules, the kit's KLayout deck and LVS at the first run of
 met in the cells themselves. The planted finger on fold_p is caught by LVS as
 a short of fold_n and fold_p.
 
-The first full run with the drawn quad missed the planted quad fault, whose
-patch now swaps the drains in the layout script as well as in the table.
-The fault's copy of the project kept the built folder, and Magic loaded the
-quad left there by the clean build and painted the swapped row over it, so
-the extraction found sense and ref shorted and every start-up run failed
-without a figure. ``make`` now empties a cell's layout folder before Magic
-draws it.
+The first CI run with the drawn quad missed the planted quad fault, because
+its patch swapped the drains only in the device table while the benches
+simulate the quad's layout. The patch now swaps them in the layout script
+too. The next run of the fault stopped without a figure. The fault's copy of
+the project kept the built folder, Magic loaded the quad left there and
+painted the swapped row over it, and the extraction found sense and ref
+shorted. ``make`` now empties a cell's layout folder before Magic draws it.
 
 The capacitance-only extraction gives 26.8 fF of wiring in the pair and
 63.4 fF in the quad, two to four times the 2 to 5 fF per net that the
