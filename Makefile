@@ -3,6 +3,7 @@
 CELLS := kahto_pair kahto_fold kahto_cmfb_quad kahto_cmfb kahto_bias kahto_trim
 NETLISTS := $(CELLS:%=build/%.spice)
 LAYOUTS := kahto_pair kahto_cmfb_quad
+MODEL := build/kahto_ota.osdi
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml))
@@ -10,14 +11,16 @@ PYTHON ?= python3
 CROSSINGS_RUNS ?= build/crossings
 NOISE_RUNS ?= build/noise_breakdown
 
-.PHONY: all cells schematics layout test clean crossings noise-breakdown
+.PHONY: all cells schematics layout model test clean crossings noise-breakdown
 .SECONDARY:
 
-# netlist the cells and run the integrator at tt
-all: cells
+# netlist the cells, compile the model and run the integrator at tt
+all: cells model
 	signoff sim signoff/kahto.toml integrator --corner tt
 
 cells: $(NETLISTS)
+
+model: $(MODEL)
 
 # type out the schematics from their device tables
 schematics: $(CELLS:%=cells/%.sch)
@@ -35,6 +38,11 @@ build/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build $< > build/$*.xschem.log 2>&1
 	@grep -q "^.subckt $* " $@ || { echo "xschem wrote no subcircuit $*"; cat build/$*.xschem.log; exit 1; }
 
+# compile the Verilog-A model for ngspice
+build/%.osdi: src/%.va
+	@mkdir -p build
+	openvaf $< -o $@
+
 # draw the matched rows with Magic; each cell gets its own folder for the generated devices
 layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=doc/%_layout.png)
 
@@ -49,7 +57,7 @@ doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
 	$(PYTHON) scripts/layout_png.py $< $@
 
 # own tests, then every sign-off configuration
-test: cells layout
+test: cells layout model
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \

@@ -1,0 +1,118 @@
+// KAHTO amplifier model
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module kahto_ota(vdd, vss, inp, inn, outp, outn, vcm, iref, trim_sign, trim4, trim3, trim2, trim1, trim0);
+    inout vdd, vss, inp, inn, outp, outn, vcm, iref, trim_sign, trim4, trim3, trim2, trim1, trim0;
+    electrical vdd, vss, inp, inn, outp, outn, vcm, iref, trim_sign, trim4, trim3, trim2, trim1, trim0;
+
+    // pole nodes of the two loops, in volts on a 1 S conductance
+    electrical dm, cm;
+
+    // differential loop
+    parameter real gm_dm = 8.4e-6 from (0:inf);        // A/V, differential input to differential output current
+    parameter real r_out = 2.3e9 from (0:inf);         // ohm, output resistance of each side
+    parameter real c_out = 0.23e-12 from [0:inf);      // F, own capacitance of each output
+    parameter real p2 = 4.5e6 from (0:inf);            // Hz, second pole
+
+    // common-mode loop
+    parameter real gm_cm = 16e-6 from [0:inf);         // A/V, common-mode error to current into each output
+    parameter real p_cm = 3.5e6 from (0:inf);          // Hz, pole of the common-mode sense
+    parameter real cm_error = 0.1e-3;                  // V, output common mode less V(vcm) at code 0
+    parameter real cm_per_code = 0;                    // V per code
+
+    // input offset and trim, around 27 C and 1.8 V
+    parameter real vos = 0;                            // V, input-referred at code 0
+    parameter real lsb = 0.34e-3;                      // V per code
+    parameter real tc_vos = 0;                         // V/K
+    parameter real sv_vos = 0;                         // V/V
+    parameter real tc_lsb = 0;                         // 1/K, relative change of lsb
+    parameter real sv_lsb = 0;                         // 1/V, relative change of lsb
+    parameter real v_pin = 0.05 from (0:inf);          // V, width of the trim pin threshold at V(vdd)/2
+
+    // output swing
+    parameter real vout_low = 0.45;                    // V above vss where pull-down current has half faded
+    parameter real vout_high = 1.35;                   // V above vss where pull-up current has half faded
+    parameter real v_soft = 0.045 from (0:inf);        // V, width of the fade
+    parameter real i_turn = 1e-9 from (0:inf);         // A, current over which the fade turns between the rails
+
+    // supply and reference
+    parameter real idd = 6.0e-6 from [0:inf);          // A, supply current without the reference
+    parameter real v_iref = 0.55;                      // V, iref pin voltage at 1 uA
+    parameter real r_iref = 36e3 from (0:inf);         // ohm, small-signal resistance of the iref pin
+
+    real temperature_shift, supply_shift, half_supply, magnitude, negative, code;
+    real offset, target, vocm, drive_p, drive_n;
+
+    // logistic step written with tanh, which cannot overflow
+    analog function real step;
+        input x;
+        real x;
+        begin
+            step = 0.5 * (1 + tanh(x / 2));
+        end
+    endfunction
+
+    // trim pin level, 0 to 1
+    analog function real pin;
+        input voltage, threshold, width;
+        real voltage, threshold, width;
+        begin
+            pin = 0.5 * (1 + tanh((voltage - threshold) / width));
+        end
+    endfunction
+
+    // output current faded near the rail it pushes towards
+    analog function real faded;
+        input current, voltage, low, high, soft, turn;
+        real current, voltage, low, high, soft, turn;
+        real up;
+        begin
+            up = 0.5 * (1 + tanh(current / turn));
+            faded = current * (up * step((high - voltage) / soft) + (1 - up) * step((voltage - low) / soft));
+        end
+    endfunction
+
+    analog begin
+        // distance from the trim condition
+        temperature_shift = $temperature - (`P_CELSIUS0 + 27);
+        supply_shift = V(vdd, vss) - 1.8;
+
+        // trim code, sign-magnitude, each pin against half the supply
+        half_supply = V(vdd, vss) / 2;
+        negative = pin(V(trim_sign, vss), half_supply, v_pin);
+        magnitude = 16 * pin(V(trim4, vss), half_supply, v_pin) + 8 * pin(V(trim3, vss), half_supply, v_pin)
+                  + 4 * pin(V(trim2, vss), half_supply, v_pin) + 2 * pin(V(trim1, vss), half_supply, v_pin)
+                  + pin(V(trim0, vss), half_supply, v_pin);
+        code = (1 - 2 * negative) * magnitude;
+
+        // input offset of the code
+        offset = vos + tc_vos * temperature_shift + sv_vos * supply_shift
+               + code * lsb * (1 + tc_lsb * temperature_shift + sv_lsb * supply_shift);
+
+        // differential input through the second pole
+        I(dm, vss) <+ V(dm, vss) - (V(inp, inn) + offset);
+        I(dm, vss) <+ ddt(V(dm, vss)) / (2 * `M_PI * p2);
+
+        // common-mode error through its pole
+        target = V(vcm, vss) + cm_error + cm_per_code * code;
+        vocm = (V(outp, vss) + V(outn, vss)) / 2;
+        I(cm, vss) <+ V(cm, vss) - (vocm - target);
+        I(cm, vss) <+ ddt(V(cm, vss)) / (2 * `M_PI * p_cm);
+
+        // output currents, half the differential current each
+        drive_p = gm_dm * V(dm, vss) / 2 - gm_cm * V(cm, vss);
+        drive_n = -gm_dm * V(dm, vss) / 2 - gm_cm * V(cm, vss);
+        I(vss, outp) <+ faded(drive_p, V(outp, vss), vout_low, vout_high, v_soft, i_turn);
+        I(vss, outn) <+ faded(drive_n, V(outn, vss), vout_low, vout_high, v_soft, i_turn);
+
+        // output resistance to the common-mode target, and own capacitance
+        I(outp, vss) <+ (V(outp, vss) - target) / r_out + c_out * ddt(V(outp, vss));
+        I(outn, vss) <+ (V(outn, vss) - target) / r_out + c_out * ddt(V(outn, vss));
+
+        // supply current, and the iref pin as a conductance to the level that puts it at v_iref with 1 uA
+        I(vdd, vss) <+ idd;
+        I(iref, vss) <+ (V(iref, vss) - (v_iref - 1e-6 * r_iref)) / r_iref;
+    end
+endmodule
