@@ -12,13 +12,15 @@ module kahto_ota(vdd, vss, inp, inn, outp, outn, vcm, iref, trim_sign, trim4, tr
 
     // differential loop
     parameter real gm_dm = 8.4e-6 from (0:inf);        // A/V, differential input to differential output current
+    parameter real i_max = 0.7e-6 from (0:inf);        // A, largest differential output current, the tail current
     parameter real r_out = 2.3e9 from (0:inf);         // ohm, output resistance of each side
     parameter real c_out = 0.23e-12 from [0:inf);      // F, own capacitance of each output
     parameter real p2 = 4.5e6 from (0:inf);            // Hz, second pole
 
     // common-mode loop
     parameter real gm_cm = 16e-6 from [0:inf);         // A/V, common-mode error to current into each output
-    parameter real p_cm = 3.5e6 from (0:inf);          // Hz, pole of the common-mode sense
+    parameter real p_cm = 2.8e6 from (0:inf);          // Hz, pole of the common-mode sense
+    parameter real v_sense = 0.085 from (0:inf);       // V, width of each output's tanh sense against the target
     parameter real cm_error = 0.1e-3;                  // V, output common mode less V(vcm) at code 0
     parameter real cm_per_code = 0;                    // V per code
 
@@ -32,9 +34,9 @@ module kahto_ota(vdd, vss, inp, inn, outp, outn, vcm, iref, trim_sign, trim4, tr
     parameter real v_pin = 0.05 from (0:inf);          // V, width of the trim pin threshold at V(vdd)/2
 
     // output swing
-    parameter real vout_low = 0.45;                    // V above vss where pull-down current has half faded
-    parameter real vout_high = 1.35;                   // V above vss where pull-up current has half faded
-    parameter real v_soft = 0.045 from (0:inf);        // V, width of the fade
+    parameter real vout_low = 0.5;                     // V above vss, edge of the pull-down fade
+    parameter real vout_high = 1.3;                    // V above vss, edge of the pull-up fade
+    parameter real v_soft = 0.06 from (0:inf);         // V, width of the fade
     parameter real i_turn = 1e-9 from (0:inf);         // A, current over which the fade turns between the rails
 
     // supply and reference
@@ -43,14 +45,16 @@ module kahto_ota(vdd, vss, inp, inn, outp, outn, vcm, iref, trim_sign, trim4, tr
     parameter real r_iref = 36e3 from (0:inf);         // ohm, small-signal resistance of the iref pin
 
     real temperature_shift, supply_shift, half_supply, magnitude, negative, code;
-    real offset, target, vocm, drive_p, drive_n;
+    real offset, target, sensed, drive, drive_p, drive_n;
 
-    // logistic step written with tanh, which cannot overflow
-    analog function real step;
+    // Share of the drive left x widths inside the edge. It stays at 1 to rounding a few widths
+    // inside and falls as exp(x) outside, so a clipped output rises with the log of its drive.
+    // The argument is held at 40, where the share is 1 in double precision, so exp cannot overflow.
+    analog function real share;
         input x;
         real x;
         begin
-            step = 0.5 * (1 + tanh(x / 2));
+            share = 1 - exp(-exp(min(x, 40)));
         end
     endfunction
 
@@ -70,7 +74,7 @@ module kahto_ota(vdd, vss, inp, inn, outp, outn, vcm, iref, trim_sign, trim4, tr
         real up;
         begin
             up = 0.5 * (1 + tanh(current / turn));
-            faded = current * (up * step((high - voltage) / soft) + (1 - up) * step((voltage - low) / soft));
+            faded = current * (up * share((high - voltage) / soft) + (1 - up) * share((voltage - low) / soft));
         end
     endfunction
 
@@ -95,15 +99,16 @@ module kahto_ota(vdd, vss, inp, inn, outp, outn, vcm, iref, trim_sign, trim4, tr
         I(dm, vss) <+ V(dm, vss) - (V(inp, inn) + offset);
         I(dm, vss) <+ ddt(V(dm, vss)) / (2 * `M_PI * p2);
 
-        // common-mode error through its pole
+        // common-mode error, sensed on each output as by a differential pair, through its pole
         target = V(vcm, vss) + cm_error + cm_per_code * code;
-        vocm = (V(outp, vss) + V(outn, vss)) / 2;
-        I(cm, vss) <+ V(cm, vss) - (vocm - target);
+        sensed = v_sense / 2 * (tanh((V(outp, vss) - target) / v_sense) + tanh((V(outn, vss) - target) / v_sense));
+        I(cm, vss) <+ V(cm, vss) - sensed;
         I(cm, vss) <+ ddt(V(cm, vss)) / (2 * `M_PI * p_cm);
 
-        // output currents, half the differential current each
-        drive_p = gm_dm * V(dm, vss) / 2 - gm_cm * V(cm, vss);
-        drive_n = -gm_dm * V(dm, vss) / 2 - gm_cm * V(cm, vss);
+        // output currents, half the differential current each, limited as by the input pair
+        drive = i_max * tanh(gm_dm * V(dm, vss) / i_max);
+        drive_p = drive / 2 - gm_cm * V(cm, vss);
+        drive_n = -drive / 2 - gm_cm * V(cm, vss);
         I(vss, outp) <+ faded(drive_p, V(outp, vss), vout_low, vout_high, v_soft, i_turn);
         I(vss, outn) <+ faded(drive_n, V(outn, vss), vout_low, vout_high, v_soft, i_turn);
 
