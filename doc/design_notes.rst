@@ -268,3 +268,30 @@ quad, against 0.71 and 0.54 mV on the schematic. Extraction changes the
 order of the devices and so the draw of each fixed seed. On 300 samples at
 tt the quad gives 0.40 mV extracted and 0.44 mV on the schematic, so the
 difference is mostly sampling.
+
+Verilog-A model fit
+-------------------
+
+Three problems were met while the model bench was brought up, each judged by
+``model`` at the five corners:
+
+1. With a linear common-mode sense the model held its output common mode at
+   vcm while both outputs clipped, so it clipped symmetrically. At ss_cold its
+   lower output stopped at 0.25 V against 0.115 V for the transistors, whose
+   DDA lets go once both outputs are far from vcm. Each output is now sensed
+   through a tanh whose width comes from the common-mode loop at
+   Vod = 0.1 V (84 mV at tt), and the clipped outputs of the model agree with
+   those of the transistors.
+2. On the planted cascode fault (62 dB) the lower output had not clipped at
+   an open-loop input of 10 mV, and the fade fit gave a negative width. The
+   two fit inputs now scale with the gain, at 20 and 100 times vdd over the
+   gain, and the model's input stage saturates at the tail current (i_max,
+   0.69 uA, from the pair steered by 0.3 V), because the larger inputs of a
+   low-gain amplifier steer the weak-inversion pair.
+3. The first fade was a logistic step in the output voltage. Fitted deep in
+   clipping at fs_low_hot, its upper edge lay 0.12 V above the output common
+   mode, it took 8% of the drive at rest, and the model's unity-gain
+   frequency fell 10.0% below that of the transistors. The fade is now
+   1 - exp(-exp(x)), which keeps the logarithmic rise of a clipped output but
+   leaves the drive whole to rounding a few widths inside the edge. The error
+   at fs_low_hot fell to 2.7%.

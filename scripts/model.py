@@ -196,7 +196,7 @@ def fit_two_pole(frequencies, response, span=FIT_SPAN):
     errors = residuals(parameters)
     damping = 1e-3
     for _ in range(FIT_ITERATIONS):
-        # Jacobian of the model's log in its three parameters
+        # take the Jacobian of the model's log in its three parameters
         rows = []
         for frequency, _ in points:
             ratio = 1j * frequency / math.exp(parameters[1])
@@ -205,7 +205,7 @@ def fit_two_pole(frequencies, response, span=FIT_SPAN):
         normal = [[sum((row[i].conjugate() * row[k]).real for row in rows) for k in range(3)] for i in range(3)]
         gradient = [sum((row[i].conjugate() * error).real for row, error in zip(rows, errors)) for i in range(3)]
 
-        # damped step, widened until the misfit falls
+        # widen the damping until the step lowers the misfit
         while True:
             damped = [[normal[i][k] * (1 + damping if i == k else 1) for k in range(3)] for i in range(3)]
             step = solve(damped, gradient)
@@ -664,18 +664,18 @@ def model_deck(settings, osdi, parameters, inputs):
              model_card("kahto_open", parameters | {"gm_cm": 0.0}),
              *SHARED_SOURCES]
 
-    # open loop at both loads
+    # place the open loop at both loads
     for index, load in enumerate(LOADS):
         lines += open_loop_lines(f"_dm{index}", load, instance + " kahto_fit")
         lines += [f"vinp_dm{index} sigp_dm{index} 0 dc 0 ac 0.5", f"vinn_dm{index} sign_dm{index} 0 dc 0 ac -0.5"]
 
-    # equal currents into both outputs, with and without the common-mode loop, at Vod = 0 and shifted
+    # inject equal currents into both outputs, with and without the common-mode loop, at Vod = 0 and shifted
     for tag, card, vod in COMMON_MODE_COPIES:
         lines += open_loop_lines(tag, LOADS[0], instance + f" {card}", vod)
         lines += [f"vinp{tag} sigp{tag} 0 0", f"vinn{tag} sign{tag} 0 0",
                   f"icmp{tag} 0 outp{tag} dc 0 ac 1", f"icmn{tag} 0 outn{tag} dc 0 ac 1"]
 
-    # end codes in unity-gain feedback
+    # close unity-gain feedback at the end codes
     lines += ["vtrim_high trim_high 0 {vdd}"]
     for code in END_CODES:
         tag = f"_{label(code)}"
@@ -684,7 +684,7 @@ def model_deck(settings, osdi, parameters, inputs):
                   instance.format(tag=tag) + " kahto_fit",
                   f"rplus{tag} inp{tag} outn{tag} 1k", f"rminus{tag} inn{tag} outp{tag} 1k"]
 
-    # open-loop swing
+    # drive the open loop into the swing
     lines += swing_lines("_swing", instance + " kahto_fit")
 
     lines += [".control", f"pre_osdi {osdi}", "set wr_singlescale", "set wr_vecnames", "op"]
@@ -755,7 +755,7 @@ def fitted_model(settings, dut):
     folder = settings.folder
     probe = probe_copy(CMLOOP.read_text())
 
-    # differential open loop at two loads
+    # fit the differential open loop at two loads
     run_deck(folder, "open_loop", open_loop_deck(settings, dut), [f"open_loop_{index}.txt" for index in range(2)])
     responses = [response(folder, f"open_loop_{index}.txt", "adiff") for index in range(len(LOADS))]
     fits = [fit_two_pole(*item) for item in responses]
@@ -766,7 +766,7 @@ def fitted_model(settings, dut):
     gain_db, ugf, margin = loop_figures(*responses[0])
     _, ugf_heavy, _ = loop_figures(*responses[1])
 
-    # common-mode loop
+    # fit the common-mode loop at two differential outputs
     run_deck(folder, "common_mode", common_mode_deck(settings, dut, probe),
              ["common_mode_dm.txt", "common_mode_cm_0.txt", "common_mode_cm_1.txt"])
     _, ugf_dm_probe, _ = loop_figures(*response(folder, "common_mode_dm.txt", "adiff"))
@@ -783,7 +783,7 @@ def fitted_model(settings, dut):
     parameters |= common_mode_parameters(cm_fits[0], LOADS[0] + parameters["c_out"])
     parameters |= sense_width(*(fit.gain * fit.pole1 for fit in cm_fits))
 
-    # end codes, supply and reference
+    # read the end codes, the supply and the reference pin
     text = run_deck(folder, "operating", operating_deck(settings, dut), [])
     values = printed(text, OPERATING_NAMES)
     trim = trim_parameters({code: values[f"vod_{label(code)}"] for code in END_CODES},
@@ -795,12 +795,12 @@ def fitted_model(settings, dut):
     parameters["idd"] = supply
     parameters |= reference_parameters(values["iref_voltage"], values["iref_voltage_stepped"])
 
-    # current limit of the input stage
+    # steer the pair for the current limit
     text = run_deck(folder, "steer", steer_deck(settings, dut), [])
     values = printed(text, ["steered_forward", "steered_reverse"])
     parameters |= steered_current(values["steered_forward"], values["steered_reverse"])
 
-    # output swing
+    # fit the fade to the clipped outputs
     inputs = swing_inputs(fits[0].gain, settings.vdd)
     text = run_deck(folder, "swing", swing_deck(settings, dut, inputs), [])
     (up_p, up_n), (down_p, down_n) = clipped(printed(text, SWING_NAMES))
@@ -871,7 +871,7 @@ def run(settings, dut, osdi):
     (settings.folder / "model_parameters.txt").write_text(
         "".join(f"{name} = {value:.9g}\n" for name, value in parameters.items()))
 
-    # the fitted model on the same benches
+    # run the fitted model on the same benches
     model = model_figures(settings, osdi, parameters, inputs)
     ugf_t = transistor["ugf_transistor_mhz"]
     figures = {"ugf_error_pct": abs(model["ugf_model_mhz"] - ugf_t) / ugf_t * 100,

@@ -1,5 +1,5 @@
 * kahto model in unity-gain feedback at codes +5 and -5, and with its outputs held
-.model ota kahto_ota vos=1m lsb=0.34m cm_error=2m idd=6u v_iref=0.55 r_iref=40k i_max=0.7u
+.model ota kahto_ota gm_dm=8.4u r_out=2.3g vos=1m lsb=0.34m cm_error=2m idd=6u v_iref=0.55 r_iref=40k i_max=0.7u
 
 * supplies and references
 vsupply vdd 0 1.8

@@ -108,9 +108,95 @@ input-referred offset by about c times 0.34 mV.
   as a production tester would (bisection on operating points in unity-gain
   feedback).
 
+## Verilog-A model
+
+`src/kahto_ota.va` is a behavioural model of `kahto_ota` with the same ports
+in the same order, for system simulations and long trim statistics. After
+`make model`, you load it in ngspice with `pre_osdi build/kahto_ota.osdi` in
+the `.control` block and place it with an N line that names a `.model` card
+of the module `kahto_ota`:
+
+```
+.model kahto_fit kahto_ota gm_dm=8.34u r_out=2.32g c_out=0.225p p2=4.31meg
+n1 vdd 0 inp inn outp outn vcm iref trim_sign trim4 trim3 trim2 trim1 trim0 kahto_fit
+```
+
+The differential input plus the offset of the trim code passes a second pole
+and drives a transconductance that saturates at the tail current. Half of its
+current goes into each output, against an output resistance and capacitance
+per side, so the gain and the unity-gain frequency follow the load as those
+of the transistors do. The common-mode loop senses each output against vcm
+through a tanh, as the weak-inversion DDA quad does, and returns an equal
+current into both outputs through its own pole, so it slows down as the
+differential output grows. The output current fades as an output nears
+either rail. The trim pins are read against half the supply with a smooth
+threshold, the supply draws a fixed current, the iref pin is a conductance to
+a fixed level and vcm draws no current.
+
+| Parameter | Unit | tt fit | Meaning |
+|---|---|---|---|
+| gm_dm | A/V | 8.34u | differential transconductance |
+| i_max | A | 0.69u | largest differential output current |
+| r_out | ohm | 2.32g | output resistance of each side |
+| c_out | F | 0.225p | own capacitance of each output, beside the load |
+| p2 | Hz | 4.31meg | second pole of the differential path |
+| gm_cm | A/V | 14.0u | common-mode error to the current into each output |
+| p_cm | Hz | 2.76meg | pole of the common-mode loop |
+| v_sense | V | 0.084 | width of the tanh sense of each output |
+| cm_error, cm_per_code | V | 0.12m, 0 | output common mode less vcm at code 0, and its change per code |
+| vos, lsb | V | 0, 0.336m | input offset at code 0, and its change per code |
+| tc_vos, sv_vos | V/K, V/V | 0, 0 | drift of vos with temperature and supply from 27 C and 1.8 V |
+| tc_lsb, sv_lsb | 1/K, 1/V | 0, 0 | relative drift of lsb with temperature and supply |
+| vout_high, vout_low, v_soft | V | 1.293, 0.493, 0.060 | edges and width of the output fade |
+| idd | A | 5.99u | supply current without the reference |
+| v_iref, r_iref | V, ohm | 0.552, 44.6k | iref pin voltage at 1 uA and its resistance |
+
+The `model` bench (`scripts/model.py`) fits every parameter at the corner of
+its run, at the corner's own temperature and supply, with the drifts left at
+zero. It simulates the open loop of the `ac` bench at 1 pF and 2 pF per
+output and fits two poles to each response up to twice the unity-gain
+frequency. The common-mode probe of the `cmloop` bench at Vod = 0 and 0.1 V
+gives gm_cm, p_cm and v_sense, the end codes in unity-gain feedback give the
+offset and common-mode parameters, and the outputs held at 0.9 V with the
+pair steered by 0.3 V give i_max. The fade is fitted to the open-loop outputs
+at inputs of 20 and 100 times vdd over the gain. The bench then runs the
+model on the same benches in `model.sp`, a plain deck in its run folder that
+you can also run by hand, and writes the fitted values to
+`model_parameters.txt`. The row `model_agreement` holds the model's
+unity-gain frequency within 10% of the transistors', and `model_dc_gain`
+holds the model's DC gain to 80 dB.
+
+Figures of `signoff sim` at each corner with the extracted pair and quad:
+
+| Corner | UGF, transistors / model | Error | DC gain, transistors / model | Phase margin, transistors / model | CM over DM speed, transistors / model | CM phase margin, transistors / model |
+|---|---|---|---|---|---|---|
+| tt | 1.075 / 1.054 MHz | 2.0% | 85.72 / 85.72 dB | 75.6 / 76.3 deg | 1.56 / 1.50 | 55.8 / 60.3 deg |
+| ss_cold | 1.149 / 1.128 MHz | 1.8% | 84.87 / 84.87 dB | 76.6 / 77.2 deg | 1.55 / 1.48 | 54.0 / 58.7 deg |
+| ff_hot | 0.970 / 0.947 MHz | 2.3% | 85.80 / 85.80 dB | 74.4 / 75.3 deg | 1.57 / 1.52 | 57.8 / 61.9 deg |
+| fs_low_hot | 0.956 / 0.930 MHz | 2.7% | 84.24 / 84.21 dB | 73.6 / 74.6 deg | 1.57 / 1.52 | 56.5 / 60.7 deg |
+| sf_low_cold | 1.164 / 1.144 MHz | 1.7% | 84.03 / 84.03 dB | 77.1 / 77.6 deg | 1.55 / 1.48 | 55.3 / 59.9 deg |
+
+Note these limits of the model:
+
+- The transistors' feedforward zero keeps their magnitude up near the
+  unity-gain frequency while the phase falls, which two poles cannot follow.
+  The model's unity-gain frequency is therefore about 2% low and its phase
+  margin 0.5 to 1 deg high.
+- The single common-mode pole cannot follow the sense and fold nodes either,
+  so the model's common-mode loop is 3 to 4% slow and has 4 to 5 deg more
+  phase margin than the transistors. Judge the common-mode stability on the
+  transistors.
+- The fade is fitted deep in clipping. At fs_low_hot its upper edge lies
+  0.12 V above the output common mode, so at Vod = 0.1 V the model's
+  unity-gain frequency falls by 1.7%, where that of the transistors stays
+  within 1.3%.
+- The LSB follows absolute temperature (0.306 mV at ss_cold, 0 C, to
+  0.385 mV at ff_hot, 70 C), which tc_lsb near 3.3e-3 per kelvin describes
+  around 27 C. Its fit at 27 C and 1.8 V is 0.336 mV.
+
 ## Building and testing
 
-The project needs xschem, ngspice (with its shared library), Magic, Python 3 and the
+The project needs xschem, ngspice (with its shared library), Magic, OpenVAF, Python 3 and the
 SKY130 PDK under `$PDK_ROOT`, as well as `signoff`, the sign-off command of
 this machine, which judges every row against the locked limits. Only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
@@ -118,9 +204,10 @@ that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the six leaf cells into `build/` and runs the integrator bench at tt with `signoff sim` |
+| `make` | netlists the six leaf cells into `build/`, compiles the model and runs the integrator bench at tt with `signoff sim` |
+| `make model` | compiles `src/kahto_ota.va` with OpenVAF into `build/kahto_ota.osdi` |
 | `make layout` | draws the pair and the quad with Magic into `build/layout/` and their pictures into `doc/` |
-| `make test` | builds the netlists and the layouts, runs the pytest cases in `tests/`, then `signoff run` on every configuration in `signoff/` |
+| `make test` | builds the netlists, the model and the layouts, runs the pytest cases in `tests/`, then `signoff run` on every configuration in `signoff/` |
 | `make crossings` | runs every short bench once at each of the five crossings and writes the crossings page in `doc/` |
 | `make noise-breakdown` | lists the input-referred noise of each device group at tt and ff_hot on the noise breakdown page in `doc/` |
 
@@ -187,7 +274,7 @@ ground, so it loads no node of the macro.
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells, typed out by `cells/table_to_schematic.py` from the device tables in `cells/tables/` (the tables carry the reason for each size and are hand-written, except `kahto_trim.tbl`, which `cells/trim_table.py` generates) |
-| `src/` | the hand-written top level `kahto_ota.spice` |
+| `src/` | the hand-written top level `kahto_ota.spice` and its hand-written Verilog-A model `kahto_ota.va` |
 | `layout/` | Magic Tcl scripts of the drawn pair and quad |
 | `benches/` | ngspice decks of the sign-off benches |
 | `scripts/` | the trim tester, the two report scripts and the layout pictures |
