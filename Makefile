@@ -9,8 +9,9 @@ CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CROSSINGS_RUNS ?= build/crossings
 NOISE_RUNS ?= build/noise_breakdown
+DATASHEET_RUNS ?= build/datasheet/runs
 
-.PHONY: all cells schematics layout test clean crossings noise-breakdown
+.PHONY: all cells schematics layout test clean crossings noise-breakdown datasheet
 .SECONDARY:
 
 # netlist the cells and run the integrator at tt
@@ -63,6 +64,10 @@ crossings: cells
 # input-referred noise of each device group at tt and ff_hot
 noise-breakdown: cells
 	$(PYTHON) scripts/noise_breakdown.py --runs $(NOISE_RUNS)
+
+# datasheet plots from copies of the benches, outside CI
+datasheet: cells layout
+	$(PYTHON) scripts/datasheet_plots.py --runs $(DATASHEET_RUNS)
 
 clean:
 	rm -rf build

@@ -110,9 +110,10 @@ input-referred offset by about c times 0.34 mV.
 
 ## Building and testing
 
-The project needs xschem, ngspice (with its shared library), Magic, Python 3 and the
-SKY130 PDK under `$PDK_ROOT`, as well as `signoff`, the sign-off command of
-this machine, which judges every row against the locked limits. Only a run
+The project needs xschem, ngspice (with its shared library), Magic, Python 3
+with pytest and matplotlib, and the SKY130 PDK under `$PDK_ROOT`, as well as
+`signoff`, the sign-off command of this machine, which judges every row
+against the locked limits. Only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that all
 that failed is listed in `signoff/pending`.
 
@@ -123,16 +124,60 @@ that failed is listed in `signoff/pending`.
 | `make test` | builds the netlists and the layouts, runs the pytest cases in `tests/`, then `signoff run` on every configuration in `signoff/` |
 | `make crossings` | runs every short bench once at each of the five crossings and writes the crossings page in `doc/` |
 | `make noise-breakdown` | lists the input-referred noise of each device group at tt and ff_hot on the noise breakdown page in `doc/` |
+| `make datasheet` | draws the datasheet plots into `doc/` from copies of the benches |
 
-The last two are reports outside CI. Their crossing corners and the noise
+The last three are reports outside CI. The crossing corners and the noise
 breakdown bench are defined in `reports/kahto.toml`, which includes
-`signoff/kahto.toml`, so CI never signs them off. Both exit non-zero when a
-run fails. Give `CROSSINGS_RUNS=` or `NOISE_RUNS=` to keep the runs outside
-`build/`.
+`signoff/kahto.toml`, so CI never signs them off. Each exits non-zero when a
+run fails. Give `CROSSINGS_RUNS=`, `NOISE_RUNS=` or `DATASHEET_RUNS=` to keep
+the runs outside `build/`.
 
-`.ci/run` installs the Python packages it needs (pytest, and klayout for
-the layout pictures), prints the pending list and runs `make test` from a
-clean build.
+`.ci/run` installs the Python packages it needs (pytest, klayout for the
+layout pictures and matplotlib for the tests of the plot script), prints the
+pending list and runs `make test` from a clean build.
+
+## Datasheet plots
+
+`make datasheet` runs `scripts/datasheet_plots.py`, which draws the plots
+below into `doc/` from the sign-off benches. The committed benches print
+figures only, so the script writes a copy of each deck into `build/datasheet/`
+with `wrdata` lines added, and a configuration there that includes
+`signoff/kahto.toml` and adds the copies as benches of their own. Each copy
+runs beside its bench at the same corner (`signoff sim`, one ngspice thread per
+run and two runs at a time), and the script stops unless both print the same
+figures. It also checks that the written waveforms give the bench's own
+measures (unity-gain frequency, settling time, ramp slope, trim range and
+step), so every plot shows what the bench judges.
+
+| Plot | Bench | Corners |
+|---|---|---|
+| `doc/datasheet_open_loop.png`, open-loop gain and phase | `ac` | all five |
+| `doc/datasheet_cm_loop.png`, common-mode and differential loop gain at Vod = 0 | `cmloop` | tt |
+| `doc/datasheet_startup.png`, outputs released from either rail | `startup` | tt |
+| `doc/datasheet_integrator.png`, integrator ramp against the ideal amplifier | `integrator` | tt |
+| `doc/datasheet_trim.png`, offset shift and step of the 63 codes, without mismatch | `trim_dac`, 27 C and 1.8 V | all five |
+| `doc/datasheet_cm_speed.png`, common-mode over differential speed against Vod | `cmloop`, Vod from -0.2 to +0.2 V | tt, ss_cold |
+| `doc/datasheet_offset.png`, offset before and after trim | `build/trim_statistics/samples.csv` | model samples |
+
+The `cmloop` copy runs the bench's three points (0, +0.1 and -0.1 V) first and
+six more after them, so its figures stay those of the bench. The histogram is
+read from `build/trim_statistics/samples.csv`, with the columns `sample`,
+`offset_untrimmed_mv`, `code`, `offset_trimmed_mv` and `offset_pvt_worst_mv`.
+While that file is missing, `make datasheet` stops before any simulation. You
+can draw the other plots with `python3 scripts/datasheet_plots.py --only
+open_loop,cm_loop,startup,integrator,trim,cm_speed`.
+
+![open-loop gain](doc/datasheet_open_loop.png)
+
+![loop gains](doc/datasheet_cm_loop.png)
+
+![start-up](doc/datasheet_startup.png)
+
+![integrator ramp](doc/datasheet_integrator.png)
+
+![trim transfer](doc/datasheet_trim.png)
+
+![common-mode speed](doc/datasheet_cm_speed.png)
 
 ## Layout of the pair and the quad
 
@@ -190,8 +235,8 @@ ground, so it loads no node of the macro.
 | `src/` | the hand-written top level `kahto_ota.spice` |
 | `layout/` | Magic Tcl scripts of the drawn pair and quad |
 | `benches/` | ngspice decks of the sign-off benches |
-| `scripts/` | the trim tester, the two report scripts and the layout pictures |
+| `scripts/` | the trim tester, the two report scripts, the layout pictures and the datasheet plots |
 | `reports/` | the configuration of the reports outside CI |
 | `signoff/` | sign-off configurations of the macro and of the pair and quad, their shared corners, the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review table, design notes, the generated crossings and noise breakdown pages, and the layout pictures that `make layout` draws |
+| `doc/` | design review table, design notes, the generated crossings and noise breakdown pages, the layout pictures that `make layout` draws and the datasheet plots that `make datasheet` draws |
