@@ -14,8 +14,8 @@ DATASHEET_RUNS ?= build/datasheet/runs
 .PHONY: all cells schematics layout test clean crossings noise-breakdown datasheet
 .SECONDARY:
 
-# netlist the cells and run the integrator at tt
-all: cells
+# netlist the cells, draw the pair and quad, and run the integrator at tt
+all: cells layout
 	signoff sim signoff/kahto.toml integrator --corner tt
 
 cells: $(NETLISTS)

@@ -119,7 +119,7 @@ that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the six leaf cells into `build/` and runs the integrator bench at tt with `signoff sim` |
+| `make` | netlists the six leaf cells into `build/`, draws the pair and the quad, and runs the integrator bench at tt with `signoff sim` |
 | `make layout` | draws the pair and the quad with Magic into `build/layout/` and their pictures into `doc/` |
 | `make test` | builds the netlists and the layouts, runs the pytest cases in `tests/`, then `signoff run` on every configuration in `signoff/` |
 | `make crossings` | runs every short bench once at each of the five crossings and writes the crossings page in `doc/` |
