@@ -10,12 +10,13 @@ CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CROSSINGS_RUNS ?= build/crossings
 NOISE_RUNS ?= build/noise_breakdown
+DATASHEET_RUNS ?= build/datasheet/runs
 
-.PHONY: all cells schematics layout model test clean crossings noise-breakdown
+.PHONY: all cells schematics layout model test clean crossings noise-breakdown datasheet
 .SECONDARY:
 
-# netlist the cells, compile the model and run the integrator at tt
-all: cells model
+# netlist the cells, draw the pair and quad, compile the model and run the integrator at tt
+all: cells layout model
 	signoff sim signoff/kahto.toml integrator --corner tt
 
 cells: $(NETLISTS)
@@ -73,6 +74,10 @@ crossings: cells
 # input-referred noise of each device group at tt and ff_hot
 noise-breakdown: cells
 	$(PYTHON) scripts/noise_breakdown.py --runs $(NOISE_RUNS)
+
+# datasheet plots from copies of the benches, outside CI
+datasheet: cells layout
+	$(PYTHON) scripts/datasheet_plots.py --runs $(DATASHEET_RUNS)
 
 clean:
 	rm -rf build
