@@ -1,0 +1,80 @@
+# Datasheet electrical table tests
+
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import datasheet_table  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+RUN = CASES / "datasheet_run"
+
+
+def lines_of(run):
+    values = datasheet_table.read_values(run / "spec" / "values.csv")
+    rows = datasheet_table.read_rows(datasheet_table.CONFIGS)
+    return {line[0]: line for line in datasheet_table.table(rows, values, "extracted pair and quad")}
+
+
+def test_corner_row_takes_least_typical_and_greatest():
+    line = lines_of(RUN)[datasheet_table.LABELS["dc_gain"]]
+    assert line[1:4] == ("84", "85.5", "86.5")
+
+
+def test_sampled_row_takes_the_median_at_the_typical_corner():
+    line = lines_of(RUN)[datasheet_table.LABELS["offset_trimmed"]]
+    assert line[1:4] == ("0.05", "0.2", "0.3")
+
+
+def test_least_and_greatest_hold_in_either_order():
+    forward = [("tt", 1.0, "V"), ("ss_cold", 3.0, "V")]
+    assert datasheet_table.summary(forward) == (1.0, 1.0, 3.0)
+    assert datasheet_table.summary(forward[::-1]) == (1.0, 1.0, 3.0)
+
+
+def test_row_without_value_is_not_measured():
+    line = lines_of(RUN)[datasheet_table.LABELS["model_agreement"]]
+    assert line[-1] == "not measured" and line[1:4] == ("", "", "")
+
+
+def test_model_row_names_both_views():
+    values = {"model_dc_gain": [("tt", 85.0, "dB")]}
+    rows = datasheet_table.read_rows(datasheet_table.CONFIGS)
+    lines = {line[0]: line for line in datasheet_table.table(rows, values, "schematic")}
+    assert lines[datasheet_table.LABELS["model_dc_gain"]][-1] == "model and transistors"
+
+
+def test_schematic_view_without_extracted_netlists(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(RUN / "spec", run / "spec")
+    output = tmp_path / "table.rst"
+    assert datasheet_table.main(["datasheet_table", str(run), str(output)]) == 0
+    assert "extracted pair and quad" not in output.read_text()
+    assert "- schematic" in output.read_text()
+
+
+def test_missing_run_fails(tmp_path):
+    assert datasheet_table.main(["datasheet_table", str(tmp_path / "none"), str(tmp_path / "t.rst")]) == 1
+
+
+def test_garbled_value_fails(tmp_path):
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ndc_gain,tt,8x5,dB,schematic\n")
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.read_values(run / "spec" / "values.csv")
+
+
+def test_wrong_header_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("name,value\ndc_gain,85\n")
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.read_values(path)
+
+
+def test_unknown_row_fails():
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.table({}, {}, "schematic")
