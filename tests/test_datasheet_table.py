@@ -47,17 +47,32 @@ def test_model_row_names_both_views():
     assert lines[datasheet_table.LABELS["model_dc_gain"]][-1] == "model and transistors"
 
 
+def document(tmp_path):
+    path = tmp_path / "datasheet.rst"
+    path.write_text(f"Title\n\n{datasheet_table.BEGIN}\nold table\n{datasheet_table.END}\n\nAfter\n")
+    return path
+
+
 def test_schematic_view_without_extracted_netlists(tmp_path):
     run = tmp_path / "run"
     shutil.copytree(RUN / "spec", run / "spec")
-    output = tmp_path / "table.rst"
+    output = document(tmp_path)
     assert datasheet_table.main(["datasheet_table", str(run), str(output)]) == 0
-    assert "extracted pair and quad" not in output.read_text()
-    assert "- schematic" in output.read_text()
+    text = output.read_text()
+    assert "extracted pair and quad" not in text and "- schematic" in text
+    assert "old table" not in text and text.startswith("Title") and text.endswith("After\n")
+
+
+def test_missing_markers_fail(tmp_path):
+    output = tmp_path / "datasheet.rst"
+    output.write_text("no markers here\n")
+    assert datasheet_table.main(["datasheet_table", str(RUN), str(output)]) == 1
+    assert output.read_text() == "no markers here\n"
 
 
 def test_missing_run_fails(tmp_path):
-    assert datasheet_table.main(["datasheet_table", str(tmp_path / "none"), str(tmp_path / "t.rst")]) == 1
+    output = document(tmp_path)
+    assert datasheet_table.main(["datasheet_table", str(tmp_path / "none"), str(output)]) == 1
 
 
 def test_garbled_value_fails(tmp_path):
