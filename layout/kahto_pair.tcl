@@ -19,13 +19,7 @@ set drains {tail -6.6 fold_n -7.4 fold_p -8.2}
 lassign [row_draw $devices 10 3.2 4.6 $gates $drains vss] bus_x0 bus_x1 ring_x0 ring_y0 ring_x1 ring_y1
 
 # Label the ports in the schematic's order
-set index 1
-foreach net {inp inn fold_n fold_p tail} {
-    set y [dict get [dict merge $gates $drains] $net]
-    row_port $net $index metal2 $bus_x0 [expr {$y - 0.25}] [expr {$bus_x0 + 0.5}] [expr {$y + 0.25}]
-    incr index
-}
-row_port vss $index metal1 [expr {$ring_x0 - 0.3}] [expr {$ring_y0 - 0.3}] [expr {$ring_x0 + 0.3}] [expr {$ring_y0 + 0.3}]
+row_ports {inp inn fold_n fold_p tail} [dict merge $gates $drains] vss $bus_x0 $ring_x0 $ring_y0
 
 select top cell
 writeall force

@@ -20,6 +20,18 @@ proc row_port {name index layer x0 y0 x1 y1} {
     port make $index
 }
 
+# Label the bus ports in the schematic's order, then the ring as the last
+proc row_ports {nets tracks ground bus_x0 ring_x0 ring_y0} {
+    set index 1
+    foreach net $nets {
+        set y [dict get $tracks $net]
+        row_port $net $index metal2 $bus_x0 [expr {$y - 0.25}] [expr {$bus_x0 + 0.5}] [expr {$y + 0.25}]
+        incr index
+    }
+    row_port $ground $index metal1 [expr {$ring_x0 - 0.3}] [expr {$ring_y0 - 0.3}] \
+        [expr {$ring_x0 + 0.3}] [expr {$ring_y0 + 0.3}]
+}
+
 # Draw a substrate ring on li and metal1, centre line on the box given
 proc row_ring {x0 y0 x1 y1} {
     set half 0.3

@@ -7,9 +7,10 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import configuration
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "reports/kahto.toml"
@@ -37,32 +38,13 @@ def say(text):
 
 # Configuration
 
-def read_toml(path):
-    try:
-        with open(ROOT / path, "rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError:
-        raise CrossingError(f"configuration {path} is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CrossingError(f"configuration {path} cannot be read: {error}") from None
-
-
-def load_configuration(path, seen=None):
+def load_configuration(path):
     """Corners and rows of a configuration and of every file it includes."""
-    seen = set() if seen is None else seen
-    if path in seen:
-        raise CrossingError(f"configuration {path} includes itself")
-    seen.add(path)
-    data = read_toml(path)
-    included = data.get("include", [])
-    corners, rows = [], []
-    for child in [included] if isinstance(included, str) else included:
-        child_corners, child_rows = load_configuration(child, seen)
-        corners += child_corners
-        rows += child_rows
-    corners += [dict(corner, file=path) for corner in data.get("corner", [])]
-    rows += [dict(row, file=path) for row in data.get("spec", [])]
-    return corners, rows
+    try:
+        merged = configuration.load_configuration(path)
+    except configuration.ConfigurationError as error:
+        raise CrossingError(str(error)) from None
+    return merged["corner"], merged["spec"]
 
 
 def crossing_corners(path):

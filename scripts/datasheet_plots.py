@@ -9,7 +9,6 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -18,6 +17,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+
+import configuration as configurations  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/kahto.toml"
@@ -69,31 +70,12 @@ def say(text):
 
 # Configuration
 
-def read_toml(path):
-    try:
-        with open(ROOT / path, "rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError:
-        raise DatasheetError(f"configuration {path} is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"configuration {path} cannot be read: {error}") from None
-
-
-def load_configuration(path, seen=None):
+def load_configuration(path):
     """Corners, benches and rows of a configuration and of every file it includes."""
-    seen = set() if seen is None else seen
-    if path in seen:
-        raise DatasheetError(f"configuration {path} includes itself")
-    seen.add(path)
-    data = read_toml(path)
-    included = data.get("include", [])
-    merged = {"corner": [], "bench": [], "spec": []}
-    for child in [included] if isinstance(included, str) else included:
-        for key, items in load_configuration(child, seen).items():
-            merged[key] += items
-    for key in merged:
-        merged[key] += data.get(key, [])
-    return merged
+    try:
+        return configurations.load_configuration(path)
+    except configurations.ConfigurationError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def bench_entry(configuration, name):
@@ -283,7 +265,8 @@ def write_copies(configuration, copies):
         path = f"{WORK}/{copy}.sp"
         (ROOT / path).write_text(copy_deck(text, copy, deck))
         lines += ["[[bench]]", f'name = "{copy}"', f'deck = "{path}"']
-        lines += [f"{key} = {toml_value(value)}" for key, value in original.items() if key not in ("name", "deck")]
+        lines += [f"{key} = {toml_value(value)}" for key, value in original.items()
+                  if key not in ("name", "deck", "file")]
         lines.append("")
     (ROOT / COPY_CONFIG).write_text("\n".join(lines))
 

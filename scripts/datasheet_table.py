@@ -6,11 +6,12 @@ import csv
 import math
 import statistics
 import sys
-import tomllib
 from pathlib import Path
 
+import configuration
+
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = (ROOT / "signoff/kahto.limits.toml", ROOT / "signoff/kahto.toml")
+CONFIG = "signoff/kahto.toml"
 DRAWN = ("kahto_pair", "kahto_cmfb_quad")
 TYPICAL = "tt"
 BEGIN = ".. electrical table begins"
@@ -60,17 +61,12 @@ def say(text):
     print(f"datasheet_table: {text}", file=sys.stderr, flush=True)
 
 
-def read_rows(paths):
-    """{row name: its [[spec]] table} of the configurations, in file order."""
-    rows = {}
-    for path in paths:
-        try:
-            data = tomllib.loads(Path(path).read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise TableError(f"cannot read {path}: {error}") from None
-        for row in data.get("spec", []):
-            rows[row["name"]] = row
-    return rows
+def read_rows(path):
+    """{row name: its [[spec]] table} of a configuration and the files it includes."""
+    try:
+        return {row["name"]: row for row in configuration.load_configuration(path)["spec"]}
+    except configuration.ConfigurationError as error:
+        raise TableError(str(error)) from None
 
 
 def read_values(path):
@@ -183,7 +179,7 @@ def main(argv):
         drawn = all((args.run / "netlists" / f"{cell}.spice").is_file() for cell in DRAWN)
         view = "extracted pair and quad" if drawn else "schematic"
         say(f"transistor rows are from the {view}")
-        block = render(table(read_rows(CONFIGS), values, view), args.command)
+        block = render(table(read_rows(CONFIG), values, view), args.command)
         text = splice(args.datasheet.read_text(), block)
     except OSError as error:
         print(f"Error: datasheet_table: cannot read {args.datasheet}: {error}", file=sys.stderr)

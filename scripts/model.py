@@ -8,9 +8,11 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 from typing import NamedTuple
+
+import trim
+from trim import FULL_SCALE, TRIM_PINS, Settings
 
 ROOT = Path(__file__).resolve().parent.parent
 DUT = ROOT / "src" / "kahto_ota.spice"
@@ -18,8 +20,6 @@ MODEL_SOURCE = ROOT / "src" / "kahto_ota.va"
 MODEL = ROOT / "build" / "kahto_ota.osdi"
 CMLOOP = ROOT / "benches" / "cmloop.sp"
 
-TRIM_PINS = ("trim_sign", "trim4", "trim3", "trim2", "trim1", "trim0")
-FULL_SCALE = 31
 END_CODES = (-FULL_SCALE, 0, FULL_SCALE)
 REFERENCE_CM = 0.9
 REFERENCE_CURRENT = 1e-6
@@ -34,7 +34,6 @@ SWING_OVERDRIVES = (20, 100)
 # Input that steers the whole tail current to one side of a weak-inversion pair.
 FULL_STEER = 0.3
 
-ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
 
 # The two-pole fit covers the response up to this multiple of the unity-gain frequency. Above
 # it the feedforward zero and the higher poles of the transistors take over.
@@ -439,32 +438,11 @@ def failures(text):
 
 # Run settings
 
-@dataclass
-class Settings:
-    header: Path
-    netlist: Path
-    folder: Path
-    vdd: float
-    temp: float
-    corner: str
-
-
 def read_environment(environ):
-    missing = [name for name in ENVIRONMENT if name not in environ]
-    if missing:
-        raise ModelError(f"missing environment variables: {', '.join(missing)}")
-    settings = Settings(header=Path(environ["SIGNOFF_HEADER"]).resolve(),
-                        netlist=Path(environ["SIGNOFF_NETLIST"]).resolve(),
-                        folder=Path(environ["SIGNOFF_DIR"]).resolve(),
-                        vdd=finite("SIGNOFF_VDD", environ["SIGNOFF_VDD"]),
-                        temp=finite("SIGNOFF_TEMP", environ["SIGNOFF_TEMP"]),
-                        corner=environ["SIGNOFF_CORNER"])
-    for name, path in (("SIGNOFF_HEADER", settings.header), ("SIGNOFF_NETLIST", settings.netlist)):
-        if not path.is_file():
-            raise ModelError(f"{name} names no file: {path}")
-    if not settings.folder.is_dir():
-        raise ModelError(f"SIGNOFF_DIR names no folder: {settings.folder}")
-    return settings
+    try:
+        return trim.read_environment(environ)
+    except trim.TrimError as error:
+        raise ModelError(str(error)) from None
 
 
 # Decks
@@ -556,12 +534,10 @@ def common_mode_deck(settings, dut, probe):
 
 def trim_levels(code):
     """{pin: True for the supply} of a sign-magnitude trim code."""
-    if not isinstance(code, int) or abs(code) > FULL_SCALE:
-        raise ModelError(f"trim code {code!r} is outside -{FULL_SCALE}..{FULL_SCALE}")
-    levels = {"trim_sign": code < 0}
-    for bit in range(4, -1, -1):
-        levels[f"trim{bit}"] = bool(abs(code) >> bit & 1)
-    return levels
+    try:
+        return trim.trim_levels(code)
+    except trim.TrimError as error:
+        raise ModelError(str(error)) from None
 
 
 def label(code):

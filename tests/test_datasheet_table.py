@@ -1,13 +1,10 @@
 # Datasheet electrical table tests
 
 import shutil
-import sys
 from pathlib import Path
 
+import datasheet_table
 import pytest
-
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
-import datasheet_table  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 RUN = CASES / "datasheet_run"
@@ -15,7 +12,7 @@ RUN = CASES / "datasheet_run"
 
 def lines_of(run):
     values = datasheet_table.read_values(run / "spec" / "values.csv")
-    rows = datasheet_table.read_rows(datasheet_table.CONFIGS)
+    rows = datasheet_table.read_rows(datasheet_table.CONFIG)
     return {line[0]: line for line in datasheet_table.table(rows, values, "extracted pair and quad")}
 
 
@@ -42,7 +39,7 @@ def test_row_without_value_is_not_measured():
 
 def test_model_row_names_both_views():
     values = {"model_dc_gain": [("tt", 85.0, "dB")]}
-    rows = datasheet_table.read_rows(datasheet_table.CONFIGS)
+    rows = datasheet_table.read_rows(datasheet_table.CONFIG)
     lines = {line[0]: line for line in datasheet_table.table(rows, values, "schematic")}
     assert lines[datasheet_table.LABELS["model_dc_gain"]][-1] == "model and transistors"
 

@@ -441,7 +441,7 @@ def test_tiny_model_deck(tmp_path, osdi):
 
 def settings_in(folder, vdd=1.8):
     return model.Settings(header=folder / "header.spice", netlist=folder / "cells.spice", folder=folder, vdd=vdd,
-                          temp=27.0, corner="tt")
+                          temp=27.0, corner="tt", process="tt", seed="")
 
 
 KNOWN = {"gm_dm": GM, "i_max": 0.7e-6, "r_out": GAIN / GM, "c_out": OWN, "p2": POLE2, "gm_cm": 14e-6, "p_cm": 2.8e6,
