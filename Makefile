@@ -12,7 +12,7 @@ CROSSINGS_RUNS ?= build/crossings
 NOISE_RUNS ?= build/noise_breakdown
 DATASHEET_RUNS ?= build/datasheet/runs
 
-.PHONY: all cells schematics layout model test clean crossings noise-breakdown datasheet
+.PHONY: all cells schematics layout model test clean crossings noise-breakdown datasheet datasheet-table
 .SECONDARY:
 
 # netlist the cells, draw the pair and quad, compile the model and run the integrator at tt
@@ -74,6 +74,10 @@ crossings: cells
 # input-referred noise of each device group at tt and ff_hot
 noise-breakdown: cells
 	$(PYTHON) scripts/noise_breakdown.py --runs $(NOISE_RUNS)
+
+# electrical table of the datasheet from the last sign-off run of make test
+datasheet-table:
+	$(PYTHON) scripts/datasheet_table.py build/signoff/kahto doc/datasheet.rst
 
 # datasheet plots from copies of the benches, outside CI
 datasheet: cells layout

@@ -212,6 +212,7 @@ that failed is listed in `signoff/pending`.
 | `make crossings` | runs every short bench once at each of the five crossings and writes the crossings page in `doc/` |
 | `make noise-breakdown` | lists the input-referred noise of each device group at tt and ff_hot on the noise breakdown page in `doc/` |
 | `make datasheet` | draws the datasheet plots into `doc/` from copies of the benches |
+| `make datasheet-table` | fills the electrical table of `doc/datasheet.rst` from the last `signoff run signoff/kahto.toml` in `build/signoff/kahto` |
 
 The last three are reports outside CI. The crossing corners and the noise
 breakdown bench are defined in `reports/kahto.toml`, which includes
