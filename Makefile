@@ -10,8 +10,12 @@ CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CROSSINGS_RUNS ?= build/crossings
 NOISE_RUNS ?= build/noise_breakdown
+STATISTICS_SAMPLES ?= 2000
+STATISTICS_SEED ?= 1
+STATISTICS_JOBS ?= 0
+STATISTICS_FLAGS ?=
 
-.PHONY: all cells schematics layout model test clean crossings noise-breakdown
+.PHONY: all cells schematics layout model test clean crossings noise-breakdown trim-statistics
 .SECONDARY:
 
 # netlist the cells, compile the model and run the integrator at tt
@@ -71,6 +75,11 @@ crossings: cells
 # input-referred noise of each device group at tt and ff_hot
 noise-breakdown: cells
 	$(PYTHON) scripts/noise_breakdown.py --runs $(NOISE_RUNS)
+
+# trim yield on model samples drawn from the transistor trim runs
+trim-statistics: cells layout $(MODEL)
+	$(PYTHON) scripts/trim_statistics.py --samples $(STATISTICS_SAMPLES) --seed $(STATISTICS_SEED) \
+		--jobs $(STATISTICS_JOBS) $(STATISTICS_FLAGS)
 
 clean:
 	rm -rf build

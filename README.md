@@ -123,12 +123,22 @@ that failed is listed in `signoff/pending`.
 | `make test` | builds the netlists and the layouts, runs the pytest cases in `tests/`, then `signoff run` on every configuration in `signoff/` |
 | `make crossings` | runs every short bench once at each of the five crossings and writes the crossings page in `doc/` |
 | `make noise-breakdown` | lists the input-referred noise of each device group at tt and ff_hot on the noise breakdown page in `doc/` |
+| `make trim-statistics` | trims 2,000 samples of the Verilog-A model, drawn from transistor trim runs, and writes the trim statistics page in `doc/` |
 
 The last two are reports outside CI. Their crossing corners and the noise
 breakdown bench are defined in `reports/kahto.toml`, which includes
 `signoff/kahto.toml`, so CI never signs them off. Both exit non-zero when a
 run fails. Give `CROSSINGS_RUNS=` or `NOISE_RUNS=` to keep the runs outside
 `build/`.
+
+`make trim-statistics` is outside CI as well. It runs the trim bench on 30
+mismatch samples at tt and without mismatch at the nine supply and
+temperature points, fits the offset, LSB and drift parameters of the model
+to them, and trims the model on samples drawn from those distributions. Give
+`STATISTICS_SAMPLES=` and `STATISTICS_SEED=` to change the count and the
+seed, and `STATISTICS_JOBS=` to set the cores of `signoff sim`. It exits
+non-zero when a run or a sample fails to simulate, and lists every failed
+sample on the page.
 
 `.ci/run` installs the Python packages it needs (pytest, and klayout for
 the layout pictures), prints the pending list and runs `make test` from a
