@@ -11,8 +11,13 @@ PYTHON ?= python3
 CROSSINGS_RUNS ?= build/crossings
 NOISE_RUNS ?= build/noise_breakdown
 DATASHEET_RUNS ?= build/datasheet/runs
+STATISTICS_SAMPLES ?= 2000
+STATISTICS_SEED ?= 1
+STATISTICS_JOBS ?= 0
+STATISTICS_FLAGS ?=
 
-.PHONY: all cells schematics layout model test clean crossings noise-breakdown datasheet datasheet-table
+.PHONY: all cells schematics layout model test clean crossings noise-breakdown datasheet datasheet-table \
+	trim-statistics
 .SECONDARY:
 
 # netlist the cells, draw the pair and quad, compile the model and run the integrator at tt
@@ -82,6 +87,11 @@ datasheet-table:
 # datasheet plots from copies of the benches, outside CI
 datasheet: cells layout
 	$(PYTHON) scripts/datasheet_plots.py --runs $(DATASHEET_RUNS)
+
+# trim yield on model samples drawn from the transistor trim runs
+trim-statistics: cells layout $(MODEL)
+	$(PYTHON) scripts/trim_statistics.py --samples $(STATISTICS_SAMPLES) --seed $(STATISTICS_SEED) \
+		--jobs $(STATISTICS_JOBS) $(STATISTICS_FLAGS)
 
 clean:
 	rm -rf build

@@ -213,8 +213,9 @@ that failed is listed in `signoff/pending`.
 | `make noise-breakdown` | lists the input-referred noise of each device group at tt and ff_hot on the noise breakdown page in `doc/` |
 | `make datasheet` | draws the datasheet plots into `doc/` from copies of the benches |
 | `make datasheet-table` | fills the electrical table of `doc/datasheet.rst` from the last `signoff run signoff/kahto.toml` in `build/signoff/kahto` |
+| `make trim-statistics` | trims 2,000 samples of the Verilog-A model, drawn from transistor trim runs, and writes the trim statistics page in `doc/` |
 
-The last three are reports outside CI. The crossing corners and the noise
+The last five are reports outside CI. The crossing corners and the noise
 breakdown bench are defined in `reports/kahto.toml`, which includes
 `signoff/kahto.toml`, so CI never signs them off. Each exits non-zero when a
 run fails. Give `CROSSINGS_RUNS=`, `NOISE_RUNS=` or `DATASHEET_RUNS=` to keep
@@ -223,6 +224,15 @@ the runs outside `build/`.
 `.ci/run` installs the Python packages it needs (pytest, klayout for the
 layout pictures and matplotlib for the tests of the plot script), prints the
 pending list and runs `make test` from a clean build.
+
+`make trim-statistics` is outside CI as well. It runs the trim bench on 30
+mismatch samples at tt and without mismatch at the nine supply and
+temperature points, fits the offset, LSB and drift parameters of the model
+to them, and trims the model on samples drawn from those distributions. Give
+`STATISTICS_SAMPLES=` and `STATISTICS_SEED=` to change the count and the
+seed, and `STATISTICS_JOBS=` to set the cores of `signoff sim`. It exits
+non-zero when a run or a sample fails to simulate, and lists every failed
+sample on the page.
 
 ## Datasheet plots
 
