@@ -30,6 +30,7 @@ CONFIDENCE = 0.95
 SAMPLES_HEADER = ("sample", "offset_untrimmed_mv", "code", "offset_trimmed_mv", "offset_pvt_worst_mv")
 MODEL_NAME = "kahto_model"
 DRAWN = ("vos", "lsb_error", "tc_vos", "sv_vos")
+FOLLOWERS = ("tc_vos", "sv_vos")
 WORST_LISTED = 5
 CODE_RANGES = ((-31, -31), (-30, -21), (-20, -11), (-10, -1), (0, 0), (1, 10), (11, 20), (21, 30), (31, 31))
 
@@ -302,6 +303,15 @@ def correlation(first, second):
     return sum(products) / (len(products) - 1) / (first_sigma * second_sigma)
 
 
+def regression(inputs, outputs):
+    """(intercept, slope, sigma of the scatter) of a straight-line fit of outputs on inputs."""
+    inputs, outputs = list(inputs), list(outputs)
+    if len(inputs) != len(outputs) or len(inputs) < 3:
+        raise StatisticsError(f"a regression needs three pairs or more, not {len(inputs)} and {len(outputs)}")
+    (intercept, slope), residuals = least_squares([[1.0, value] for value in inputs], outputs)
+    return intercept, slope, math.sqrt(sum(value * value for value in residuals) / (len(inputs) - 2))
+
+
 def transistor_figures(samples, nominal):
     """Distributions and drift parameters from the sampled and the nominal transistor runs."""
     tc_lsb, sv_lsb, lsb_residuals = lsb_drift(nominal)
@@ -325,6 +335,8 @@ def transistor_figures(samples, nominal):
                "rows": rows}
     for name in DRAWN:
         figures[name] = mean_sigma(row[name] for row in rows)
+    for name in FOLLOWERS:
+        figures[f"{name}_on_vos"] = regression([row["vos"] for row in rows], [row[name] for row in rows])
     figures["lsb_residual_full_scale"] = figures["lsb_residual"] * FULL_SCALE * abs(lsb_nominal)
     figures["trimmed_drift"] = mean_sigma(row["trimmed_drift"] for row in rows)
     return figures
@@ -517,11 +529,16 @@ def model_parameters(drawn, lsb_nominal, tc_lsb, sv_lsb):
 
 
 def draw(figures, count, seed):
-    """Per sample vos, lsb_error, tc_vos and sv_vos, each normal with the transistor mean and sigma."""
+    """Per sample vos and lsb_error, normal with the transistor mean and sigma, and tc_vos and
+    sv_vos from their regression on vos plus a normal scatter of the transistors' residual sigma."""
     generator = random.Random(seed)
     samples = []
     for _ in range(count):
-        samples.append({name: generator.gauss(*figures[name]) for name in DRAWN})
+        drawn = {name: generator.gauss(*figures[name]) for name in ("vos", "lsb_error")}
+        for name in FOLLOWERS:
+            intercept, slope, scatter = figures[f"{name}_on_vos"]
+            drawn[name] = intercept + slope * drawn["vos"] + generator.gauss(0.0, scatter)
+        samples.append(drawn)
     return samples
 
 
@@ -725,23 +742,27 @@ def page(context):
                        [(str(row["sample"]), signed_code(row["code"]), f"{row['trimmed'] * 1e3:+.4f}",
                          signed_code(outcome.code), f"{outcome.trimmed * 1e3:+.4f}") for row, outcome in other])
 
-    # what the independent draw loses
+    # why tc_vos and sv_vos follow vos
     model_drift = mean_sigma(o.trimmed_drift for o in done)[1] if len(done) > 1 else math.nan
     transistor_drift = figures["trimmed_drift"][1]
-    lines += ["The four parameters are drawn independently, as the model has them. On the",
-              "transistor samples, however, tc_vos and sv_vos follow vos (correlations",
+    tc_fit, sv_fit = figures["tc_vos_on_vos"], figures["sv_vos_on_vos"]
+    lines += ["On the transistor samples tc_vos and sv_vos follow vos (correlations",
               f"{figures['vos_tc_correlation']:+.2f} and {figures['vos_sv_correlation']:+.2f}),"
               " because much of the untrimmed offset scales with",
-              "temperature and supply. The temperature slope of the",
-              "trimmed offset, tc_vos + tc_lsb c lsb, has a sigma of",
-              f"{transistor_drift * micro:.2f} uV/K on the transistor samples and {model_drift * micro:.2f} uV/K on the",
-              "model samples, so the figures over supply and temperature below are "
-              + ("pessimistic." if model_drift > transistor_drift else "optimistic."), ""]
+              "temperature and supply. They are therefore drawn from their straight-line fit",
+              f"on vos, tc_vos = {tc_fit[0] * micro:+.3f} uV/K + vos x {tc_fit[1] * micro:+.0f} ppm/K"
+              f" with a scatter of {tc_fit[2] * micro:.3f} uV/K,",
+              f"and sv_vos = {sv_fit[0] * micro:+.2f} uV/V + vos x {sv_fit[1] * micro:+.0f} ppm/V"
+              f" with a scatter of {sv_fit[2] * micro:.2f} uV/V.",
+              "The temperature slope of the trimmed offset, tc_vos + tc_lsb c lsb, has a sigma",
+              f"of {transistor_drift * micro:.2f} uV/K on the transistor samples and {model_drift * micro:.2f} uV/K on the",
+              "model samples.", ""]
 
     lines += ["Drawn samples",
               "-------------", "",
               f"{count} samples were drawn with Python's ``random.Random({context['seed']})``, in the order",
-              "vos, lsb_error, tc_vos, sv_vos for each sample, with lsb = nominal LSB times",
+              "vos, lsb_error, the scatter of tc_vos and that of sv_vos for each sample, with",
+              "lsb = nominal LSB times",
               "(1 + lsb_error). All of them are trimmed in one ngspice session with",
               "``altermod``. Every operating point is checked against the formula above, so a",
               "parameter that did not take effect fails its sample.", ""]

@@ -115,9 +115,9 @@ def test_fit_catches_swapped_supply_and_temperature(tmp_path):
 
 def test_fit_sign_follows_dac_direction(tmp_path):
     print("fitting a sample whose DAC share of the drift is opposite to its own drift")
-    known = [(3e-3, 0, -1e-6, 50e-6), (-3e-3, 0, -1e-6, 50e-6)]
+    known = [(3e-3, 0, -1e-6, 50e-6), (-3e-3, 0, -1e-6, 50e-6), (1e-3, 0, -1e-6, 50e-6)]
     write_transistors(tmp_path, 3.3e-3, -0.02, known)
-    figures = figures_of(tmp_path, 2)
+    figures = figures_of(tmp_path, 3)
     for row in figures["rows"]:
         assert row["tc_vos"] == pytest.approx(-1e-6, rel=0.01)
         assert row["sv_vos"] == pytest.approx(50e-6, rel=0.01)
@@ -401,3 +401,42 @@ def test_page_lists_every_failed_and_missed_sample(tmp_path):
     assert "``random.Random(5)``" in text
     assert "1 of 5 samples (20.00%, 95% upper bound 71.64%) lie\noutside the trim range" in text
     assert "   * - Both limits\n     - 2 of 5\n     - 40.00" in text
+
+
+# Drift drawn along the untrimmed offset
+
+def test_regression_recovers_known_line_and_scatter():
+    print("fitting tc_vos = 0.2 uV/K + 1000 ppm/K x vos with a scatter of +-0.1 uV/K")
+    inputs = [-3e-3, -1e-3, 1e-3, 3e-3]
+    scatter = [0.1e-6, -0.1e-6, -0.1e-6, 0.1e-6]
+    outputs = [0.2e-6 + 1e-3 * x + e for x, e in zip(inputs, scatter)]
+    intercept, slope, sigma = trim_statistics.regression(inputs, outputs)
+    assert intercept == pytest.approx(0.2e-6, rel=1e-3)
+    assert slope == pytest.approx(1e-3, rel=1e-3)
+    assert sigma == pytest.approx(0.1e-6 * 2 ** 0.5, rel=1e-3)
+
+
+def test_regression_follows_the_sign_of_the_slope():
+    print("fitting a falling line")
+    inputs = [-2e-3, 0.0, 2e-3, 4e-3]
+    _, slope, sigma = trim_statistics.regression(inputs, [-5e-4 * x for x in inputs])
+    assert slope == pytest.approx(-5e-4) and sigma == pytest.approx(0, abs=1e-15)
+
+
+def test_regression_needs_three_pairs():
+    print("fitting two points")
+    with pytest.raises(trim_statistics.StatisticsError, match="three pairs"):
+        trim_statistics.regression([1e-3, 2e-3], [1e-6, 2e-6])
+
+
+def test_draw_keeps_drift_along_offset():
+    print("drawing 4000 samples whose tc_vos and sv_vos follow vos exactly")
+    figures = {"vos": (0.0, 3e-3), "lsb_error": (0.0, 0.02),
+               "tc_vos_on_vos": (0.1e-6, 1e-3, 0.0), "sv_vos_on_vos": (0.0, -5e-3, 0.0)}
+    samples = trim_statistics.draw(figures, 4000, seed=3)
+    for drawn in samples:
+        assert drawn["tc_vos"] == pytest.approx(0.1e-6 + 1e-3 * drawn["vos"], abs=1e-18)
+        assert drawn["sv_vos"] == pytest.approx(-5e-3 * drawn["vos"], abs=1e-18)
+    vos_sigma = trim_statistics.mean_sigma(drawn["vos"] for drawn in samples)[1]
+    assert vos_sigma == pytest.approx(3e-3, rel=0.05)
+    assert trim_statistics.draw(figures, 5, seed=3) == samples[:5]
