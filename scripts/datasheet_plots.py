@@ -607,9 +607,8 @@ def read_samples(path):
         raise DatasheetError(f"{path}: a sample is listed twice")
     if np.any(np.abs(data["code"]) > 31):
         raise DatasheetError(f"{path}: a code is outside -31 to 31")
-    if np.any(data["offset_pvt_worst_mv"] < 0):
-        raise DatasheetError(f"{path}: offset_pvt_worst_mv is a magnitude, but one is negative")
-    short = data["offset_pvt_worst_mv"] < np.abs(data["offset_trimmed_mv"]) - PVT_TOLERANCE_MV
+    # The worst offset over supply and temperature is signed, as the trim statistics write it.
+    short = np.abs(data["offset_pvt_worst_mv"]) < np.abs(data["offset_trimmed_mv"]) - PVT_TOLERANCE_MV
     if np.any(short):
         sample = int(data["sample"][np.argmax(short)])
         raise DatasheetError(f"{path}: sample {sample} has a worst offset over supply and temperature "
@@ -755,7 +754,7 @@ def plot_offset(data, limits, path):
     axes[0].set_xlabel("Input offset (mV)")
     axes[0].set_ylabel(f"Samples (of {count})")
     trimmed = np.abs(data["offset_trimmed_mv"])
-    worst = data["offset_pvt_worst_mv"]
+    worst = np.abs(data["offset_pvt_worst_mv"])
     top = max(limits["pvt"], float(np.max(worst))) * 1.05
     bins = np.linspace(0, top, 31)
     axes[1].hist(trimmed, bins=bins, color="C2", alpha=0.8, label="27 C, 1.8 V")

@@ -291,6 +291,18 @@ def test_reads_known_samples():
     assert np.mean(data["offset_untrimmed_mv"]) == pytest.approx(5.35 / 8)
 
 
+def test_signed_worst_is_read_as_its_magnitude(tmp_path):
+    print("reading a sample whose worst offset over supply and temperature is negative")
+    path = tmp_path / "samples.csv"
+    path.write_text((CASES / "datasheet_samples.csv").read_text().replace("-0.90,-3,0.08,0.29", "-0.90,-3,0.08,-0.29"))
+    data = datasheet.read_samples(path)
+    assert data["offset_pvt_worst_mv"][6] == pytest.approx(-0.29)
+    short = (CASES / "datasheet_samples.csv").read_text().replace("-0.90,-3,0.08,0.29", "-0.90,-3,0.08,-0.05")
+    path.write_text(short)
+    with pytest.raises(datasheet.DatasheetError, match="below its trimmed"):
+        datasheet.read_samples(path)
+
+
 def test_missing_samples_fail(tmp_path):
     print("reading trim statistics that were never written")
     with pytest.raises(datasheet.DatasheetError, match="samples.csv is missing"):
@@ -304,8 +316,7 @@ def test_missing_samples_fail(tmp_path):
     ("3,-4.80,-14,", "3,-4.80,-14.5,", "whole number"),
     ("3,-4.80,-14,", "3,-4.80,-40,", "outside"),
     ("6,-0.90,", "5,-0.90,", "twice"),
-    ("0.29", "-0.29", "magnitude"),
-    ("-0.12,1.02", "1.02,-0.12", "magnitude"),
+    ("-0.12,1.02", "1.02,-0.12", "below its trimmed"),
     ("4,1.50,4,0.14,0.47", "4,1.50,4,0.47,0.14", "below its trimmed"),
     ("7,2.70,8,-0.02,0.55", "7,2.70,8,-0.02", "fields"),
     ("0,3.10,9,0.04,0.52", "0,3.10,9,nan,0.52", "garbled"),
