@@ -261,8 +261,9 @@ The `cmloop` copy runs the bench's three points (0, +0.1 and -0.1 V) first and
 six more after them, so its figures stay those of the bench. The histogram is
 read from `build/trim_statistics/samples.csv`, with the columns `sample`,
 `offset_untrimmed_mv`, `code`, `offset_trimmed_mv` and `offset_pvt_worst_mv`.
-While that file is missing, `make datasheet` stops before any simulation. You
-can draw the other plots with `python3 scripts/datasheet_plots.py --only
+While that file is missing, `make datasheet` stops before any simulation, so
+run `make trim-statistics` first. You can draw the other plots alone with
+`python3 scripts/datasheet_plots.py --only
 open_loop,cm_loop,startup,integrator,trim,cm_speed`.
 
 ![open-loop gain](doc/datasheet_open_loop.png)
@@ -276,6 +277,8 @@ open_loop,cm_loop,startup,integrator,trim,cm_speed`.
 ![trim transfer](doc/datasheet_trim.png)
 
 ![common-mode speed](doc/datasheet_cm_speed.png)
+
+![offset before and after trim](doc/datasheet_offset.png)
 
 ## Layout of the pair and the quad
 
