@@ -133,7 +133,9 @@ def table(rows, values, view):
             raise TableError(f"no [[spec]] row is named {name}")
         row = rows[name]
         bench = row["figure"].split(".")[0]
-        row_view = "model and transistors" if bench == "model" else view
+        row_view = view
+        if bench == "model":
+            row_view = "model against transistors" if row["figure"].endswith("_error_pct") else "model"
         if name not in values:
             lines.append((label, "", "", "", row.get("unit", ""), limit_text(row), bench, scope_text(row),
                           "not measured"))

@@ -37,11 +37,13 @@ def test_row_without_value_is_not_measured():
     assert line[-1] == "not measured" and line[1:4] == ("", "", "")
 
 
-def test_model_row_names_both_views():
-    values = {"model_dc_gain": [("tt", 85.0, "dB")]}
+def test_model_rows_name_their_views():
+    values = {"model_dc_gain": [("tt", 85.0, "dB")], "model_agreement": [("tt", 2.0, "%")]}
     rows = datasheet_table.read_rows(datasheet_table.CONFIG)
     lines = {line[0]: line for line in datasheet_table.table(rows, values, "schematic")}
-    assert lines[datasheet_table.LABELS["model_dc_gain"]][-1] == "model and transistors"
+    assert lines[datasheet_table.LABELS["model_dc_gain"]][-1] == "model"
+    assert lines[datasheet_table.LABELS["model_agreement"]][-1] == "model against transistors"
+    assert lines[datasheet_table.LABELS["dc_gain"]][-1] == "not measured"
 
 
 def document(tmp_path):
