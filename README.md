@@ -111,11 +111,13 @@ input-referred offset by about c times 0.34 mV.
   closed for at least 100 us after the supply and the 1 uA reference are
   applied. The trim reference charges its unit gates with about 27 nA and
   needs up to 82 us to settle within 1% after a supply ramp (`power_up` at
-  five corners, schematic). With reset closed the macro starts from either
-  rail within a few microseconds once the bias has settled.
+  five corners, extracted pair and quad, CI run). With reset closed the macro
+  starts from either rail within a few microseconds once the bias has
+  settled. The datasheet gives the whole reset sequence.
 - The trim code is found at 27 C and 1.8 V by `scripts/trim.py`, which works
   as a production tester would (bisection on operating points in unity-gain
-  feedback).
+  feedback). The datasheet describes the procedure step by step, and the
+  trim statistics page gives its yield on 2,000 model samples.
 
 ## Verilog-A model
 
