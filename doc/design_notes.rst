@@ -303,3 +303,37 @@ Three problems were met while the model bench was brought up, each judged by
    1 - exp(-exp(x)), which keeps the logarithmic rise of a clipped output but
    leaves the drive whole to rounding a few widths inside the edge. The error
    at fs_low_hot fell to 2.7%.
+
+Trim step on mismatch samples
+-----------------------------
+
+The locked rows need a range of at least 10 mV over 31 codes and a step of
+at most 0.35 mV, so the LSB must lie between 0.323 and 0.35 mV. At the
+nominal 0.340 mV, the worst of the 62 steps of a sample may exceed its LSB by
+only 3%. The half-units (W 2 L 5 at 1.4 nA, in weak inversion) mismatch by a
+few percent each, and at the carry into bit 4 the 32 half-units of bit 4
+replace the 30 of the lower bits, so the largest step on a sample is 0.466 mV
+and 29 of 30 samples exceed 0.35 mV (``trim_dac`` at tt, 30 samples, CI run).
+Three attempts were made in a scratch copy, each run with ``signoff sim``
+of ``trim_dac`` at tt on 30 samples with the extracted pair and quad:
+
+1. Half-units, compensating units and the nineteen-unit DAC diode at W 4
+   L 10, four times the area at the same W/L. The largest step fell to
+   0.398 mV, with 23 of 30 samples over 0.35 mV. Range 10.42 mV and step
+   0.340 mV without mismatch.
+2. The same at W 8 L 20, sixteen times the area. The largest step fell to
+   0.368 mV, with 18 of 30 samples over. The nominal range and step did not
+   move. The vbn_dac node would carry sixteen times the gate area, so the
+   power-up of the trim reference (82 us today) would grow far beyond the
+   100 us that the power-up row allows. This was estimated from the charge
+   and not simulated.
+3. The units of attempt 2 with a twentieth DAC diode unit, which lowers the
+   LSB by 5% to make room for the mismatch. The largest step fell to
+   0.351 mV, with 1 of 30 samples over, but the range fell to 9.91 mV without
+   mismatch and 9.55 mV on a sample, which breaks the locked trim range row.
+
+The step on samples falls only with the square root of the unit area, while
+the window between the range and step rows stays 8% of an LSB wide. A
+unary-coded MSB would remove the large carry but not the spread of single
+units across 62 steps. The row stays a stretch report at 0.466 mV, and the
+locked trim_step row, which judges the DAC without mismatch, is met.
