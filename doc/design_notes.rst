@@ -124,6 +124,34 @@ gm1 and a third of their noise is still flicker at 100 kHz, M1 carries 23%,
 M2 20% and the trim DAC 3% (160.5 nV/rtHz at tt and 183.4 nV/rtHz at
 ff_hot, ``make noise-breakdown`` on the schematic). The stretch row gates nothing.
 
+With the extracted pair and quad the worst case is 184.1 nV/rtHz at
+fs_low_hot (CI run). The input-referred noise of the sinks falls with their
+gm over gm1, so either M5 must run at a lower gm per current or the pair at a
+higher current. Three attempts were made in a scratch copy, each run with
+``signoff sim`` of ``noise`` at fs_low_hot and tt, ``ac`` at fs_low_hot and
+sf_low_cold, ``cmloop`` at ss_cold and sf_low_cold and ``supply`` at tt:
+
+1. M5a/b and M10 at 1.5 times their length (L 9.75 and L 10.95), which
+   lowers gm5 at the same current and keeps K. The noise fell to
+   167.9 nV/rtHz at fs_low_hot (145.9 at tt), the saturation margin fell to
+   0.113 V at sf_low_cold, and the larger cmfb node cut the common-mode
+   phase margin to 43.9 deg at ss_cold, under its 50 deg row.
+2. The pair tail from seven to nine bias units (900 nA), which raises gm1 by
+   about a quarter. The noise fell to 147.5 nV/rtHz at fs_low_hot (128.8 at
+   tt), the gain rose to 86.4 dB and the unity-gain frequency to 1.20 MHz,
+   but the common-mode loop kept its speed, so its speed ratio at Vod =
+   +-0.1 V fell to 0.85 at ss_cold, under its row of 1.0.
+3. Attempt 2 with the DDA tails, Ib and the balance source scaled by the
+   same share (nine units each for M7a/b, eight for Ib, six for the balance
+   source). The noise stayed at 147.5 nV/rtHz and the swing speed ratio came
+   back to 1.07, but the common-mode phase margin fell to 47.0 deg at ss_cold
+   and 48.4 deg at sf_low_cold, and the supply current rose to 7.37 uA.
+
+Attempt 3 meets the stretch row at the cost of the common-mode phase margin,
+a binding row, so none was adopted. Meeting both would need a faster sense
+node or a lower K with a larger quad current, which moves the common-mode
+error budget; the row stays a stretch report at 184.1 nV/rtHz.
+
 Start-up case that never settles
 --------------------------------
 
