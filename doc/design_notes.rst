@@ -140,17 +140,22 @@ sf_low_cold, ``cmloop`` at ss_cold and sf_low_cold and ``supply`` at tt:
    about a quarter. The noise fell to 147.5 nV/rtHz at fs_low_hot (128.8 at
    tt), the gain rose to 86.4 dB and the unity-gain frequency to 1.20 MHz,
    but the common-mode loop kept its speed, so its speed ratio at Vod =
-   +-0.1 V fell to 0.85 at ss_cold, under its row of 1.0.
+   +-0.1 V fell to 0.85 at ss_cold, under its row of 1.0. The LSB, a fixed
+   current over a larger gm1, fell with it, so the trim range fell to
+   8.20 mV at tt (``trim_dac``), under the locked 10 mV, and the output
+   common mode moved to -8.1 mV at fs_low_hot (ac operating point).
 3. Attempt 2 with the DDA tails, Ib and the balance source scaled by the
    same share (nine units each for M7a/b, eight for Ib, six for the balance
    source). The noise stayed at 147.5 nV/rtHz and the swing speed ratio came
    back to 1.07, but the common-mode phase margin fell to 47.0 deg at ss_cold
-   and 48.4 deg at sf_low_cold, and the supply current rose to 7.37 uA.
+   and 48.4 deg at sf_low_cold, the supply current rose to 7.37 uA, and the
+   trim range stayed at 8.20 mV.
 
-Attempt 3 meets the stretch row at the cost of the common-mode phase margin,
-a binding row, so none was adopted. Meeting both would need a faster sense
-node or a lower K with a larger quad current, which moves the common-mode
-error budget; the row stays a stretch report at 184.1 nV/rtHz.
+Attempts 2 and 3 meet the stretch row at the cost of binding rows (the
+common-mode speed or phase margin, and the trim range), so none was adopted.
+Meeting all of them would need a faster common-mode loop, a larger DAC
+current and a new balance at M10 together, which is a redesign. The row
+stays a stretch report at 184.1 nV/rtHz.
 
 Start-up case that never settles
 --------------------------------
@@ -363,5 +368,13 @@ of ``trim_dac`` at tt on 30 samples with the extracted pair and quad:
 The step on samples falls only with the square root of the unit area, while
 the window between the range and step rows stays 8% of an LSB wide. A
 unary-coded MSB would remove the large carry but not the spread of single
-units across 62 steps. The row stays a stretch report at 0.466 mV, and the
+units across 62 steps. A separate run in another scratch copy measured it:
+the top two bits coded as three thermometer segments of eight half-units
+gave 0.430 mV (29 of 30 over) with the nominal range and step unchanged, and
+the same with every vbn_dac device at W 4 L 10 gave 0.385 mV, but vbn_dac
+then had not settled within 1% by 250 us after a supply ramp
+(``power_up`` at fs_low_hot), so the power-up row failed. On the
+unchanged DAC, a 1.7% spread of each sample's mean LSB alone fills most of
+the window (sample 7 has a mean step of 0.352 mV). The row stays a stretch
+report at 0.466 mV, and the
 locked trim_step row, which judges the DAC without mismatch, is met.
