@@ -3,13 +3,13 @@
 
 * Copy of kahto_ota with the cmfb net split at the input of the sinks M5a/b, for the loop probe.
 * A test keeps it equal to src/kahto_ota.spice apart from that split.
-.subckt kahto_ota_cmprobe vdd vss inp inn outp outn vcm iref trim_sign trim4 trim3 trim2 trim1 trim0 cmfb_drive cmfb_load
-xbias vdd vss iref vbn vbp vbn_casc vbp_casc vbn_dac kahto_bias
+.subckt kahto_ota_cmprobe vdd vss inp inn outp outn vcm iref trim_sign trim4 trim3 trim2 trim1 trim0 pd cmfb_drive cmfb_load
+xbias vdd vss iref vbn vbp vbn_casc vbp_casc vbn_dac pd pd_b kahto_bias
 xpair inp inn fold_n fold_p tail vss kahto_pair
 xfold vdd vss fold_n fold_p outn outp tail cmfb_load vbn vbp vbn_casc vbp_casc kahto_fold
 xquad outp outn vcm sense ref tail1 tail2 vss kahto_cmfb_quad
-xcmfb vdd vss sense ref cmfb_drive tail1 tail2 vbn vbp vbp_casc vbn_casc kahto_cmfb
-xtrim vdd vss fold_n fold_p ref trim_sign trim4 trim3 trim2 trim1 trim0 vbn_dac vbn_casc kahto_trim
+xcmfb vdd vss sense ref cmfb_drive tail1 tail2 vbn vbp vbp_casc vbn_casc pd kahto_cmfb
+xtrim vdd vss fold_n fold_p ref trim_sign trim4 trim3 trim2 trim1 trim0 vbn_dac vbn_casc pd_b kahto_trim
 .ends kahto_ota_cmprobe
 
 * supply, reference and trim pins at code zero
@@ -24,8 +24,9 @@ rt3 trim_low trim3 1k
 rt2 trim_low trim2 1k
 rt1 trim_low trim1 1k
 rt0 trim_low trim0 1k
+rpd trim_low pd 1k
 
-xdut vdd 0 inp inn outp outn vcm iref trim_sign trim4 trim3 trim2 trim1 trim0 cmfb_drive cmfb_load kahto_ota_cmprobe
+xdut vdd 0 inp inn outp outn vcm iref trim_sign trim4 trim3 trim2 trim1 trim0 pd cmfb_drive cmfb_load kahto_ota_cmprobe
 
 * next stage
 cloadp outp 0 1p

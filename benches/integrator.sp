@@ -16,6 +16,7 @@ rt3 trim_low trim3 1k
 rt2 trim_low trim2 1k
 rt1 trim_low trim1 1k
 rt0 trim_low trim0 1k
+rpd trim_low pd 1k
 
 * reset released at 20 us, 20 mV differential step at 30 us, 10 ns edges through 1 kohm
 vreset reset_src 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
@@ -26,7 +27,7 @@ rsigp sigp_src sigp 1k
 rsign_src sign_src sign 1k
 
 * integrator around kahto_ota
-xdut vdd 0 inp inn outp outn vcm iref trim_sign trim4 trim3 trim2 trim1 trim0 kahto_ota
+xdut vdd 0 inp inn outp outn vcm iref trim_sign trim4 trim3 trim2 trim1 trim0 pd kahto_ota
 xarm_p sigp inp 0 input_arm
 xarm_n sign inn 0 input_arm
 xcap_p inp outn reset 0 feedback_cap

@@ -13,8 +13,9 @@ rt3 trim_low trim3 1k
 rt2 trim_low trim2 1k
 rt1 trim_low trim1 1k
 rt0 trim_low trim0 1k
+rpd trim_low pd 1k
 
-xdut vdd 0 inp inn outp outn vcm iref trim_sign trim4 trim3 trim2 trim1 trim0 kahto_ota
+xdut vdd 0 inp inn outp outn vcm iref trim_sign trim4 trim3 trim2 trim1 trim0 pd kahto_ota
 
 * next stage
 cloadp outp 0 1p

@@ -13,6 +13,7 @@ rt3 trim_low trim3 1k
 rt2 trim_low trim2 1k
 rt1 trim_low trim1 1k
 rt0 trim_low trim0 1k
+rpd trim_low pd 1k
 
 * hold drives: asserted until 2 us, released with a 10 ns edge through 1 kohm
 vhold hold_src 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
@@ -21,7 +22,7 @@ vhold_b hold_b_src 0 pwl(0 0 2u 0 2.01u {vdd})
 rhold_b hold_b_src hold_b 1k
 
 * case low: outputs held at vss by kit nfet switches
-xlow vdd 0 inp_l inn_l outp_l outn_l vcm iref trim_sign trim4 trim3 trim2 trim1 trim0 kahto_ota
+xlow vdd 0 inp_l inn_l outp_l outn_l vcm iref trim_sign trim4 trim3 trim2 trim1 trim0 pd kahto_ota
 rfbp_l outn_l inp_l 1k
 rfbn_l outp_l inn_l 1k
 cloadp_l outp_l 0 1p
@@ -31,7 +32,7 @@ xswn_l outn_l hold 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 
 * case high: outputs held at vdd by kit pfet switches, own reference pin
 iref_h vdd iref_h 1u
-xhigh vdd 0 inp_h inn_h outp_h outn_h vcm iref_h trim_sign trim4 trim3 trim2 trim1 trim0 kahto_ota
+xhigh vdd 0 inp_h inn_h outp_h outn_h vcm iref_h trim_sign trim4 trim3 trim2 trim1 trim0 pd kahto_ota
 rfbp_h outn_h inp_h 1k
 rfbn_h outp_h inn_h 1k
 cloadp_h outp_h 0 1p
@@ -43,7 +44,8 @@ xswn_h outn_h hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 
 vramp vdd_r 0 pwl(0 0 10u {vdd})
 iref_r vdd_r iref_r 1u
 vtrim_r trim_low_r 0 0
-xramp vdd_r 0 inp_r inn_r outp_r outn_r vcm iref_r trim_low_r trim_low_r trim_low_r trim_low_r trim_low_r trim_low_r kahto_ota
+rpd_r trim_low_r pd_r 1k
+xramp vdd_r 0 inp_r inn_r outp_r outn_r vcm iref_r trim_low_r trim_low_r trim_low_r trim_low_r trim_low_r trim_low_r pd_r kahto_ota
 rfbp_r outn_r inp_r 1k
 rfbn_r outp_r inn_r 1k
 cloadp_r outp_r 0 1p
@@ -55,7 +57,7 @@ vin_src in_src 0 0.9
 rin_src in_src in_cm 1k
 
 iref_il vdd iref_il 1u
-xint_l vdd 0 inp_il inn_il outp_il outn_il vcm iref_il trim_sign trim4 trim3 trim2 trim1 trim0 kahto_ota
+xint_l vdd 0 inp_il inn_il outp_il outn_il vcm iref_il trim_sign trim4 trim3 trim2 trim1 trim0 pd kahto_ota
 xarm_pl in_cm inp_il 0 input_arm
 xarm_nl in_cm inn_il 0 input_arm
 xcap_pl inp_il outn_il vdd 0 feedback_cap
@@ -66,7 +68,7 @@ xswp_il outp_il hold 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xswn_il outn_il hold 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 iref_ih vdd iref_ih 1u
-xint_h vdd 0 inp_ih inn_ih outp_ih outn_ih vcm iref_ih trim_sign trim4 trim3 trim2 trim1 trim0 kahto_ota
+xint_h vdd 0 inp_ih inn_ih outp_ih outn_ih vcm iref_ih trim_sign trim4 trim3 trim2 trim1 trim0 pd kahto_ota
 xarm_ph in_cm inp_ih 0 input_arm
 xarm_nh in_cm inn_ih 0 input_arm
 xcap_ph inp_ih outn_ih vdd 0 feedback_cap

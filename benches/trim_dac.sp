@@ -20,8 +20,11 @@ rt3 t3_src trim3 1k
 rt2 t2_src trim2 1k
 rt1 t1_src trim1 1k
 rt0 t0_src trim0 1k
+* power-down pin held low
+vpd pd_src 0 0
+rpd pd_src pd 1k
 
-xdut vdd 0 inp inn outp outn vcm iref trim_sign trim4 trim3 trim2 trim1 trim0 kahto_ota
+xdut vdd 0 inp inn outp outn vcm iref trim_sign trim4 trim3 trim2 trim1 trim0 pd kahto_ota
 
 * unity-gain feedback with the next stage
 rfbp outn inp 1k

@@ -16,6 +16,7 @@ C {iopin.sym} -400 320 0 0 {name=p8 lab=vbn sim_pinnumber=8}
 C {iopin.sym} -400 360 0 0 {name=p9 lab=vbp sim_pinnumber=9}
 C {iopin.sym} -400 400 0 0 {name=p10 lab=vbp_casc sim_pinnumber=10}
 C {iopin.sym} -400 440 0 0 {name=p11 lab=vbn_casc sim_pinnumber=11}
+C {iopin.sym} -400 480 0 0 {name=p12 lab=pd sim_pinnumber=12}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M7a_1 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=tail1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vbn}
@@ -160,67 +161,73 @@ C {lab_pin.sym} 2680 1100 0 0 {name=l94 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 2720 1130 0 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2720 1100 0 0 {name=l96 sig_type=std_logic lab=vss}
 T {control diode half, same as M10_1} 2820 1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=MIs_1 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 20 1290 0 0 {name=l97 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 1320 0 0 {name=l98 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 20 1350 0 0 {name=l99 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 20 1320 0 0 {name=l100 sig_type=std_logic lab=vdd}
-T {M2 unit, five give 0.96 uA: 0.7 uA for M9a/d and the rest through M12} 120 1300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1320 0 0 {name=MIs_2 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=Mcmfb_park W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 1290 0 0 {name=l97 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} -20 1320 0 0 {name=l98 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 20 1350 0 0 {name=l99 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1320 0 0 {name=l100 sig_type=std_logic lab=vss}
+T {parks cmfb at vss so M5a/b and M10 stop; minimum size keeps its 1 fF off the common-mode pole} 120 1300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1320 0 0 {name=MIs_1 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 920 1290 0 0 {name=l101 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 1320 0 0 {name=l102 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 920 1350 0 0 {name=l103 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 920 1320 0 0 {name=l104 sig_type=std_logic lab=vdd}
-T {balance source unit, same as MIs_1} 1020 1300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1320 0 0 {name=MIs_3 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+T {M2 unit, five give 0.96 uA: 0.7 uA for M9a/d and the rest through M12} 1020 1300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1320 0 0 {name=MIs_2 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1820 1290 0 0 {name=l105 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 1320 0 0 {name=l106 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1820 1350 0 0 {name=l107 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1820 1320 0 0 {name=l108 sig_type=std_logic lab=vdd}
 T {balance source unit, same as MIs_1} 1920 1300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 1320 0 0 {name=MIs_4 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 1320 0 0 {name=MIs_3 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 1290 0 0 {name=l109 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2680 1320 0 0 {name=l110 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2720 1350 0 0 {name=l111 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 2720 1320 0 0 {name=l112 sig_type=std_logic lab=vdd}
 T {balance source unit, same as MIs_1} 2820 1300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1540 0 0 {name=MIs_5 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1540 0 0 {name=MIs_4 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 1510 0 0 {name=l113 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 1540 0 0 {name=l114 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 1570 0 0 {name=l115 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 20 1540 0 0 {name=l116 sig_type=std_logic lab=vdd}
 T {balance source unit, same as MIs_1} 120 1520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1540 0 0 {name=M12 W=4.6 L=2 nf=1 ad=1.334 as=1.334 pd=9.78 ps=9.78 nrd=0.063 nrs=0.063 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
-C {lab_pin.sym} 920 1510 0 0 {name=l117 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 880 1540 0 0 {name=l118 sig_type=std_logic lab=vbp_casc}
-C {lab_pin.sym} 920 1570 0 0 {name=l119 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1540 0 0 {name=MIs_5 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 1510 0 0 {name=l117 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 880 1540 0 0 {name=l118 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 920 1570 0 0 {name=l119 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 920 1540 0 0 {name=l120 sig_type=std_logic lab=vdd}
-T {lvt on vbp_casc near the density of M11 for about 0.27 uA, so sense sits within 15 mV of ref} 1020 1520 0 0 0.25 0.25 {}
+T {balance source unit, same as MIs_1} 1020 1520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1540 0 0 {name=M12 W=4.6 L=2 nf=1 ad=1.334 as=1.334 pd=9.78 ps=9.78 nrd=0.063 nrs=0.063 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {lab_pin.sym} 1820 1510 0 0 {name=l121 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1780 1540 0 0 {name=l122 sig_type=std_logic lab=vbp_casc}
+C {lab_pin.sym} 1820 1570 0 0 {name=l123 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 1540 0 0 {name=l124 sig_type=std_logic lab=vdd}
+T {lvt on vbp_casc near the density of M11 for about 0.27 uA, so sense sits within 15 mV of ref} 1920 1520 0 0 0.25 0.25 {}
 C {capa.sym} 0 1980 0 0 {name=Cw_cmfb m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1950 0 0 {name=l121 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 0 2010 0 0 {name=l122 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 1950 0 0 {name=l125 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 0 2010 0 0 {name=l126 sig_type=std_logic lab=vss}
 T {cmfb strap to the sinks in kahto_fold} 60 1960 0 0 0.25 0.25 {}
 C {capa.sym} 900 1980 0 0 {name=Cw_sense m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 1950 0 0 {name=l123 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 900 2010 0 0 {name=l124 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 1950 0 0 {name=l127 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 900 2010 0 0 {name=l128 sig_type=std_logic lab=vss}
 T {strap from the quad to the balance source and M12} 960 1960 0 0 0.25 0.25 {}
 C {capa.sym} 1800 1980 0 0 {name=Cw_ref m=1 value=6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 1950 0 0 {name=l125 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 1800 2010 0 0 {name=l126 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1800 1950 0 0 {name=l129 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 1800 2010 0 0 {name=l130 sig_type=std_logic lab=vss}
 T {strap from the quad to the fold source and M11} 1860 1960 0 0 0.25 0.25 {}
 C {capa.sym} 2700 1980 0 0 {name=Cw_tail1 m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2700 1950 0 0 {name=l127 sig_type=std_logic lab=tail1}
-C {lab_pin.sym} 2700 2010 0 0 {name=l128 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2700 1950 0 0 {name=l131 sig_type=std_logic lab=tail1}
+C {lab_pin.sym} 2700 2010 0 0 {name=l132 sig_type=std_logic lab=vss}
 T {strap from the quad to M7a} 2760 1960 0 0 0.25 0.25 {}
 C {capa.sym} 0 2200 0 0 {name=Cw_tail2 m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 2170 0 0 {name=l129 sig_type=std_logic lab=tail2}
-C {lab_pin.sym} 0 2230 0 0 {name=l130 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 2170 0 0 {name=l133 sig_type=std_logic lab=tail2}
+C {lab_pin.sym} 0 2230 0 0 {name=l134 sig_type=std_logic lab=vss}
 T {strap from the quad to M7b} 60 2180 0 0 0.25 0.25 {}
 C {capa.sym} 900 2200 0 0 {name=Cw_vbn m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 2170 0 0 {name=l131 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 900 2230 0 0 {name=l132 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 2170 0 0 {name=l135 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 900 2230 0 0 {name=l136 sig_type=std_logic lab=vss}
 T {gate strap across the tail units} 960 2180 0 0 0.25 0.25 {}
 C {capa.sym} 1800 2200 0 0 {name=Cw_vbp m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 2170 0 0 {name=l133 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1800 2230 0 0 {name=l134 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1800 2170 0 0 {name=l137 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1800 2230 0 0 {name=l138 sig_type=std_logic lab=vss}
 T {gate strap across the source units} 1860 2180 0 0 0.25 0.25 {}

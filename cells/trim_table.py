@@ -13,7 +13,7 @@ CASCODE_WIDTH_PER_HALF_UNIT = 0.5
 CASCODE_LENGTH = 2
 WIDEST_CASCODE_HALF_UNITS = 8
 
-PORTS = "vdd vss fold_n fold_p ref trim_sign trim4 trim3 trim2 trim1 trim0 vbn_dac vbn_casc"
+PORTS = "vdd vss fold_n fold_p ref trim_sign trim4 trim3 trim2 trim1 trim0 vbn_dac vbn_casc pd_b"
 OUTPUT = Path(__file__).resolve().parent / "tables" / "kahto_trim.tbl"
 
 
@@ -97,14 +97,18 @@ def cascodes():
 
 
 def nand(prefix, output, first, second, stack, purpose):
+    """Three-input NAND of first, second and pd_b, so power-down steers every bit as code zero."""
     return [
         mos(f"{prefix}_PA", "pfet_01v8", 0.42, 0.5, output, first, "vdd", "vdd",
             f"{purpose}, logic size as MSIGNP"),
         mos(f"{prefix}_PB", "pfet_01v8", 0.42, 0.5, output, second, "vdd", "vdd", "NAND pull-up, logic size as MSIGNP"),
+        mos(f"{prefix}_PC", "pfet_01v8", 0.42, 0.5, output, "pd_b", "vdd", "vdd", "NAND pull-up on pd_b, logic size as MSIGNP"),
         mos(f"{prefix}_NA", "nfet_01v8", 0.42, 0.5, output, first, stack, "vss",
             "NAND series pull-down, logic size as MSIGNN"),
-        mos(f"{prefix}_NB", "nfet_01v8", 0.42, 0.5, stack, second, "vss", "vss",
+        mos(f"{prefix}_NB", "nfet_01v8", 0.42, 0.5, stack, second, f"{stack}_pd", "vss",
             "NAND series pull-down, logic size as MSIGNN"),
+        mos(f"{prefix}_NC", "nfet_01v8", 0.42, 0.5, f"{stack}_pd", "pd_b", "vss", "vss",
+            "NAND series pull-down on pd_b, logic size as MSIGNN"),
     ]
 
 
@@ -138,7 +142,9 @@ def logic():
              mos("MSIGNN", "nfet_01v8", 0.42, 0.5, "sign_b", "trim_sign", "vss", "vss",
                  "minimum width, L 0.5 to cut leakage")]
 
-    # A leaves fold_n only for a set bit with trim_sign 1, B leaves fold_p only for a set bit with trim_sign 0
+    # A leaves fold_n only for a set bit with trim_sign 1, B leaves fold_p only for a set bit with trim_sign 0.
+    # In power-down the DAC gate line is held, so the units keep sinking from the folding nodes until
+    # they are empty; pd_b low steers both sides as code zero, so both nodes empty alike.
     for bit in range(BITS):
         lines += ["", f"# bit {bit} gates and drivers"]
         lines += nand(f"MGN{bit}", f"en_n{bit}_b", f"trim{bit}", "sign_b", f"stack_n{bit}",

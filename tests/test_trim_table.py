@@ -14,7 +14,7 @@ GENERATOR = ROOT / "cells" / "trim_table.py"
 TABLE = ROOT / "cells" / "tables" / "kahto_trim.tbl"
 FULL_SCALE = 31
 COMPENSATION = 59
-PORTS = "vdd vss fold_n fold_p ref trim_sign trim4 trim3 trim2 trim1 trim0 vbn_dac vbn_casc".split()
+PORTS = "vdd vss fold_n fold_p ref trim_sign trim4 trim3 trim2 trim1 trim0 vbn_dac vbn_casc pd_b".split()
 OUTPUTS = ("fold_n", "fold_p", "ref")
 
 
@@ -80,9 +80,9 @@ def logic_levels(devices, inputs):
     return known
 
 
-def steering(devices, code):
-    """Half-units that reach fold_n, fold_p and ref at a code."""
-    known = logic_levels(devices, pin_levels(code))
+def steering(devices, code, powered=True):
+    """Half-units that reach fold_n, fold_p and ref at a code, with pd_b high when powered."""
+    known = logic_levels(devices, pin_levels(code) | {"pd_b": powered})
     units = Counter(device["nets"]["d"] for device in devices
                     if device["nets"]["g"] == "vbn_dac" and device["nets"]["s"] == "vss")
     cascodes = [device for device in devices if device["nets"]["d"] in OUTPUTS]
@@ -145,6 +145,22 @@ def test_known_codes(table_text, tmp_path, code, fold_n, fold_p):
     print(f"steering code {code:+d}")
     _, devices, _ = parse(table_text, tmp_path)
     assert steering(devices, code) == {"fold_n": fold_n, "fold_p": fold_p, "ref": COMPENSATION}
+
+
+@pytest.mark.parametrize("code", [31, -31, 16, -1, 0])
+def test_power_down_steers_as_code_zero(table_text, tmp_path, code):
+    print(f"steering code {code:+d} with pd_b low")
+    _, devices, _ = parse(table_text, tmp_path)
+    assert steering(devices, code, powered=False) == {"fold_n": FULL_SCALE, "fold_p": FULL_SCALE, "ref": COMPENSATION}
+
+
+def test_power_down_gate_missing_fails(table_text, tmp_path):
+    print("steering a table whose bit 4 NAND ignores pd_b")
+    broken = table_text.replace("MOS MGN4_PC pfet_01v8 0.42 0.5 en_n4_b pd_b", "MOS MGN4_PC pfet_01v8 0.42 0.5 en_n4_b vdd")
+    broken = broken.replace("MOS MGN4_NC nfet_01v8 0.42 0.5 stack_n4_pd pd_b", "MOS MGN4_NC nfet_01v8 0.42 0.5 stack_n4_pd vdd")
+    assert broken != table_text
+    _, devices, _ = parse(broken, tmp_path)
+    assert steering(devices, 31, powered=False) != {"fold_n": FULL_SCALE, "fold_p": FULL_SCALE, "ref": COMPENSATION}
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -237,4 +253,4 @@ def test_dac_diode_has_nineteen_units():
     text = (ROOT / "cells" / "tables" / "kahto_bias.tbl").read_text()
     diode = [line.split() for line in text.splitlines() if re.match(r"MOS Mdac_\d+ ", line)]
     assert len(diode) == 19
-    assert all(fields[2:9] == ["nfet_01v8", "2", "5", "vbn_dac", "vbn_dac", "vss", "vss"] for fields in diode)
+    assert all(fields[2:9] == ["nfet_01v8", "2", "5", "vbn_dac", "vbn_dac", "dac_source", "vss"] for fields in diode)
