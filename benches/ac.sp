@@ -28,11 +28,13 @@ vinn sign 0 dc 0 ac -0.5
 cinp sigp inp 1
 cinn sign inn 1
 
-* copy one half of M1a, M1b and M9a..d into top-level replicas
-* Extraction renumbers the devices of the drawn pair and quad, so their margins are read from
-* replicas of the same size. A replica's gate, drain and bulk sit on ideal copies of the real
-* device's V_GS, V_DS and V_BS with its source at ground, so it loads no node of the amplifier.
-* Under mismatch samples a replica takes its own draw.
+* operating-point replicas
+* Extraction renumbers the devices of a drawn cell, so every margin is read from a top-level
+* replica of one unit of the same type and size. A replica's gate, drain and bulk sit on ideal
+* copies of the real unit's V_GS, V_DS and V_BS, taken from named nets, with its source at
+* ground, so it loads no node of the amplifier. Under mismatch samples a replica takes its own draw.
+
+* M1a, M1b and M9a..d, one half each
 egate_m1a replica_m1a_g 0 inp xdut.tail 1
 edrain_m1a replica_m1a_d 0 xdut.fold_n xdut.tail 1
 ebulk_m1a replica_m1a_b 0 0 xdut.tail 1
@@ -64,9 +66,74 @@ ebulk_m9d replica_m9d_b 0 0 xdut.tail2 1
 xreplica_m9d replica_m9d_d replica_m9d_g 0 replica_m9d_b sky130_fd_pr__nfet_01v8 L=3.2 W=10 nf=1 ad=2.9 as=2.9
 + pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 
+* M2a, M2b, M4a and M4b, one unit each
+* A PMOS replica also has its source at ground, so its gate and drain sit below ground
+* and its bulk above it, exactly as the real unit sees them.
+egate_m2a replica_m2a_g 0 xdut.vbp vdd 1
+edrain_m2a replica_m2a_d 0 xdut.fold_n vdd 1
+ebulk_m2a replica_m2a_b 0 vdd vdd 1
+xreplica_m2a replica_m2a_d replica_m2a_g 0 replica_m2a_b sky130_fd_pr__pfet_01v8 L=14 W=2 nf=1 ad=0.58 as=0.58
++ pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+egate_m2b replica_m2b_g 0 xdut.vbp vdd 1
+edrain_m2b replica_m2b_d 0 xdut.fold_p vdd 1
+ebulk_m2b replica_m2b_b 0 vdd vdd 1
+xreplica_m2b replica_m2b_d replica_m2b_g 0 replica_m2b_b sky130_fd_pr__pfet_01v8 L=14 W=2 nf=1 ad=0.58 as=0.58
++ pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+egate_m4a replica_m4a_g 0 xdut.vbp_casc xdut.fold_n 1
+edrain_m4a replica_m4a_d 0 outn xdut.fold_n 1
+ebulk_m4a replica_m4a_b 0 vdd xdut.fold_n 1
+xreplica_m4a replica_m4a_d replica_m4a_g 0 replica_m4a_b sky130_fd_pr__pfet_01v8_lvt L=6 W=48 nf=1 ad=13.92 as=13.92
++ pd=96.58 ps=96.58 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 mult=1 m=1
+egate_m4b replica_m4b_g 0 xdut.vbp_casc xdut.fold_p 1
+edrain_m4b replica_m4b_d 0 outp xdut.fold_p 1
+ebulk_m4b replica_m4b_b 0 vdd xdut.fold_p 1
+xreplica_m4b replica_m4b_d replica_m4b_g 0 replica_m4b_b sky130_fd_pr__pfet_01v8_lvt L=6 W=48 nf=1 ad=13.92 as=13.92
++ pd=96.58 ps=96.58 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 mult=1 m=1
+
+* M3a and M3b
+egate_m3a replica_m3a_g 0 xdut.vbn_casc xdut.xfold.sink_n 1
+edrain_m3a replica_m3a_d 0 outn xdut.xfold.sink_n 1
+ebulk_m3a replica_m3a_b 0 0 xdut.xfold.sink_n 1
+xreplica_m3a replica_m3a_d replica_m3a_g 0 replica_m3a_b sky130_fd_pr__nfet_01v8 L=3 W=12 nf=1 ad=3.48 as=3.48
++ pd=24.58 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 mult=1 m=1
+egate_m3b replica_m3b_g 0 xdut.vbn_casc xdut.xfold.sink_p 1
+edrain_m3b replica_m3b_d 0 outp xdut.xfold.sink_p 1
+ebulk_m3b replica_m3b_b 0 0 xdut.xfold.sink_p 1
+xreplica_m3b replica_m3b_d replica_m3b_g 0 replica_m3b_b sky130_fd_pr__nfet_01v8 L=3 W=12 nf=1 ad=3.48 as=3.48
++ pd=24.58 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 mult=1 m=1
+
+* M5a and M5b, one unit each
+* Each replica takes its unit's source from one line below, so a source that leaves vss
+* changes only that line.
+esource_m5a replica_m5a_s 0 0 0 1
+esource_m5b replica_m5b_s 0 0 0 1
+egate_m5a replica_m5a_g 0 xdut.cmfb replica_m5a_s 1
+edrain_m5a replica_m5a_d 0 xdut.xfold.sink_n replica_m5a_s 1
+ebulk_m5a replica_m5a_b 0 0 replica_m5a_s 1
+xreplica_m5a replica_m5a_d replica_m5a_g 0 replica_m5a_b sky130_fd_pr__nfet_01v8 L=6.5 W=0.5 nf=1 ad=0.145 as=0.145
++ pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
+egate_m5b replica_m5b_g 0 xdut.cmfb replica_m5b_s 1
+edrain_m5b replica_m5b_d 0 xdut.xfold.sink_p replica_m5b_s 1
+ebulk_m5b replica_m5b_b 0 0 replica_m5b_s 1
+xreplica_m5b replica_m5b_d replica_m5b_g 0 replica_m5b_b sky130_fd_pr__nfet_01v8 L=6.5 W=0.5 nf=1 ad=0.145 as=0.145
++ pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
+
+* Ib and M11 of kahto_cmfb, one Ib unit
+egate_ib replica_ib_g 0 xdut.vbp vdd 1
+edrain_ib replica_ib_d 0 xdut.ref vdd 1
+ebulk_ib replica_ib_b 0 vdd vdd 1
+xreplica_ib replica_ib_d replica_ib_g 0 replica_ib_b sky130_fd_pr__pfet_01v8 L=14 W=2 nf=1 ad=0.58 as=0.58
++ pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+egate_m11 replica_m11_g 0 xdut.vbp_casc xdut.ref 1
+edrain_m11 replica_m11_d 0 xdut.cmfb xdut.ref 1
+ebulk_m11 replica_m11_b 0 vdd xdut.ref 1
+xreplica_m11 replica_m11_d replica_m11_g 0 replica_m11_b sky130_fd_pr__pfet_01v8_lvt L=1 W=5.35 nf=1 ad=1.5515 as=1.5515
++ pd=11.28 ps=11.28 nrd=0.0542 nrs=0.0542 sa=0 sb=0 sd=0 mult=1 m=1
+
 .control
 set units=degrees
 save outp outn inp inn vcm vdd xdut.fold_n xdut.fold_p xdut.tail xdut.sense xdut.ref xdut.tail1 xdut.tail2
++ xdut.vbp xdut.vbp_casc xdut.vbn_casc xdut.cmfb xdut.xfold.sink_n xdut.xfold.sink_p replica_m5a_s replica_m5b_s
 op
 
 * headroom from the operating point
@@ -78,26 +145,29 @@ let out_cm_v = (v(outp) + v(outn)) / 2
 print m9_margin_v out_cm_v
 
 * device operating points for the post script
-* ngspice reports vds and vdsat of a PMOS as magnitudes, as for an NMOS,
-* and a device reversed by its bias shows a negative vds.
-print v(inp) v(inn) v(outp) v(outn) v(vcm)
+* ngspice reports the voltages of a PMOS with the signs of an NMOS: vgs, vds and vdsat
+* are positive in saturation, vbs is negative for a reverse-biased bulk, and a device
+* reversed by its bias shows a negative vds.
+print v(vdd) v(inp) v(inn) v(outp) v(outn) v(vcm)
 print v(xdut.fold_n) v(xdut.fold_p) v(xdut.tail) v(xdut.sense) v(xdut.ref) v(xdut.tail1) v(xdut.tail2)
-print @m.xdut.xfold.xm2a_1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xfold.xm2a_1.msky130_fd_pr__pfet_01v8[vdsat]
-print @m.xdut.xfold.xm2b_1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xfold.xm2b_1.msky130_fd_pr__pfet_01v8[vdsat]
-print @m.xdut.xfold.xm3a.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xfold.xm3a.msky130_fd_pr__nfet_01v8[vdsat]
-print @m.xdut.xfold.xm3b.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xfold.xm3b.msky130_fd_pr__nfet_01v8[vdsat]
-print @m.xdut.xfold.xm4a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xfold.xm4a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-print @m.xdut.xfold.xm4b.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xfold.xm4b.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-print @m.xdut.xfold.xm5a_1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xfold.xm5a_1.msky130_fd_pr__nfet_01v8[vdsat]
-print @m.xdut.xfold.xm5b_1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xfold.xm5b_1.msky130_fd_pr__nfet_01v8[vdsat]
-print @m.xdut.xcmfb.xmib_1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcmfb.xmib_1.msky130_fd_pr__pfet_01v8[vdsat]
-print @m.xdut.xcmfb.xm11.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcmfb.xm11.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+print v(xdut.vbp) v(xdut.vbp_casc) v(xdut.vbn_casc) v(xdut.cmfb) v(xdut.xfold.sink_n) v(xdut.xfold.sink_p)
+print v(replica_m5a_s) v(replica_m5b_s)
 print @m.xreplica_m1a.msky130_fd_pr__nfet_01v8[vgs] @m.xreplica_m1a.msky130_fd_pr__nfet_01v8[vds] @m.xreplica_m1a.msky130_fd_pr__nfet_01v8[vbs] @m.xreplica_m1a.msky130_fd_pr__nfet_01v8[vdsat]
 print @m.xreplica_m1b.msky130_fd_pr__nfet_01v8[vgs] @m.xreplica_m1b.msky130_fd_pr__nfet_01v8[vds] @m.xreplica_m1b.msky130_fd_pr__nfet_01v8[vbs] @m.xreplica_m1b.msky130_fd_pr__nfet_01v8[vdsat]
+print @m.xreplica_m2a.msky130_fd_pr__pfet_01v8[vgs] @m.xreplica_m2a.msky130_fd_pr__pfet_01v8[vds] @m.xreplica_m2a.msky130_fd_pr__pfet_01v8[vbs] @m.xreplica_m2a.msky130_fd_pr__pfet_01v8[vdsat]
+print @m.xreplica_m2b.msky130_fd_pr__pfet_01v8[vgs] @m.xreplica_m2b.msky130_fd_pr__pfet_01v8[vds] @m.xreplica_m2b.msky130_fd_pr__pfet_01v8[vbs] @m.xreplica_m2b.msky130_fd_pr__pfet_01v8[vdsat]
+print @m.xreplica_m3a.msky130_fd_pr__nfet_01v8[vgs] @m.xreplica_m3a.msky130_fd_pr__nfet_01v8[vds] @m.xreplica_m3a.msky130_fd_pr__nfet_01v8[vbs] @m.xreplica_m3a.msky130_fd_pr__nfet_01v8[vdsat]
+print @m.xreplica_m3b.msky130_fd_pr__nfet_01v8[vgs] @m.xreplica_m3b.msky130_fd_pr__nfet_01v8[vds] @m.xreplica_m3b.msky130_fd_pr__nfet_01v8[vbs] @m.xreplica_m3b.msky130_fd_pr__nfet_01v8[vdsat]
+print @m.xreplica_m4a.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xreplica_m4a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xreplica_m4a.msky130_fd_pr__pfet_01v8_lvt[vbs] @m.xreplica_m4a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+print @m.xreplica_m4b.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xreplica_m4b.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xreplica_m4b.msky130_fd_pr__pfet_01v8_lvt[vbs] @m.xreplica_m4b.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+print @m.xreplica_m5a.msky130_fd_pr__nfet_01v8[vgs] @m.xreplica_m5a.msky130_fd_pr__nfet_01v8[vds] @m.xreplica_m5a.msky130_fd_pr__nfet_01v8[vbs] @m.xreplica_m5a.msky130_fd_pr__nfet_01v8[vdsat]
+print @m.xreplica_m5b.msky130_fd_pr__nfet_01v8[vgs] @m.xreplica_m5b.msky130_fd_pr__nfet_01v8[vds] @m.xreplica_m5b.msky130_fd_pr__nfet_01v8[vbs] @m.xreplica_m5b.msky130_fd_pr__nfet_01v8[vdsat]
 print @m.xreplica_m9a.msky130_fd_pr__nfet_01v8[vgs] @m.xreplica_m9a.msky130_fd_pr__nfet_01v8[vds] @m.xreplica_m9a.msky130_fd_pr__nfet_01v8[vbs] @m.xreplica_m9a.msky130_fd_pr__nfet_01v8[vdsat]
 print @m.xreplica_m9b.msky130_fd_pr__nfet_01v8[vgs] @m.xreplica_m9b.msky130_fd_pr__nfet_01v8[vds] @m.xreplica_m9b.msky130_fd_pr__nfet_01v8[vbs] @m.xreplica_m9b.msky130_fd_pr__nfet_01v8[vdsat]
 print @m.xreplica_m9c.msky130_fd_pr__nfet_01v8[vgs] @m.xreplica_m9c.msky130_fd_pr__nfet_01v8[vds] @m.xreplica_m9c.msky130_fd_pr__nfet_01v8[vbs] @m.xreplica_m9c.msky130_fd_pr__nfet_01v8[vdsat]
 print @m.xreplica_m9d.msky130_fd_pr__nfet_01v8[vgs] @m.xreplica_m9d.msky130_fd_pr__nfet_01v8[vds] @m.xreplica_m9d.msky130_fd_pr__nfet_01v8[vbs] @m.xreplica_m9d.msky130_fd_pr__nfet_01v8[vdsat]
+print @m.xreplica_ib.msky130_fd_pr__pfet_01v8[vgs] @m.xreplica_ib.msky130_fd_pr__pfet_01v8[vds] @m.xreplica_ib.msky130_fd_pr__pfet_01v8[vbs] @m.xreplica_ib.msky130_fd_pr__pfet_01v8[vdsat]
+print @m.xreplica_m11.msky130_fd_pr__pfet_01v8_lvt[vgs] @m.xreplica_m11.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xreplica_m11.msky130_fd_pr__pfet_01v8_lvt[vbs] @m.xreplica_m11.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * open-loop differential response
 ac dec 40 1 1e9

@@ -7,39 +7,34 @@ import re
 import sys
 from pathlib import Path
 
-# figure name, instance, kit device
-DEVICES = (
-    ("m1a", "xreplica_m1a", "nfet_01v8"),
-    ("m1b", "xreplica_m1b", "nfet_01v8"),
-    ("m2a", "xdut.xfold.xm2a_1", "pfet_01v8"),
-    ("m2b", "xdut.xfold.xm2b_1", "pfet_01v8"),
-    ("m3a", "xdut.xfold.xm3a", "nfet_01v8"),
-    ("m3b", "xdut.xfold.xm3b", "nfet_01v8"),
-    ("m4a", "xdut.xfold.xm4a", "pfet_01v8_lvt"),
-    ("m4b", "xdut.xfold.xm4b", "pfet_01v8_lvt"),
-    ("m5a", "xdut.xfold.xm5a_1", "nfet_01v8"),
-    ("m5b", "xdut.xfold.xm5b_1", "nfet_01v8"),
-    ("m9a", "xreplica_m9a", "nfet_01v8"),
-    ("m9b", "xreplica_m9b", "nfet_01v8"),
-    ("m9c", "xreplica_m9c", "nfet_01v8"),
-    ("m9d", "xreplica_m9d", "nfet_01v8"),
-    ("ib", "xdut.xcmfb.xmib_1", "pfet_01v8"),
-    ("m11", "xdut.xcmfb.xm11", "pfet_01v8_lvt"),
-)
-
-# drain, gate and source of the real device behind each replica; every bulk is on ground
+# kit device, and the drain, gate, source and bulk nets of the real unit behind each replica
+# The M5 sources are the deck's own copies, so a source that leaves vss changes the deck alone.
 REPLICAS = {
-    "m1a": ("v(xdut.fold_n)", "v(inp)", "v(xdut.tail)"),
-    "m1b": ("v(xdut.fold_p)", "v(inn)", "v(xdut.tail)"),
-    "m9a": ("v(xdut.sense)", "v(outp)", "v(xdut.tail1)"),
-    "m9b": ("v(xdut.ref)", "v(vcm)", "v(xdut.tail1)"),
-    "m9c": ("v(xdut.ref)", "v(vcm)", "v(xdut.tail2)"),
-    "m9d": ("v(xdut.sense)", "v(outn)", "v(xdut.tail2)"),
+    "m1a": ("nfet_01v8", "xdut.fold_n", "inp", "xdut.tail", "0"),
+    "m1b": ("nfet_01v8", "xdut.fold_p", "inn", "xdut.tail", "0"),
+    "m2a": ("pfet_01v8", "xdut.fold_n", "xdut.vbp", "vdd", "vdd"),
+    "m2b": ("pfet_01v8", "xdut.fold_p", "xdut.vbp", "vdd", "vdd"),
+    "m3a": ("nfet_01v8", "outn", "xdut.vbn_casc", "xdut.xfold.sink_n", "0"),
+    "m3b": ("nfet_01v8", "outp", "xdut.vbn_casc", "xdut.xfold.sink_p", "0"),
+    "m4a": ("pfet_01v8_lvt", "outn", "xdut.vbp_casc", "xdut.fold_n", "vdd"),
+    "m4b": ("pfet_01v8_lvt", "outp", "xdut.vbp_casc", "xdut.fold_p", "vdd"),
+    "m5a": ("nfet_01v8", "xdut.xfold.sink_n", "xdut.cmfb", "replica_m5a_s", "0"),
+    "m5b": ("nfet_01v8", "xdut.xfold.sink_p", "xdut.cmfb", "replica_m5b_s", "0"),
+    "m9a": ("nfet_01v8", "xdut.sense", "outp", "xdut.tail1", "0"),
+    "m9b": ("nfet_01v8", "xdut.ref", "vcm", "xdut.tail1", "0"),
+    "m9c": ("nfet_01v8", "xdut.ref", "vcm", "xdut.tail2", "0"),
+    "m9d": ("nfet_01v8", "xdut.sense", "outn", "xdut.tail2", "0"),
+    "ib": ("pfet_01v8", "xdut.ref", "xdut.vbp", "vdd", "vdd"),
+    "m11": ("pfet_01v8_lvt", "xdut.cmfb", "xdut.vbp_casc", "xdut.ref", "vdd"),
 }
+
+# figure name, instance, kit device
+DEVICES = tuple((name, f"xreplica_{name}", model) for name, (model, *_) in REPLICAS.items())
 SENSE = "v(xdut.sense)"
 REF = "v(xdut.ref)"
 
-# A replica's terminal voltages come from ideal sources, so they agree with the nodes to microvolts.
+# A replica's terminals sit on ideal sources, so its voltages agree with the nets but for the
+# drop across its own source and drain resistance, about 0.1 mV.
 REPLICA_TOLERANCE = 1e-3
 
 # No voltage in a 1.98 V macro is this large; a larger one is a failed operating point.
@@ -60,6 +55,10 @@ def vector(instance, model, quantity):
     return f"@m.{instance}.msky130_fd_pr__{model}[{quantity}]"
 
 
+def node_vector(net):
+    return f"v({net})"
+
+
 def printed_values(text):
     """{vector name: text of its value} of the deck's print lines for nodes and devices."""
     values = {}
@@ -77,8 +76,7 @@ def printed_values(text):
 def voltage(values, name):
     text = values.get(name.lower())
     if text is None:
-        raise MarginError(f"the deck printed no value for {name}; a device renumbered by extraction "
-                          f"cannot be read by its schematic name")
+        raise MarginError(f"the deck printed no value for {name}")
     try:
         number = float(text)
     except ValueError:
@@ -88,22 +86,28 @@ def voltage(values, name):
     return number
 
 
+def net_voltage(values, net):
+    return 0.0 if net == "0" else voltage(values, node_vector(net))
+
+
 def check_replicas(values):
-    """Fail unless every replica sits at the V_GS, V_DS and V_BS of the nodes it copies."""
-    instances = {name: (instance, model) for name, instance, model in DEVICES}
-    for name, (drain, gate, source) in REPLICAS.items():
-        instance, model = instances[name]
-        source_voltage = voltage(values, source)
+    """Fail unless every replica sits at the V_GS, V_DS and V_BS of the nets it copies."""
+    for name, (model, drain, gate, source, bulk) in REPLICAS.items():
+        instance = f"xreplica_{name}"
+
+        # ngspice gives a PMOS its voltages with the signs of an NMOS
+        sign = -1.0 if model.startswith("pfet") else 1.0
+        source_voltage = net_voltage(values, source)
         wanted = {
-            "vgs": voltage(values, gate) - source_voltage,
-            "vds": voltage(values, drain) - source_voltage,
-            "vbs": -source_voltage,
+            "vgs": sign * (net_voltage(values, gate) - source_voltage),
+            "vds": sign * (net_voltage(values, drain) - source_voltage),
+            "vbs": sign * (net_voltage(values, bulk) - source_voltage),
         }
         for quantity, expected in wanted.items():
             found = voltage(values, vector(instance, model, quantity))
             if abs(found - expected) > REPLICA_TOLERANCE:
                 raise MarginError(f"the replica of {name} has {quantity} {found:.6g} V, "
-                                  f"but its nodes give {expected:.6g} V")
+                                  f"but its nets give {expected:.6g} V")
 
 
 def margins(values):

@@ -79,7 +79,7 @@ def test_script_prints_only_figures():
         assert match, f"stdout holds a line that is not a figure: {line!r}"
         printed[match[1]] = float(match[2])
     assert printed == pytest.approx(EXPECTED, abs=1e-6)
-    assert "worst margin 0.1400 V at ib (xdut.xcmfb.xmib_1)" in done.stderr
+    assert "worst margin 0.1400 V at ib (xreplica_ib)" in done.stderr
 
 
 def test_script_reads_run_log_from_signoff_dir(tmp_path):
@@ -116,21 +116,29 @@ def test_worst_rejects_bad_sets(values):
 
 @pytest.mark.parametrize("sense, ref, expected", [(1.34, 1.36, -0.02), (1.36, 1.34, 0.02)])
 def test_sense_less_ref_keeps_its_sign(sense, ref, expected):
-    print(f"sense at {sense} V, ref at {ref} V, with the M9 replicas moved along")
+    print(f"sense at {sense} V, ref at {ref} V, with the M9, Ib and M11 replicas moved along")
     replace = {"v(xdut.sense)": sense, "v(xdut.ref)": ref}
     for device, drain, source in (("m9a", sense, 0.34), ("m9b", ref, 0.34), ("m9c", ref, 0.33), ("m9d", sense, 0.33)):
         replace[device_vector(device, "vds")] = f"{drain - source:.6f}"
+    replace[device_vector("ib", "vds")] = f"{1.8 - ref:.6f}"
+    replace[device_vector("m11", "vgs")] = f"{ref - 0.87:.6f}"
+    replace[device_vector("m11", "vds")] = f"{ref - 0.74:.6f}"
+    replace[device_vector("m11", "vbs")] = f"{ref - 1.8:.6f}"
     result = ac_margins.figures(edited(replace=replace))
     assert result["sense_less_ref_v"] == pytest.approx(expected, abs=1e-9)
     assert result["m9a_margin_v"] == pytest.approx(sense - 0.34 - 0.047, abs=1e-9)
     assert result["m9c_margin_v"] == pytest.approx(ref - 0.33 - 0.047, abs=1e-9)
+    assert result["ib_margin_v"] == pytest.approx(1.8 - ref - 0.3, abs=1e-9)
 
 
 def test_reversed_device_gives_negative_margin():
-    print("M3b with a negative vds")
-    result = ac_margins.figures(edited(replace={device_vector("m3b", "vds"): "-1.0e-01"}))
-    assert result["m3b_margin_v"] == pytest.approx(-0.16, abs=1e-9)
-    assert result["margin_worst_v"] == pytest.approx(-0.16, abs=1e-9)
+    print("sink_p 0.1 V above outp, so M3b is reversed, with its replica and that of M5b moved along")
+    replace = {"v(xdut.xfold.sink_p)": "1.005", device_vector("m3b", "vds"): "-0.1", device_vector("m3b", "vgs"): "-0.025",
+               device_vector("m3b", "vbs"): "-1.005", device_vector("m5b", "vds"): "1.005"}
+    result = ac_margins.figures(edited(replace=replace))
+    assert result["m3b_margin_v"] == pytest.approx(-0.175, abs=1e-9)
+    assert result["m5b_margin_v"] == pytest.approx(0.805, abs=1e-9)
+    assert result["margin_worst_v"] == pytest.approx(-0.175, abs=1e-9)
 
 
 # Missing and garbled values
@@ -142,7 +150,8 @@ def test_missing_device_fails(device, quantity):
         ac_margins.figures(edited(drop=device_vector(device, quantity)))
 
 
-@pytest.mark.parametrize("node", ["v(xdut.sense)", "v(xdut.ref)", "v(inp)", "v(xdut.tail2)", "v(vcm)"])
+@pytest.mark.parametrize("node", ["v(xdut.sense)", "v(xdut.ref)", "v(inp)", "v(xdut.tail2)", "v(vcm)", "v(vdd)",
+                                  "v(xdut.vbp_casc)", "v(xdut.xfold.sink_n)", "v(replica_m5b_s)"])
 def test_missing_node_fails(node):
     print(f"log without {node}")
     with pytest.raises(ac_margins.MarginError, match="no value"):
@@ -184,6 +193,8 @@ def test_garbled_log_fails_the_script(tmp_path):
 @pytest.mark.parametrize("device, quantity, text", [
     ("m1a", "vds", "1.0020"), ("m1a", "vds", "0.9980"), ("m1b", "vgs", "0.5590"),
     ("m9c", "vbs", "-0.3400"), ("m9d", "vgs", "0.5750"), ("m9b", "vds", "-1.0200"),
+    ("m2a", "vds", "-0.4600"), ("m2b", "vgs", "-1.2000"), ("m4a", "vbs", "0.4600"), ("m4b", "vds", "0.4250"),
+    ("m3a", "vgs", "0.6300"), ("m5b", "vds", "0.3800"), ("ib", "vds", "0.4500"), ("m11", "vgs", "-0.4900"),
 ])
 def test_replica_off_its_nodes_fails(device, quantity, text):
     print(f"replica of {device} with {quantity} printed as {text}")
@@ -198,10 +209,15 @@ def test_replica_within_a_millivolt_passes(shift):
     assert result["m1a_margin_v"] == pytest.approx(0.95 + shift, abs=1e-9)
 
 
-def test_gate_node_moved_without_replica_fails():
-    print("inp moved by 10 mV while the M1a replica keeps its gate")
-    with pytest.raises(ac_margins.MarginError, match="replica of m1a has vgs"):
-        ac_margins.figures(edited(replace={"v(inp)": "0.910"}))
+@pytest.mark.parametrize("node, device, quantity", [
+    ("v(inp)", "m1a", "vgs"), ("v(xdut.vbp)", "m2a", "vgs"), ("v(vdd)", "m2a", "vgs"), ("v(xdut.fold_p)", "m1b", "vds"),
+    ("v(xdut.xfold.sink_n)", "m3a", "vgs"), ("v(replica_m5b_s)", "m5b", "vgs"), ("v(xdut.cmfb)", "m5a", "vgs"),
+])
+def test_net_moved_without_replica_fails(node, device, quantity):
+    print(f"{node} moved by 10 mV while the replicas keep their voltages")
+    value = ac_margins.voltage(ac_margins.printed_values(CASE.read_text()), node) + 0.01
+    with pytest.raises(ac_margins.MarginError, match=f"replica of {device} has {quantity}"):
+        ac_margins.figures(edited(replace={node: f"{value:.6f}"}))
 
 
 @pytest.mark.parametrize("text", ["abc", "", "nan"])
@@ -233,45 +249,82 @@ def test_deck_prints_every_vector_the_script_reads():
         if fields[0] == "print":
             printed.update(fields[1:])
     wanted = {ac_margins.SENSE, ac_margins.REF}
-    for _, instance, model in ac_margins.DEVICES:
-        wanted |= {ac_margins.vector(instance, model, "vds"), ac_margins.vector(instance, model, "vdsat")}
-    for name, nodes in ac_margins.REPLICAS.items():
-        wanted |= set(nodes) | {device_vector(name, "vgs"), device_vector(name, "vbs")}
+    for name, (_, *nets) in ac_margins.REPLICAS.items():
+        wanted |= {ac_margins.node_vector(net) for net in nets if net != "0"}
+        wanted |= {device_vector(name, quantity) for quantity in ("vgs", "vds", "vbs", "vdsat")}
     assert wanted <= printed, sorted(wanted - printed)
 
 
-def test_deck_reads_nothing_inside_the_drawn_cells():
-    print("checking that benches/ac.sp probes no device of kahto_pair or kahto_cmfb_quad")
+def test_deck_reads_no_device_inside_the_macro():
+    print("checking that benches/ac.sp reads no device of kahto_ota by its schematic name")
     text = (ROOT / "benches" / "ac.sp").read_text().lower()
-    assert "@m.xdut.xpair." not in text and "@m.xdut.xquad." not in text
+    assert "@m.xdut." not in text
 
 
-def test_deck_replicas_copy_the_nodes_the_script_names():
+def test_deck_replicas_copy_the_nets_the_script_names():
     print("checking the sources that bias each replica in benches/ac.sp")
     sources = {fields[0]: fields[1:] for fields in deck_lines() if fields[0][0] == "e"}
     instances = {fields[0]: fields[1:] for fields in deck_lines() if fields[0].startswith("xreplica_")}
     assert len(instances) == len(ac_margins.REPLICAS)
-    for name, (drain, gate, source) in ac_margins.REPLICAS.items():
-        node = {vector: vector[2:-1] for vector in (drain, gate, source)}
-        terminals = {"gate": node[gate], "drain": node[drain], "bulk": "0"}
-        for terminal, plus in terminals.items():
-            assert sources[f"e{terminal}_{name}"] == [f"replica_{name}_{terminal[0]}", "0", plus, node[source], "1"]
+    for name, (model, drain, gate, source, bulk) in ac_margins.REPLICAS.items():
+        for terminal, plus in {"gate": gate, "drain": drain, "bulk": bulk}.items():
+            assert sources[f"e{terminal}_{name}"] == [f"replica_{name}_{terminal[0]}", "0", plus, source, "1"]
         instance = instances[f"xreplica_{name}"]
         assert instance[:5] == [f"replica_{name}_d", f"replica_{name}_g", "0", f"replica_{name}_b",
-                                "sky130_fd_pr__nfet_01v8"]
-        assert "l=3.2" in instance and "w=10" in instance
+                                f"sky130_fd_pr__{model}"]
 
 
-@pytest.mark.parametrize("table, device", [("kahto_pair", "M1a_1"), ("kahto_pair", "M1b_1"),
-                                           ("kahto_cmfb_quad", "M9a_1"), ("kahto_cmfb_quad", "M9d_2")])
-def test_replica_size_matches_the_table(table, device):
-    print(f"checking the replica size against {device} of {table}")
-    for line in (ROOT / "cells" / "tables" / f"{table}.tbl").read_text().splitlines():
-        fields = line.split()
-        if fields[:2] == ["MOS", device]:
-            assert fields[2:5] == ["nfet_01v8", "10", "3.2"]
-            return
-    pytest.fail(f"{table} has no device {device}")
+# real unit behind each replica: cell, its instance in kahto_ota, device in the cell's table
+UNITS = {
+    "m1a": ("kahto_pair", "xpair", "M1a_1"), "m1b": ("kahto_pair", "xpair", "M1b_1"),
+    "m2a": ("kahto_fold", "xfold", "M2a_1"), "m2b": ("kahto_fold", "xfold", "M2b_1"),
+    "m3a": ("kahto_fold", "xfold", "M3a"), "m3b": ("kahto_fold", "xfold", "M3b"),
+    "m4a": ("kahto_fold", "xfold", "M4a"), "m4b": ("kahto_fold", "xfold", "M4b"),
+    "m5a": ("kahto_fold", "xfold", "M5a_1"), "m5b": ("kahto_fold", "xfold", "M5b_1"),
+    "m9a": ("kahto_cmfb_quad", "xquad", "M9a_1"), "m9b": ("kahto_cmfb_quad", "xquad", "M9b_1"),
+    "m9c": ("kahto_cmfb_quad", "xquad", "M9c_1"), "m9d": ("kahto_cmfb_quad", "xquad", "M9d_1"),
+    "ib": ("kahto_cmfb", "xcmfb", "MIb_1"), "m11": ("kahto_cmfb", "xcmfb", "M11"),
+}
+
+
+def deck_net(cell, instance, net):
+    """The name under which the ac deck reaches a net of one cell of kahto_ota."""
+    table = (ROOT / "cells" / "tables" / f"{cell}.tbl").read_text().lower().splitlines()
+    cell_ports = next(line.split()[1:] for line in table if line.startswith("ports "))
+    if net not in cell_ports:
+        return f"xdut.{instance}.{net}"
+
+    # follow the port up to kahto_ota, and from its ports to the deck
+    top = [line.split() for line in (ROOT / "src" / "kahto_ota.spice").read_text().lower().splitlines()]
+    ports = next(fields[2:] for fields in top if fields[:2] == [".subckt", "kahto_ota"])
+    placed = next(fields for fields in top if fields[:1] == [instance] and fields[-1] == cell)
+    net = placed[1 + cell_ports.index(net)]
+    if net not in ports:
+        return f"xdut.{net}"
+    xdut = next(fields for fields in deck_lines() if fields[0] == "xdut")
+    return xdut[1 + ports.index(net)]
+
+
+@pytest.mark.parametrize("name", list(UNITS))
+def test_replica_matches_its_unit(name):
+    cell, instance, device = UNITS[name]
+    print(f"checking the replica of {name} against {device} of {cell}")
+    model, *nets = ac_margins.REPLICAS[name]
+    rows = [line.split() for line in (ROOT / "cells" / "tables" / f"{cell}.tbl").read_text().splitlines()]
+    row = next((fields for fields in rows if fields[:2] == ["MOS", device]), None)
+    assert row, f"{cell} has no device {device}"
+    assert row[2] == model
+    replica = next(fields for fields in deck_lines() if fields[0] == f"xreplica_{name}")
+    assert f"w={row[3]}" in replica and f"l={row[4]}" in replica
+    wanted = [deck_net(cell, instance, net.lower()) for net in row[5:9]]
+
+    # the M5 replicas take their source from a copy of it
+    if name in ("m5a", "m5b"):
+        copy = next(fields for fields in deck_lines() if fields[0] == f"esource_{name}")
+        assert nets[2] == f"replica_{name}_s" and copy[1:3] == [nets[2], "0"]
+        assert copy[3:] == [wanted[2], "0", "1"]
+        wanted[2] = nets[2]
+    assert nets == wanted
 
 
 def test_ac_bench_runs_the_script():

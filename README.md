@@ -334,10 +334,13 @@ must catch.
 | kahto_cmfb_quad | 989 um2 | 63.4 fF |
 
 Extraction renumbers the devices inside a drawn cell, so the ac bench reads
-the saturation margins of M1a, M1b and M9a to M9d from replicas at the top
-level. Each is a device of the same size whose gate, drain and bulk are held
-at the real device's V_GS, V_DS and V_BS by ideal sources, with its source at
-ground, so it loads no node of the macro.
+every saturation margin (one unit of each of M1 to M5, M9, Ib and M11) from a
+replica at the top level. Each is a device of the same type and size whose
+gate, drain and bulk are held at the real unit's V_GS, V_DS and V_BS by ideal
+sources, taken from named nets, with its source at ground, so it loads no
+node of the macro. A PMOS replica sees the same negative V_GS and V_DS as its
+unit. Without mismatch a replica's V_DS and V_DSsat equal those of its unit
+to well under a microvolt, and under mismatch each replica takes its own draw.
 
 ## Layout of the tree
 
