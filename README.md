@@ -342,6 +342,15 @@ node of the macro. A PMOS replica sees the same negative V_GS and V_DS as its
 unit. Without mismatch a replica's V_DS and V_DSsat equal those of its unit
 to well under a microvolt, and under mismatch each replica takes its own draw.
 
+Every net and device that a bench of `signoff/kahto.toml` probes must resolve
+in the netlists the benches simulate (`tests/test_probes.py`). The test
+extracts each cell that has a `layout` key with Magic from its GDS in
+`build/layout/`, and accepts a net inside a drawn cell only where a label of
+that cell names it. A port of a cell is probed under the name of the net it
+is connected to one level up (`xdut.tail`, not `xdut.xpair.tail`), because
+ngspice knows it only by that name. You can run the same check with
+`python3 scripts/probes.py`.
+
 ## Layout of the tree
 
 | Folder | Contents |
@@ -350,7 +359,7 @@ to well under a microvolt, and under mismatch each replica takes its own draw.
 | `src/` | the hand-written top level `kahto_ota.spice` and its hand-written Verilog-A model `kahto_ota.va` |
 | `layout/` | Magic Tcl scripts of the drawn pair and quad |
 | `benches/` | ngspice decks of the sign-off benches |
-| `scripts/` | the trim tester, the two report scripts, the layout pictures and the datasheet plots |
+| `scripts/` | the trim tester, the two report scripts, the layout pictures, the datasheet plots and the bench probe check |
 | `reports/` | the configuration of the reports outside CI |
 | `signoff/` | sign-off configurations of the macro and of the pair and quad, their shared corners, the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
