@@ -60,7 +60,7 @@ wrdata power_down_short.txt vod cm v(pd)
 * held values before power-down, after the entry edge and before the exit edge
 meas tran vod_before find vod at=149u
 meas tran cm_before find cm at=149u
-meas tran vod_entered find vod at=170u
+meas tran vod_entered find vod at=300u
 meas tran vod_held find vod at=449u
 meas tran vod_woken find vod at=550u
 meas tran idd_pd avg idd from=300u to=450u

@@ -47,7 +47,7 @@ def units():
                 if name == "MU4A_1":
                     reason = ("DAC half-unit, the same W 2 L 5 device as the nineteen-unit DAC diode in kahto_bias, "
                               "so it sinks about 1.4 nA and two half-units make the LSB of about 2.8 nA")
-                lines.append(mos(name, "nfet_01v8", 2, 5, f"drain{bit}{half}", "vbn_dac", "vss", "vss", reason))
+                lines.append(mos(name, "nfet_01v8", 2, 5, f"drain{bit}{half}", "vbn_dac", "dac_ground", "vss", reason))
 
     lines += ["", "# compensating sink from ref, always on"]
     for index in range(1, COMPENSATION_HALF_UNITS + 1):
@@ -55,7 +55,13 @@ def units():
         if index == 1:
             reason += (f". {COMPENSATION_HALF_UNITS} half-units (about 83 nA) from ref leave M10 the current "
                        "that balances the sinks at K near 1.6 with the constant 31 LSB sink included")
-        lines.append(mos(f"MUC_{index}", "nfet_01v8", 2, 5, "drain_ref", "vbn_dac", "vss", "vss", reason))
+        lines.append(mos(f"MUC_{index}", "nfet_01v8", 2, 5, "drain_ref", "vbn_dac", "dac_ground", "vss", reason))
+
+    lines += ["", "# source switch of every unit, open in power-down"]
+    lines.append(mos("MGROUND", "nfet_01v8", 10, 0.15, "dac_ground", "pd_b", "vss", "vss",
+                     "opens the sources of all units in power-down. The gate line vbn_dac is held then, and "
+                     "the units would otherwise empty the folding nodes and ref, whose collapse puts the full "
+                     "channel capacitance of the pair and quad on the inputs and outputs. About 50 uV at 170 nA"))
 
     lines += ["", "# dummies at the row ends"]
     for index in (1, 2):
@@ -97,18 +103,14 @@ def cascodes():
 
 
 def nand(prefix, output, first, second, stack, purpose):
-    """Three-input NAND of first, second and pd_b, so power-down steers every bit as code zero."""
     return [
         mos(f"{prefix}_PA", "pfet_01v8", 0.42, 0.5, output, first, "vdd", "vdd",
             f"{purpose}, logic size as MSIGNP"),
         mos(f"{prefix}_PB", "pfet_01v8", 0.42, 0.5, output, second, "vdd", "vdd", "NAND pull-up, logic size as MSIGNP"),
-        mos(f"{prefix}_PC", "pfet_01v8", 0.42, 0.5, output, "pd_b", "vdd", "vdd", "NAND pull-up on pd_b, logic size as MSIGNP"),
         mos(f"{prefix}_NA", "nfet_01v8", 0.42, 0.5, output, first, stack, "vss",
             "NAND series pull-down, logic size as MSIGNN"),
-        mos(f"{prefix}_NB", "nfet_01v8", 0.42, 0.5, stack, second, f"{stack}_pd", "vss",
+        mos(f"{prefix}_NB", "nfet_01v8", 0.42, 0.5, stack, second, "vss", "vss",
             "NAND series pull-down, logic size as MSIGNN"),
-        mos(f"{prefix}_NC", "nfet_01v8", 0.42, 0.5, f"{stack}_pd", "pd_b", "vss", "vss",
-            "NAND series pull-down on pd_b, logic size as MSIGNN"),
     ]
 
 
@@ -142,9 +144,7 @@ def logic():
              mos("MSIGNN", "nfet_01v8", 0.42, 0.5, "sign_b", "trim_sign", "vss", "vss",
                  "minimum width, L 0.5 to cut leakage")]
 
-    # A leaves fold_n only for a set bit with trim_sign 1, B leaves fold_p only for a set bit with trim_sign 0.
-    # In power-down the DAC gate line is held, so the units keep sinking from the folding nodes until
-    # they are empty; pd_b low steers both sides as code zero, so both nodes empty alike.
+    # A leaves fold_n only for a set bit with trim_sign 1, B leaves fold_p only for a set bit with trim_sign 0
     for bit in range(BITS):
         lines += ["", f"# bit {bit} gates and drivers"]
         lines += nand(f"MGN{bit}", f"en_n{bit}_b", f"trim{bit}", "sign_b", f"stack_n{bit}",

@@ -12,7 +12,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 import trim
-from trim import FULL_SCALE, TRIM_PINS, Settings
+from trim import FULL_SCALE, POWER_DOWN_PIN, TRIM_PINS, Settings
 
 ROOT = Path(__file__).resolve().parent.parent
 DUT = ROOT / "src" / "kahto_ota.spice"
@@ -38,6 +38,10 @@ FULL_STEER = 0.3
 # The two-pole fit covers the response up to this multiple of the unity-gain frequency. Above
 # it the feedforward zero and the higher poles of the transistors take over.
 FIT_SPAN = 2.0
+
+# Power-down current is averaged from this long after pd rises to twice as long, once the
+# inner nodes have drained.
+POWER_DOWN_SETTLE = 150e-6
 
 # Largest RMS misfit of the natural log of the response (0.1 is about 0.9 dB and 5.7 deg)
 # that still counts as a two-pole amplifier.
@@ -452,8 +456,10 @@ def transistor_head(title, settings, dut):
 
 
 def pin_lines(tag, levels):
-    """Trim pins of one bench, each from its own source through 1 kohm; levels maps a pin to its source name."""
-    return [f"r{pin}{tag} {levels[pin]} {pin}{tag} 1k" for pin in TRIM_PINS]
+    """Trim pins of one bench, each from its own source through 1 kohm; levels maps a pin to its source name.
+    The power-down pin is held low from trim_low."""
+    return [f"r{pin}{tag} {levels[pin]} {pin}{tag} 1k" for pin in TRIM_PINS] + [
+        f"r{POWER_DOWN_PIN}{tag} trim_low {POWER_DOWN_PIN}{tag} 1k"]
 
 
 def open_loop_lines(tag, load, instance, vod=None):
@@ -477,7 +483,8 @@ def open_loop_lines(tag, load, instance, vod=None):
 
 
 SHARED_SOURCES = ["vsupply vdd 0 {vdd}", "vref vcm_src 0 0.9", "rvcm vcm_src vcm 1k", "vtrim trim_low 0 0"]
-PORTS = "vdd {vss} inp{tag} inn{tag} outp{tag} outn{tag} vcm iref{tag} " + " ".join(f"{pin}{{tag}}" for pin in TRIM_PINS)
+PORTS = ("vdd {vss} inp{tag} inn{tag} outp{tag} outn{tag} vcm iref{tag} " + " ".join(f"{pin}{{tag}}" for pin in TRIM_PINS)
+         + f" {POWER_DOWN_PIN}{{tag}}")
 
 
 def open_loop_deck(settings, dut):
@@ -503,7 +510,8 @@ def common_mode_deck(settings, dut, probe):
     lines = transistor_head(f"kahto common-mode loop at Vod = 0 and {SENSE_VOD:g} V", settings, dut)
     lines += probe + SHARED_SOURCES
     lines += ["iref vdd iref 1u", *pin_lines("", {pin: "trim_low" for pin in TRIM_PINS}),
-              "xdut vdd 0 inp inn outp outn vcm iref " + " ".join(TRIM_PINS) + " cmfb_drive cmfb_load kahto_ota_cmprobe",
+              "xdut vdd 0 inp inn outp outn vcm iref " + " ".join(TRIM_PINS) + f" {POWER_DOWN_PIN} cmfb_drive cmfb_load "
+              "kahto_ota_cmprobe",
               "cloadp outp 0 1p", "cloadn outn 0 1p",
               "lfbp outn fbp 1e12", "vodset fbp inp dc 0", "lfbn outp inn 1e12",
               "vinp sigp 0 dc 0 ac 0.5", "vinn sign 0 dc 0 ac -0.5", "cinp sigp inp 1", "cinn sign inn 1",
@@ -547,9 +555,9 @@ def label(code):
 def operating_deck(settings, dut):
     """Unity-gain feedback at the end codes as scripts/trim.py's bench, then the supply and the iref pin."""
     lines = transistor_head("kahto operating points at the end codes", settings, dut)
-    lines += ["xdut vdd 0 inp inn outp outn vcm iref " + " ".join(TRIM_PINS) + " kahto_ota",
+    lines += ["xdut vdd 0 inp inn outp outn vcm iref " + " ".join(TRIM_PINS) + f" {POWER_DOWN_PIN} kahto_ota",
               "vsupply vdd 0 {vdd}", f"vreference vcm 0 {REFERENCE_CM}", "ireference vdd iref 1u",
-              "rplus inp outn 1k", "rminus inn outp 1k"]
+              "rplus inp outn 1k", "rminus inn outp 1k", f"r{POWER_DOWN_PIN} 0 {POWER_DOWN_PIN} 1k"]
     for pin in TRIM_PINS:
         lines += [f"v{pin} {pin}_drive 0 0", f"r{pin} {pin}_drive {pin} 1k"]
     lines += [".control"]
@@ -571,6 +579,22 @@ def operating_deck(settings, dut):
 
 OPERATING_NAMES = [f"{kind}_{label(code)}" for code in END_CODES for kind in ("vod", "cm")] + [
     "supply_current", "iref_voltage", "iref_voltage_stepped"]
+
+
+def power_down_deck(settings, dut):
+    """Unity-gain feedback at code zero, pd raised after 2 us; the supply pin current averaged late in power-down."""
+    lines = transistor_head("kahto supply current in power-down", settings, dut)
+    lines += ["xdut vdd_pin 0 inp inn outp outn vcm iref " + " ".join(TRIM_PINS) + f" {POWER_DOWN_PIN} kahto_ota",
+              "vsupply vdd 0 {vdd}", "vammeter vdd vdd_pin 0", f"vreference vcm 0 {REFERENCE_CM}",
+              "ireference vdd iref 1u", "rplus inp outn 1k", "rminus inn outp 1k",
+              "cloadp outp 0 1p", "cloadn outn 0 1p", "vtrim trim_low 0 0",
+              *pin_lines("", {pin: "trim_low" for pin in TRIM_PINS})[:-1],
+              f"vpd pd_drive 0 pwl(0 0 2u 0 2.01u {{vdd}})", f"r{POWER_DOWN_PIN} pd_drive {POWER_DOWN_PIN} 1k",
+              ".control", "option method=gear", "save vammeter#branch",
+              f"tran 100n {POWER_DOWN_SETTLE * 2:g} 0 1u",
+              f"meas tran idd_pd_avg avg vammeter#branch from={POWER_DOWN_SETTLE:g} to={POWER_DOWN_SETTLE * 2:g}",
+              "let idd_pd_transistor = idd_pd_avg", "print idd_pd_transistor", ".endc", ".end"]
+    return lines
 
 
 def swing_lines(tag, instance):
@@ -663,7 +687,16 @@ def model_deck(settings, osdi, parameters, inputs):
     # drive the open loop into the swing
     lines += swing_lines("_swing", instance + " kahto_fit")
 
-    lines += [".control", f"pre_osdi {osdi}", "set wr_singlescale", "set wr_vecnames", "op"]
+    # power down one copy; its outputs hang on 1 Gohm to the reference so the operating point has a path
+    lines += ["* power-down", "iref_pd vdd iref_pd 1u", "vammeter_pd vdd vdd_pd 0",
+              *pin_lines("_pd", {pin: "trim_low" for pin in TRIM_PINS})[:-1],
+              f"r{POWER_DOWN_PIN}_pd vdd {POWER_DOWN_PIN}_pd 1k",
+              "n_pd " + PORTS.format(vss="0", tag="_pd").replace("vdd ", "vdd_pd ", 1) + " kahto_fit",
+              "rleakp_pd outp_pd vcm 1g", "rleakn_pd outn_pd vcm 1g", "rfbp_pd inp_pd outn_pd 1k",
+              "rfbn_pd inn_pd outp_pd 1k"]
+
+    lines += [".control", f"pre_osdi {osdi}", "set wr_singlescale", "set wr_vecnames", "op",
+              "let idd_pd_model = vammeter_pd#branch", "print idd_pd_model"]
     for code in END_CODES:
         tag = label(code)
         lines += [f"let vod_{tag} = v(outp_{tag}) - v(outn_{tag})",
@@ -771,6 +804,13 @@ def fitted_model(settings, dut):
     parameters["idd"] = supply
     parameters |= reference_parameters(values["iref_voltage"], values["iref_voltage_stepped"])
 
+    # read the supply current in power-down
+    text = run_deck(folder, "power_down", power_down_deck(settings, dut), [])
+    idd_pd = printed(text, ["idd_pd_transistor"])["idd_pd_transistor"]
+    if not idd_pd >= 0:
+        raise ModelError(f"the supply current in power-down is {idd_pd:.3g} A")
+    parameters["idd_pd"] = idd_pd
+
     # steer the pair for the current limit
     text = run_deck(folder, "steer", steer_deck(settings, dut), [])
     values = printed(text, ["steered_forward", "steered_reverse"])
@@ -787,6 +827,7 @@ def fitted_model(settings, dut):
                   "cm_ratio_transistor": ugf_cm / ugf_dm_probe, "cm_pm_transistor_deg": cm_margin,
                   "cm_ratio_swing_transistor": ugf_cm_swing / ugf_dm_probe,
                   "vos_transistor_mv": trim["vos"] * 1e3, "lsb_transistor_mv": trim["lsb"] * 1e3,
+                  "idd_pd_transistor_na": idd_pd * 1e9,
                   **swing_figures(up_p, up_n, down_p, down_n, "transistor")}
     return parameters, transistor, inputs
 
@@ -813,7 +854,7 @@ def model_figures(settings, osdi, parameters, inputs):
     """Figures of the model on the same benches."""
     folder = settings.folder
     text = run_deck(folder, "model", model_deck(settings, osdi, parameters, inputs), ["model_ac.txt"])
-    values = printed(text, MODEL_NAMES + SWING_NAMES)
+    values = printed(text, MODEL_NAMES + SWING_NAMES + ["idd_pd_model"])
     names = [f"adiff_dm{index}" for index in range(len(LOADS))] + [f"zcm{tag}" for tag, _, _ in COMMON_MODE_COPIES]
     scale, table = read_table(folder / "model_ac.txt", names)
     gain_db, ugf, margin = loop_figures(scale, table["adiff_dm0"])
@@ -826,6 +867,7 @@ def model_figures(settings, osdi, parameters, inputs):
             "cm_ratio_swing_model": ugf_cm_swing / ugf,
             "vos_model_mv": values["vod_0"] * 1e3,
             "lsb_model_mv": (values["vod_p31"] - values["vod_m31"]) / (2 * FULL_SCALE) * 1e3,
+            "idd_pd_model_na": values["idd_pd_model"] * 1e9,
             **swing_figures(up_p, up_n, down_p, down_n, "model")}
 
 
@@ -862,6 +904,8 @@ def run(settings, dut, osdi):
                "ugf_model_2p_mhz": model["ugf_model_2p_mhz"],
                "vos_transistor_mv": transistor["vos_transistor_mv"], "vos_model_mv": model["vos_model_mv"],
                "lsb_transistor_mv": transistor["lsb_transistor_mv"], "lsb_model_mv": model["lsb_model_mv"],
+               "idd_pd_transistor_na": transistor["idd_pd_transistor_na"],
+               "idd_pd_model_na": model["idd_pd_model_na"],
                "swing_high_transistor_v": transistor["swing_high_transistor_v"],
                "swing_high_model_v": model["swing_high_model_v"],
                "swing_low_transistor_v": transistor["swing_low_transistor_v"],

@@ -18,6 +18,7 @@ LIBRARY = "/usr/local/lib/libngspice.so"
 
 FULL_SCALE = 31
 TRIM_PINS = ("trim_sign", "trim4", "trim3", "trim2", "trim1", "trim0")
+POWER_DOWN_PIN = "pd"
 REFERENCE_CM = 0.9
 PVT_SUPPLIES = (1.62, 1.8, 1.98)
 PVT_TEMPERATURES = (0, 27, 70)
@@ -340,7 +341,7 @@ def bench_deck(settings, dut):
              f'.include "{settings.header}"',
              f'.include "{settings.netlist}"',
              f'.include "{dut}"',
-             "xdut vdd vss inp inn outp outn vcm iref " + " ".join(TRIM_PINS) + " kahto_ota",
+             "xdut vdd vss inp inn outp outn vcm iref " + " ".join(TRIM_PINS) + f" {POWER_DOWN_PIN} kahto_ota",
              "* supplies and references",
              "vsupply vdd 0 {vdd}",
              "vground vss 0 0",
@@ -354,6 +355,7 @@ def bench_deck(settings, dut):
              "* trim pins"]
     for pin in TRIM_PINS:
         lines += [f"v{pin} {pin}_drive 0 0", f"r{pin} {pin}_drive {pin} 1k"]
+    lines += ["* power-down pin held low", f"r{POWER_DOWN_PIN} vss {POWER_DOWN_PIN} 1k"]
     return lines + [".end"]
 
 

@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module kahto_ota(vdd, vss, inp, inn, outp, outn, vcm, iref, trim_sign, trim4, trim3, trim2, trim1, trim0);
-    inout vdd, vss, inp, inn, outp, outn, vcm, iref, trim_sign, trim4, trim3, trim2, trim1, trim0;
-    electrical vdd, vss, inp, inn, outp, outn, vcm, iref, trim_sign, trim4, trim3, trim2, trim1, trim0;
+module kahto_ota(vdd, vss, inp, inn, outp, outn, vcm, iref, trim_sign, trim4, trim3, trim2, trim1, trim0, pd);
+    inout vdd, vss, inp, inn, outp, outn, vcm, iref, trim_sign, trim4, trim3, trim2, trim1, trim0, pd;
+    electrical vdd, vss, inp, inn, outp, outn, vcm, iref, trim_sign, trim4, trim3, trim2, trim1, trim0, pd;
 
     // pole nodes of the two loops, in volts on a 1 S conductance
     electrical dm, cm;
@@ -41,11 +41,12 @@ module kahto_ota(vdd, vss, inp, inn, outp, outn, vcm, iref, trim_sign, trim4, tr
 
     // supply and reference
     parameter real idd = 5.99e-6 from [0:inf);         // A, supply current without the reference
+    parameter real idd_pd = 0.2e-9 from [0:inf);       // A, supply current in power-down without the reference
     parameter real v_iref = 0.552;                     // V, iref pin voltage at 1 uA
     parameter real r_iref = 44.6e3 from (0:inf);       // ohm, small-signal resistance of the iref pin
 
     real temperature_shift, supply_shift, half_supply, magnitude, negative, code;
-    real offset, target, sensed, drive, drive_p, drive_n;
+    real offset, target, sensed, drive, drive_p, drive_n, awake;
 
     // Share of the drive left x widths inside the edge. It stays at 1 to rounding a few widths
     // inside and falls as exp(x) outside, so a clipped output rises with the log of its drive.
@@ -91,6 +92,9 @@ module kahto_ota(vdd, vss, inp, inn, outp, outn, vcm, iref, trim_sign, trim4, tr
                   + pin(V(trim0, vss), half_supply, v_pin);
         code = (1 - 2 * negative) * magnitude;
 
+        // pd high powers down: no drive and no load on the outputs, which keep their charge
+        awake = 1 - pin(V(pd, vss), half_supply, v_pin);
+
         // add the offset of the code
         offset = vos + tc_vos * temperature_shift + sv_vos * supply_shift
                + code * lsb * (1 + tc_lsb * temperature_shift + sv_lsb * supply_shift);
@@ -109,15 +113,15 @@ module kahto_ota(vdd, vss, inp, inn, outp, outn, vcm, iref, trim_sign, trim4, tr
         drive = i_max * tanh(gm_dm * V(dm, vss) / i_max);
         drive_p = drive / 2 - gm_cm * V(cm, vss);
         drive_n = -drive / 2 - gm_cm * V(cm, vss);
-        I(vss, outp) <+ faded(drive_p, V(outp, vss), vout_low, vout_high, v_soft, i_turn);
-        I(vss, outn) <+ faded(drive_n, V(outn, vss), vout_low, vout_high, v_soft, i_turn);
+        I(vss, outp) <+ awake * faded(drive_p, V(outp, vss), vout_low, vout_high, v_soft, i_turn);
+        I(vss, outn) <+ awake * faded(drive_n, V(outn, vss), vout_low, vout_high, v_soft, i_turn);
 
         // load each output with its resistance to the target and its own capacitance
-        I(outp, vss) <+ (V(outp, vss) - target) / r_out + c_out * ddt(V(outp, vss));
-        I(outn, vss) <+ (V(outn, vss) - target) / r_out + c_out * ddt(V(outn, vss));
+        I(outp, vss) <+ awake * (V(outp, vss) - target) / r_out + c_out * ddt(V(outp, vss));
+        I(outn, vss) <+ awake * (V(outn, vss) - target) / r_out + c_out * ddt(V(outn, vss));
 
         // draw the supply current, and hold iref by a conductance to the level that puts it at v_iref with 1 uA
-        I(vdd, vss) <+ idd;
+        I(vdd, vss) <+ awake * idd + (1 - awake) * idd_pd;
         I(iref, vss) <+ (V(iref, vss) - (v_iref - 1e-6 * r_iref)) / r_iref;
     end
 endmodule

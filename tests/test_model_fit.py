@@ -425,17 +425,19 @@ def test_tiny_model_deck(tmp_path, osdi):
     shutil.copy(osdi, tmp_path / "kahto_ota.osdi")
     shutil.copy(CASES / "model_unity_gain.sp", tmp_path / "deck.sp")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    print("running the model in unity-gain feedback at codes +5 and -5")
+    print("running the model in unity-gain feedback at codes +5 and -5, and powered down")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stdout[-2000:]
     assert not model.failures(done.stdout + done.stderr)
     values = model.printed(done.stdout, ["vod_plus", "vod_minus", "cm_plus", "iref_voltage", "supply_current",
-                                         "held_current"])
+                                         "held_current", "pd_supply_current", "pd_held_current"])
     assert values["vod_plus"] == pytest.approx(1e-3 + 5 * 0.34e-3, rel=1e-3)
     assert values["vod_minus"] == pytest.approx(1e-3 - 5 * 0.34e-3, rel=1e-3)
     assert values["cm_plus"] == pytest.approx(0.902, abs=1e-5)
     assert values["iref_voltage"] == pytest.approx(0.55, abs=1e-6)
-    assert values["supply_current"] == pytest.approx(3 * 6e-6 + 3e-6, rel=1e-6)
+    assert values["supply_current"] == pytest.approx(3 * 6e-6 + 3e-9 + 4e-6, rel=1e-6)
+    assert values["pd_supply_current"] == pytest.approx(3e-9, rel=1e-3)
+    assert values["pd_held_current"] < 1e-15
     assert values["held_current"] == pytest.approx(0.7e-6 * math.tanh(8.4e-6 * 0.301 / 0.7e-6), rel=1e-3)
 
 

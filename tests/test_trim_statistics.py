@@ -330,7 +330,7 @@ def test_model_deck_keeps_trim_bench():
     kept = [line for line in bench if not line.startswith((".include", "xdut "))]
     assert [line for line in deck if line in kept] == kept
     instance = [line for line in deck if line.startswith("ndut ")]
-    assert len(instance) == 1 and len(instance[0].split()) == 16 and instance[0].endswith(" kahto_model")
+    assert len(instance) == 1 and len(instance[0].split()) == 17 and instance[0].endswith(" kahto_model")
     assert ".model kahto_model kahto_ota" in deck
     assert not any(line.startswith(".include") for line in deck)
 

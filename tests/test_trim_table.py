@@ -84,7 +84,7 @@ def steering(devices, code, powered=True):
     """Half-units that reach fold_n, fold_p and ref at a code, with pd_b high when powered."""
     known = logic_levels(devices, pin_levels(code) | {"pd_b": powered})
     units = Counter(device["nets"]["d"] for device in devices
-                    if device["nets"]["g"] == "vbn_dac" and device["nets"]["s"] == "vss")
+                    if device["nets"]["g"] == "vbn_dac" and device["nets"]["s"] == "dac_ground")
     cascodes = [device for device in devices if device["nets"]["d"] in OUTPUTS]
     totals = dict.fromkeys(OUTPUTS, 0)
     for drain, count in units.items():
@@ -147,24 +147,28 @@ def test_known_codes(table_text, tmp_path, code, fold_n, fold_p):
     assert steering(devices, code) == {"fold_n": fold_n, "fold_p": fold_p, "ref": COMPENSATION}
 
 
-@pytest.mark.parametrize("code", [31, -31, 16, -1, 0])
-def test_power_down_steers_as_code_zero(table_text, tmp_path, code):
-    print(f"steering code {code:+d} with pd_b low")
+def ground_switches(devices):
+    return [device for device in devices if {device["nets"]["d"], device["nets"]["s"]} == {"dac_ground", "vss"}]
+
+
+def test_power_down_opens_every_unit_source(table_text, tmp_path):
+    print("checking that pd_b alone connects the unit sources to vss")
     _, devices, _ = parse(table_text, tmp_path)
-    assert steering(devices, code, powered=False) == {"fold_n": FULL_SCALE, "fold_p": FULL_SCALE, "ref": COMPENSATION}
+    switches = ground_switches(devices)
+    assert [(switch["model"], switch["nets"]["g"]) for switch in switches] == [("nfet_01v8", "pd_b")]
+    assert steering(devices, 31, powered=False) == {"fold_n": 62, "fold_p": 0, "ref": COMPENSATION}
 
 
-def test_power_down_gate_missing_fails(table_text, tmp_path):
-    print("steering a table whose bit 4 NAND ignores pd_b")
-    broken = table_text.replace("MOS MGN4_PC pfet_01v8 0.42 0.5 en_n4_b pd_b", "MOS MGN4_PC pfet_01v8 0.42 0.5 en_n4_b vdd")
-    broken = broken.replace("MOS MGN4_NC nfet_01v8 0.42 0.5 stack_n4_pd pd_b", "MOS MGN4_NC nfet_01v8 0.42 0.5 stack_n4_pd vdd")
+def test_ground_switch_on_wrong_gate_fails(table_text, tmp_path):
+    print("checking a table whose unit source switch is tied on")
+    broken = table_text.replace("MOS MGROUND nfet_01v8 10 0.15 dac_ground pd_b vss", "MOS MGROUND nfet_01v8 10 0.15 dac_ground vdd vss")
     assert broken != table_text
     _, devices, _ = parse(broken, tmp_path)
-    assert steering(devices, 31, powered=False) != {"fold_n": FULL_SCALE, "fold_p": FULL_SCALE, "ref": COMPENSATION}
+    assert [switch["nets"]["g"] for switch in ground_switches(devices)] != ["pd_b"]
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("MOS MU3B_4 nfet_01v8 2 5 drain3b vbn_dac vss vss", "MOS MU3B_4 nfet_01v8 2 5 drain3a vbn_dac vss vss", "code"),
+    ("MOS MU3B_4 nfet_01v8 2 5 drain3b vbn_dac dac_ground vss", "MOS MU3B_4 nfet_01v8 2 5 drain3a vbn_dac dac_ground vss", "code"),
     ("MOS MGP2_PB pfet_01v8 0.42 0.5 en_p2_b trim_sign", "MOS MGP2_PB pfet_01v8 0.42 0.5 en_p2_b sign_b", "both ways"),
     ("casc_bn1 en_n1_b vbn_casc vdd", "casc_bn1 en_n1 vbn_casc vdd", "both ways"),
     ("MOS MC0BP nfet_01v8 0.5 2 fold_p", "MOS MC0BP nfet_01v8 0.5 2 fold_n", "code"),
@@ -209,7 +213,7 @@ def test_units_are_bias_units(table_text, tmp_path):
     units = [device for device in devices if device["nets"]["g"] == "vbn_dac"]
     assert len(units) == 2 * FULL_SCALE + COMPENSATION
     assert all((unit["model"], unit["w"], unit["l"], unit["nets"]["s"], unit["nets"]["b"])
-               == ("nfet_01v8", 2, 5, "vss", "vss") for unit in units)
+               == ("nfet_01v8", 2, 5, "dac_ground", "vss") for unit in units)
     counts = Counter(unit["nets"]["d"] for unit in units)
     expected = {f"drain{bit}{half}": 2 ** bit for bit in range(5) for half in "ab"} | {"drain_ref": COMPENSATION}
     assert counts == expected

@@ -1,5 +1,5 @@
 * Synthetic kahto_ota_cmprobe
-.subckt kahto_ota_cmprobe vdd vss inp inn outp outn vcm iref trim_sign trim4 trim3 trim2 trim1 trim0 cmfb_drive cmfb_load
+.subckt kahto_ota_cmprobe vdd vss inp inn outp outn vcm iref trim_sign trim4 trim3 trim2 trim1 trim0 pd cmfb_drive cmfb_load
 
 * reference input and headroom nodes
 riref iref vss 100k

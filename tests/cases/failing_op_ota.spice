@@ -1,5 +1,5 @@
 * Synthetic kahto_ota whose operating point fails
-.subckt kahto_ota vdd vss inp inn outp outn vcm iref trim_sign trim4 trim3 trim2 trim1 trim0
+.subckt kahto_ota vdd vss inp inn outp outn vcm iref trim_sign trim4 trim3 trim2 trim1 trim0 pd
 
 * square root of a negative voltage at every iteration
 boutp outp vss v = sqrt(v(vcm,vss) - 1)

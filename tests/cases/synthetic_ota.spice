@@ -1,5 +1,5 @@
 * Synthetic kahto_ota
-.subckt kahto_ota vdd vss inp inn outp outn vcm iref trim_sign trim4 trim3 trim2 trim1 trim0
+.subckt kahto_ota vdd vss inp inn outp outn vcm iref trim_sign trim4 trim3 trim2 trim1 trim0 pd
 
 * reference input, 0.1 V when 1 uA flows in
 riref iref vss 100k

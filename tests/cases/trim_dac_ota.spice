@@ -1,5 +1,5 @@
 * Synthetic kahto_ota for the trim DAC bench
-.subckt kahto_ota vdd vss inp inn outp outn vcm iref trim_sign trim4 trim3 trim2 trim1 trim0
+.subckt kahto_ota vdd vss inp inn outp outn vcm iref trim_sign trim4 trim3 trim2 trim1 trim0 pd
 
 * reference input
 riref iref vss 100k
