@@ -94,6 +94,8 @@ let worst_kick = 0
 let worst_drift = 0
 let worst_wake = 0
 let worst_idd = 0
+let worst_error = 0
+let worst_settle = 0
 foreach tag m z p
   let vod = v(xint_{$tag}.outp) - v(xint_{$tag}.outn)
   let cm = (v(xint_{$tag}.outp) + v(xint_{$tag}.outn)) / 2
@@ -103,12 +105,29 @@ foreach tag m z p
   meas tran vod_entered find vod at=500u
   meas tran vod_held find vod at=1199u
   meas tran vod_woken find vod at=1350u
+  meas tran vod_final find vod at=1400u
+  meas tran cm_final find cm at=1400u
   meas tran idd_pd avg idd from=700u to=1200u
   let kick_entry = abs(vod_entered - vod_before) * 1e3
   let kick_exit = abs(vod_woken - vod_held) * 1e3
   let kick = (kick_entry + kick_exit + abs(kick_entry - kick_exit)) / 2
   let drift = abs(vod_held - vod_entered) * 1e3
+  let held_error = abs(vod_woken - vod_before) * 1e3
   let idd_na = idd_pd * 1e9
+
+  let settle_error = (abs(vod - vod_final) + abs(cm - cm_final) + abs(abs(vod - vod_final) - abs(cm - cm_final))) / 2
+  meas tran settle_peak max settle_error from=1200.01u to=1400u
+  if settle_peak lt 1e-3
+    let settle = 0
+  else
+    let settle_last = missing
+    meas tran settle_last when settle_error=1e-3 cross=last
+    if settle_last lt 1200e-6
+      echo "Error: power_down: no crossing of the 1 mV settling band after the exit edge (code $tag)"
+      quit 1
+    end
+    let settle = (settle_last - 1200.01e-6) * 1e6
+  end
 
   let vod_error = abs(vod - vod_before)
   let cm_error = abs(cm - cm_before)
@@ -131,11 +150,13 @@ foreach tag m z p
       let wake = 200
     end
   end
-  echo "code $tag: kick entry $&kick_entry mV exit $&kick_exit mV, drift $&drift mV, idd $&idd_na nA, wake $&wake us"
+  echo "code $tag: kick entry $&kick_entry mV exit $&kick_exit mV, drift $&drift mV, held error $&held_error mV, idd $&idd_na nA, wake $&wake us, settle $&settle us"
   let worst_kick = (worst_kick + kick + abs(worst_kick - kick)) / 2
   let worst_drift = (worst_drift + drift + abs(worst_drift - drift)) / 2
   let worst_wake = (worst_wake + wake + abs(worst_wake - wake)) / 2
   let worst_idd = (worst_idd + idd_na + abs(worst_idd - idd_na)) / 2
+  let worst_error = (worst_error + held_error + abs(worst_error - held_error)) / 2
+  let worst_settle = (worst_settle + settle + abs(worst_settle - settle)) / 2
 end
 
 * offset of the followers before power-down and 100 us after pd fell
@@ -154,6 +175,8 @@ let hold_drift_mv = worst_drift
 let wake_us = worst_wake
 let idd_pd_na = worst_idd
 let offset_return_mv = offset_return
-print idd_pd_na hold_drift_mv kick_mv wake_us offset_return_mv
+let held_error_mv = worst_error
+let wake_settle_us = worst_settle
+print idd_pd_na hold_drift_mv kick_mv held_error_mv wake_us wake_settle_us offset_return_mv
 .endc
 .end

@@ -57,20 +57,40 @@ let cm = (v(outp) + v(outn)) / 2
 let idd = vammeter#branch
 wrdata power_down_short.txt vod cm v(pd)
 
-* held values before power-down, after the entry edge and before the exit edge
+* held values before power-down, after the entry transient and before the exit edge
 meas tran vod_before find vod at=149u
 meas tran cm_before find cm at=149u
 meas tran vod_entered find vod at=300u
 meas tran vod_held find vod at=449u
-meas tran vod_woken find vod at=550u
+meas tran vod_woken find vod at=580u
+meas tran vod_final find vod at=600u
+meas tran cm_final find cm at=600u
 meas tran idd_pd avg idd from=300u to=450u
 let idd_pd_na = idd_pd * 1e9
 let kick_entry_mv = abs(vod_entered - vod_before) * 1e3
 let kick_exit_mv = abs(vod_woken - vod_held) * 1e3
 let kick_mv = (kick_entry_mv + kick_exit_mv + abs(kick_entry_mv - kick_exit_mv)) / 2
 let hold_drift_mv = abs(vod_held - vod_entered) * 1e3
+let held_error_mv = abs(vod_woken - vod_before) * 1e3
 let vod_before_mv = vod_before * 1e3
-print vod_before_mv idd_pd_na kick_entry_mv kick_exit_mv kick_mv hold_drift_mv
+print vod_before_mv idd_pd_na kick_entry_mv kick_exit_mv kick_mv hold_drift_mv held_error_mv
+
+* settling of the bias alone: last time either output figure leaves 1 mV of its final value
+let settle_error = (abs(vod - vod_final) + abs(cm - cm_final) + abs(abs(vod - vod_final) - abs(cm - cm_final))) / 2
+let missing = -1e30
+let settle_last = missing
+meas tran settle_peak max settle_error from=450.01u to=600u
+if settle_peak lt 1e-3
+  let wake_settle_us = 0
+else
+  meas tran settle_last when settle_error=1e-3 cross=last
+  if settle_last lt 450e-6
+    echo "Error: power_down_short: no crossing of the 1 mV settling band after the exit edge"
+    quit 1
+  end
+  let wake_settle_us = (settle_last - 450.01e-6) * 1e6
+end
+print wake_settle_us
 
 * wake-up: last time either output figure leaves 1 mV of its value before power-down
 let vod_error = abs(vod - vod_before)
@@ -83,7 +103,7 @@ if wake_peak lt 1e-3
   print wake_us
 else
   if wake_end lt 1e-3
-    let wake_last = -1
+    let wake_last = missing
     meas tran wake_last when wake_error=1e-3 cross=last
     if wake_last lt 450e-6
       echo "Error: power_down_short: no crossing of the 1 mV wake-up band after the exit edge"
