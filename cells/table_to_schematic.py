@@ -8,6 +8,7 @@ each device's sizing reason placed beside it as a text.
 Table lines:
     ports NAME ...                         port order of the subcircuit
     MOS NAME MODEL W L D G S B | reason    one kit transistor (nf = 1)
+    RES NAME MODEL L P M B | reason        one kit poly resistor of fixed width, L in um
     WIRE NET VALUE | reason                estimated wire load from NET to vss
     # text                                 comment, ignored
 """
@@ -25,6 +26,7 @@ PITCH_Y = 220
 NFET_PINS = {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)}
 PFET_PINS = {"s": (20, -30), "g": (-20, 0), "d": (20, 30), "b": (20, 0)}
 CAPA_PINS = {"p": (0, -30), "m": (0, 30)}
+RES_PINS = {"p": (0, -30), "m": (0, 30), "b": (-20, 0)}
 
 MODELS = {
     "nfet_01v8": NFET_PINS,
@@ -32,6 +34,14 @@ MODELS = {
     "pfet_01v8": PFET_PINS,
     "pfet_01v8_lvt": PFET_PINS,
     "pfet_01v8_hvt": PFET_PINS,
+}
+RESISTORS = {
+    "res_high_po_0p35": RES_PINS,
+    "res_high_po_0p69": RES_PINS,
+    "res_high_po_1p41": RES_PINS,
+    "res_xhigh_po_0p35": RES_PINS,
+    "res_xhigh_po_0p69": RES_PINS,
+    "res_xhigh_po_1p41": RES_PINS,
 }
 
 
@@ -44,6 +54,16 @@ def junction(width):
     area = width * DIFFUSION_UM
     perimeter = 2 * (width + DIFFUSION_UM)
     return round(area, 4), round(perimeter, 4)
+
+
+def size(text, path, number):
+    try:
+        value = float(text)
+    except ValueError:
+        raise TableError(f"{path}:{number}: size {text!r} is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise TableError(f"{path}:{number}: size {text!r} is not positive")
+    return value
 
 
 def parse(path):
@@ -64,9 +84,17 @@ def parse(path):
             name, model, width, length, d, g, s, b = fields[1:]
             if model not in MODELS:
                 raise TableError(f"{path}:{number}: unknown model {model}")
-            devices.append(dict(name=name, model=model, w=float(width),
-                                l=float(length), nets=dict(d=d, g=g, s=s, b=b),
+            devices.append(dict(name=name, model=model, w=size(width, path, number),
+                                l=size(length, path, number), nets=dict(d=d, g=g, s=s, b=b),
                                 reason=reason))
+        elif kind == "RES":
+            if len(fields) != 7 or not reason:
+                raise TableError(f"{path}:{number}: RES needs 6 fields and a reason")
+            name, model, length, plus, minus, body = fields[1:]
+            if model not in RESISTORS:
+                raise TableError(f"{path}:{number}: unknown resistor model {model}")
+            devices.append(dict(name=name, model=model, l=size(length, path, number),
+                                nets=dict(p=plus, m=minus, b=body), reason=reason))
         elif kind == "WIRE":
             if len(fields) != 3 or not reason:
                 raise TableError(f"{path}:{number}: WIRE needs net, value and reason")
@@ -101,6 +129,11 @@ def mos_line(device, x, y):
             f"sa=0 sb=0 sd=0 model={device['model']} spiceprefix=X mult=1}}")
 
 
+def res_line(device, x, y):
+    return (f"C {{sky130_fd_pr/{device['model']}.sym}} {x} {y} 0 0 "
+            f"{{name={device['name']} L={device['l']:g} model={device['model']} spiceprefix=X mult=1}}")
+
+
 def write(cell, ports, devices, wires, source_name):
     lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     lines.append(text(0, -300, f"{cell}: typed out by cells/table_to_schematic.py from {source_name}"))
@@ -115,8 +148,13 @@ def write(cell, ports, devices, wires, source_name):
     for index, device in enumerate(devices):
         x = (index % COLUMNS) * PITCH_X
         y = (index // COLUMNS) * PITCH_Y
-        lines.append(mos_line(device, x, y))
-        for pin, (dx, dy) in MODELS[device["model"]].items():
+        if device["model"] in RESISTORS:
+            lines.append(res_line(device, x, y))
+            pins = RESISTORS[device["model"]]
+        else:
+            lines.append(mos_line(device, x, y))
+            pins = MODELS[device["model"]]
+        for pin, (dx, dy) in pins.items():
             labels += 1
             lines.append(label(x + dx, y + dy, device["nets"][pin], labels))
         lines.append(text(x + 120, y - 20, device["reason"]))
