@@ -32,11 +32,11 @@ GROUPS = (
     ("M2 sources", "xfold", r"xm2", "m2"),
     ("M4 PMOS cascodes", "xfold", r"xm4", "m4"),
     ("M3 NMOS cascodes", "xfold", r"xm3", "m3"),
-    ("M5 sinks", "xfold", r"xm5", "m5"),
+    ("M5 sinks", "xfold", r"xm5|xr5", "m5"),
     ("M9 quad", "xquad", r"xm9", "m9a"),
     ("M7 DDA tails", "xcmfb", r"xm7", "m7"),
     ("Ib fold source", "xcmfb", r"xmib_", "mib"),
-    ("M10 and M11", "xcmfb", r"xm1[01]", "m10"),
+    ("M10 and M11", "xcmfb", r"xm1[01]|xr10", "m10"),
     ("Is and M12 balance", "xcmfb", r"xmis_|xm12", "mis"),
     ("dummies", "xpair|xquad", r"xmd", None),
 )
@@ -116,15 +116,24 @@ def instance_path(name):
         if len(parts) > 1 and "sky130_fd_pr__" in parts[-1]:
             parts = parts[:-1]
         return parts
-    if name.startswith("onoise_"):
-        return [name[len("onoise_"):]]
-    raise BreakdownError(f"unexpected noise vector {name}")
+    if name.startswith("onoise_r."):
+        parts = name[len("onoise_r."):].split(".")
+    elif name.startswith("onoise_"):
+        parts = [name[len("onoise_"):]]
+    else:
+        raise BreakdownError(f"unexpected noise vector {name}")
+
+    # A kit resistor is a subcircuit whose own resistors sit below the cell's instance (xr5a_1.x0.rbody),
+    # so only the bench, the cell and the device name the resistor.
+    if parts[0] == "xdut" and len(parts) > 3:
+        parts = parts[:3]
+    return parts
 
 
 def group_of(path):
-    if len(path) == 1:
+    if path[0] != "xdut":
         return "bench"
-    if path[0] != "xdut" or len(path) < 3:
+    if len(path) < 3:
         return "other"
     cell, device = path[1], path[2]
     for label, cells, pattern, _ in GROUPS:
@@ -150,9 +159,10 @@ def breakdown(values):
         source_power = sum(value ** 2 for value in device["sources"].values())
         if device["sources"] and abs(source_power - power) > SUM_TOLERANCE * total_power:
             raise BreakdownError(f"the sources of {name} do not add up to its total")
-        group = groups.setdefault(group_of(instance_path(name)),
-                                  {"devices": 0, "power": 0.0, "flicker": 0.0, "names": []})
-        group["devices"] += 1
+        path = instance_path(name)
+        group = groups.setdefault(group_of(path),
+                                  {"instances": set(), "power": 0.0, "flicker": 0.0, "names": []})
+        group["instances"].add(".".join(path))
         group["power"] += power
         group["flicker"] += device["sources"].get(FLICKER_SOURCE, 0.0) ** 2
         group["names"].append(name)
@@ -167,7 +177,7 @@ def breakdown(values):
     for label, group in groups.items():
         rows.append({
             "group": label,
-            "devices": group["devices"],
+            "devices": len(group["instances"]),
             "nv": math.sqrt(group["power"]) / gain * 1e9,
             "share": 100 * group["power"] / total_power,
             "flicker": 100 * group["flicker"] / group["power"] if group["power"] > 0 else 0.0,
@@ -190,7 +200,7 @@ def unit_table(figures, rows):
             raise BreakdownError(f"the deck printed no {missing.args[0]}") from None
         stem = re.sub(r"_\d+$", "", device)
         pattern = re.escape(stem) + (r"_\d+" if stem != device else "")
-        parallel = sum(1 for path in paths
+        parallel = sum(1 for path in set(map(tuple, paths))
                        if len(path) == 3 and path[1] == cell and re.fullmatch(pattern, path[2]))
         if parallel == 0:
             raise BreakdownError(f"no noise contribution from {cell}.{device}")

@@ -37,6 +37,23 @@ def test_known_breakdown():
     assert [row["group"] for row in result["rows"]][:2] == ["M5 sinks", "M1 input pair"]
 
 
+def test_resistors_in_cells_join_their_group():
+    print("breaking down a summary with kit resistors in the fold, the CMFB, the bias and the bench")
+    text = (CASES / "noise_contributions_resistors.txt").read_text()
+    result = noise_breakdown.breakdown(noise_breakdown.read_values(text, "case"))
+    rows = {row["group"]: row for row in result["rows"]}
+    assert result["gain"] == pytest.approx(10)
+    assert result["sum_nv"] == pytest.approx(12)
+    assert rows["M5 sinks"]["devices"] == 2
+    assert rows["M5 sinks"]["nv"] == pytest.approx(88 ** 0.5)
+    assert rows["M5 sinks"]["share"] == pytest.approx(100 * 88 / 144)
+    assert rows["M5 sinks"]["flicker"] == pytest.approx(100 * 12.96 / 88)
+    assert rows["M10 and M11"]["devices"] == 1 and rows["M10 and M11"]["nv"] == pytest.approx(2)
+    assert rows["bias"]["nv"] == pytest.approx(4)
+    assert rows["bench"]["devices"] == 2 and rows["bench"]["nv"] == 0
+    assert rows["M1 input pair"]["share"] == pytest.approx(25)
+
+
 def test_groups_that_miss_the_total_fail():
     print("raising the total so that the groups no longer add up")
     values = case_values(**{"onoise_spectrum = 1.000000e-07": "onoise_spectrum = 2.000000e-07"})
@@ -79,6 +96,10 @@ def test_missing_values_fail():
     (["xdut", "xcmfb", "xmib_7"], "Ib fold source"),
     (["xdut", "xcmfb", "xm6a"], "other in xcmfb"),
     (["rvcm"], "bench"),
+    (["xdut", "xfold", "xr5b_2"], "M5 sinks"),
+    (["xdut", "xcmfb", "xr10_1"], "M10 and M11"),
+    (["xdut", "xbias", "xrnc"], "bias"),
+    (["xsource", "x0", "rbody"], "bench"),
 ])
 def test_groups(path, group):
     print(f"grouping {'.'.join(path)}")
@@ -90,6 +111,8 @@ def test_instance_paths():
     assert noise_breakdown.instance_path("onoise.m.xdut.xfold.xm2a_1.msky130_fd_pr__pfet_01v8") == [
         "xdut", "xfold", "xm2a_1"]
     assert noise_breakdown.instance_path("onoise_rvcm") == ["rvcm"]
+    assert noise_breakdown.instance_path("onoise_r.xdut.xfold.xr5a_1.x0.rbody") == ["xdut", "xfold", "xr5a_1"]
+    assert noise_breakdown.instance_path("onoise_r.xsource.x0.rbody") == ["xsource", "x0", "rbody"]
     with pytest.raises(noise_breakdown.BreakdownError):
         noise_breakdown.instance_path("inoise_spectrum")
 
@@ -102,6 +125,7 @@ def test_unit_gm_counts_one_side():
     devices += [("xfold", f"xm2b_{index}") for index in range(1, 8)]
     devices += [("xfold", name) for name in ("xm5a_2", "xm5a_3", "xm5b_1", "xm5b_2", "xm5b_3")]
     names = [f"onoise.m.xdut.{cell}.{device}.msky130_fd_pr__nfet_01v8" for cell, device in devices]
+    names += [f"onoise_r.xdut.xfold.xr5a_1.x0.{part}" for part in ("rbody", "rhead")]
     figures = {}
     for key in noise_breakdown.UNITS:
         figures.update({f"{key}_gm_ua": 2.0, f"{key}_id_na": 100.0, f"{key}_margin_mv": 150.0})
