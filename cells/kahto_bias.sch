@@ -190,204 +190,209 @@ T {vbn_casc diode, series device} 120 1520 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1540 0 0 {name=Mnc_4 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 920 1510 0 0 {name=l117 sig_type=std_logic lab=nc_3}
 C {lab_pin.sym} 880 1540 0 0 {name=l118 sig_type=std_logic lab=vbn_casc}
-C {lab_pin.sym} 920 1570 0 0 {name=l119 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 1570 0 0 {name=l119 sig_type=std_logic lab=nc_4}
 C {lab_pin.sym} 920 1540 0 0 {name=l120 sig_type=std_logic lab=vss}
 T {vbn_casc diode, bottom device} 1020 1520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1540 0 0 {name=Mnc_source W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 1820 1510 0 0 {name=l121 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1780 1540 0 0 {name=l122 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1820 1570 0 0 {name=l123 sig_type=std_logic lab=vbn_casc}
-C {lab_pin.sym} 1820 1540 0 0 {name=l124 sig_type=std_logic lab=vdd}
-T {M2 unit, 190 nA into the vbn_casc diode} 1920 1520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 1540 0 0 {name=Mdr_1 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 2720 1510 0 0 {name=l125 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2680 1540 0 0 {name=l126 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2720 1570 0 0 {name=l127 sig_type=std_logic lab=dr_1}
-C {lab_pin.sym} 2720 1540 0 0 {name=l128 sig_type=std_logic lab=vdd}
-T {M2 unit, top of a series stack of seven that acts as one W 2 L 98 device: about 27 nA in strong inversion, where the long PMOS matches far better than a weak-inversion mirror} 2820 1520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1760 0 0 {name=Mdr_2 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 20 1730 0 0 {name=l129 sig_type=std_logic lab=dr_1}
-C {lab_pin.sym} -20 1760 0 0 {name=l130 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 20 1790 0 0 {name=l131 sig_type=std_logic lab=dr_2}
-C {lab_pin.sym} 20 1760 0 0 {name=l132 sig_type=std_logic lab=vdd}
-T {M2 unit, series stack} 120 1740 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1760 0 0 {name=Mdr_3 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 920 1730 0 0 {name=l133 sig_type=std_logic lab=dr_2}
-C {lab_pin.sym} 880 1760 0 0 {name=l134 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 920 1790 0 0 {name=l135 sig_type=std_logic lab=dr_3}
-C {lab_pin.sym} 920 1760 0 0 {name=l136 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 1540 0 0 {name=Rnc L=780 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 1510 0 0 {name=l121 sig_type=std_logic lab=nc_4}
+C {lab_pin.sym} 1800 1570 0 0 {name=l122 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1780 1540 0 0 {name=l123 sig_type=std_logic lab=vss}
+T {0.15 V at 190 nA lifts vbn_casc by the drop of the sink resistors, so M5a/b keep their V_DS over the degeneration} 1920 1520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 1540 0 0 {name=Mnc_source W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 1510 0 0 {name=l124 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2680 1540 0 0 {name=l125 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2720 1570 0 0 {name=l126 sig_type=std_logic lab=vbn_casc}
+C {lab_pin.sym} 2720 1540 0 0 {name=l127 sig_type=std_logic lab=vdd}
+T {M2 unit, 190 nA into the vbn_casc diode} 2820 1520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1760 0 0 {name=Mdr_1 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 1730 0 0 {name=l128 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1760 0 0 {name=l129 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 20 1790 0 0 {name=l130 sig_type=std_logic lab=dr_1}
+C {lab_pin.sym} 20 1760 0 0 {name=l131 sig_type=std_logic lab=vdd}
+T {M2 unit, top of a series stack of seven that acts as one W 2 L 98 device: about 27 nA in strong inversion, where the long PMOS matches far better than a weak-inversion mirror} 120 1740 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1760 0 0 {name=Mdr_2 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 1730 0 0 {name=l132 sig_type=std_logic lab=dr_1}
+C {lab_pin.sym} 880 1760 0 0 {name=l133 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 920 1790 0 0 {name=l134 sig_type=std_logic lab=dr_2}
+C {lab_pin.sym} 920 1760 0 0 {name=l135 sig_type=std_logic lab=vdd}
 T {M2 unit, series stack} 1020 1740 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1760 0 0 {name=Mdr_4 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 1820 1730 0 0 {name=l137 sig_type=std_logic lab=dr_3}
-C {lab_pin.sym} 1780 1760 0 0 {name=l138 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1820 1790 0 0 {name=l139 sig_type=std_logic lab=dr_4}
-C {lab_pin.sym} 1820 1760 0 0 {name=l140 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1760 0 0 {name=Mdr_3 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1820 1730 0 0 {name=l136 sig_type=std_logic lab=dr_2}
+C {lab_pin.sym} 1780 1760 0 0 {name=l137 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1820 1790 0 0 {name=l138 sig_type=std_logic lab=dr_3}
+C {lab_pin.sym} 1820 1760 0 0 {name=l139 sig_type=std_logic lab=vdd}
 T {M2 unit, series stack} 1920 1740 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 1760 0 0 {name=Mdr_5 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 2720 1730 0 0 {name=l141 sig_type=std_logic lab=dr_4}
-C {lab_pin.sym} 2680 1760 0 0 {name=l142 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2720 1790 0 0 {name=l143 sig_type=std_logic lab=dr_5}
-C {lab_pin.sym} 2720 1760 0 0 {name=l144 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 1760 0 0 {name=Mdr_4 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 1730 0 0 {name=l140 sig_type=std_logic lab=dr_3}
+C {lab_pin.sym} 2680 1760 0 0 {name=l141 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2720 1790 0 0 {name=l142 sig_type=std_logic lab=dr_4}
+C {lab_pin.sym} 2720 1760 0 0 {name=l143 sig_type=std_logic lab=vdd}
 T {M2 unit, series stack} 2820 1740 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1980 0 0 {name=Mdr_6 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 20 1950 0 0 {name=l145 sig_type=std_logic lab=dr_5}
-C {lab_pin.sym} -20 1980 0 0 {name=l146 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 20 2010 0 0 {name=l147 sig_type=std_logic lab=dr_6}
-C {lab_pin.sym} 20 1980 0 0 {name=l148 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1980 0 0 {name=Mdr_5 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 1950 0 0 {name=l144 sig_type=std_logic lab=dr_4}
+C {lab_pin.sym} -20 1980 0 0 {name=l145 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 20 2010 0 0 {name=l146 sig_type=std_logic lab=dr_5}
+C {lab_pin.sym} 20 1980 0 0 {name=l147 sig_type=std_logic lab=vdd}
 T {M2 unit, series stack} 120 1960 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1980 0 0 {name=Mdr_7 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 920 1950 0 0 {name=l149 sig_type=std_logic lab=dr_6}
-C {lab_pin.sym} 880 1980 0 0 {name=l150 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 920 2010 0 0 {name=l151 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 920 1980 0 0 {name=l152 sig_type=std_logic lab=vdd}
-T {M2 unit, bottom of the series stack, into the DAC diode} 1020 1960 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1980 0 0 {name=Mdac_1 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 1820 1950 0 0 {name=l153 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 1780 1980 0 0 {name=l154 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 1820 2010 0 0 {name=l155 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1820 1980 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {bias unit as DAC diode: nineteen units share the stack current of about 26.5 nA, so each DAC half-unit sinks about 1.4 nA and the LSB of two half-units stays near 2.8 nA} 1920 1960 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1980 0 0 {name=Mdac_2 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 2720 1950 0 0 {name=l157 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 2680 1980 0 0 {name=l158 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 2720 2010 0 0 {name=l159 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2720 1980 0 0 {name=l160 sig_type=std_logic lab=vss}
-T {bias unit, same as Mdac_1} 2820 1960 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=Mdac_3 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 20 2170 0 0 {name=l161 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} -20 2200 0 0 {name=l162 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 20 2230 0 0 {name=l163 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 2200 0 0 {name=l164 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1980 0 0 {name=Mdr_6 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 1950 0 0 {name=l148 sig_type=std_logic lab=dr_5}
+C {lab_pin.sym} 880 1980 0 0 {name=l149 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 920 2010 0 0 {name=l150 sig_type=std_logic lab=dr_6}
+C {lab_pin.sym} 920 1980 0 0 {name=l151 sig_type=std_logic lab=vdd}
+T {M2 unit, series stack} 1020 1960 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1980 0 0 {name=Mdr_7 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1820 1950 0 0 {name=l152 sig_type=std_logic lab=dr_6}
+C {lab_pin.sym} 1780 1980 0 0 {name=l153 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1820 2010 0 0 {name=l154 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 1820 1980 0 0 {name=l155 sig_type=std_logic lab=vdd}
+T {M2 unit, bottom of the series stack, into the DAC diode} 1920 1960 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1980 0 0 {name=Mdac_1 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 1950 0 0 {name=l156 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 2680 1980 0 0 {name=l157 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 2720 2010 0 0 {name=l158 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 1980 0 0 {name=l159 sig_type=std_logic lab=vss}
+T {bias unit as DAC diode: nineteen units share the stack current of about 26.5 nA, so each DAC half-unit sinks about 1.4 nA and the LSB of two half-units stays near 2.8 nA} 2820 1960 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=Mdac_2 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 2170 0 0 {name=l160 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} -20 2200 0 0 {name=l161 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 20 2230 0 0 {name=l162 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2200 0 0 {name=l163 sig_type=std_logic lab=vss}
 T {bias unit, same as Mdac_1} 120 2180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2200 0 0 {name=Mdac_4 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 920 2170 0 0 {name=l165 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 880 2200 0 0 {name=l166 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 920 2230 0 0 {name=l167 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 2200 0 0 {name=l168 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2200 0 0 {name=Mdac_3 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 2170 0 0 {name=l164 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 880 2200 0 0 {name=l165 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 920 2230 0 0 {name=l166 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 2200 0 0 {name=l167 sig_type=std_logic lab=vss}
 T {bias unit, same as Mdac_1} 1020 2180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 2200 0 0 {name=Mdac_5 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 1820 2170 0 0 {name=l169 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 1780 2200 0 0 {name=l170 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 1820 2230 0 0 {name=l171 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1820 2200 0 0 {name=l172 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2200 0 0 {name=Mdac_4 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1820 2170 0 0 {name=l168 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 1780 2200 0 0 {name=l169 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 1820 2230 0 0 {name=l170 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 2200 0 0 {name=l171 sig_type=std_logic lab=vss}
 T {bias unit, same as Mdac_1} 1920 2180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 2200 0 0 {name=Mdac_6 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 2720 2170 0 0 {name=l173 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 2680 2200 0 0 {name=l174 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 2720 2230 0 0 {name=l175 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2720 2200 0 0 {name=l176 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 2200 0 0 {name=Mdac_5 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 2170 0 0 {name=l172 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 2680 2200 0 0 {name=l173 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 2720 2230 0 0 {name=l174 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 2200 0 0 {name=l175 sig_type=std_logic lab=vss}
 T {bias unit, same as Mdac_1} 2820 2180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2420 0 0 {name=Mdac_7 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 20 2390 0 0 {name=l177 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} -20 2420 0 0 {name=l178 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 20 2450 0 0 {name=l179 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 2420 0 0 {name=l180 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2420 0 0 {name=Mdac_6 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 2390 0 0 {name=l176 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} -20 2420 0 0 {name=l177 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 20 2450 0 0 {name=l178 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2420 0 0 {name=l179 sig_type=std_logic lab=vss}
 T {bias unit, same as Mdac_1} 120 2400 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2420 0 0 {name=Mdac_8 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 920 2390 0 0 {name=l181 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 880 2420 0 0 {name=l182 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 920 2450 0 0 {name=l183 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 2420 0 0 {name=l184 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2420 0 0 {name=Mdac_7 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 2390 0 0 {name=l180 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 880 2420 0 0 {name=l181 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 920 2450 0 0 {name=l182 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 2420 0 0 {name=l183 sig_type=std_logic lab=vss}
 T {bias unit, same as Mdac_1} 1020 2400 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 2420 0 0 {name=Mdac_9 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 1820 2390 0 0 {name=l185 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 1780 2420 0 0 {name=l186 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 1820 2450 0 0 {name=l187 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1820 2420 0 0 {name=l188 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2420 0 0 {name=Mdac_8 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1820 2390 0 0 {name=l184 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 1780 2420 0 0 {name=l185 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 1820 2450 0 0 {name=l186 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 2420 0 0 {name=l187 sig_type=std_logic lab=vss}
 T {bias unit, same as Mdac_1} 1920 2400 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 2420 0 0 {name=Mdac_10 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 2720 2390 0 0 {name=l189 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 2680 2420 0 0 {name=l190 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 2720 2450 0 0 {name=l191 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2720 2420 0 0 {name=l192 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 2420 0 0 {name=Mdac_9 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 2390 0 0 {name=l188 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 2680 2420 0 0 {name=l189 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 2720 2450 0 0 {name=l190 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 2420 0 0 {name=l191 sig_type=std_logic lab=vss}
 T {bias unit, same as Mdac_1} 2820 2400 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2640 0 0 {name=Mdac_11 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 20 2610 0 0 {name=l193 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} -20 2640 0 0 {name=l194 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 20 2670 0 0 {name=l195 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 2640 0 0 {name=l196 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2640 0 0 {name=Mdac_10 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 2610 0 0 {name=l192 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} -20 2640 0 0 {name=l193 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 20 2670 0 0 {name=l194 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2640 0 0 {name=l195 sig_type=std_logic lab=vss}
 T {bias unit, same as Mdac_1} 120 2620 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2640 0 0 {name=Mdac_12 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 920 2610 0 0 {name=l197 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 880 2640 0 0 {name=l198 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 920 2670 0 0 {name=l199 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 2640 0 0 {name=l200 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2640 0 0 {name=Mdac_11 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 2610 0 0 {name=l196 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 880 2640 0 0 {name=l197 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 920 2670 0 0 {name=l198 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 2640 0 0 {name=l199 sig_type=std_logic lab=vss}
 T {bias unit, same as Mdac_1} 1020 2620 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 2640 0 0 {name=Mdac_13 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 1820 2610 0 0 {name=l201 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 1780 2640 0 0 {name=l202 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 1820 2670 0 0 {name=l203 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1820 2640 0 0 {name=l204 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2640 0 0 {name=Mdac_12 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1820 2610 0 0 {name=l200 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 1780 2640 0 0 {name=l201 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 1820 2670 0 0 {name=l202 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 2640 0 0 {name=l203 sig_type=std_logic lab=vss}
 T {bias unit, same as Mdac_1} 1920 2620 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 2640 0 0 {name=Mdac_14 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 2720 2610 0 0 {name=l205 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 2680 2640 0 0 {name=l206 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 2720 2670 0 0 {name=l207 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2720 2640 0 0 {name=l208 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 2640 0 0 {name=Mdac_13 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 2610 0 0 {name=l204 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 2680 2640 0 0 {name=l205 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 2720 2670 0 0 {name=l206 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 2640 0 0 {name=l207 sig_type=std_logic lab=vss}
 T {bias unit, same as Mdac_1} 2820 2620 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2860 0 0 {name=Mdac_15 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 20 2830 0 0 {name=l209 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} -20 2860 0 0 {name=l210 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 20 2890 0 0 {name=l211 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 2860 0 0 {name=l212 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2860 0 0 {name=Mdac_14 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 2830 0 0 {name=l208 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} -20 2860 0 0 {name=l209 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 20 2890 0 0 {name=l210 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2860 0 0 {name=l211 sig_type=std_logic lab=vss}
 T {bias unit, same as Mdac_1} 120 2840 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2860 0 0 {name=Mdac_16 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 920 2830 0 0 {name=l213 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 880 2860 0 0 {name=l214 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 920 2890 0 0 {name=l215 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 2860 0 0 {name=l216 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2860 0 0 {name=Mdac_15 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 2830 0 0 {name=l212 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 880 2860 0 0 {name=l213 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 920 2890 0 0 {name=l214 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 2860 0 0 {name=l215 sig_type=std_logic lab=vss}
 T {bias unit, same as Mdac_1} 1020 2840 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 2860 0 0 {name=Mdac_17 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 1820 2830 0 0 {name=l217 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 1780 2860 0 0 {name=l218 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 1820 2890 0 0 {name=l219 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1820 2860 0 0 {name=l220 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2860 0 0 {name=Mdac_16 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1820 2830 0 0 {name=l216 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 1780 2860 0 0 {name=l217 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 1820 2890 0 0 {name=l218 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 2860 0 0 {name=l219 sig_type=std_logic lab=vss}
 T {bias unit, same as Mdac_1} 1920 2840 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 2860 0 0 {name=Mdac_18 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 2720 2830 0 0 {name=l221 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 2680 2860 0 0 {name=l222 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 2720 2890 0 0 {name=l223 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2720 2860 0 0 {name=l224 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 2860 0 0 {name=Mdac_17 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 2830 0 0 {name=l220 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 2680 2860 0 0 {name=l221 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 2720 2890 0 0 {name=l222 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 2860 0 0 {name=l223 sig_type=std_logic lab=vss}
 T {bias unit, same as Mdac_1} 2820 2840 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3080 0 0 {name=Mdac_19 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 20 3050 0 0 {name=l225 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} -20 3080 0 0 {name=l226 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 20 3110 0 0 {name=l227 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 3080 0 0 {name=l228 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3080 0 0 {name=Mdac_18 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 3050 0 0 {name=l224 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} -20 3080 0 0 {name=l225 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 20 3110 0 0 {name=l226 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 3080 0 0 {name=l227 sig_type=std_logic lab=vss}
 T {bias unit, same as Mdac_1} 120 3060 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 3080 0 0 {name=Cbyp_nc W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 920 3050 0 0 {name=l229 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 880 3080 0 0 {name=l230 sig_type=std_logic lab=vbn_casc}
-C {lab_pin.sym} 920 3110 0 0 {name=l231 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 3080 0 0 {name=l232 sig_type=std_logic lab=vss}
-T {gate capacitor of about 0.9 pF holds vbn_casc still against the cascode gates that couple into it} 1020 3060 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 3080 0 0 {name=Cbyp_pc W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 1820 3050 0 0 {name=l233 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1780 3080 0 0 {name=l234 sig_type=std_logic lab=vbp_casc}
-C {lab_pin.sym} 1820 3110 0 0 {name=l235 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1820 3080 0 0 {name=l236 sig_type=std_logic lab=vdd}
-T {gate capacitor of about 0.9 pF to vdd holds vbp_casc still against M4, M11 and M12} 1920 3060 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 3080 0 0 {name=Mdac_19 W=2 L=5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 3050 0 0 {name=l228 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 880 3080 0 0 {name=l229 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 920 3110 0 0 {name=l230 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 3080 0 0 {name=l231 sig_type=std_logic lab=vss}
+T {bias unit, same as Mdac_1} 1020 3060 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 3080 0 0 {name=Cbyp_nc W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1820 3050 0 0 {name=l232 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1780 3080 0 0 {name=l233 sig_type=std_logic lab=vbn_casc}
+C {lab_pin.sym} 1820 3110 0 0 {name=l234 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 3080 0 0 {name=l235 sig_type=std_logic lab=vss}
+T {gate capacitor of about 0.9 pF holds vbn_casc still against the cascode gates that couple into it} 1920 3060 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 3080 0 0 {name=Cbyp_pc W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 3050 0 0 {name=l236 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2680 3080 0 0 {name=l237 sig_type=std_logic lab=vbp_casc}
+C {lab_pin.sym} 2720 3110 0 0 {name=l238 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2720 3080 0 0 {name=l239 sig_type=std_logic lab=vdd}
+T {gate capacitor of about 0.9 pF to vdd holds vbp_casc still against M4, M11 and M12} 2820 3060 0 0 0.25 0.25 {}
 C {capa.sym} 0 3520 0 0 {name=Cw_iref m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 3490 0 0 {name=l237 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 0 3550 0 0 {name=l238 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 3490 0 0 {name=l240 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 0 3550 0 0 {name=l241 sig_type=std_logic lab=vss}
 T {strap from the pin to the reference diode} 60 3500 0 0 0.25 0.25 {}
 C {capa.sym} 900 3520 0 0 {name=Cw_vbn m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 3490 0 0 {name=l239 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 900 3550 0 0 {name=l240 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 3490 0 0 {name=l242 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 900 3550 0 0 {name=l243 sig_type=std_logic lab=vss}
 T {bias line to the tail, DDA tail and bias units across the macro} 960 3500 0 0 0.25 0.25 {}
 C {capa.sym} 1800 3520 0 0 {name=Cw_vbp m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 3490 0 0 {name=l241 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1800 3550 0 0 {name=l242 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1800 3490 0 0 {name=l244 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1800 3550 0 0 {name=l245 sig_type=std_logic lab=vss}
 T {bias line to the source units and the vbn_casc source} 1860 3500 0 0 0.25 0.25 {}
 C {capa.sym} 2700 3520 0 0 {name=Cw_vbn_casc m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2700 3490 0 0 {name=l243 sig_type=std_logic lab=vbn_casc}
-C {lab_pin.sym} 2700 3550 0 0 {name=l244 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2700 3490 0 0 {name=l246 sig_type=std_logic lab=vbn_casc}
+C {lab_pin.sym} 2700 3550 0 0 {name=l247 sig_type=std_logic lab=vss}
 T {bias line to M3a/b and the trim cascode gate drivers} 2760 3500 0 0 0.25 0.25 {}
 C {capa.sym} 0 3740 0 0 {name=Cw_vbp_casc m=1 value=8f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 3710 0 0 {name=l245 sig_type=std_logic lab=vbp_casc}
-C {lab_pin.sym} 0 3770 0 0 {name=l246 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 3710 0 0 {name=l248 sig_type=std_logic lab=vbp_casc}
+C {lab_pin.sym} 0 3770 0 0 {name=l249 sig_type=std_logic lab=vss}
 T {bias line to M4a/b} 60 3720 0 0 0.25 0.25 {}
 C {capa.sym} 900 3740 0 0 {name=Cw_vbn_dac m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 3710 0 0 {name=l247 sig_type=std_logic lab=vbn_dac}
-C {lab_pin.sym} 900 3770 0 0 {name=l248 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 3710 0 0 {name=l250 sig_type=std_logic lab=vbn_dac}
+C {lab_pin.sym} 900 3770 0 0 {name=l251 sig_type=std_logic lab=vss}
 T {bias line from the DAC diode to kahto_trim} 960 3720 0 0 0.25 0.25 {}

@@ -148,79 +148,97 @@ C {lab_pin.sym} 880 1100 0 0 {name=l86 sig_type=std_logic lab=vbp_casc}
 C {lab_pin.sym} 920 1130 0 0 {name=l87 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 920 1100 0 0 {name=l88 sig_type=std_logic lab=vdd}
 T {lvt on vbp_casc at the W/L of M4 for 0.6 uA, so ref sits near the level of the folding nodes; L 1 keeps its gate off the ref pole} 1020 1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1100 0 0 {name=M10_1 W=0.5 L=7.3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1100 0 0 {name=M10_1 W=0.5 L=4.49 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1820 1070 0 0 {name=l89 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 1780 1100 0 0 {name=l90 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 1820 1130 0 0 {name=l91 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 1130 0 0 {name=l91 sig_type=std_logic lab=deg10_1}
 C {lab_pin.sym} 1820 1100 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {control diode half: W 0.5 as the M5 units, L 7.3 against 6.5 sets K near 1.6 with two halves against three sink units, with the compensating sink of kahto_trim on ref} 1920 1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1100 0 0 {name=M10_2 W=0.5 L=7.3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {control diode half: W 0.5 as the M5 units, L 4.49 against 4 sets K near 1.6 with two halves against three sink units, with the compensating sink of kahto_trim on ref} 1920 1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1100 0 0 {name=M10_2 W=0.5 L=4.49 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 1070 0 0 {name=l93 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 2680 1100 0 0 {name=l94 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 2720 1130 0 0 {name=l95 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 1130 0 0 {name=l95 sig_type=std_logic lab=deg10_2}
 C {lab_pin.sym} 2720 1100 0 0 {name=l96 sig_type=std_logic lab=vss}
 T {control diode half, same as M10_1} 2820 1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=MIs_1 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 20 1290 0 0 {name=l97 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 1320 0 0 {name=l98 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 20 1350 0 0 {name=l99 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 20 1320 0 0 {name=l100 sig_type=std_logic lab=vdd}
-T {M2 unit, five give 0.96 uA: 0.7 uA for M9a/d and the rest through M12} 120 1300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1320 0 0 {name=MIs_2 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 920 1290 0 0 {name=l101 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 880 1320 0 0 {name=l102 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 920 1350 0 0 {name=l103 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 920 1320 0 0 {name=l104 sig_type=std_logic lab=vdd}
-T {balance source unit, same as MIs_1} 1020 1300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1320 0 0 {name=MIs_3 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 1820 1290 0 0 {name=l105 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1780 1320 0 0 {name=l106 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1820 1350 0 0 {name=l107 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 1820 1320 0 0 {name=l108 sig_type=std_logic lab=vdd}
-T {balance source unit, same as MIs_1} 1920 1300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 1320 0 0 {name=MIs_4 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 2720 1290 0 0 {name=l109 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2680 1320 0 0 {name=l110 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2720 1350 0 0 {name=l111 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 2720 1320 0 0 {name=l112 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1320 0 0 {name=R10_1 L=520 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1290 0 0 {name=l97 sig_type=std_logic lab=deg10_1}
+C {lab_pin.sym} 0 1350 0 0 {name=l98 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 1320 0 0 {name=l99 sig_type=std_logic lab=vss}
+T {degeneration of one diode half at the 0.15 V drop of R5a_1 for its 290 nA, so the pair of resistors keeps K} 120 1300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 1320 0 0 {name=R10_2 L=520 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 900 1290 0 0 {name=l100 sig_type=std_logic lab=deg10_2}
+C {lab_pin.sym} 900 1350 0 0 {name=l101 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 1320 0 0 {name=l102 sig_type=std_logic lab=vss}
+T {diode degeneration, same as R10_1} 1020 1300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1320 0 0 {name=MIs_1 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1820 1290 0 0 {name=l103 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 1320 0 0 {name=l104 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1820 1350 0 0 {name=l105 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1820 1320 0 0 {name=l106 sig_type=std_logic lab=vdd}
+T {M2 unit, five give 0.96 uA: 0.7 uA for M9a/d and the rest through M12} 1920 1300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 1320 0 0 {name=MIs_2 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 1290 0 0 {name=l107 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2680 1320 0 0 {name=l108 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2720 1350 0 0 {name=l109 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 2720 1320 0 0 {name=l110 sig_type=std_logic lab=vdd}
 T {balance source unit, same as MIs_1} 2820 1300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1540 0 0 {name=MIs_5 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {lab_pin.sym} 20 1510 0 0 {name=l113 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 1540 0 0 {name=l114 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 20 1570 0 0 {name=l115 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 20 1540 0 0 {name=l116 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1540 0 0 {name=MIs_3 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 20 1510 0 0 {name=l111 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1540 0 0 {name=l112 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 20 1570 0 0 {name=l113 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 20 1540 0 0 {name=l114 sig_type=std_logic lab=vdd}
 T {balance source unit, same as MIs_1} 120 1520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1540 0 0 {name=M12 W=4.6 L=2 nf=1 ad=1.334 as=1.334 pd=9.78 ps=9.78 nrd=0.063 nrs=0.063 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
-C {lab_pin.sym} 920 1510 0 0 {name=l117 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 880 1540 0 0 {name=l118 sig_type=std_logic lab=vbp_casc}
-C {lab_pin.sym} 920 1570 0 0 {name=l119 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 1540 0 0 {name=l120 sig_type=std_logic lab=vdd}
-T {lvt on vbp_casc near the density of M11 for about 0.27 uA, so sense sits within 15 mV of ref} 1020 1520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1540 0 0 {name=MIs_4 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 920 1510 0 0 {name=l115 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 880 1540 0 0 {name=l116 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 920 1570 0 0 {name=l117 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 920 1540 0 0 {name=l118 sig_type=std_logic lab=vdd}
+T {balance source unit, same as MIs_1} 1020 1520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1540 0 0 {name=MIs_5 W=2 L=14 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {lab_pin.sym} 1820 1510 0 0 {name=l119 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 1540 0 0 {name=l120 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1820 1570 0 0 {name=l121 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1820 1540 0 0 {name=l122 sig_type=std_logic lab=vdd}
+T {balance source unit, same as MIs_1} 1920 1520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 1540 0 0 {name=M12 W=4.6 L=2 nf=1 ad=1.334 as=1.334 pd=9.78 ps=9.78 nrd=0.063 nrs=0.063 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
+C {lab_pin.sym} 2720 1510 0 0 {name=l123 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 2680 1540 0 0 {name=l124 sig_type=std_logic lab=vbp_casc}
+C {lab_pin.sym} 2720 1570 0 0 {name=l125 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 1540 0 0 {name=l126 sig_type=std_logic lab=vdd}
+T {lvt on vbp_casc near the density of M11 for about 0.27 uA, so sense sits within 15 mV of ref} 2820 1520 0 0 0.25 0.25 {}
 C {capa.sym} 0 1980 0 0 {name=Cw_cmfb m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1950 0 0 {name=l121 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 0 2010 0 0 {name=l122 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 1950 0 0 {name=l127 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 0 2010 0 0 {name=l128 sig_type=std_logic lab=vss}
 T {cmfb strap to the sinks in kahto_fold} 60 1960 0 0 0.25 0.25 {}
-C {capa.sym} 900 1980 0 0 {name=Cw_sense m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 1950 0 0 {name=l123 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 900 2010 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {strap from the quad to the balance source and M12} 960 1960 0 0 0.25 0.25 {}
-C {capa.sym} 1800 1980 0 0 {name=Cw_ref m=1 value=6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 1950 0 0 {name=l125 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 1800 2010 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {strap from the quad to the fold source and M11} 1860 1960 0 0 0.25 0.25 {}
-C {capa.sym} 2700 1980 0 0 {name=Cw_tail1 m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2700 1950 0 0 {name=l127 sig_type=std_logic lab=tail1}
-C {lab_pin.sym} 2700 2010 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {strap from the quad to M7a} 2760 1960 0 0 0.25 0.25 {}
-C {capa.sym} 0 2200 0 0 {name=Cw_tail2 m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 2170 0 0 {name=l129 sig_type=std_logic lab=tail2}
-C {lab_pin.sym} 0 2230 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {strap from the quad to M7b} 60 2180 0 0 0.25 0.25 {}
-C {capa.sym} 900 2200 0 0 {name=Cw_vbn m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 2170 0 0 {name=l131 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 900 2230 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {gate strap across the tail units} 960 2180 0 0 0.25 0.25 {}
-C {capa.sym} 1800 2200 0 0 {name=Cw_vbp m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 2170 0 0 {name=l133 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1800 2230 0 0 {name=l134 sig_type=std_logic lab=vss}
-T {gate strap across the source units} 1860 2180 0 0 0.25 0.25 {}
+C {capa.sym} 900 1980 0 0 {name=Cw_deg10_1 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 900 1950 0 0 {name=l129 sig_type=std_logic lab=deg10_1}
+C {lab_pin.sym} 900 2010 0 0 {name=l130 sig_type=std_logic lab=vss}
+T {strap from a diode half to its resistor} 960 1960 0 0 0.25 0.25 {}
+C {capa.sym} 1800 1980 0 0 {name=Cw_deg10_2 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1800 1950 0 0 {name=l131 sig_type=std_logic lab=deg10_2}
+C {lab_pin.sym} 1800 2010 0 0 {name=l132 sig_type=std_logic lab=vss}
+T {strap from a diode half to its resistor} 1860 1960 0 0 0.25 0.25 {}
+C {capa.sym} 2700 1980 0 0 {name=Cw_sense m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2700 1950 0 0 {name=l133 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 2700 2010 0 0 {name=l134 sig_type=std_logic lab=vss}
+T {strap from the quad to the balance source and M12} 2760 1960 0 0 0.25 0.25 {}
+C {capa.sym} 0 2200 0 0 {name=Cw_ref m=1 value=6f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 2170 0 0 {name=l135 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 0 2230 0 0 {name=l136 sig_type=std_logic lab=vss}
+T {strap from the quad to the fold source and M11} 60 2180 0 0 0.25 0.25 {}
+C {capa.sym} 900 2200 0 0 {name=Cw_tail1 m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 900 2170 0 0 {name=l137 sig_type=std_logic lab=tail1}
+C {lab_pin.sym} 900 2230 0 0 {name=l138 sig_type=std_logic lab=vss}
+T {strap from the quad to M7a} 960 2180 0 0 0.25 0.25 {}
+C {capa.sym} 1800 2200 0 0 {name=Cw_tail2 m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1800 2170 0 0 {name=l139 sig_type=std_logic lab=tail2}
+C {lab_pin.sym} 1800 2230 0 0 {name=l140 sig_type=std_logic lab=vss}
+T {strap from the quad to M7b} 1860 2180 0 0 0.25 0.25 {}
+C {capa.sym} 2700 2200 0 0 {name=Cw_vbn m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2700 2170 0 0 {name=l141 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2700 2230 0 0 {name=l142 sig_type=std_logic lab=vss}
+T {gate strap across the tail units} 2760 2180 0 0 0.25 0.25 {}
+C {capa.sym} 0 2420 0 0 {name=Cw_vbp m=1 value=3f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 2390 0 0 {name=l143 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 0 2450 0 0 {name=l144 sig_type=std_logic lab=vss}
+T {gate strap across the source units} 60 2400 0 0 0.25 0.25 {}

@@ -167,79 +167,133 @@ C {lab_pin.sym} -20 1320 0 0 {name=l98 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 20 1350 0 0 {name=l99 sig_type=std_logic lab=sink_p}
 C {lab_pin.sym} 20 1320 0 0 {name=l100 sig_type=std_logic lab=vss}
 T {same as M3a} 120 1300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1320 0 0 {name=M5a_1 W=0.5 L=6.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1320 0 0 {name=M5a_1 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 920 1290 0 0 {name=l101 sig_type=std_logic lab=sink_n}
 C {lab_pin.sym} 880 1320 0 0 {name=l102 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 920 1350 0 0 {name=l103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 1350 0 0 {name=l103 sig_type=std_logic lab=deg5a_1}
 C {lab_pin.sym} 920 1320 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {sink unit: 335 nA in strong inversion, long L for matching and r_o, three units against the two longer halves of M10 give K near 1.6 with 27 um2 on cmfb} 1020 1300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1320 0 0 {name=M5a_2 W=0.5 L=6.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {sink unit: 320 nA in strong inversion, three units against the two halves of M10 give K near 1.6; L 4 keeps the gate area on cmfb small enough for the common-mode pole once the resistors lower its gm} 1020 1300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1320 0 0 {name=M5a_2 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1820 1290 0 0 {name=l105 sig_type=std_logic lab=sink_n}
 C {lab_pin.sym} 1780 1320 0 0 {name=l106 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 1820 1350 0 0 {name=l107 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 1350 0 0 {name=l107 sig_type=std_logic lab=deg5a_2}
 C {lab_pin.sym} 1820 1320 0 0 {name=l108 sig_type=std_logic lab=vss}
 T {sink unit, same as M5a_1} 1920 1300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1320 0 0 {name=M5a_3 W=0.5 L=6.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1320 0 0 {name=M5a_3 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 1290 0 0 {name=l109 sig_type=std_logic lab=sink_n}
 C {lab_pin.sym} 2680 1320 0 0 {name=l110 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 2720 1350 0 0 {name=l111 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2720 1350 0 0 {name=l111 sig_type=std_logic lab=deg5a_3}
 C {lab_pin.sym} 2720 1320 0 0 {name=l112 sig_type=std_logic lab=vss}
 T {sink unit, same as M5a_1} 2820 1300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1540 0 0 {name=M5b_1 W=0.5 L=6.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1540 0 0 {name=M5b_1 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 1510 0 0 {name=l113 sig_type=std_logic lab=sink_p}
 C {lab_pin.sym} -20 1540 0 0 {name=l114 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 20 1570 0 0 {name=l115 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1570 0 0 {name=l115 sig_type=std_logic lab=deg5b_1}
 C {lab_pin.sym} 20 1540 0 0 {name=l116 sig_type=std_logic lab=vss}
 T {sink unit, same as M5a_1} 120 1520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1540 0 0 {name=M5b_2 W=0.5 L=6.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1540 0 0 {name=M5b_2 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 920 1510 0 0 {name=l117 sig_type=std_logic lab=sink_p}
 C {lab_pin.sym} 880 1540 0 0 {name=l118 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 920 1570 0 0 {name=l119 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 1570 0 0 {name=l119 sig_type=std_logic lab=deg5b_2}
 C {lab_pin.sym} 920 1540 0 0 {name=l120 sig_type=std_logic lab=vss}
 T {sink unit, same as M5a_1} 1020 1520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1540 0 0 {name=M5b_3 W=0.5 L=6.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1540 0 0 {name=M5b_3 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1820 1510 0 0 {name=l121 sig_type=std_logic lab=sink_p}
 C {lab_pin.sym} 1780 1540 0 0 {name=l122 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 1820 1570 0 0 {name=l123 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 1570 0 0 {name=l123 sig_type=std_logic lab=deg5b_3}
 C {lab_pin.sym} 1820 1540 0 0 {name=l124 sig_type=std_logic lab=vss}
 T {sink unit, same as M5a_1} 1920 1520 0 0 0.25 0.25 {}
-C {capa.sym} 0 1980 0 0 {name=Cw_fold_n m=1 value=6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1950 0 0 {name=l125 sig_type=std_logic lab=fold_n}
-C {lab_pin.sym} 0 2010 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {folding node: strap from M2a and the pair to M4a and the trim cascodes} 60 1960 0 0 0.25 0.25 {}
-C {capa.sym} 900 1980 0 0 {name=Cw_fold_p m=1 value=6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 1950 0 0 {name=l127 sig_type=std_logic lab=fold_p}
-C {lab_pin.sym} 900 2010 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {folding node: strap from M2b and the pair to M4b and the trim cascodes} 960 1960 0 0 0.25 0.25 {}
-C {capa.sym} 1800 1980 0 0 {name=Cw_outn m=1 value=8f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 1950 0 0 {name=l129 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1800 2010 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {output strap to the pin and the quad} 1860 1960 0 0 0.25 0.25 {}
-C {capa.sym} 2700 1980 0 0 {name=Cw_outp m=1 value=8f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2700 1950 0 0 {name=l131 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2700 2010 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {output strap to the pin and the quad} 2760 1960 0 0 0.25 0.25 {}
-C {capa.sym} 0 2200 0 0 {name=Cw_tail m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 2170 0 0 {name=l133 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 0 2230 0 0 {name=l134 sig_type=std_logic lab=vss}
-T {tail strap from M0 to the pair} 60 2180 0 0 0.25 0.25 {}
-C {capa.sym} 900 2200 0 0 {name=Cw_cmfb m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 2170 0 0 {name=l135 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 900 2230 0 0 {name=l136 sig_type=std_logic lab=vss}
-T {cmfb strap across the six sink units to kahto_cmfb} 960 2180 0 0 0.25 0.25 {}
-C {capa.sym} 1800 2200 0 0 {name=Cw_sink_n m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 2170 0 0 {name=l137 sig_type=std_logic lab=sink_n}
-C {lab_pin.sym} 1800 2230 0 0 {name=l138 sig_type=std_logic lab=vss}
-T {short strap between M5a units and M3a} 1860 2180 0 0 0.25 0.25 {}
-C {capa.sym} 2700 2200 0 0 {name=Cw_sink_p m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2700 2170 0 0 {name=l139 sig_type=std_logic lab=sink_p}
-C {lab_pin.sym} 2700 2230 0 0 {name=l140 sig_type=std_logic lab=vss}
-T {short strap between M5b units and M3b} 2760 2180 0 0 0.25 0.25 {}
-C {capa.sym} 0 2420 0 0 {name=Cw_vbp m=1 value=6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 2390 0 0 {name=l141 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 0 2450 0 0 {name=l142 sig_type=std_logic lab=vss}
-T {gate strap across fourteen source units} 60 2400 0 0 0.25 0.25 {}
-C {capa.sym} 900 2420 0 0 {name=Cw_vbn m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 2390 0 0 {name=l143 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 900 2450 0 0 {name=l144 sig_type=std_logic lab=vss}
-T {gate strap across the tail units} 960 2400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 1540 0 0 {name=R5a_1 L=470 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2700 1510 0 0 {name=l125 sig_type=std_logic lab=deg5a_1}
+C {lab_pin.sym} 2700 1570 0 0 {name=l126 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2680 1540 0 0 {name=l127 sig_type=std_logic lab=vss}
+T {degeneration of one sink unit: 0.15 V at 320 nA divides the unit's own noise current by (1 + gm5 R) squared; the same drop as R10 keeps K} 2820 1520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1760 0 0 {name=R5a_2 L=470 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1730 0 0 {name=l128 sig_type=std_logic lab=deg5a_2}
+C {lab_pin.sym} 0 1790 0 0 {name=l129 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 1760 0 0 {name=l130 sig_type=std_logic lab=vss}
+T {sink degeneration, same as R5a_1} 120 1740 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 1760 0 0 {name=R5a_3 L=470 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 900 1730 0 0 {name=l131 sig_type=std_logic lab=deg5a_3}
+C {lab_pin.sym} 900 1790 0 0 {name=l132 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 1760 0 0 {name=l133 sig_type=std_logic lab=vss}
+T {sink degeneration, same as R5a_1} 1020 1740 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 1760 0 0 {name=R5b_1 L=470 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 1730 0 0 {name=l134 sig_type=std_logic lab=deg5b_1}
+C {lab_pin.sym} 1800 1790 0 0 {name=l135 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1780 1760 0 0 {name=l136 sig_type=std_logic lab=vss}
+T {sink degeneration, same as R5a_1} 1920 1740 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2700 1760 0 0 {name=R5b_2 L=470 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2700 1730 0 0 {name=l137 sig_type=std_logic lab=deg5b_2}
+C {lab_pin.sym} 2700 1790 0 0 {name=l138 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2680 1760 0 0 {name=l139 sig_type=std_logic lab=vss}
+T {sink degeneration, same as R5a_1} 2820 1740 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1980 0 0 {name=R5b_3 L=470 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1950 0 0 {name=l140 sig_type=std_logic lab=deg5b_3}
+C {lab_pin.sym} 0 2010 0 0 {name=l141 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 1980 0 0 {name=l142 sig_type=std_logic lab=vss}
+T {sink degeneration, same as R5a_1} 120 1960 0 0 0.25 0.25 {}
+C {capa.sym} 0 2420 0 0 {name=Cw_fold_n m=1 value=6f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 2390 0 0 {name=l143 sig_type=std_logic lab=fold_n}
+C {lab_pin.sym} 0 2450 0 0 {name=l144 sig_type=std_logic lab=vss}
+T {folding node: strap from M2a and the pair to M4a and the trim cascodes} 60 2400 0 0 0.25 0.25 {}
+C {capa.sym} 900 2420 0 0 {name=Cw_fold_p m=1 value=6f footprint=1206 device="wire load"}
+C {lab_pin.sym} 900 2390 0 0 {name=l145 sig_type=std_logic lab=fold_p}
+C {lab_pin.sym} 900 2450 0 0 {name=l146 sig_type=std_logic lab=vss}
+T {folding node: strap from M2b and the pair to M4b and the trim cascodes} 960 2400 0 0 0.25 0.25 {}
+C {capa.sym} 1800 2420 0 0 {name=Cw_outn m=1 value=8f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1800 2390 0 0 {name=l147 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1800 2450 0 0 {name=l148 sig_type=std_logic lab=vss}
+T {output strap to the pin and the quad} 1860 2400 0 0 0.25 0.25 {}
+C {capa.sym} 2700 2420 0 0 {name=Cw_outp m=1 value=8f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2700 2390 0 0 {name=l149 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 2700 2450 0 0 {name=l150 sig_type=std_logic lab=vss}
+T {output strap to the pin and the quad} 2760 2400 0 0 0.25 0.25 {}
+C {capa.sym} 0 2640 0 0 {name=Cw_tail m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 2610 0 0 {name=l151 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 0 2670 0 0 {name=l152 sig_type=std_logic lab=vss}
+T {tail strap from M0 to the pair} 60 2620 0 0 0.25 0.25 {}
+C {capa.sym} 900 2640 0 0 {name=Cw_cmfb m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 900 2610 0 0 {name=l153 sig_type=std_logic lab=cmfb}
+C {lab_pin.sym} 900 2670 0 0 {name=l154 sig_type=std_logic lab=vss}
+T {cmfb strap across the six sink units to kahto_cmfb} 960 2620 0 0 0.25 0.25 {}
+C {capa.sym} 1800 2640 0 0 {name=Cw_sink_n m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1800 2610 0 0 {name=l155 sig_type=std_logic lab=sink_n}
+C {lab_pin.sym} 1800 2670 0 0 {name=l156 sig_type=std_logic lab=vss}
+T {short strap between M5a units and M3a} 1860 2620 0 0 0.25 0.25 {}
+C {capa.sym} 2700 2640 0 0 {name=Cw_sink_p m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2700 2610 0 0 {name=l157 sig_type=std_logic lab=sink_p}
+C {lab_pin.sym} 2700 2670 0 0 {name=l158 sig_type=std_logic lab=vss}
+T {short strap between M5b units and M3b} 2760 2620 0 0 0.25 0.25 {}
+C {capa.sym} 0 2860 0 0 {name=Cw_deg5a_1 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 2830 0 0 {name=l159 sig_type=std_logic lab=deg5a_1}
+C {lab_pin.sym} 0 2890 0 0 {name=l160 sig_type=std_logic lab=vss}
+T {strap from a sink source to its resistor} 60 2840 0 0 0.25 0.25 {}
+C {capa.sym} 900 2860 0 0 {name=Cw_deg5a_2 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 900 2830 0 0 {name=l161 sig_type=std_logic lab=deg5a_2}
+C {lab_pin.sym} 900 2890 0 0 {name=l162 sig_type=std_logic lab=vss}
+T {strap from a sink source to its resistor} 960 2840 0 0 0.25 0.25 {}
+C {capa.sym} 1800 2860 0 0 {name=Cw_deg5a_3 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1800 2830 0 0 {name=l163 sig_type=std_logic lab=deg5a_3}
+C {lab_pin.sym} 1800 2890 0 0 {name=l164 sig_type=std_logic lab=vss}
+T {strap from a sink source to its resistor} 1860 2840 0 0 0.25 0.25 {}
+C {capa.sym} 2700 2860 0 0 {name=Cw_deg5b_1 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2700 2830 0 0 {name=l165 sig_type=std_logic lab=deg5b_1}
+C {lab_pin.sym} 2700 2890 0 0 {name=l166 sig_type=std_logic lab=vss}
+T {strap from a sink source to its resistor} 2760 2840 0 0 0.25 0.25 {}
+C {capa.sym} 0 3080 0 0 {name=Cw_deg5b_2 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 3050 0 0 {name=l167 sig_type=std_logic lab=deg5b_2}
+C {lab_pin.sym} 0 3110 0 0 {name=l168 sig_type=std_logic lab=vss}
+T {strap from a sink source to its resistor} 60 3060 0 0 0.25 0.25 {}
+C {capa.sym} 900 3080 0 0 {name=Cw_deg5b_3 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 900 3050 0 0 {name=l169 sig_type=std_logic lab=deg5b_3}
+C {lab_pin.sym} 900 3110 0 0 {name=l170 sig_type=std_logic lab=vss}
+T {strap from a sink source to its resistor} 960 3060 0 0 0.25 0.25 {}
+C {capa.sym} 1800 3080 0 0 {name=Cw_vbp m=1 value=6f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1800 3050 0 0 {name=l171 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1800 3110 0 0 {name=l172 sig_type=std_logic lab=vss}
+T {gate strap across fourteen source units} 1860 3060 0 0 0.25 0.25 {}
+C {capa.sym} 2700 3080 0 0 {name=Cw_vbn m=1 value=4f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2700 3050 0 0 {name=l173 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2700 3110 0 0 {name=l174 sig_type=std_logic lab=vss}
+T {gate strap across the tail units} 2760 3060 0 0 0.25 0.25 {}
