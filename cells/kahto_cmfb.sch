@@ -148,13 +148,13 @@ C {lab_pin.sym} 880 1100 0 0 {name=l86 sig_type=std_logic lab=vbp_casc}
 C {lab_pin.sym} 920 1130 0 0 {name=l87 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 920 1100 0 0 {name=l88 sig_type=std_logic lab=vdd}
 T {lvt on vbp_casc at the W/L of M4 for 0.6 uA, so ref sits near the level of the folding nodes; L 1 keeps its gate off the ref pole} 1020 1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1100 0 0 {name=M10_1 W=0.5 L=4.49 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1100 0 0 {name=M10_1 W=0.5 L=4.04 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1820 1070 0 0 {name=l89 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 1780 1100 0 0 {name=l90 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 1820 1130 0 0 {name=l91 sig_type=std_logic lab=deg10_1}
 C {lab_pin.sym} 1820 1100 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {control diode half: W 0.5 as the M5 units, L 4.49 against 4 sets K near 1.6 with two halves against three sink units, with the compensating sink of kahto_trim on ref} 1920 1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1100 0 0 {name=M10_2 W=0.5 L=4.49 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {control diode half: W 0.5 as the M5 units, L 4.04 against 3.6 sets K near 1.6 with two halves against three sink units, with the compensating sink of kahto_trim on ref} 1920 1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1100 0 0 {name=M10_2 W=0.5 L=4.04 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 1070 0 0 {name=l93 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 2680 1100 0 0 {name=l94 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 2720 1130 0 0 {name=l95 sig_type=std_logic lab=deg10_2}

@@ -167,37 +167,37 @@ C {lab_pin.sym} -20 1320 0 0 {name=l98 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 20 1350 0 0 {name=l99 sig_type=std_logic lab=sink_p}
 C {lab_pin.sym} 20 1320 0 0 {name=l100 sig_type=std_logic lab=vss}
 T {same as M3a} 120 1300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1320 0 0 {name=M5a_1 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1320 0 0 {name=M5a_1 W=0.5 L=3.6 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 920 1290 0 0 {name=l101 sig_type=std_logic lab=sink_n}
 C {lab_pin.sym} 880 1320 0 0 {name=l102 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 920 1350 0 0 {name=l103 sig_type=std_logic lab=deg5a_1}
 C {lab_pin.sym} 920 1320 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {sink unit: 320 nA in strong inversion, three units against the two halves of M10 give K near 1.6; L 4 keeps the gate area on cmfb small enough for the common-mode pole once the resistors lower its gm} 1020 1300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1320 0 0 {name=M5a_2 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {sink unit: 320 nA in strong inversion, three units against the two halves of M10 give K near 1.6; L 3.6 trims the gate area on cmfb to hold the common-mode pole once the resistors lower the diode conductance} 1020 1300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1320 0 0 {name=M5a_2 W=0.5 L=3.6 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1820 1290 0 0 {name=l105 sig_type=std_logic lab=sink_n}
 C {lab_pin.sym} 1780 1320 0 0 {name=l106 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 1820 1350 0 0 {name=l107 sig_type=std_logic lab=deg5a_2}
 C {lab_pin.sym} 1820 1320 0 0 {name=l108 sig_type=std_logic lab=vss}
 T {sink unit, same as M5a_1} 1920 1300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 1320 0 0 {name=M5a_3 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1320 0 0 {name=M5a_3 W=0.5 L=3.6 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 1290 0 0 {name=l109 sig_type=std_logic lab=sink_n}
 C {lab_pin.sym} 2680 1320 0 0 {name=l110 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 2720 1350 0 0 {name=l111 sig_type=std_logic lab=deg5a_3}
 C {lab_pin.sym} 2720 1320 0 0 {name=l112 sig_type=std_logic lab=vss}
 T {sink unit, same as M5a_1} 2820 1300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1540 0 0 {name=M5b_1 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1540 0 0 {name=M5b_1 W=0.5 L=3.6 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 1510 0 0 {name=l113 sig_type=std_logic lab=sink_p}
 C {lab_pin.sym} -20 1540 0 0 {name=l114 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 20 1570 0 0 {name=l115 sig_type=std_logic lab=deg5b_1}
 C {lab_pin.sym} 20 1540 0 0 {name=l116 sig_type=std_logic lab=vss}
 T {sink unit, same as M5a_1} 120 1520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1540 0 0 {name=M5b_2 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1540 0 0 {name=M5b_2 W=0.5 L=3.6 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 920 1510 0 0 {name=l117 sig_type=std_logic lab=sink_p}
 C {lab_pin.sym} 880 1540 0 0 {name=l118 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 920 1570 0 0 {name=l119 sig_type=std_logic lab=deg5b_2}
 C {lab_pin.sym} 920 1540 0 0 {name=l120 sig_type=std_logic lab=vss}
 T {sink unit, same as M5a_1} 1020 1520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1540 0 0 {name=M5b_3 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1540 0 0 {name=M5b_3 W=0.5 L=3.6 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1820 1510 0 0 {name=l121 sig_type=std_logic lab=sink_p}
 C {lab_pin.sym} 1780 1540 0 0 {name=l122 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 1820 1570 0 0 {name=l123 sig_type=std_logic lab=deg5b_3}
