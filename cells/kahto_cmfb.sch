@@ -160,12 +160,12 @@ C {lab_pin.sym} 2680 1100 0 0 {name=l94 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 2720 1130 0 0 {name=l95 sig_type=std_logic lab=deg10_2}
 C {lab_pin.sym} 2720 1100 0 0 {name=l96 sig_type=std_logic lab=vss}
 T {control diode half, same as M10_1} 2820 1080 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 1320 0 0 {name=R10_1 L=520 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1320 0 0 {name=R10_1 L=527 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1290 0 0 {name=l97 sig_type=std_logic lab=deg10_1}
 C {lab_pin.sym} 0 1350 0 0 {name=l98 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 1320 0 0 {name=l99 sig_type=std_logic lab=vss}
-T {degeneration of one diode half at the 0.15 V drop of R5a_1 for its 290 nA, so the pair of resistors keeps K} 120 1300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 1320 0 0 {name=R10_2 L=520 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {degeneration of one diode half, about the 0.15 V drop of R5a_1 at 290 nA; L 527 instead of the equal-drop 517 centres the nominal output common mode on vcm} 120 1300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 1320 0 0 {name=R10_2 L=527 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 1290 0 0 {name=l100 sig_type=std_logic lab=deg10_2}
 C {lab_pin.sym} 900 1350 0 0 {name=l101 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 1320 0 0 {name=l102 sig_type=std_logic lab=vss}
