@@ -174,7 +174,7 @@ C {lab_pin.sym} 1820 1290 0 0 {name=l105 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 1780 1320 0 0 {name=l106 sig_type=std_logic lab=vbn_casc}
 C {lab_pin.sym} 1820 1350 0 0 {name=l107 sig_type=std_logic lab=nc_1}
 C {lab_pin.sym} 1820 1320 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {top of a W 0.42 L 40 diode: at 190 nA it sets vbn_casc so M5a/b keep about 0.17 V over their V_DSsat under M3, for r_o5} 1920 1300 0 0 0.25 0.25 {}
+T {top of a W 0.42 L 40 diode: at 190 nA, with Rnc under it, it sets vbn_casc so M5a/b keep 0.19 V or more over their V_DSsat under M3, for r_o5} 1920 1300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 1320 0 0 {name=Mnc_2 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 1290 0 0 {name=l109 sig_type=std_logic lab=nc_1}
 C {lab_pin.sym} 2680 1320 0 0 {name=l110 sig_type=std_logic lab=vbn_casc}

@@ -172,7 +172,7 @@ C {lab_pin.sym} 920 1290 0 0 {name=l101 sig_type=std_logic lab=sink_n}
 C {lab_pin.sym} 880 1320 0 0 {name=l102 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 920 1350 0 0 {name=l103 sig_type=std_logic lab=deg5a_1}
 C {lab_pin.sym} 920 1320 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {sink unit: 320 nA in strong inversion, three units against the two halves of M10 give K near 1.6; L 3.6 trims the gate area on cmfb to hold the common-mode pole once the resistors lower the diode conductance} 1020 1300 0 0 0.25 0.25 {}
+T {sink unit: 320 nA in moderate inversion, three units against the two halves of M10 give K near 1.6; L 3.6 trims the gate area on cmfb to hold the common-mode pole once the resistors lower the diode conductance} 1020 1300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1320 0 0 {name=M5a_2 W=0.5 L=3.6 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 1820 1290 0 0 {name=l105 sig_type=std_logic lab=sink_n}
 C {lab_pin.sym} 1780 1320 0 0 {name=l106 sig_type=std_logic lab=cmfb}

@@ -153,9 +153,82 @@ sf_low_cold, ``cmloop`` at ss_cold and sf_low_cold and ``supply`` at tt:
 
 Attempts 2 and 3 meet the stretch row at the cost of binding rows (the
 common-mode speed or phase margin, and the trim range), so none was adopted.
-Meeting all of them would need a faster common-mode loop, a larger DAC
-current and a new balance at M10 together, which is a redesign. The row
-stays a stretch report at 184.1 nV/rtHz.
+Meeting all of them with the pair or with longer sinks would need a faster
+common-mode loop, a larger DAC current and a new balance at M10 together.
+Source degeneration of the sinks, described next, meets the row instead.
+
+Degenerated sinks
+-----------------
+
+Each M5 unit and each M10 half now sits on its own res_high_po_0p35 with a
+drop of about 0.15 V: L 470 under a 320 nA sink unit and L 527 under a
+290 nA diode half. The resistor divides the device's own noise current by
+(1 + gm R) squared and adds its own 4kT/R. Equal drops keep K, and the
+resistors carry most of the matching. The drop comes out of the margin of
+M3, so vbn_casc is lifted by the same drop through a res_high_po_0p35 of
+L 780 under its diode stack, which one 190 nA source unit feeds. The resistors lower the
+conductance of the M10 diode and with it the cmfb pole, which shorter M5 and
+M10 at the same ratio buy back. The table gives each setting, with the
+extracted pair and quad (``signoff sim`` of ``noise``, ``cmloop`` and the
+other binding benches at five corners, each with one core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Noise, fs_low_hot / ff_hot / tt (nV/rtHz)
+     - Common-mode phase margin, ss_cold (deg)
+     - Speed ratio at Vod = +-0.1 V, worst
+   * - 1: M5 L 4, M10 L 4.49, R10 L 520
+     - 147.3 / 145.4 / 125.3
+     - 55.0
+     - 1.056 (sf_low_cold)
+   * - 2: M5 L 3.6, M10 L 4.04, R10 L 520
+     - 148.2 / 146.2 / 125.9
+     - 56.4
+     - 1.061 (sf_low_cold)
+   * - 3: setting 2 with R10 at L 527
+     - 148.2 / 146.2 / 126.0
+     - 56.0
+     - 1.073 (sf_low_cold)
+
+Every binding row held at five corners in each setting. Setting 1 left no
+room over 55 deg, the margin kept for the wiring of the drawn macro, so the
+sinks were shortened in setting 2 for 1.4 deg at a cost of 0.9 nV/rtHz.
+With the resistors in, the nominal output common mode sat 0.63 mV above vcm
+at tt (ac operating point) and 0.76 mV at the trim condition (``trim`` at
+tt), against 0.12 mV before, because K is now set partly by the resistor
+ratio and no longer only by the device ratio that had been balanced. R10 at
+L 527, 2% over its equal-drop length, brings it back to -0.02 mV at tt and
+within 0.06 mV at every corner, at a cost of 0.4 deg of common-mode phase
+margin. Setting 3 is the design.
+
+At fs_low_hot, setting 1 split the noise power between M1 (36%), the M2
+sources (33%), the M5 sinks (27%, of which the resistors 9% and flicker of
+the devices 8.5%) and the trim DAC (4%) (``noise_breakdown`` deck on the
+schematic, outside CI). The poly resistors make their thermal noise in
+``.noise`` like any kit resistor. Their noise vectors are named after the
+resistors inside the kit's subcircuit (``onoise_r.xdut.xfold.xr5a_1.x0.rbody``
+and ``rhead``), which the breakdown script first filed under the bench. It
+now takes the cell and the device from the first three instance names and
+counts each instance once.
+
+The M2 sources are the next lever if the noise needs more margin. They would
+need a resistor under every unit on vbp (32 of them), and the drop would come
+out of the margin of M4, 0.24 V at fs_low_hot.
+
+Trim LSB after the degeneration
+-------------------------------
+
+The raised vbn_casc gives the DAC half-units 0.15 V more V_DS, which moved
+the LSB (range over 31 codes) from 0.336 to 0.342 mV at tt. The nominal range
+is now 10.58 to 10.65 mV and the largest nominal step 0.345 to 0.347 mV over
+the five corners (``trim_dac``), the step sitting 1.1% above the mean LSB.
+That is the LSB the window between the range and step rows asks for. The
+range has a sigma of 0.19 mV on 30 samples at tt, so it holds 10 mV at about
+3.1 sigma, while the step keeps 0.7% below 0.35 mV at ss_cold. A smaller LSB
+would lose the 3-sigma range and a larger one the step margin, so the DAC
+reference was left as it is.
 
 Start-up case that never settles
 --------------------------------
@@ -200,7 +273,8 @@ Speed ratio 0.95 at the ends of the range
 With K = 1.5 the common-mode loop reached only 0.954 times the speed of the
 differential loop at Vod = +-0.1 V at ss_cold. K cannot change in whole sink
 units without making the cmfb node far larger, so the control diode M10 is
-now two W 0.5 halves of L 7.3 against the W 0.5 L 6.5 units of M5, and a
+now two W 0.5 halves of L 7.3 against the W 0.5 L 6.5 units of M5 (L 4.04
+and L 3.6 since the sinks were degenerated), and a
 fixed sink on ref leaves M10 the current that balances the sinks. Three
 settings were tried:
 
