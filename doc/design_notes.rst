@@ -230,6 +230,12 @@ range has a sigma of 0.19 mV on 30 samples at tt, so it holds 10 mV at about
 would lose the 3-sigma range and a larger one the step margin, so the DAC
 reference was left as it is.
 
+On 30 samples at tt (``trim_dac``), the smallest range is 10.17 mV on the
+default seed (sample 5, sigma 0.19 mV) and 10.28 mV on seed 2 (sigma
+0.21 mV). The largest sampled step reads 0.524 mV on the default seed
+(sample 21, 28 of 30 over 0.35 mV) and 0.471 mV on seed 2, against 0.466 mV
+in the CI run before the degeneration. It stays a stretch report.
+
 Start-up case that never settles
 --------------------------------
 
