@@ -166,9 +166,9 @@ drop of about 0.15 V: L 470 under a 320 nA sink unit and L 527 under a
 (1 + gm R) squared and adds its own 4kT/R. Equal drops keep K, and the
 resistors carry most of the matching. The drop comes out of the margin of
 M3, so vbn_casc is lifted by the same drop through a res_high_po_0p35 of
-L 780 under its diode stack, which one 190 nA source unit feeds. The resistors lower the
-conductance of the M10 diode and with it the cmfb pole, which shorter M5 and
-M10 at the same ratio buy back. The table gives each setting, with the
+L 780 under its diode stack, which one 190 nA source unit feeds. The
+resistors lower the conductance of the M10 diode and with it the cmfb pole,
+which shorter M5 and M10 at the same ratio buy back. The table gives each setting, with the
 extracted pair and quad (``signoff sim`` of ``noise``, ``cmloop`` and the
 other binding benches at five corners, each with one core).
 
@@ -192,16 +192,17 @@ other binding benches at five corners, each with one core).
      - 56.0
      - 1.073 (sf_low_cold)
 
-Every binding row held at five corners in each setting. Setting 1 left no
+Every binding row held at five corners in each setting (setting 2 ran
+``trim_dac`` at four, leaving out tt). Setting 1 left no
 room over 55 deg, the margin kept for the wiring of the drawn macro, so the
 sinks were shortened in setting 2 for 1.4 deg at a cost of 0.9 nV/rtHz.
 With the resistors in, the nominal output common mode sat 0.63 mV above vcm
-at tt (ac operating point) and 0.76 mV at the trim condition (``trim`` at
-tt), against 0.12 mV before, because K is now set partly by the resistor
-ratio and no longer only by the device ratio that had been balanced. R10 at
-L 527, 2% over its equal-drop length, brings it back to -0.02 mV at tt and
-within 0.06 mV at every corner, at a cost of 0.4 deg of common-mode phase
-margin. Setting 3 is the design.
+at tt on the ac operating point (0.12 mV before) and 0.76 mV at the trim
+condition (``trim`` at tt), because the resistor ratio now sets part of K.
+R10 at L 527, 2% over its equal-drop length, brings the ac operating point
+to -0.02 mV at tt and within 0.06 mV of vcm at every corner, and the trim
+condition to 0.09 mV, at a cost of 0.4 deg of common-mode phase margin.
+Setting 3 is the design.
 
 At fs_low_hot, setting 1 split the noise power between M1 (36%), the M2
 sources (33%), the M5 sinks (27%, of which the resistors 9% and flicker of
