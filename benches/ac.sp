@@ -104,19 +104,18 @@ xreplica_m3b replica_m3b_d replica_m3b_g 0 replica_m3b_b sky130_fd_pr__nfet_01v8
 + pd=24.58 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 mult=1 m=1
 
 * M5a and M5b, one unit each
-* Each replica takes its unit's source from one line below, so a source that leaves vss
-* changes only that line.
-esource_m5a replica_m5a_s 0 0 0 1
-esource_m5b replica_m5b_s 0 0 0 1
+* Each replica takes its unit's source from the node over that unit's degeneration resistor.
+esource_m5a replica_m5a_s 0 xdut.xfold.deg5a_1 0 1
+esource_m5b replica_m5b_s 0 xdut.xfold.deg5b_1 0 1
 egate_m5a replica_m5a_g 0 xdut.cmfb replica_m5a_s 1
 edrain_m5a replica_m5a_d 0 xdut.xfold.sink_n replica_m5a_s 1
 ebulk_m5a replica_m5a_b 0 0 replica_m5a_s 1
-xreplica_m5a replica_m5a_d replica_m5a_g 0 replica_m5a_b sky130_fd_pr__nfet_01v8 L=6.5 W=0.5 nf=1 ad=0.145 as=0.145
+xreplica_m5a replica_m5a_d replica_m5a_g 0 replica_m5a_b sky130_fd_pr__nfet_01v8 L=3.6 W=0.5 nf=1 ad=0.145 as=0.145
 + pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
 egate_m5b replica_m5b_g 0 xdut.cmfb replica_m5b_s 1
 edrain_m5b replica_m5b_d 0 xdut.xfold.sink_p replica_m5b_s 1
 ebulk_m5b replica_m5b_b 0 0 replica_m5b_s 1
-xreplica_m5b replica_m5b_d replica_m5b_g 0 replica_m5b_b sky130_fd_pr__nfet_01v8 L=6.5 W=0.5 nf=1 ad=0.145 as=0.145
+xreplica_m5b replica_m5b_d replica_m5b_g 0 replica_m5b_b sky130_fd_pr__nfet_01v8 L=3.6 W=0.5 nf=1 ad=0.145 as=0.145
 + pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
 
 * Ib and M11 of kahto_cmfb, one Ib unit
