@@ -55,13 +55,16 @@ def units():
         if index == 1:
             reason += (f". {COMPENSATION_HALF_UNITS} half-units (about 83 nA) from ref leave M10 the current "
                        "that balances the sinks at K near 1.6 with the constant 31 LSB sink included")
-        lines.append(mos(f"MUC_{index}", "nfet_01v8", 2, 5, "drain_ref", "vbn_dac", "dac_ground", "vss", reason))
+        lines.append(mos(f"MUC_{index}", "nfet_01v8", 2, 5, "drain_ref", "vbn_dac", "ref_ground", "vss", reason))
 
-    lines += ["", "# source switch of every unit, open in power-down"]
-    lines.append(mos("MGROUND", "nfet_01v8", 10, 0.15, "dac_ground", "pd_b", "vss", "vss",
-                     "opens the sources of all units in power-down. The gate line vbn_dac is held then, and "
-                     "the units would otherwise empty the folding nodes and ref, whose collapse puts the full "
-                     "channel capacitance of the pair and quad on the inputs and outputs. About 50 uV at 170 nA"))
+    lines += ["", "# source switches, open in power-down"]
+    lines.append(mos("MGROUND", "nfet_01v8", 4, 0.5, "dac_ground", "pd_b", "vss", "vss",
+                     "opens the sources of the code units in power-down. The gate line vbn_dac is held then, and "
+                     "the units would otherwise empty the folding nodes, whose collapse puts the full channel "
+                     "capacitance of the pair on the inputs. About 30 uV at 87 nA"))
+    lines.append(mos("MGROUND_REF", "nfet_01v8", 4, 0.5, "ref_ground", "pd_b", "vss", "vss",
+                     "opens the sources of the compensating units on their own node, so in power-down no "
+                     "leakage path runs from the folding nodes through the code units into ref. About 30 uV at 83 nA"))
 
     lines += ["", "# dummies at the row ends"]
     for index in (1, 2):

@@ -16,6 +16,7 @@ FULL_SCALE = 31
 COMPENSATION = 59
 PORTS = "vdd vss fold_n fold_p ref trim_sign trim4 trim3 trim2 trim1 trim0 vbn_dac vbn_casc pd_b".split()
 OUTPUTS = ("fold_n", "fold_p", "ref")
+UNIT_GROUNDS = ("dac_ground", "ref_ground")
 
 
 def load(name, path):
@@ -84,7 +85,7 @@ def steering(devices, code, powered=True):
     """Half-units that reach fold_n, fold_p and ref at a code, with pd_b high when powered."""
     known = logic_levels(devices, pin_levels(code) | {"pd_b": powered})
     units = Counter(device["nets"]["d"] for device in devices
-                    if device["nets"]["g"] == "vbn_dac" and device["nets"]["s"] == "dac_ground")
+                    if device["nets"]["g"] == "vbn_dac" and device["nets"]["s"] in UNIT_GROUNDS)
     cascodes = [device for device in devices if device["nets"]["d"] in OUTPUTS]
     totals = dict.fromkeys(OUTPUTS, 0)
     for drain, count in units.items():
@@ -148,23 +149,25 @@ def test_known_codes(table_text, tmp_path, code, fold_n, fold_p):
 
 
 def ground_switches(devices):
-    return [device for device in devices if {device["nets"]["d"], device["nets"]["s"]} == {"dac_ground", "vss"}]
+    return [device for device in devices
+            if "vss" in (device["nets"]["d"], device["nets"]["s"])
+            and {device["nets"]["d"], device["nets"]["s"]} & set(UNIT_GROUNDS)]
 
 
 def test_power_down_opens_every_unit_source(table_text, tmp_path):
     print("checking that pd_b alone connects the unit sources to vss")
     _, devices, _ = parse(table_text, tmp_path)
     switches = ground_switches(devices)
-    assert [(switch["model"], switch["nets"]["g"]) for switch in switches] == [("nfet_01v8", "pd_b")]
+    assert [(switch["model"], switch["nets"]["g"]) for switch in switches] == [("nfet_01v8", "pd_b")] * 2
     assert steering(devices, 31, powered=False) == {"fold_n": 62, "fold_p": 0, "ref": COMPENSATION}
 
 
 def test_ground_switch_on_wrong_gate_fails(table_text, tmp_path):
     print("checking a table whose unit source switch is tied on")
-    broken = table_text.replace("MOS MGROUND nfet_01v8 10 0.15 dac_ground pd_b vss", "MOS MGROUND nfet_01v8 10 0.15 dac_ground vdd vss")
+    broken = table_text.replace("MOS MGROUND nfet_01v8 4 0.5 dac_ground pd_b vss", "MOS MGROUND nfet_01v8 4 0.5 dac_ground vdd vss")
     assert broken != table_text
     _, devices, _ = parse(broken, tmp_path)
-    assert [switch["nets"]["g"] for switch in ground_switches(devices)] != ["pd_b"]
+    assert [switch["nets"]["g"] for switch in ground_switches(devices)] != ["pd_b"] * 2
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -213,7 +216,8 @@ def test_units_are_bias_units(table_text, tmp_path):
     units = [device for device in devices if device["nets"]["g"] == "vbn_dac"]
     assert len(units) == 2 * FULL_SCALE + COMPENSATION
     assert all((unit["model"], unit["w"], unit["l"], unit["nets"]["s"], unit["nets"]["b"])
-               == ("nfet_01v8", 2, 5, "dac_ground", "vss") for unit in units)
+               == ("nfet_01v8", 2, 5, "ref_ground" if unit["nets"]["d"] == "drain_ref" else "dac_ground", "vss")
+               for unit in units)
     counts = Counter(unit["nets"]["d"] for unit in units)
     expected = {f"drain{bit}{half}": 2 ** bit for bit in range(5) for half in "ab"} | {"drain_ref": COMPENSATION}
     assert counts == expected
