@@ -98,6 +98,7 @@ the plan reviews in `doc/design_review.rst`. The crossings of the ranges
 | iref | input | 1 uA reference current sunk into the macro from a source on vdd |
 | trim_sign | input | 0 steers the set bits to fold_n (positive shift), 1 to fold_p |
 | trim4 .. trim0 | input | trim magnitude, binary, CMOS levels of vdd |
+| pd | input | power-down, CMOS levels of vdd, 1 powers down and holds the integrator's state; tie low through about 1 kohm when unused |
 
 Code c = m for trim_sign = 0 and c = -m for trim_sign = 1 shifts the
 input-referred offset by about c times 0.34 mV.
@@ -129,7 +130,7 @@ of the module `kahto_ota`:
 
 ```
 .model kahto_fit kahto_ota gm_dm=8.34u r_out=2.32g c_out=0.225p p2=4.31meg
-n1 vdd 0 inp inn outp outn vcm iref trim_sign trim4 trim3 trim2 trim1 trim0 kahto_fit
+n1 vdd 0 inp inn outp outn vcm iref trim_sign trim4 trim3 trim2 trim1 trim0 pd kahto_fit
 ```
 
 The differential input plus the offset of the trim code passes a second pole
