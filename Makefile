@@ -24,7 +24,7 @@ STATISTICS_FLAGS ?=
 all: cells layout model
 	signoff sim signoff/kahto.toml integrator --corner tt
 
-cells: $(NETLISTS)
+cells: $(NETLISTS) build/kahto_bias_vbp_split.spice
 
 model: $(MODEL)
 
@@ -43,6 +43,10 @@ build/%.spice: cells/%.sch
 	@mkdir -p build "$(HOME)/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build $< > build/$*.xschem.log 2>&1
 	@grep -q "^.subckt $* " $@ || { echo "xschem wrote no subcircuit $*"; cat build/$*.xschem.log; exit 1; }
+
+# kahto_bias with the vbp node split for the loop probe of benches/vbp_loop.sp
+build/kahto_bias_vbp_split.spice: build/kahto_bias.spice scripts/split_vbp.py
+	$(PYTHON) scripts/split_vbp.py $< $@
 
 # compile the Verilog-A model for ngspice
 build/%.osdi: src/%.va

@@ -142,3 +142,159 @@ def test_cmloop_stops_on_each_failed_measure(tmp_path, name):
     assert f"Error: cmloop: {name} found no 0 dB crossing" in done.stdout
     assert "at Vod = 0 V" in done.stdout
     assert not {"ugf_ratio", "pm_deg", "ugf_ratio_swing", "pm_deg_swing"} & set(figures)
+
+
+# vbp diode loop deck
+
+SPLIT_PORTS = ["vbp_drive", "boost_en", "boost_gate"]
+DRIVERS = ["XMp_casc", "XMp_sink_casc", "XMboost_switch"]
+
+
+def joined(text):
+    """Netlist text with continuation lines joined."""
+    return re.sub(r"\n\+\s*", " ", text)
+
+
+def built(name):
+    path = ROOT / "build" / name
+    assert path.is_file(), f"{path} is missing; make cells writes it"
+    return path.read_text()
+
+
+def test_vbp_loop_copy_matches_top():
+    print("comparing the probed copy in benches/vbp_loop.sp with src/kahto_ota.spice")
+    top_ports, top = subckt_body((ROOT / "src/kahto_ota.spice").read_text(), "kahto_ota")
+    copy_ports, copy = subckt_body((ROOT / "benches/vbp_loop.sp").read_text(), "kahto_ota_vbpprobe")
+    assert copy_ports == top_ports + ["vbp_drive", "vbp_load", "boost_en", "boost_gate"]
+
+    # the only changes are the split bias cell and its gate line, vbp_load, in place of vbp
+    renamed = []
+    for fields in copy:
+        if fields[-1] == "kahto_bias_vbp_split":
+            assert fields[-4:-1] == SPLIT_PORTS
+            fields = fields[:-4] + ["kahto_bias"]
+        renamed.append([("vbp" if net == "vbp_load" else net) for net in fields])
+    assert renamed == top
+    assert not any("vbp" in fields for fields in copy)
+
+
+def test_vbp_loop_split_bias_matches_netlist():
+    print("comparing build/kahto_bias_vbp_split.spice with the netlisted kahto_bias")
+    ports, cell = subckt_body(joined(built("kahto_bias.spice")), "kahto_bias")
+    split_ports, split = subckt_body(joined(built("kahto_bias_vbp_split.spice")), "kahto_bias_vbp_split")
+    assert split_ports == ports + SPLIT_PORTS
+
+    # the driver drains and the boost switch gate are the only pins moved
+    assert [fields[0] for fields in split if "vbp_drive" in fields] == DRIVERS
+    assert [fields[0] for fields in split if "boost_gate" in fields] == ["XMboost_switch"]
+    restored = []
+    for fields in split:
+        if fields[0] in DRIVERS:
+            assert fields[1] == "vbp_drive" and "vbp" not in fields
+            fields = [fields[0], "vbp", *fields[2:]]
+        if fields[0] == "XMboost_switch":
+            assert fields[2] == "boost_gate"
+            fields[2] = "boost_en"
+        restored.append(fields)
+    assert restored == cell
+
+
+def test_vbp_loop_deck_includes_the_split_bias():
+    print("checking the include and the probe of benches/vbp_loop.sp")
+    lines = (ROOT / "benches/vbp_loop.sp").read_text().splitlines()
+    assert [line for line in lines if line.startswith(".include")] == [".include $ROOT/build/kahto_bias_vbp_split.spice"]
+    assert "vprobe vbp_load vbp_drive dc 0 ac 0" in lines
+    assert "iprobe 0 vbp_drive dc 0 ac 0" in lines
+
+
+# vbp loop deck on a synthetic loop: two poles, with the boost raising the first and lowering the gain
+
+VBP_SYNTHETIC = {"loop_gain": 3000, "boost_gain": 100, "boost_load": 9, "loop_cap": 1e-9, "loop_pole2": 2e6,
+                 "diode_vds": 0.3, "casc_vds": 0.5, "sink_vds": 0.25, "sink_casc_vds": 0.4, "boost_vds": 0.35}
+VBP_MEASURES = {
+    "gain_low": "meas ac gain_low find vdb(tloop) at=0.1",
+    "ugf_loop": "meas ac ugf_loop when vdb(tloop)=0 fall=1",
+    "phase_loop": "meas ac phase_loop find vp(tloop) when vdb(tloop)=0 fall=1",
+}
+VBP_FIGURES = {"gain_db", "ugf_khz", "pm_deg", "sat_margin_v", "gain_boost_db", "ugf_boost_khz", "pm_boost_deg",
+               "sat_margin_boost_v"}
+STAND_IN_VDSAT = 0.1
+
+
+def expected_vbp_figures(parameters):
+    """Figures of benches/vbp_loop.sp on the synthetic loop, worked from its poles."""
+    pole1 = 1 / (2 * math.pi * 1e6 * parameters["loop_cap"])
+    figures = {}
+    for suffix, gain, pole in (("", parameters["loop_gain"], pole1),
+                               ("_boost", parameters["boost_gain"], pole1 * (1 + parameters["boost_load"]))):
+        poles = (pole, parameters["loop_pole2"])
+        ugf, phase = unity_crossing(gain, poles)
+        low = abs(gain / math.prod(1 + 0.1j / one for one in poles))
+        figures |= {f"gain{suffix}_db": 20 * math.log10(low), f"ugf{suffix}_khz": ugf / 1e3,
+                    f"pm{suffix}_deg": 180 + phase}
+    devices = [parameters[name] for name in ("diode_vds", "casc_vds", "sink_vds", "sink_casc_vds")]
+    figures["sat_margin_v"] = min(devices) - STAND_IN_VDSAT
+    figures["sat_margin_boost_v"] = min(devices + [parameters["boost_vds"]]) - STAND_IN_VDSAT
+    return figures
+
+
+def run_vbp_loop(tmp_path, edit=None, **overrides):
+    """Run benches/vbp_loop.sp with its probed copy of kahto_ota replaced by the synthetic loop."""
+    deck = (ROOT / "benches/vbp_loop.sp").read_text()
+    deck = re.sub(r"(?ms)^\.subckt kahto_ota_vbpprobe .*?^\.ends kahto_ota_vbpprobe\n", "", deck)
+    if edit:
+        assert deck.count(edit[0]) == 1, edit[0]
+        deck = deck.replace(edit[0], edit[1])
+    body = [line for line in deck.splitlines()[1:] if not line.startswith(".include")]
+    parameters = VBP_SYNTHETIC | overrides
+    head = ["* vbp_loop on the synthetic loop", ".param vdd=1.8",
+            ".param " + " ".join(f"{name}={value:g}" for name, value in parameters.items()),
+            f".include {CASES / 'vbp_loop_ota.spice'}"]
+    (tmp_path / "vbp_loop.sp").write_text("\n".join(head + body) + "\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+
+    print(f"running vbp_loop.sp on the synthetic loop with {overrides or 'default parameters'}")
+    done = subprocess.run(["ngspice", "-b", "vbp_loop.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    figures = {match[1]: float(match[2]) for match in map(FIGURE_LINE.fullmatch, done.stdout.splitlines()) if match}
+    return done, figures, parameters
+
+
+# The worst device is a different one in each case: a sink, then the diode with the boost units
+# worse still, so the boost-off figure must leave them out.
+@pytest.mark.parametrize("overrides", [{}, {"diode_vds": 0.2, "boost_vds": 0.15}, {"sink_casc_vds": 0.12}])
+def test_vbp_loop_figures_on_synthetic_loop(tmp_path, overrides):
+    done, figures, parameters = run_vbp_loop(tmp_path, **overrides)
+    assert done.returncode == 0, done.stdout[-2000:]
+    expected = expected_vbp_figures(parameters)
+    print(f"expected {expected}")
+    for name in ("gain_db", "gain_boost_db"):
+        assert figures[name] == pytest.approx(expected[name], abs=0.05), name
+    for name in ("ugf_khz", "ugf_boost_khz"):
+        assert figures[name] == pytest.approx(expected[name], rel=0.01), name
+    for name in ("pm_deg", "pm_boost_deg"):
+        assert figures[name] == pytest.approx(expected[name], abs=0.5), name
+    for name in ("sat_margin_v", "sat_margin_boost_v"):
+        assert figures[name] == pytest.approx(expected[name], abs=1e-3), name
+
+    # the boost lowers the gain and raises the dominant pole, so the two cases differ
+    assert figures["gain_boost_db"] < figures["gain_db"] - 20
+    assert figures["pm_boost_deg"] > figures["pm_deg"] + 5
+
+
+def test_vbp_loop_stops_when_the_boost_case_finds_no_crossing(tmp_path):
+    # The boosted loop gain of 0.5 never reaches 0 dB, after the boost-off case has measured.
+    done, figures, _ = run_vbp_loop(tmp_path, boost_gain=0.5)
+    assert done.returncode != 0
+    assert "Error: vbp_loop: ugf_loop found no 0 dB crossing of the loop gain, boost on" in done.stdout
+    assert len(re.findall(r"(?m)^ugf_loop +=", done.stdout)) == 1
+    assert not VBP_FIGURES & set(figures)
+
+
+@pytest.mark.parametrize("name", list(VBP_MEASURES))
+def test_vbp_loop_stops_on_each_failed_measure(tmp_path, name):
+    broken = VBP_MEASURES[name].replace("fall=1", "fall=9").replace("at=0.1", "at=1e12")
+    done, figures, _ = run_vbp_loop(tmp_path, edit=(VBP_MEASURES[name], broken))
+    assert done.returncode != 0
+    assert f"Error: vbp_loop: {name} found no" in done.stdout
+    assert "boost off" in done.stdout.split("Error: vbp_loop")[1].splitlines()[0]
+    assert not VBP_FIGURES & set(figures)

@@ -359,7 +359,7 @@ ngspice knows it only by that name. You can run the same check with
 | `src/` | the hand-written top level `kahto_ota.spice` and its hand-written Verilog-A model `kahto_ota.va` |
 | `layout/` | Magic Tcl scripts of the drawn pair and quad |
 | `benches/` | ngspice decks of the sign-off benches |
-| `scripts/` | the trim tester, the two report scripts, the layout pictures, the datasheet plots and the bench probe check |
+| `scripts/` | the trim tester, the two report scripts, the layout pictures, the datasheet plots, the bench probe check and the split of kahto_bias for the vbp loop bench |
 | `reports/` | the configuration of the reports outside CI |
 | `signoff/` | sign-off configurations of the macro and of the pair and quad, their shared corners, the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
