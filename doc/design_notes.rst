@@ -459,3 +459,98 @@ unchanged DAC, a 1.7% spread of each sample's mean LSB alone fills most of
 the window (sample 7 has a mean step of 0.352 mV). The row stays a stretch
 report at 0.466 mV, and the
 locked trim_step row, which judges the DAC without mismatch, is met.
+
+Stability of the vbp diode loop
+-------------------------------
+
+The vbp line closes a local loop in kahto_bias. The gate line sets the
+current of the three diode units, the lvt cascode Mp_casc passes it from
+pd_mid into the vbp node, and the six bias units under Mp_sink_casc take it
+out. Both sides of that node are cascoded, so the loop has a DC gain near
+70 dB and its dominant pole on the gate line, which carries every M2 unit of
+the macro. During wake-up, Mboost_switch adds the twelve boost units to the
+sinks. They hang on a switch rather than a cascode, so the boost lowers the
+resistance of the node while the diode runs at three times its current.
+
+The ``vbp_loop`` bench measures the loop gain with a Tian probe, combined
+after Middlebrook as in ``cmloop``. ``make cells`` writes
+``build/kahto_bias_vbp_split.spice`` from the netlist of kahto_bias with
+``scripts/split_vbp.py``. It moves the drains of Mp_casc, Mp_sink_casc and
+Mboost_switch to a driver net, vbp_drive, and leaves every gate and the wire
+load on vbp, so the split follows any change of the table. The deck places
+the probe between the two nets. For the boost case it moves the gate of
+Mboost_switch from the NOR output to vdd and leaves boost_en on the NOR, so
+the vbn_casc feed stays closed. The loop is then measured at the operating
+point with the 1.2 uA boost flowing, a state that the product holds only
+during wake-up. ``tests/test_benches.py`` keeps the split cell and the
+deck's copy of kahto_ota equal to their sources apart from the split.
+
+The table gives the loop gain at 0.1 Hz, the unity-gain frequency and the
+phase margin on the schematic, each corner from its own run of
+``signoff sim signoff/kahto.toml vbp_loop --corner CORNER --schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain, boost off (dB)
+     - UGF, boost off (kHz)
+     - Phase margin, boost off (deg)
+     - Gain, boost on (dB)
+     - UGF, boost on (kHz)
+     - Phase margin, boost on (deg)
+   * - tt
+     - 71.4
+     - 133.9
+     - 93.7
+     - 39.2
+     - 174.3
+     - 93.7
+   * - ss_cold
+     - 69.3
+     - 136.5
+     - 94.1
+     - 35.6
+     - 142.5
+     - 96.1
+   * - ff_hot
+     - 72.5
+     - 129.2
+     - 93.2
+     - 40.2
+     - 190.8
+     - 91.6
+   * - fs_low_hot
+     - 70.3
+     - 127.1
+     - 93.3
+     - 38.7
+     - 125.8
+     - 99.0
+   * - sf_low_cold
+     - 69.1
+     - 138.2
+     - 94.1
+     - 33.7
+     - 134.3
+     - 96.3
+
+The phase at the crossover lies 81 to 88 deg behind, so the rows
+``vbp_loop_phase_margin`` and ``vbp_loop_phase_margin_boost`` (at least
+45 deg) hold at every corner with a wide margin. With the extracted pair and
+quad, tt gives the same figures to within 0.01 deg.
+
+With the boost off, every device of the loop keeps at least 0.099 V over its
+V_DSsat, the sinks being the closest. With the boost on, the diode carries
+1.73 to 1.80 uA and vbp falls by 0.15 to 0.17 V, to 0.20 V at sf_low_cold.
+The diode units then keep only 36 to 52 mV over V_DSsat, and Mp_sink_casc,
+whose drain is vbp, keeps 35 mV at ss_cold and 7 mV at sf_low_cold, where
+its gm/gds falls to 15 and 4. Mboost_switch is a closed switch with less than
+3 mV across it. The near-triode devices and the uncascoded boost units set
+the boosted loop gain of 34 to 40 dB. The lower gain moves the dominant pole
+up and costs no phase margin. The bench prints the smallest margin of the
+loop devices as ``sat_margin_v`` and ``sat_margin_boost_v``, without a row.
+If the boosted state needs full headroom, a smaller boost gives it. A
+scratch copy with six boost units left Mp_sink_casc 68 mV and the diode
+units 75 mV over V_DSsat at sf_low_cold (operating point only, the wake-up
+time with the smaller boost was not simulated).
