@@ -35,10 +35,18 @@ xcap_n inn outp reset 0 feedback_cap
 cloadp outp 0 1p
 cloadn outn 0 1p
 
+* unity-gain follower at code +31 for the offset across power-down, on the supply outside the ammeter
+ifollower vdd follower_iref 1u
+xfollower vdd 0 follower_inp follower_inn follower_outp follower_outn vcm follower_iref bit_low bit_high bit_high bit_high bit_high bit_high pd kahto_ota
+rfollower_p follower_outn follower_inp 1k
+rfollower_n follower_outp follower_inn 1k
+cfollower_p follower_outp 0 1p
+cfollower_n follower_outn 0 1p
+
 .control
 * Gear integration: the trapezoidal rule rings on the pd edges and on the supply ammeter
 option method=gear
-save outp outn inp inn pd vammeter#branch
+save outp outn inp inn pd vammeter#branch follower_outp follower_outn
 
 * find the null: with the reset closed the inputs settle where the output stands still
 tran 50n 19u
@@ -74,6 +82,13 @@ let hold_drift_mv = abs(vod_held - vod_entered) * 1e3
 let held_error_mv = abs(vod_woken - vod_before) * 1e3
 let vod_before_mv = vod_before * 1e3
 print vod_before_mv idd_pd_na kick_entry_mv kick_exit_mv kick_mv hold_drift_mv held_error_mv
+
+* offset of the follower before power-down and 100 us after pd fell
+let offset = v(follower_outp) - v(follower_outn)
+meas tran offset_before find offset at=149u
+meas tran offset_after find offset at=550u
+let offset_return_mv = abs(offset_after - offset_before) * 1e3
+print offset_return_mv
 
 * settling of the bias alone: last time either output figure leaves 1 mV of its final value
 let settle_error = (abs(vod - vod_final) + abs(cm - cm_final) + abs(abs(vod - vod_final) - abs(cm - cm_final))) / 2
