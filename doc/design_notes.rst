@@ -554,3 +554,199 @@ If the boosted state needs full headroom, a smaller boost gives it. A
 scratch copy with six boost units left Mp_sink_casc 68 mV and the diode
 units 75 mV over V_DSsat at sf_low_cold (operating point only, the wake-up
 time with the smaller boost was not simulated).
+
+Power-down
+----------
+
+In power-down the current-setting lines are parked and the slow lines are
+held, so the choice of lever starts from the charge of each line. The table
+gives each line's capacitance and the conductance it sees (from the admittance
+of the line alone, driven with an AC current), its feed, its level from the
+rail it starts at, the time its feed takes to charge it from that rail
+(C V / I) and its time constant C / g. The runs are ``signoff sim
+reports/kahto.toml bias_lines`` at tt and ss_cold on the schematic with the
+extracted pair and quad. cmfb sits inside the common-mode loop, so its C is
+the gate capacitance of the sinks and the diode and its g the diode's gm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - C (pF)
+     - Feed (nA)
+     - Level (V)
+     - C V / I, tt / ss_cold (us)
+     - C / g, tt / ss_cold (us)
+   * - vbn
+     - 2.72
+     - 1000
+     - 0.55
+     - 1.5 / 1.6
+     - 0.65 / 1.07
+   * - vbp
+     - 6.07
+     - 577
+     - 1.20 from vdd
+     - 12.6 / 13.6
+     - 1.16 / 1.15
+   * - vbn_casc
+     - 1.06
+     - 193
+     - 1.17
+     - 6.4 / 6.8
+     - 2.2 / 2.3
+   * - vbp_casc
+     - 1.61
+     - 102
+     - 0.93 from vdd
+     - 14.6 / 17.4
+     - 2.1 / 2.1
+   * - vbn_dac
+     - 4.75
+     - 26.3
+     - 0.37
+     - 67 / 79
+     - 7.1 / 6.7
+   * - cmfb
+     - 0.08
+     - 576
+     - 0.88
+     - 0.12 / 0.13
+     - 0.011 / 0.011
+
+vbn_dac and the two cascode lines would take longest to charge, so they are
+held. vbp is parked and comes back on a boost of twelve bias units (1.2 uA
+added to its 600 nA feed), which ends when ``ready`` rises. vbn and cmfb
+charge in about a microsecond and are parked. ``ready`` is a replica of the
+DAC feed against a stack of eight bias units, so it rises once the vbp line
+has brought the feed back to about 58%.
+
+With every bench at pd low the locked rows held at tt after the power-down
+circuits went in. The figures of the mode, from ``power_down`` at five
+corners on the schematic with the extracted pair and quad (worst of codes
+-31, 0 and +31), are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_low_hot
+     - sf_low_cold
+   * - Supply in power-down (nA)
+     - 0.18
+     - 0.15
+     - 0.28
+     - 0.19
+     - 0.15
+   * - Drift over 700 us (mV)
+     - 0.07
+     - 0.04
+     - 0.22
+     - 0.26
+     - 0.06
+   * - Kick at the entry edge (mV)
+     - 1.73
+     - 1.32
+     - 2.46
+     - 2.48
+     - 1.40
+   * - Bias settled after pd falls (us)
+     - 24.4
+     - 25.0
+     - 24.0
+     - 25.0
+     - 24.1
+   * - Offset return in unity gain (mV)
+     - 0.00002
+     - 0.00001
+     - 0.00006
+     - 0.00008
+     - 0.00001
+
+NMOS feed switch on the lifted vbn_casc
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The vbn_casc feed first passed an NMOS switch on ``ready``. Once the
+degeneration lifted vbn_casc to about 1.14 V, that switch needed more than
+ready's 1.74 V on its gate. The feed source ran into triode with 75 mV across
+it, vbn_casc fell to 1.00 V and M5 kept only 0.07 V of margin at tt
+(``ac``). The switch is now a PMOS on boost_en, which is low both when the
+bias is ready and in power-down, where the parked source feeds nothing.
+
+An inverter on ready for that PMOS brought back true gmin stepping in every
+operating point and made ``trim_dac`` at tt take 272 s instead of about 80 s.
+boost_en already exists as a logic level, and with it the operating points
+converge in dynamic gmin stepping again. The first cut had met the same
+problem when a latch and a NOR drove the switches from ready, which is why
+ready stays an analog level.
+
+Drift of the held outputs at fs_low_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first full run drifted by 2.72 mV over 700 us at fs_low_hot, against
+0.06 mV at tt. In power-down the folding nodes fall to about 0.46 V, where
+the pair sits just off, while vbp_casc is held near 1.0 V. The lvt cascode M4
+then leaks from each output into its folding node with V_SG near -0.07 V,
+3 pA from the lower output and 21 pA from the higher one, so the difference
+empties the held differential output at about 3 mV/ms. A run with gmin at
+1e-15 gave the same currents, so the simulator's gmin does not set them.
+Three levers were tried (``power_down_short`` at fs_low_hot with the M4
+currents saved):
+
+1. The DAC ground switch and the DAC diode's source switch went from L 0.15
+   to L 0.5. The M4 currents did not change.
+2. The compensating units of the DAC got their own source switch, so no path
+   runs from the folding nodes through the code units into ref. The M4
+   currents did not change.
+3. A PMOS closes the vbp_casc diode in power-down only, so the diode lifts the
+   held line from the floating pc_level to about 1.13 V. M4 then leaks 0.1
+   and 0.7 pA, and the drift fell to 0.26 mV at fs_low_hot.
+
+The lift is kept, and the first two stay because they cut real leakage paths
+at no cost. The lifted line costs about 6 us of wake-up, because vbp_casc
+comes back down on its 100 nA sink once ready closes its link.
+
+Kick of the held state
+~~~~~~~~~~~~~~~~~~~~~~
+
+The entry edge moves the held differential output by 1.3 to 2.5 mV, and the
+integrator comes back 0.5 to 4.3 mV from where it was held, larger at code +31
+than at -31. In power-down the folding nodes, ref and sense collapse to the
+tail level, so the channel charge of the pair and quad moves onto the inputs
+and outputs. With the inputs opened in power-down, the held output shrank by
+about 10% and came back at wake-up within 0.19 mV, so the step itself is
+reversible. The 20 Mohm input arms bleed part of the displaced charge while
+the loop is off, and that part stays. Six levers were tried:
+
+1. The trim code forced to zero in power-down with a faster vbp park: kick
+   2.5 mV and held error about 1 mV, with vbn_casc drained at the edges.
+2. The DAC unit sources opened in power-down: the best, with a kick of 1.4 mV
+   and a held error of 1.0 mV at tt. This is the design.
+3. The pair and quad tails pulled to vss in power-down: held error 1.85 to
+   2.98 mV.
+4. The tails pulled to vdd: about 30 mV.
+5. The folding nodes tied together in power-down: kick 2.73 to 3.28 mV and
+   held error 2.19 to 2.75 mV (``power_down_short`` at fs_low_hot).
+6. The DAC sources reclosed on ready instead of pd_b: exit kick 1.07 to
+   0.84 mV but held error 0.43 to 0.69 mV (``power_down_short`` at tt).
+7. A vbn park device of W 4 instead of W 0.42, so the sinks stop within a
+   few nanoseconds as the sources do: at tt the entry kick went from 1.54 to
+   1.40 mV and the held error from 0.43 to 0.27 mV, but at fs_low_hot the
+   operating point of the transient overflowed in the expression of a kit
+   resistor of the input arm and the run gave no figures, so it was not
+   kept.
+
+Attempts 1 to 4 ran on the first cut, before the sinks were degenerated.
+pd_kick, pd_wake_up and pd_wake_up_sampled stay in ``signoff/pending`` with
+these figures. Code -31 returns within 1 mV in 21 to 23 us at tt, ss_cold and
+sf_low_cold, and the bias itself settles within 25 us at every corner, so the
+wake-up stays well under the 100 us of the power-up row.
+
+Ringing on the power-down edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the trapezoidal rule, the supply ammeter and the outputs rang on the
+10 ns pd edges. Both power-down decks use Gear integration.

@@ -8,7 +8,9 @@ bench of this project that covers it. A second reading of the plan added cases
 C1 and C2. The plan was read again after the first schematic (R9 to R13) and
 once more with the folded sense current (R14 to R18). A last reading of the
 plan as built on the schematic, with single-device and sub-circuit runs,
-added R19 to R22.
+added R19 to R22. The plan for power-down, the degenerated sinks and the drawn
+macro added R23 to R28, and a reading of the power-down as built, from its
+description alone, added P1 to P5.
 
 .. list-table::
    :header-rows: 1
@@ -235,6 +237,104 @@ added R19 to R22.
        cmfb pole down by almost three times, which the common-mode phase
        margin cannot absorb.
      - ``input_noise`` (stretch) and the noise breakdown page
+   * - R23
+     - A 0.15 V res_high_po_0p35 drop under each M5 unit and M10 half, measured
+       on a copy, cut the noise to 147.3 nV/rtHz at fs_low_hot with M5 at L 4
+       and M10 at L 4.49, but left 55.0 deg of common-mode phase margin at
+       ss_cold, no room for the wiring of the drawn macro.
+     - the input_noise stretch row is reachable, at the cost of the margin
+     - The sinks and the diode are degenerated at 0.15 V, vbn_casc is lifted
+       by the same drop, M5 is at L 3.6 and M10 at L 4.04, and R10 at L 527
+       centres the output common mode. The noise-breakdown script files a
+       resistor's noise under its cell's device group.
+     - ``input_noise`` and ``cmloop`` at five corners, ``trim_dac``, the
+       noise breakdown page
+   * - R24
+     - A parked vbp_casc would slew back on one 100 nA unit through 1.6 pF,
+       about 15 us before the core has bias.
+     - breaks the wake-up goal
+     - The cascode lines are not parked. The vbn_casc diode and its feed open
+       until the bias is ready, and the vbp_casc diode's link opens until
+       ready. In power-down the vbp_casc diode lifts its line by about
+       0.27 V from the floating pc_level (see P1), which costs about 6 us.
+     - ``pd_wake_settled`` (``power_down``, five corners)
+   * - R25
+     - A floating DAC line with the DAC diode still on it droops, and a DAC
+       diode switched off the line takes charge from it at reconnection, so
+       the DAC current restarts low and the trimmed offset moves.
+     - breaks the held state and the recorded trim code
+     - The DAC diode's gates stay on the held line. Its sources and its feed
+       open in power-down and reclose on ready, a condition, and the DAC
+       unit sources open in power-down as well.
+     - ``pd_offset_return`` (followers at codes -31 and +31, five corners)
+       and ``pd_offset_return_sampled`` (code +31, 30 samples at tt). A trim
+       search with pd toggled is not built and stays in the pending list.
+   * - R26
+     - A follower driving a long gate line inside a mirror loop is a
+       two-pole loop with about 11 deg of phase margin.
+     - breaks the stability showing and the wake-up
+     - No follower is used. The wake-up boost adds twelve bias units to the
+       vbp diode's feed and ends on ready, and that diode loop is shown with
+       the boost off and on.
+     - ``vbp_loop_phase_margin`` and ``vbp_loop_phase_margin_boost`` at five
+       corners (91.6 deg or more, design notes)
+   * - R27
+     - A flat extraction renumbers the devices, so the ac bench's reads of
+       M2, M3, M4, M5, Ib and M11 inside the cells find nothing.
+     - breaks saturation_margin on the drawn macro
+     - Every operating-point read of ``ac`` is a top-level replica driven from
+       the nets of its device, and the M5 replica takes its source from the
+       node over its resistor.
+     - ``tests/test_probes.py`` resolves every bench's probes in the netlists
+       that the benches run, drawn cells from their extraction
+   * - R28
+     - A wake-up band of 1 mV around vcm is tighter than the static common
+       mode on samples, so most samples would never enter it.
+     - the wake-up could not be measured on samples
+     - The wake-up is measured against the values held before power-down.
+     - ``pd_wake_up`` at five corners and ``pd_wake_up_sampled``
+   * - P1
+     - At fs, 1.62 V, 70 C the held outputs lose charge through M4, whose
+       folding node falls to about 0.46 V in power-down while vbp_casc is
+       held near 1.0 V. The leak follows the output, so it empties the held
+       differential output.
+     - broke ``pd_hold`` (2.72 mV at fs_low_hot)
+     - The vbp_casc diode closes in power-down and lifts its line to about
+       1.13 V, and M4 leaks 30 times less. The DAC switches went to L 0.5 and
+       the compensating units got their own source switch, with no effect on
+       M4 but less leakage elsewhere.
+     - ``pd_hold`` at five corners (0.26 mV at fs_low_hot)
+   * - P2
+     - The collapse of the folding nodes in power-down couples through the
+       pair into the inputs, and the input arms keep part of it.
+     - breaks ``pd_kick`` and ``pd_wake_up``
+     - A switch tying the folding nodes together in power-down made the kick
+       larger (2.73 to 3.28 mV at fs_low_hot) and was not kept. The rows stay
+       in the pending list with seven recorded attempts.
+     - ``pd_kick`` at five corners
+   * - P3
+     - The DAC diode's source switch leaks from the held vbn_dac line, so a
+       long power-down lowers the DAC current at wake-up.
+     - risks the offset after long holds at 70 C
+     - The switch is L 0.5. Holds of 1 ms are verified; longer holds are not
+       run, and the datasheet gives 1 ms as the verified hold.
+     - ``pd_offset_return`` at five corners after 1 ms
+   * - P4
+     - ngspice's gmin across every junction is the size of the leakage
+       budget, so a hold result could come from the simulator.
+     - could falsify ``pd_hold``
+     - A run of ``power_down_short`` at fs_low_hot with gmin at 1e-15 gave
+       the same M4 leakage (21.2 against 21.1 pA) as the default. Every deck
+       starts from an operating point with pd low.
+     - that run, recorded in the design notes
+   * - P5
+     - ready rises slowly, and its switches close at different levels, so a
+       held line could be drained by its diode before its feed returns.
+     - risks the offset just after wake-up
+     - None. The dips on vbn_dac and vbn_casc across the ready edge are not
+       measured by themselves.
+     - ``pd_offset_return`` 100 us after pd falls and ``pd_wake_settled``
+       cover the state after the edge, not the dip
 
 The last reading also checked and found consistent: the supply-current sum
 (7.0 uA with the reference), the vbp generator over 1.5 to 2.0 V at five

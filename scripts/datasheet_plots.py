@@ -56,7 +56,7 @@ PVT_TOLERANCE_MV = 0.01
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)(?:\s+\S.*)?$")
 NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
 
-PLOTS = ("open_loop", "cm_loop", "startup", "integrator", "trim", "cm_speed", "offset")
+PLOTS = ("open_loop", "cm_loop", "startup", "integrator", "trim", "cm_speed", "offset", "power_down")
 
 
 class DatasheetError(Exception):
@@ -219,6 +219,14 @@ def trim_dac_edits():
     ]
 
 
+def power_down_edits():
+    return [
+        ("after", ".control", WAVEFORM_OUTPUT),
+        ("after", "wrdata power_down_short.txt vod cm v(pd)", ["let pd_level = v(pd)",
+                                                             "wrdata power_down vod cm pd_level"]),
+    ]
+
+
 # copy bench: original bench, deck edits, names whose values grow with the extra sweep points
 COPIES = {
     "ac_plot": ("ac", ac_edits, ()),
@@ -226,6 +234,7 @@ COPIES = {
     "startup_plot": ("startup", startup_edits, ()),
     "integrator_plot": ("integrator", integrator_edits, ()),
     "trim_dac_plot": ("trim_dac", trim_dac_edits, ()),
+    "power_down_plot": ("power_down_short", power_down_edits, ()),
 }
 
 
@@ -555,6 +564,19 @@ def read_integrator(folder, figures, corner):
             "slope_v_per_ms": figure(figures, "slope_v_per_ms", source)}
 
 
+def read_power_down(folder, figures, corner):
+    source = f"power_down_short at {corner}"
+    time, vectors = read_wrdata(folder / "power_down", ["vod", "cm", "pd_level"])
+    high = time[vectors["pd_level"] > 0.5 * vectors["pd_level"].max()]
+    if len(high) < 2:
+        raise DatasheetError(f"{source}: pd never rises")
+    before = at_scale(time, vectors["vod"], high[0] - 1e-6)
+    check_close(before * 1e3, figure(figures, "vod_before_mv", source), 0.01, f"{source}, Vod before power-down")
+    return {"time": time, "vod": vectors["vod"], "cm": vectors["cm"], "window": (high[0], high[-1]),
+            "kick_mv": figure(figures, "kick_mv", source), "held_error_mv": figure(figures, "held_error_mv", source),
+            "wake_settle_us": figure(figures, "wake_settle_us", source)}
+
+
 def read_trim(folder, figures, corner):
     source = f"trim_dac at {corner}"
     codes, vectors = read_wrdata(folder / "trim_dac", ["trim_offset", "trim_common"])
@@ -707,6 +729,26 @@ def plot_integrator(result, corner, path):
     save(figure_, path)
 
 
+def plot_power_down(result, corner, path):
+    figure_, axes = new_figure(2, 1, sharex=True)
+    time_us = result["time"] * 1e6
+    axes[0].plot(time_us, result["vod"] * 1e3, linewidth=1.2)
+    axes[1].plot(time_us, result["cm"], linewidth=1.2, color="C1")
+    for axis in axes:
+        axis.axvspan(result["window"][0] * 1e6, result["window"][1] * 1e6, color="0.9", label="pd high")
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("Vod (mV)")
+    axes[1].set_ylabel("Output common mode (V)")
+    axes[1].set_xlabel("Time (us)")
+    axes[0].set_title(f"Integrator held across power-down at {corner}, code +31: kick {result['kick_mv']:.2f} mV, "
+                      f"held error {result['held_error_mv']:.2f} mV, bias back in {result['wake_settle_us']:.1f} us",
+                      fontsize=9)
+    axes[0].legend(fontsize=7, loc="lower right")
+    figure_.align_ylabels(axes)
+    figure_.tight_layout()
+    save(figure_, path)
+
+
 def plot_trim(results, condition, step_limit, path):
     figure_, axes = new_figure(2, 1, sharex=True, gridspec_kw={"height_ratios": [2, 1]})
     for corner, result in results.items():
@@ -784,6 +826,7 @@ def plan(plots, corners):
         "startup": [("startup_plot", "tt")],
         "integrator": [("integrator_plot", "tt")],
         "trim": [("trim_dac_plot", corner) for corner in corners],
+        "power_down": [("power_down_plot", "tt")],
     }
     for name in plots:
         runs += [run for run in needs.get(name, []) if run not in runs]
@@ -791,7 +834,7 @@ def plan(plots, corners):
 
 
 READERS = {"ac_plot": read_ac, "cmloop_plot": read_cmloop, "startup_plot": read_startup,
-           "integrator_plot": read_integrator, "trim_dac_plot": read_trim}
+           "integrator_plot": read_integrator, "trim_dac_plot": read_trim, "power_down_plot": read_power_down}
 
 
 def run_pair(copy, corner, condition, runs):
@@ -857,7 +900,7 @@ def main(argv=None):
     doc.mkdir(parents=True, exist_ok=True)
 
     # run each bench and its copy, longest first, one ngspice per run
-    order = ("startup_plot", "trim_dac_plot", "integrator_plot", "cmloop_plot", "ac_plot")
+    order = ("startup_plot", "trim_dac_plot", "power_down_plot", "integrator_plot", "cmloop_plot", "ac_plot")
     jobs.sort(key=lambda job: order.index(job[0]))
     say(f"{2 * len(jobs)} runs, {arguments.jobs} at a time")
     results, failures = {}, []
@@ -892,6 +935,8 @@ def main(argv=None):
                       condition_text(conditions["trim_dac_plot"]), step_limit, doc / "datasheet_trim.png")
         if "offset" in plots:
             plot_offset(samples, offset_limits, doc / "datasheet_offset.png")
+        if "power_down" in plots:
+            plot_power_down(results[("power_down_plot", "tt")], "tt", doc / "datasheet_power_down.png")
     except DatasheetError as error:
         say(f"failed: {error}")
         return 1

@@ -354,3 +354,49 @@ def test_make_datasheet_stops_without_samples(tmp_path, capsys):
     assert status == 1
     assert "samples.csv is missing" in capsys.readouterr().out
     assert not (tmp_path / "datasheet_offset.png").exists()
+
+
+# Power-down plot
+
+def power_down_case(tmp_path, vod_before_mv):
+    rows = []
+    for step in range(601):
+        time = step * 1e-6
+        pd_level = 1.8 if 150e-6 < time < 450e-6 else 0.0
+        vod = vod_before_mv * 1e-3 * (0.97 if time > 150e-6 else 1.0)
+        rows.append([time, vod, 0.9, pd_level])
+    write_table(tmp_path / "power_down", ["time", "vod", "cm", "pd_level"], rows)
+    return {"vod_before_mv": [repr(vod_before_mv)], "kick_mv": ["1.5"], "held_error_mv": ["0.4"],
+            "wake_settle_us": ["24"]}
+
+
+def test_power_down_of_a_known_hold(tmp_path):
+    print("reading a 50 mV hold with pd high from 151 to 449 us")
+    result = datasheet.read_power_down(tmp_path, power_down_case(tmp_path, 50.0), "case")
+    assert result["window"][0] == pytest.approx(151e-6)
+    assert result["window"][1] == pytest.approx(449e-6)
+    assert result["kick_mv"] == 1.5
+
+
+def test_power_down_that_disagrees_with_the_bench_fails(tmp_path):
+    print("reading a hold whose waveform starts at twice the printed output")
+    figures = power_down_case(tmp_path, 100.0)
+    figures["vod_before_mv"] = ["50.0"]
+    with pytest.raises(datasheet.DatasheetError, match="Vod before"):
+        datasheet.read_power_down(tmp_path, figures, "case")
+
+
+def test_power_down_without_pd_fails(tmp_path):
+    print("reading a run where pd never rises")
+    write_table(tmp_path / "power_down", ["time", "vod", "cm", "pd_level"],
+                [[step * 1e-6, 0.05, 0.9, 0.0] for step in range(10)])
+    with pytest.raises(datasheet.DatasheetError, match="never rises"):
+        datasheet.read_power_down(tmp_path, {"vod_before_mv": ["50"]}, "case")
+
+
+def test_power_down_insertion_follows_its_line():
+    print("copying benches/power_down_short.sp with the waveform lines")
+    original = (ROOT / "benches/power_down_short.sp").read_text()
+    copy = datasheet.copy_deck(original, "power_down_plot", "benches/power_down_short.sp").splitlines()
+    line = copy.index("wrdata power_down_short.txt vod cm v(pd)")
+    assert copy[line + 1:line + 3] == ["let pd_level = v(pd)", "wrdata power_down vod cm pd_level"]
