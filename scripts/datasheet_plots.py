@@ -740,9 +740,9 @@ def plot_power_down(result, corner, path):
     axes[0].set_ylabel("Vod (mV)")
     axes[1].set_ylabel("Output common mode (V)")
     axes[1].set_xlabel("Time (us)")
-    axes[0].set_title(f"Integrator held across power-down at {corner}, code +31: kick {result['kick_mv']:.2f} mV, "
-                      f"held error {result['held_error_mv']:.2f} mV, bias back in {result['wake_settle_us']:.1f} us",
-                      fontsize=9)
+    axes[0].set_title(f"Integrator held across power-down at {corner}, code +31\n"
+                      f"kick {result['kick_mv']:.2f} mV, held error {result['held_error_mv']:.2f} mV, "
+                      f"bias back in {result['wake_settle_us']:.1f} us", fontsize=9)
     axes[0].legend(fontsize=7, loc="lower right")
     figure_.align_ylabels(axes)
     figure_.tight_layout()
