@@ -81,7 +81,7 @@ crossings: cells
 	$(PYTHON) scripts/crossings.py --runs $(CROSSINGS_RUNS)
 
 # input-referred noise of each device group at tt and ff_hot
-noise-breakdown: cells
+noise-breakdown: cells layout
 	$(PYTHON) scripts/noise_breakdown.py --runs $(NOISE_RUNS)
 
 # electrical table of the datasheet from the last sign-off run of make test

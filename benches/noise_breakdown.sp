@@ -29,15 +29,36 @@ vinn sign 0 dc 0
 cinp sigp inp 1
 cinn sign inn 1
 
+* operating-point replicas
+* Extraction renumbers the devices of the drawn pair and quad, so their unit figures are read from
+* top-level replicas of the same type and size, as in the ac bench. A replica's gate, drain and bulk
+* sit on ideal copies of the real unit's V_GS, V_DS and V_BS, with its source at ground, so it loads
+* no node of the amplifier. Its channel noise flows into those sources and never reaches the outputs.
+egate_m1a replica_m1a_g 0 inp xdut.tail 1
+edrain_m1a replica_m1a_d 0 xdut.fold_n xdut.tail 1
+ebulk_m1a replica_m1a_b 0 0 xdut.tail 1
+xreplica_m1a replica_m1a_d replica_m1a_g 0 replica_m1a_b sky130_fd_pr__nfet_01v8 L=3.2 W=10 nf=1 ad=2.9 as=2.9
++ pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+egate_m9a replica_m9a_g 0 outp xdut.tail1 1
+edrain_m9a replica_m9a_d 0 xdut.sense xdut.tail1 1
+ebulk_m9a replica_m9a_b 0 0 xdut.tail1 1
+xreplica_m9a replica_m9a_d replica_m9a_g 0 replica_m9a_b sky130_fd_pr__nfet_01v8 L=3.2 W=10 nf=1 ad=2.9 as=2.9
++ pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+egate_m9b replica_m9b_g 0 vcm xdut.tail1 1
+edrain_m9b replica_m9b_d 0 xdut.ref xdut.tail1 1
+ebulk_m9b replica_m9b_b 0 0 xdut.tail1 1
+xreplica_m9b replica_m9b_d replica_m9b_g 0 replica_m9b_b sky130_fd_pr__nfet_01v8 L=3.2 W=10 nf=1 ad=2.9 as=2.9
++ pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+
 .control
 * KLU gives wrong .noise results, so the default sparse solver is used
 option sparse
 
 * gm, drain current and margin over V_DSsat of one unit of each group
 op
-let m1_gm_ua = @m.xdut.xpair.xm1a_1.msky130_fd_pr__nfet_01v8[gm] * 1e6
-let m1_id_na = abs(@m.xdut.xpair.xm1a_1.msky130_fd_pr__nfet_01v8[id]) * 1e9
-let m1_margin_mv = (abs(@m.xdut.xpair.xm1a_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xpair.xm1a_1.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let m1_gm_ua = @m.xreplica_m1a.msky130_fd_pr__nfet_01v8[gm] * 1e6
+let m1_id_na = abs(@m.xreplica_m1a.msky130_fd_pr__nfet_01v8[id]) * 1e9
+let m1_margin_mv = (abs(@m.xreplica_m1a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xreplica_m1a.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
 print m1_gm_ua m1_id_na m1_margin_mv
 
 let m0_gm_ua = @m.xdut.xfold.xm0_1.msky130_fd_pr__nfet_01v8[gm] * 1e6
@@ -65,14 +86,14 @@ let m5_id_na = abs(@m.xdut.xfold.xm5a_1.msky130_fd_pr__nfet_01v8[id]) * 1e9
 let m5_margin_mv = (abs(@m.xdut.xfold.xm5a_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfold.xm5a_1.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
 print m5_gm_ua m5_id_na m5_margin_mv
 
-let m9a_gm_ua = @m.xdut.xquad.xm9a_1.msky130_fd_pr__nfet_01v8[gm] * 1e6
-let m9a_id_na = abs(@m.xdut.xquad.xm9a_1.msky130_fd_pr__nfet_01v8[id]) * 1e9
-let m9a_margin_mv = (abs(@m.xdut.xquad.xm9a_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xquad.xm9a_1.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let m9a_gm_ua = @m.xreplica_m9a.msky130_fd_pr__nfet_01v8[gm] * 1e6
+let m9a_id_na = abs(@m.xreplica_m9a.msky130_fd_pr__nfet_01v8[id]) * 1e9
+let m9a_margin_mv = (abs(@m.xreplica_m9a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xreplica_m9a.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
 print m9a_gm_ua m9a_id_na m9a_margin_mv
 
-let m9b_gm_ua = @m.xdut.xquad.xm9b_1.msky130_fd_pr__nfet_01v8[gm] * 1e6
-let m9b_id_na = abs(@m.xdut.xquad.xm9b_1.msky130_fd_pr__nfet_01v8[id]) * 1e9
-let m9b_margin_mv = (abs(@m.xdut.xquad.xm9b_1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xquad.xm9b_1.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
+let m9b_gm_ua = @m.xreplica_m9b.msky130_fd_pr__nfet_01v8[gm] * 1e6
+let m9b_id_na = abs(@m.xreplica_m9b.msky130_fd_pr__nfet_01v8[id]) * 1e9
+let m9b_margin_mv = (abs(@m.xreplica_m9b.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xreplica_m9b.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
 print m9b_gm_ua m9b_id_na m9b_margin_mv
 
 let m7_gm_ua = @m.xdut.xcmfb.xm7a_1.msky130_fd_pr__nfet_01v8[gm] * 1e6
