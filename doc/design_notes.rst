@@ -117,12 +117,16 @@ taken over the same window.
 Input noise
 -----------
 
-The stretch goal of 150 nV/rtHz at 100 kHz is missed. The noise breakdown
-page lists the share of each device group from ``.noise``: the M5 sinks
-carry 54% of the noise power, because their gm per side is about 1.1 times
-gm1 and a third of their noise is still flicker at 100 kHz, M1 carries 23%,
-M2 20% and the trim DAC 3% (160.5 nV/rtHz at tt and 183.4 nV/rtHz at
-ff_hot, ``make noise-breakdown`` on the schematic). The stretch row gates nothing.
+Before the sinks were degenerated, the stretch goal of 150 nV/rtHz at
+100 kHz was missed. The noise breakdown then gave the M5 sinks 54% of the
+noise power, because their gm per side is about 1.1 times gm1 and a third
+of their noise is still flicker at 100 kHz, M1 23%, M2 20% and the trim DAC
+3% (160.5 nV/rtHz at tt and 183.4 nV/rtHz at ff_hot, ``make
+noise-breakdown`` on the schematic). With the degenerated sinks described
+below, the page gives 125.95 nV/rtHz at tt and 146.22 at ff_hot, with M1 at
+38%, M2 at 33%, the M5 sinks at 25% and the trim DAC at 4% of the power at
+tt (``make noise-breakdown``, schematic with the drawn pair and quad
+extracted). The stretch row gates nothing.
 
 With the extracted pair and quad the worst case is 184.1 nV/rtHz at
 fs_low_hot (CI run). The input-referred noise of the sinks falls with their
@@ -719,7 +723,7 @@ tail level, so the channel charge of the pair and quad moves onto the inputs
 and outputs. With the inputs opened in power-down, the held output shrank by
 about 10% and came back at wake-up within 0.19 mV, so the step itself is
 reversible. The 20 Mohm input arms bleed part of the displaced charge while
-the loop is off, and that part stays. Six levers were tried:
+the loop is off, and that part stays. Seven levers were tried:
 
 1. The trim code forced to zero in power-down with a faster vbp park: kick
    2.5 mV and held error about 1 mV, with vbn_casc drained at the edges.
