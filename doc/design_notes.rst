@@ -749,6 +749,19 @@ these figures. Code -31 returns within 1 mV in 21 to 23 us at tt, ss_cold and
 sf_low_cold, and the bias itself settles within 25 us at every corner, so the
 wake-up stays well under the 100 us of the power-up row.
 
+Slower operating points
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Every operating point of the trim bench at tt now takes about 1680 Newton
+iterations in dynamic gmin stepping, against about 840 before the power-down
+circuits, so the trim and DAC benches run about twice as long. The detector
+closes a loop at DC: vbp and vbn set ready, ready sets boost_en, and boost_en
+switches the boost onto vbp. With the ready switches and both boost_en loads
+tied to fixed levels in a copy of the netlist, the count fell to about 820,
+while tying either group alone left it above 1360. Nodesets on ready, boost_en
+and pd_b saved less than 10%. The circuit was left as it is, and CI takes
+longer.
+
 Ringing on the power-down edges
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
