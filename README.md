@@ -115,6 +115,11 @@ input-referred offset by about c times 0.34 mV.
   five corners, extracted pair and quad, CI run). With reset closed the macro
   starts from either rail within a few microseconds once the bias has
   settled. The datasheet gives the whole reset sequence.
+- Raise pd to power the macro down with the integrator's state held; it then
+  draws well under 1 nA besides the reference current, which its pin keeps
+  sinking. After pd falls, allow 25 us before you use the output. The held
+  differential output comes back within a few millivolts (`power_down` at
+  five corners); the datasheet gives the figures and the sequence.
 - The trim code is found at 27 C and 1.8 V by `scripts/trim.py`, which works
   as a production tester would (bisection on operating points in unity-gain
   feedback). The datasheet describes the procedure step by step, and the
