@@ -28,8 +28,10 @@ rsigp sigp insp 1k
 rsign sign insn 1k
 
 xdut vdd_pin 0 inp inn outp outn vcm iref bit_low bit_high bit_high bit_high bit_high bit_high pd kahto_ota
-xarm_p insp inp 0 input_arm
-xarm_n insn inn 0 input_arm
+* ideal 20 Mohm arms: on some mismatch samples the expression of the kit's res_xhigh_po ran out of
+* range during the operating point, and the arms are the integrator's, outside the macro
+rarm_p insp inp 20meg
+rarm_n insn inn 20meg
 xcap_p inp outn reset 0 feedback_cap
 xcap_n inn outp reset 0 feedback_cap
 cloadp outp 0 1p

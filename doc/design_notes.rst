@@ -235,11 +235,13 @@ range has a sigma of 0.19 mV on 30 samples at tt, so it holds 10 mV at about
 would lose the 3-sigma range and a larger one the step margin, so the DAC
 reference was left as it is.
 
-On 30 samples at tt (``trim_dac``), the smallest range is 10.17 mV on the
-default seed (sample 5, sigma 0.19 mV) and 10.28 mV on seed 2 (sigma
-0.21 mV). The largest sampled step reads 0.524 mV on the default seed
-(sample 21, 28 of 30 over 0.35 mV) and 0.471 mV on seed 2, against 0.466 mV
-in the CI run before the degeneration. It stays a stretch report.
+On 30 samples at tt (``trim_dac``, with the power-down circuits in), the
+smallest range is 10.29 mV on CI's draw (sample 16, from the CI run of
+``.ci/run``) and 10.28 mV on seed 2 (sample 20028, sigma 0.18 mV, ``signoff sim
+signoff/kahto.toml trim_dac --corner tt --seed 2``), so trim_range_sampled
+holds on both draws. The largest sampled step reads 0.480 mV on CI's draw
+(sample 4) and 0.490 mV on seed 2, with every sample over 0.35 mV, against
+0.466 mV in the CI run before the degeneration. It stays a stretch report.
 
 Start-up case that never settles
 --------------------------------
@@ -761,6 +763,22 @@ tied to fixed levels in a copy of the netlist, the count fell to about 820,
 while tying either group alone left it above 1360. Nodesets on ready, boost_en
 and pd_b saved less than 10%. The circuit was left as it is, and CI takes
 longer.
+
+Kit resistor out of range on mismatch samples
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the CI run, 3 of the 30 mismatch samples of ``power_down_short`` stopped
+with an expression of the kit's res_xhigh_po in an input arm out of range
+(a power of about 1e175) while ngspice searched the operating point, so
+signoff voided the sampled rows. Rerun alone, one of those samples gave a
+different null (-9.64 mV against -11.43 mV), so a run that meets the error
+cannot be trusted even when it finishes. Starting the operating point in
+gmin stepping avoided the error on those samples, but on another sample it
+settled the integrator 1 V off its null. Nodesets at the common mode on the
+integrator and follower nodes moved the error to yet another sample, inside
+the gmin stepping. The short deck now uses ideal 20 Mohm arms, which are the
+integrator's own resistors outside the macro; ``power_down`` keeps the kit's
+passives at the five corners, where no run has met the error.
 
 Ringing on the power-down edges
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
