@@ -29,7 +29,7 @@ mode.
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone, which
+All figures below come from the last run of `.ci/run` on a clean clone, which
 runs `signoff run signoff/kahto.toml` (`make test`). Every bench simulates
 the capacitance-only netlists that `signoff` extracts from the drawn input
 pair and DDA quad, with the other four cells as schematics ("extracted pair and quad" below).
@@ -39,45 +39,54 @@ transistors. Unsampled rows are judged at all five corners: tt (tt, 27 C,
 low passives), fs_low_hot (fs, 70 C, 1.62 V, low passives) and sf_low_cold
 (sf, 0 C, 1.62 V, high passives). Sampled rows use 30 fixed-seed mismatch
 samples at tt, ss_cold and ff_hot, and the trim bench sweeps 1.62, 1.8 and
-1.98 V at 0, 27 and 70 C itself. The run ended in SIGNOFF PASS for
-`signoff/kahto.toml`, `signoff/kahto_pair.toml` and
-`signoff/kahto_cmfb_quad.toml`. The datasheet (`doc/datasheet.rst`) gives
-the minimum, typical and maximum of every row from the same run, with the
-plots and the user guide.
+1.98 V at 0, 27 and 70 C itself. That run took 149 minutes and ended in
+SIGNOFF FAIL for `signoff/kahto.toml`, so `kahto_pair.toml` and
+`kahto_cmfb_quad.toml` did not run. The two sampled power-down rows were not
+measured: 3 of their 30 samples stopped on an expression of the kit's input
+resistor that ran out of range. The short power-down bench has used ideal
+input arms since (design notes), and that change has not been through CI
+yet. Every other row below was met or is listed in `signoff/pending`. The
+datasheet (`doc/datasheet.rst`) gives the minimum, typical and maximum of
+every row, with the plots and the user guide.
 
 | Figure | Limit | Worst | Where | View |
 |---|---|---|---|---|
-| DC gain | at least 80 dB | 84.0 dB | sf_low_cold | extracted pair and quad |
-| Unity-gain frequency, 1 pF per output | at least 0.8 MHz | 0.956 MHz | fs_low_hot | extracted pair and quad |
+| DC gain | at least 80 dB | 85.0 dB | fs_low_hot | extracted pair and quad |
+| Unity-gain frequency, 1 pF per output | at least 0.8 MHz | 0.955 MHz | fs_low_hot | extracted pair and quad |
 | Phase margin | at least 60 deg | 73.6 deg | fs_low_hot | extracted pair and quad |
-| Common-mode over differential loop speed | at least 1.0 | 1.54 | ss_cold | extracted pair and quad |
-| Common-mode phase margin | at least 50 deg | 54.0 deg | ss_cold | extracted pair and quad |
-| Loop speed at Vod = +-0.1 V | at least 1.0 | 1.07 | sf_low_cold | extracted pair and quad |
-| Common-mode phase margin at Vod = +-0.1 V | at least 50 deg | 63.9 deg | fs_low_hot | extracted pair and quad |
-| Start-up from the low rail | at most 20 us | 1.9 us | fs_low_hot | extracted pair and quad |
+| Common-mode over differential loop speed | at least 1.0 | 1.55 | ss_cold | extracted pair and quad |
+| Common-mode phase margin | at least 50 deg | 55.8 deg | ss_cold | extracted pair and quad |
+| Loop speed at Vod = +-0.1 V | at least 1.0 | 1.08 | sf_low_cold | extracted pair and quad |
+| Common-mode phase margin at Vod = +-0.1 V | at least 50 deg | 66.1 deg | ss_cold | extracted pair and quad |
+| Start-up from the low rail | at most 20 us | 1.9 us | ss_cold | extracted pair and quad |
 | Start-up from the high rail | at most 20 us | 6.3 us | ff_hot | extracted pair and quad |
 | Integrator start-up, reset closed, from either rail | at most 20 us | 6.0 us | ff_hot | extracted pair and quad |
-| Power-up from a supply ramp, common mode within 1 mV | at most 100 us | 78 us | fs_low_hot | extracted pair and quad |
-| Offset after trim, 27 C, 1.8 V | at most 0.4 mV | 0.17 mV | tt, sample 24 | extracted pair and quad |
-| Offset over supply and temperature | at most 1.5 mV | 0.86 mV | ff_hot, sample 20 | extracted pair and quad |
-| Output common-mode error | at most 10 mV | 4.7 mV | ff_hot, sample 15 | extracted pair and quad |
-| Output common-mode error at Vod = +-0.1 V | at most 10 mV | 7.6 mV | ff_hot, sample 15 | extracted pair and quad |
-| Output common-mode error without mismatch, codes -31, 0, +31 | at most 2 mV | 0.35 mV | ff_hot | extracted pair and quad |
-| Output common-mode error, sigma | at most 2.5 mV | 1.87 mV | ff_hot | extracted pair and quad |
-| Output common-mode error, mean | reported | -0.16 to 0.08 mV | tt, ss_cold, ff_hot | extracted pair and quad |
-| Untrimmed offset, sigma | reported | 2.73 to 2.94 mV | tt, ss_cold, ff_hot | extracted pair and quad |
-| Trim range | at least 10 mV | 10.40 mV | sf_low_cold | extracted pair and quad |
-| Trim step | at most 0.35 mV | 0.340 mV | ss_cold | extracted pair and quad |
-| Trim range on samples (reported) | at least 10 mV | 10.04 mV | tt, sample 5 | extracted pair and quad |
-| Trim step on samples (reported) | at most 0.35 mV | **0.466 mV (missed)** | tt, sample 20 | extracted pair and quad |
-| Worst saturation margin (M1 to M5, M9, Ib, M11) | at least 0.1 V | 0.149 V | sf_low_cold | extracted pair and quad |
-| Supply current with the reference | at most 8 uA | 6.99 uA | tt | extracted pair and quad |
-| Integrator ramp error | at most 2% | 0.76% / 1.02% | tt / fs_low_hot | extracted pair and quad |
-| Input noise at 100 kHz (stretch) | at most 150 nV/rtHz | **184.1 nV/rtHz (missed)** | fs_low_hot | extracted pair and quad |
-| Model unity-gain frequency against the transistors | at most 10% | 2.7% | fs_low_hot | model and extracted pair and quad |
-| Model DC gain | at least 80 dB | 84.0 dB | sf_low_cold | model |
-| Input pair offset alone, sigma (`kahto_pair.toml`) | at most 0.75 mV | 0.64 mV | ss_cold | extracted pair |
-| Quad common-mode offset alone, sigma (`kahto_cmfb_quad.toml`) | at most 0.75 mV | 0.36 mV | ss_cold | extracted quad |
+| Power-up from a supply ramp, common mode within 1 mV | at most 100 us | 45 us | ss_cold | extracted pair and quad |
+| Offset after trim, 27 C, 1.8 V | at most 0.4 mV | 0.17 mV | ff_hot, sample 6 | extracted pair and quad |
+| Offset over supply and temperature | at most 1.5 mV | 0.44 mV | ff_hot, sample 8 | extracted pair and quad |
+| Output common-mode error | at most 10 mV | 3.1 mV | ff_hot, sample 10 | extracted pair and quad |
+| Output common-mode error at Vod = +-0.1 V | at most 10 mV | 4.5 mV | ff_hot, sample 10 | extracted pair and quad |
+| Output common-mode error without mismatch, codes -31, 0, +31 | at most 2 mV | 0.12 mV | fs_low_hot | extracted pair and quad |
+| Output common-mode error, sigma | at most 2.5 mV | 1.46 mV | ff_hot | extracted pair and quad |
+| Output common-mode error, mean | reported | -0.27 to -0.23 mV | tt | extracted pair and quad |
+| Untrimmed offset, sigma | reported | 1.28 to 1.46 mV | tt | extracted pair and quad |
+| Trim range | at least 10 mV | 10.56 mV | ff_hot | extracted pair and quad |
+| Trim step | at most 0.35 mV | 0.347 mV | ss_cold | extracted pair and quad |
+| Trim range on samples (reported) | at least 10 mV | 10.29 mV | tt, sample 16 | extracted pair and quad |
+| Trim step on samples (reported) | at most 0.35 mV | **0.480 mV (missed)** | tt, sample 4 | extracted pair and quad |
+| Worst saturation margin (M1 to M5, M9, Ib, M11) | at least 0.1 V | 0.152 V | ss_cold | extracted pair and quad |
+| Supply current with the reference | at most 8 uA | 7.00 uA | tt | extracted pair and quad |
+| Integrator ramp error | at most 2% | 0.75% / 1.02% | tt / fs_low_hot | extracted pair and quad |
+| Input noise at 100 kHz (stretch) | at most 150 nV/rtHz | 148.2 nV/rtHz | fs_low_hot | extracted pair and quad |
+| vbp diode loop phase margin, boost off / on | at least 45 deg | 93.2 / 91.5 deg | ff_hot | extracted pair and quad |
+| Supply current in power-down, reference excluded | at most 20 nA | 0.28 nA | ff_hot | extracted pair and quad |
+| Drift of the held integrator over 700 us of power-down | at most 1 mV | 0.26 mV | fs_low_hot | extracted pair and quad |
+| Kick of the held integrator at a power-down edge | at most 1 mV | **2.48 mV (missed)** | fs_low_hot | extracted pair and quad |
+| Wake-up to within 1 mV of the held state | at most 20 us | **never, held error up to 4.3 mV (missed)** | every corner | extracted pair and quad |
+| Wake-up to within 1 mV of the final state | at most 100 us | 25.0 us | ss_cold | extracted pair and quad |
+| Unity-gain offset change across power-down | at most 0.05 mV | 0.00008 mV | fs_low_hot | extracted pair and quad |
+| Model unity-gain frequency against the transistors | at most 10% | 5.1% | fs_low_hot | model and extracted pair and quad |
+| Model DC gain | at least 80 dB | 84.7 dB | fs_low_hot | model |
 
 The sampled trim step is a report beside the locked trim rows, which judge
 the DAC without mismatch, and it gates nothing. The missed stretch rows and
