@@ -627,8 +627,8 @@ charge in about a microsecond and are parked. ``ready`` is a replica of the
 DAC feed against a stack of eight bias units, so it rises once the vbp line
 has brought the feed back to about 58%.
 
-With every bench at pd low the locked rows held at tt after the power-down
-circuits went in. The figures of the mode, from ``power_down`` at five
+With every bench at pd low, the last CI run held every locked row at five
+corners after the power-down circuits went in (README). The figures of the mode, from ``power_down`` at five
 corners on the schematic with the extracted pair and quad (worst of codes
 -31, 0 and +31), are below.
 
