@@ -119,9 +119,10 @@ input-referred offset by about c times 0.34 mV.
   review, item C1).
 - In the integrator, keep the reset switches across the feedback capacitors
   closed for at least 100 us after the supply and the 1 uA reference are
-  applied. The trim reference charges its unit gates with about 27 nA and
-  needs up to 82 us to settle within 1% after a supply ramp (`power_up` at
-  five corners, extracted pair and quad, CI run). With reset closed the macro
+  applied. The trim reference charges its unit gates with about 27 nA, and
+  with the wake-up boost on its feed it settles within 1% in 46 to 48 us
+  after a supply ramp (`power_up` at five corners, extracted pair and quad,
+  last CI run). With reset closed the macro
   starts from either rail within a few microseconds once the bias has
   settled. The datasheet gives the whole reset sequence.
 - Raise pd to power the macro down with the integrator's state held; it then
