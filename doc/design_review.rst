@@ -227,7 +227,7 @@ description alone, added P1 to P5.
      - risks the integrator at power-up
      - The integrator reset stays closed for at least 100 us after supply and
        reference are applied; the README and the ports table say so.
-     - ``power_up_settled`` (at most 100 us, 45 to 78 us at five corners),
+     - ``power_up_settled`` (at most 100 us, 42 to 45 us at five corners in the last CI run),
        which also prints ``dac_settle_us``
    * - R22
      - The M5 sinks, M1 and M2 alone give about 160 nV/rtHz at 100 kHz at tt
