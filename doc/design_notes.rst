@@ -672,6 +672,12 @@ corners on the schematic with the extracted pair and quad (worst of codes
      - 0.00008
      - 0.00001
 
+On 30 mismatch samples at tt, ``power_down_short`` (code +31, ideal input
+arms) gives an offset change across power-down of 1.8e-5 to 3.0e-5 mV on
+CI's draw and 1.9e-5 to 3.1e-5 mV on seed 2, and a wake-up of 21.1 to 24.4 us
+and 21.3 to 24.5 us (``signoff sim signoff/kahto.toml power_down_short
+--corner tt``, with ``--seed 2`` for the second draw).
+
 NMOS feed switch on the lifted vbn_casc
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
