@@ -783,8 +783,11 @@ gmin stepping avoided the error on those samples, but on another sample it
 settled the integrator 1 V off its null. Nodesets at the common mode on the
 integrator and follower nodes moved the error to yet another sample, inside
 the gmin stepping. The short deck now uses ideal 20 Mohm arms, which are the
-integrator's own resistors outside the macro; ``power_down`` keeps the kit's
-passives at the five corners, where no run has met the error.
+integrator's own resistors outside the macro. ``power_down`` keeps the kit's
+passives. It met no error at the five corners, but at the crossing
+ss_cold_high_vdd (``make crossings``) the same error stopped the operating
+point of its second transient, so that bench can still fail on a corner
+where the solver's path differs.
 
 Ringing on the power-down edges
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
