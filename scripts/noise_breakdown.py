@@ -2,6 +2,7 @@
 # KAHTO noise breakdown
 
 import argparse
+import importlib.util
 import math
 import re
 import shutil
@@ -12,6 +13,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "cells" / "tables"
+
+# the device tables are read by the parser that writes the schematics from them
+_reader_spec = importlib.util.spec_from_file_location("table_to_schematic", ROOT / "cells" / "table_to_schematic.py")
+TABLE_READER = importlib.util.module_from_spec(_reader_spec)
+_reader_spec.loader.exec_module(TABLE_READER)
 CONFIG = "reports/kahto.toml"
 BENCH = "noise_breakdown"
 CORNERS = ("tt", "ff_hot")
@@ -213,14 +219,11 @@ def table_devices(cell, tables):
     path = tables / f"{cell}.tbl"
     if not path.is_file():
         raise BreakdownError(f"{path} is missing")
-    names = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.partition("|")[0].split()
-        if not fields or fields[0] != "MOS":
-            continue
-        if len(fields) != 9:
-            raise BreakdownError(f"{path}:{number}: a MOS row needs a name, a model, W, L and four nets")
-        names.append("x" + fields[1].lower())
+    try:
+        _, devices, _ = TABLE_READER.parse(path)
+    except TABLE_READER.TableError as error:
+        raise BreakdownError(str(error)) from None
+    names = ["x" + device["name"].lower() for device in devices if "w" in device]
     if not names:
         raise BreakdownError(f"{path} lists no transistors")
     return names
