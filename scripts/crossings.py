@@ -158,9 +158,10 @@ def collect(bench, folder, returncode, output, limits):
     """Cells of one run, figure name to (value or None, status), and its problems."""
     names = expected_figures(bench, limits)
     failure = signoff_failure(returncode, output)
-    logs = sorted((folder / "spec" / bench).glob("*/run.log"))
+    # a deck leaves run.log, a command (trim_dac) command.log
+    logs = sorted((folder / "spec" / bench).glob("*/run.log")) + sorted((folder / "spec" / bench).glob("*/command.log"))
     if failure is None and len(logs) != 1:
-        failure = f"expected one run.log, found {len(logs)}"
+        failure = f"expected one run.log or command.log, found {len(logs)}"
     values, problems = {name: [] for name in names}, {}
     if len(logs) == 1:
         # a post script prints its figures into post.log beside the deck's run.log

@@ -205,20 +205,6 @@ def integrator_edits():
     ]
 
 
-def trim_dac_edits():
-    return [
-        ("after", ".control", WAVEFORM_OUTPUT),
-        ("after", "print range_mv step_mv step_min_mv offset_zero_mv cm_span_mv cm_zero_mv", [
-            "setplot new",
-            "let trim_code = const.codes",
-            "let trim_offset = const.offset",
-            "let trim_common = const.common",
-            "setscale trim_code",
-            "wrdata trim_dac trim_offset trim_common",
-        ]),
-    ]
-
-
 def power_down_edits():
     return [
         ("after", ".control", WAVEFORM_OUTPUT),
@@ -233,9 +219,15 @@ COPIES = {
     "cmloop_plot": ("cmloop", cmloop_edits, ("ugf_dm", "phase_dm", "ugf_cm", "phase_cm")),
     "startup_plot": ("startup", startup_edits, ()),
     "integrator_plot": ("integrator", integrator_edits, ()),
-    "trim_dac_plot": ("trim_dac", trim_dac_edits, ()),
     "power_down_plot": ("power_down_short", power_down_edits, ()),
 }
+
+# benches that write the plot's data into their own run folder, so they run uncopied
+DIRECT = {"trim_dac_plot": "trim_dac"}
+
+
+def bench_of(job):
+    return COPIES[job][0] if job in COPIES else DIRECT[job]
 
 
 def copy_deck(original_text, copy, deck):
@@ -298,9 +290,10 @@ def signoff_failure(returncode, output, judged):
 
 
 def run_folder(folder, bench):
-    logs = sorted((folder / "spec" / bench).glob("*/run.log"))
+    """The one run folder of a bench: a deck leaves run.log, a command command.log."""
+    logs = sorted((folder / "spec" / bench).glob("*/run.log")) + sorted((folder / "spec" / bench).glob("*/command.log"))
     if len(logs) != 1:
-        raise DatasheetError(f"expected one run.log of {bench} under {folder}, found {len(logs)}")
+        raise DatasheetError(f"expected one run.log or command.log of {bench} under {folder}, found {len(logs)}")
     return logs[0].parent
 
 
@@ -327,7 +320,7 @@ def simulate(config, bench, corner, condition, runs):
 def printed_figures(folder):
     """Every value printed under a name in a run's log and its post script's log, in order."""
     figures = {}
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "command.log", "post.log"):
         path = folder / name
         if not path.is_file():
             continue
@@ -577,12 +570,32 @@ def read_power_down(folder, figures, corner):
             "wake_settle_us": figure(figures, "wake_settle_us", source)}
 
 
+def read_trim_table(path):
+    """Codes and offsets (mV) of the trim_dac bench's table, every row complete and finite."""
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    codes, offsets = [], []
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != ["code", "offset_mv", "common_mv"]:
+            raise DatasheetError(f"{path} has the columns {reader.fieldnames}, not code, offset_mv, common_mv")
+        for line, row in enumerate(reader, start=2):
+            try:
+                code, offset, common = int(row["code"]), float(row["offset_mv"]), float(row["common_mv"])
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path} line {line} is not numeric: {row}") from None
+            if not (math.isfinite(offset) and math.isfinite(common)):
+                raise DatasheetError(f"{path} line {line} holds a value that is not finite: {row}")
+            codes.append(code)
+            offsets.append(offset)
+    return np.array(codes), np.array(offsets)
+
+
 def read_trim(folder, figures, corner):
     source = f"trim_dac at {corner}"
-    codes, vectors = read_wrdata(folder / "trim_dac", ["trim_offset", "trim_common"])
+    codes, offset = read_trim_table(folder / "trim_dac.csv")
     if not np.array_equal(codes, TRIM_CODES):
         raise DatasheetError(f"{source}: codes {codes.tolist()}, expected -31 to 31")
-    offset = vectors["trim_offset"]
     zero = offset[31]
     up, down = abs(offset[-1] - zero), abs(zero - offset[0])
     check_close(min(up, down), figure(figures, "range_mv", source), TRIM_TOLERANCE_MV, f"{source}, range")
@@ -838,7 +851,11 @@ READERS = {"ac_plot": read_ac, "cmloop_plot": read_cmloop, "startup_plot": read_
 
 
 def run_pair(copy, corner, condition, runs):
-    """The bench and its copy at one corner, checked against each other and read."""
+    """The bench and its copy at one corner, checked against each other and read;
+    a bench of DIRECT alone."""
+    if copy in DIRECT:
+        folder = simulate(CONFIG, DIRECT[copy], corner, condition, runs)
+        return READERS[copy](folder, printed_figures(folder), corner)
     original = COPIES[copy][0]
     bench_folder = simulate(CONFIG, original, corner, condition, runs)
     copy_folder = simulate(COPY_CONFIG, copy, corner, condition, runs)
@@ -890,8 +907,8 @@ def main(argv=None):
         speed_limit = spec_row(configuration, "cm_loop_speed")["min"]
         step_limit = spec_row(configuration, "trim_step")["max"]
         jobs = plan(plots, corners)
-        conditions = {copy: bench_condition(configuration, COPIES[copy][0]) for copy, _ in jobs}
-        write_copies(configuration, sorted({copy for copy, _ in jobs}))
+        conditions = {copy: bench_condition(configuration, bench_of(copy)) for copy, _ in jobs}
+        write_copies(configuration, sorted({copy for copy, _ in jobs if copy in COPIES}))
     except DatasheetError as error:
         say(f"failed: {error}")
         return 1
@@ -902,7 +919,7 @@ def main(argv=None):
     # run each bench and its copy, longest first, one ngspice per run
     order = ("startup_plot", "trim_dac_plot", "power_down_plot", "integrator_plot", "cmloop_plot", "ac_plot")
     jobs.sort(key=lambda job: order.index(job[0]))
-    say(f"{2 * len(jobs)} runs, {arguments.jobs} at a time")
+    say(f"{sum(1 if copy in DIRECT else 2 for copy, _ in jobs)} runs, {arguments.jobs} at a time")
     results, failures = {}, []
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         futures = {job: pool.submit(run_pair, job[0], job[1], conditions[job[0]], runs) for job in jobs}

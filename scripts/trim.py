@@ -35,6 +35,22 @@ SMALLEST_SPAN = 1e-3
 # (ngspice clamps a division by zero to 1e32), not a circuit result.
 RAIL_MARGIN = 0.5
 
+# Every operating point converges to these tolerances. A warm start (below) ends
+# Newton as soon as no node voltage or device current moves by more than the
+# tolerance in one step. At ngspice's defaults (reltol 1e-3, vntol 1 uV) that left
+# the output 55 uV from the cold answer after a change of code; at reltol 1e-7 it
+# was still 0.26 uV off on a mismatch sample, from the input pair's tail node held
+# to vntol; with vntol at 1 nV as well, warm and cold agree within 0.001 uV.
+TOLERANCES = "reltol=1e-7 vntol=1e-9"
+
+# Nodes that get no nodeset in a warm start: the trim cell's logic and switch nodes
+# and the pins that drive them move between the rails when the code changes, and a
+# nodeset at the old level stalls Newton.
+NO_NODESET = re.compile(r"^(xdut\.xtrim\.|trim)")
+
+# ngspice notes that a cold start fell back from plain Newton iteration
+STEPPING = re.compile(r"gmin stepping|source stepping|transient op", re.I)
+
 FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|aborted|timestep too small|cannot recover|there aren't any circuits|"
                      r"no such command|undefined parameter|unable to open|could not find|unknown subckt|"
                      r"too (few|many) parameters", re.I)
@@ -170,6 +186,36 @@ def code_figures(rows):
     return figures
 
 
+def transfer_figures(offsets, commons):
+    """Figures of the DAC transfer, in mV, from the offset and the output common mode
+    less the reference (volts) at every code -31..31.
+
+    range_mv is the smaller shift from code 0 to either end code, step_mv the largest
+    adjacent-code step in magnitude, step_min_mv the smallest with its sign (negative
+    where the DAC steps backwards), cm_span_mv the spread of the common mode over
+    the codes.
+    """
+    codes = list(range(-FULL_SCALE, FULL_SCALE + 1))
+    for name, values in (("offset", offsets), ("common mode", commons)):
+        if sorted(values) != codes:
+            raise TrimError(f"the {name} transfer holds codes {sorted(values)}, not -{FULL_SCALE} to {FULL_SCALE}")
+        for code in codes:
+            value = values[code]
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise TrimError(f"the {name} at code {code:+d} is {value!r}")
+    zero = offsets[0]
+    steps = [offsets[code + 1] - offsets[code] for code in codes[:-1]]
+    levels = [commons[code] for code in codes]
+    return {
+        "range_mv": min(abs(offsets[FULL_SCALE] - zero), abs(zero - offsets[-FULL_SCALE])) * 1e3,
+        "step_mv": max(abs(step) for step in steps) * 1e3,
+        "step_min_mv": min(steps) * 1e3,
+        "offset_zero_mv": zero * 1e3,
+        "cm_span_mv": (max(levels) - min(levels)) * 1e3,
+        "cm_zero_mv": commons[0] * 1e3,
+    }
+
+
 # Run settings
 
 @dataclass
@@ -249,6 +295,7 @@ class Ngspice:
         self.problems = []
         self.stopped = None
         self.fallback = False
+        self.stepped = False
         self.plot = ""
 
         self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
@@ -256,6 +303,8 @@ class Ngspice:
         self.library.ngSpice_CurPlot.restype = ctypes.c_char_p
         self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
+        self.library.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+        self.library.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
 
         # keep the callbacks referenced for the life of the library
         self.callbacks = (OUTPUT(self._output), OUTPUT(self._status), EXIT(self._exit), RUNNING(self._running))
@@ -278,6 +327,8 @@ class Ngspice:
             self.problems.append(message.strip())
         if "transient op" in message.lower():
             self.fallback = True
+        if STEPPING.search(message):
+            self.stepped = True
         return 0
 
     def _status(self, text, ident, user):
@@ -320,6 +371,7 @@ class Ngspice:
     def op(self, nodes):
         """Node voltages of a new operating point, None for any that it lacks."""
         self.fallback = False
+        self.stepped = False
         self.command("op")
 
         # A failed op can leave the previous plot current, and a bare name can
@@ -332,6 +384,24 @@ class Ngspice:
         if self.fallback:
             say("the operating point converged only through the transient fallback")
         return {node: self.vector(f"{plot}.v({node})") for node in nodes}
+
+    def solution(self):
+        """Every node voltage of the current operating point, by node name."""
+        names = self.library.ngSpice_AllVecs(self.plot.encode())
+        voltages = {}
+        index = 0
+        while names and names[index]:
+            name = names[index].decode()
+            index += 1
+            if "#" in name:
+                continue
+            value = self.vector(f"{self.plot}.{name}")
+            if value is None or not math.isfinite(value):
+                raise TrimError(f"the operating point has no finite value for {name}")
+            voltages[name] = value
+        if not voltages:
+            raise TrimError(f"the operating point {self.plot} holds no node voltages")
+        return voltages
 
 
 # Bench
@@ -359,9 +429,39 @@ def bench_deck(settings, dut):
     return lines + [".end"]
 
 
+def warm_deck(deck, voltages):
+    """The deck with a nodeset on each node of a solution, except those of NO_NODESET."""
+    nodesets = [f".nodeset v({name})={value!r}" for name, value in sorted(voltages.items())
+                if not NO_NODESET.match(name)]
+    if not nodesets:
+        raise TrimError("the solution holds no node to start from")
+    body = [line for line in deck if line.strip().lower() != ".end"]
+    return body + ["* warm start from the last cold operating point"] + nodesets + [".end"]
+
+
 class Bench:
-    def __init__(self, spice):
+    """Operating points of one deck in one ngspice session.
+
+    An operating point of the full amplifier from no starting point needs gmin
+    stepping and about 1700 Newton iterations, and ngspice's dc sweep restarts that
+    way at every point. From the node voltages of a solution of the same circuit
+    Newton converges in about 20. So each cold start reloads the deck with
+    nodesets from its solution, and the next points start there; a point that
+    still falls back to stepping gives the next warm start. Nodesets set only
+    where Newton starts, and every point converges to TOLERANCES.
+    """
+
+    def __init__(self, spice, deck):
         self.spice = spice
+        self.deck = deck
+        self.points = 0
+        self.cold = 0
+        self.reload()
+
+    def reload(self):
+        """Load the deck as it is, with no nodesets."""
+        self.spice.load(self.deck)
+        self.spice.command(f"option {TOLERANCES}")
 
     def measure(self, code, supply, temperature, swing=0.0):
         """(Vod, output common mode less the reference) in volts, in unity-gain feedback.
@@ -375,7 +475,17 @@ class Bench:
             self.spice.command(f"alter v{pin} dc={supply if high else 0:g}")
         values = self.spice.op(("outp", "outn"))
         outp, outn = measured(values, ("outp", "outn"), -RAIL_MARGIN, supply + RAIL_MARGIN)
+        self.points += 1
+        if self.spice.stepped:
+            self.cold += 1
+            self.warm(self.spice.solution())
         return outp - outn, (outp + outn) / 2 - REFERENCE_CM
+
+    def warm(self, voltages):
+        """Reload the deck so that the next operating points start from these voltages."""
+        self.spice.command("remcirc")
+        self.spice.load(warm_deck(self.deck, voltages))
+        self.spice.command(f"option {TOLERANCES}")
 
 
 # Output streams and files
@@ -416,8 +526,7 @@ def run(settings, dut, library):
     (settings.folder / "trim_bench.spice").write_text("\n".join(deck) + "\n")
     with open(log_path, "a", buffering=1) as log:
         spice = Ngspice(library, log)
-        spice.load(deck)
-        bench = Bench(spice)
+        bench = Bench(spice, deck)
 
         # search at the trim condition
         commons = {}
@@ -480,6 +589,7 @@ def run(settings, dut, library):
                   [(settings.seed, settings.corner, trial, f"{supply:g}", f"{temperature:g}", f"{common * 1e3:.6f}")
                    for trial, supply, temperature, common in coded])
         code_errors = code_figures(coded)
+        say(f"{bench.cold} of {bench.points} operating points started cold, the rest from the last cold one")
 
     return {
         "code": str(code),
@@ -493,8 +603,34 @@ def run(settings, dut, library):
     }
 
 
+def run_transfer(settings, dut, library):
+    """The trim_dac bench: offset and output common mode at all 63 codes at the run's condition."""
+    if not dut.is_file():
+        raise TrimError(f"no amplifier netlist at {dut}")
+    os.chdir(settings.folder)
+    log_path = settings.folder / "trim_dac_ngspice.log"
+    divert(log_path)
+    say(f"transfer at corner {settings.corner}, seed {settings.seed or 'none'}, log in {log_path}")
+
+    deck = bench_deck(settings, dut)
+    (settings.folder / "trim_dac_bench.spice").write_text("\n".join(deck) + "\n")
+    offsets, commons = {}, {}
+    with open(log_path, "a", buffering=1) as log:
+        bench = Bench(Ngspice(library, log), deck)
+        for code in range(-FULL_SCALE, FULL_SCALE + 1):
+            offsets[code], commons[code] = bench.measure(code, settings.vdd, settings.temp)
+        say(f"{bench.cold} of {bench.points} operating points started cold, the rest from the last cold one")
+    write_csv(settings.folder / "trim_dac.csv", ("code", "offset_mv", "common_mv"),
+              [(code, f"{offsets[code] * 1e3:.6f}", f"{commons[code] * 1e3:.6f}") for code in offsets])
+    figures = transfer_figures(offsets, commons)
+    return {name: f"{value:.6f}" for name, value in figures.items()}
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Offset trim search and supply/temperature check of kahto_ota.")
+    parser = argparse.ArgumentParser(description="Offset trim search and supply/temperature check of kahto_ota, "
+                                                 "or with --transfer the offset at every trim code.")
+    parser.add_argument("--transfer", action="store_true",
+                        help="the trim_dac bench: offset and common mode at codes -31 to 31, no search")
     parser.add_argument("--dut", default=os.environ.get("KAHTO_DUT", str(DUT)),
                         help="netlist that defines kahto_ota (default: KAHTO_DUT or src/kahto_ota.spice)")
     parser.add_argument("--library", default=os.environ.get("KAHTO_LIBNGSPICE", LIBRARY),
@@ -503,7 +639,8 @@ def main(argv=None):
 
     try:
         settings = read_environment(os.environ)
-        figures = run(settings, Path(arguments.dut).resolve(), arguments.library)
+        measure = run_transfer if arguments.transfer else run
+        figures = measure(settings, Path(arguments.dut).resolve(), arguments.library)
     except TrimError as error:
         print(f"Error: trim: {error}", file=sys.stderr, flush=True)
         return 1

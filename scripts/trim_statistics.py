@@ -485,11 +485,10 @@ class ModelBench:
         self.spice = trim.Ngspice(library, log)
         self.spice.command(f"osdi {Path(osdi).resolve()}")
         self.deck = model_deck()
-        self.spice.load(self.deck)
-        self.bench = trim.Bench(self.spice)
+        self.bench = trim.Bench(self.spice, self.deck)
 
     def reload(self):
-        self.spice.load(self.deck)
+        self.bench.reload()
         self.clear()
 
     def clear(self):

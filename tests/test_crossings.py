@@ -63,7 +63,26 @@ def test_missing_log_fails_every_figure(tmp_path):
     print("collecting a run that left no run.log")
     cells, problems = crossings.collect("ac", tmp_path, 0, "", ac_limits())
     assert {cell[1] for cell in cells.values()} == {"failed"}
-    assert problems == ["expected one run.log, found 0"]
+    assert problems == ["expected one run.log or command.log, found 0"]
+
+
+def test_command_bench_log_is_read(tmp_path):
+    print("collecting the trim_dac command's figures from its command.log")
+    _, rows = crossings.load_configuration(crossings.CONFIG)
+    limits = crossings.limits_for(rows, "trim_dac")
+    run = tmp_path / "spec" / "trim_dac" / "crossing"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("trim: transfer at corner tt\nrange_mv = 10.6\nstep_mv = 0.36\n"
+                                     "step_min_mv = 0.33\noffset_zero_mv = 0\ncm_span_mv = 0.002\n"
+                                     "cm_zero_mv = -0.02\n")
+    cells, problems = crossings.collect("trim_dac", tmp_path, 0, "", limits)
+    assert problems == []
+    assert cells["range_mv"] == (10.6, "met")
+    assert cells["step_mv"] == (0.36, "missed")
+    (run.parent / "other").mkdir()
+    (run.parent / "other" / "run.log").write_text("range_mv = 10.6\n")
+    _, problems = crossings.collect("trim_dac", tmp_path, 0, "", limits)
+    assert problems == ["expected one run.log or command.log, found 2"]
 
 
 @pytest.mark.parametrize("values", [[85.0, 79.0], [79.0, 85.0]])
@@ -160,7 +179,7 @@ def test_failed_run_writes_page_and_exits_non_zero(tmp_path, monkeypatch):
     assert "**failed**" in written
     assert "- ac at tt_hot_low_vdd: signoff sim exited with 1" in written
     assert "- ac.gain_db at ss_cold_high_vdd: 79 (missed)" in written
-    assert "- noise at ff_hot_high_rc: expected one run.log, found 0" in written
+    assert "- noise at ff_hot_high_rc: expected one run.log or command.log, found 0" in written
 
 
 def test_signoff_that_never_starts_fails(tmp_path, monkeypatch):

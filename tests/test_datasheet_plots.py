@@ -78,13 +78,31 @@ def test_garbled_file_fails(tmp_path, change, message):
         datasheet.read_wrdata(path, ["h"], ["h"])
 
 
-def test_huge_value_fails(tmp_path):
-    print("reading a trim table that carries the deck's flag of a failed operating point")
+def write_trim_table(path, rows, header=("code", "offset_mv", "common_mv")):
+    path.write_text("\n".join([",".join(header)] + [",".join(str(value) for value in row) for row in rows]) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda rows: rows.__setitem__(10, [-21, "nan", 0.0]), "not finite"),
+    (lambda rows: rows.__setitem__(10, [-21, "", 0.0]), "not numeric"),
+    (lambda rows: rows.__setitem__(10, [-21, 0.1]), "not numeric"),
+])
+def test_damaged_trim_table_fails(tmp_path, damage, message):
+    print(f"reading a trim table that should fail with {message!r}")
     rows = [[code, 0.34 * code, 0.0] for code in range(-31, 32)]
-    rows[10][1] = 1e30
-    path = write_table(tmp_path / "trim_dac", ["trim_code", "trim_offset", "trim_common"], rows)
-    with pytest.raises(datasheet.DatasheetError, match="not finite"):
-        datasheet.read_wrdata(path, ["trim_offset", "trim_common"])
+    damage(rows)
+    path = write_trim_table(tmp_path / "trim_dac.csv", rows)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_trim_table(path)
+
+
+def test_trim_table_with_other_columns_fails(tmp_path):
+    path = write_trim_table(tmp_path / "trim_dac.csv", [[0, 0.0, 0.0]], header=("code", "common_mv", "offset_mv"))
+    with pytest.raises(datasheet.DatasheetError, match="columns"):
+        datasheet.read_trim_table(path)
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.read_trim_table(tmp_path / "absent.csv")
 
 
 # Deck copies
@@ -258,7 +276,7 @@ def test_ramp_slope_of_a_known_ramp():
 
 def trim_case(tmp_path, lsb):
     rows = [[code, 0.5 + lsb * code, 0.1] for code in range(-31, 32)]
-    write_table(tmp_path / "trim_dac", ["trim_code", "trim_offset", "trim_common"], rows)
+    write_trim_table(tmp_path / "trim_dac.csv", rows)
     return {"range_mv": [f"{31 * abs(lsb)!r}"], "step_mv": [f"{abs(lsb)!r}"], "offset_zero_mv": ["0.5"]}
 
 

@@ -448,3 +448,56 @@ def test_common_mode_at_trim_code_and_end_codes(tmp_path, cmc):
         expected = cm_model(int(row["code"]), float(row["vdd"]), float(row["temp"]), cmc=cmc)
         assert float(row["cm_error_mv"]) == pytest.approx(expected * 1e3, abs=1e-3)
         assert row["seed"] == "7"
+
+
+# Warm starts
+
+def test_warm_deck_sets_each_node_but_the_trim_cell():
+    deck = ["* bench", "vsupply vdd 0 1.8", ".end"]
+    voltages = {"outp": 0.91, "xdut.tail": 0.3401234567891, "xdut.xtrim.stack_p0": 1.37, "trim4": 1.8,
+                "trim4_drive": 1.8, "trim_sign": 0.0}
+    warm = trim.warm_deck(deck, voltages)
+    assert warm[:2] == deck[:2]
+    assert warm[-1] == ".end" and warm.count(".end") == 1
+    nodesets = [line for line in warm if line.startswith(".nodeset")]
+    assert nodesets == [".nodeset v(outp)=0.91", ".nodeset v(xdut.tail)=0.3401234567891"]
+
+
+def test_warm_deck_refuses_a_solution_without_nodes():
+    with pytest.raises(trim.TrimError):
+        trim.warm_deck(["* bench", ".end"], {"trim0": 0.0, "xdut.xtrim.en_p0_b": 1.8})
+
+
+DIODE_DECK = ["* diode string", "vsupply vdd 0 1.8", "r1 vdd a 10k", "d1 a b dmod", "d2 b 0 dmod",
+              ".model dmod d is=1e-14", ".end"]
+
+
+@pytest.fixture
+def spice(tmp_path):
+    with open(tmp_path / "ngspice.log", "w") as log:
+        yield trim.Ngspice(trim.LIBRARY, log)
+
+
+def test_solution_holds_node_voltages_only(spice):
+    spice.load(DIODE_DECK)
+    values = spice.op(("a", "b"))
+    solution = spice.solution()
+    assert set(solution) == {"vdd", "a", "b"}
+    assert solution["vdd"] == pytest.approx(1.8)
+    assert solution["a"] == pytest.approx(values["a"]) and solution["b"] == pytest.approx(values["b"])
+    # two diodes in series near 0.65 V each; a swapped node or halved string would fail this
+    assert 1.1 < solution["a"] < 1.5 and solution["a"] == pytest.approx(2 * solution["b"], rel=0.02)
+
+
+def test_warm_start_gives_the_cold_answer(spice):
+    spice.load(DIODE_DECK)
+    spice.command(f"option {trim.TOLERANCES}")
+    spice.command("alter vsupply dc=1.5")
+    cold = spice.op(("a",))["a"]
+    spice.command("alter vsupply dc=1.8")
+    start = spice.solution() | {"a": spice.op(("a",))["a"]}
+    spice.command("remcirc")
+    spice.load(trim.warm_deck(DIODE_DECK, {name: value + 0.05 for name, value in start.items()}))
+    spice.command(f"option {trim.TOLERANCES}")
+    spice.command("alter vsupply dc=1.5")
+    assert spice.op(("a",))["a"] == pytest.approx(cold, abs=1e-9)

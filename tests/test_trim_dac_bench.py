@@ -1,94 +1,179 @@
-# Trim DAC bench tests
+# Trim DAC transfer tests (scripts/trim.py --transfer, the trim_dac bench)
 
+import csv
+import importlib.util
+import math
+import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "trim_dac.sp"
+SCRIPT = ROOT / "scripts" / "trim.py"
 CASES = Path(__file__).resolve().parent / "cases"
-INCLUDE = ".include $ROOT/src/kahto_ota.spice"
-FIGURE_LINE = re.compile(r"^([a-z_]+) = ([-+]?\d+(?:\.\d+)?(?:e[-+]?\d+)?)$", re.I)
 FIGURES = ("range_mv", "step_mv", "step_min_mv", "offset_zero_mv", "cm_span_mv", "cm_zero_mv")
+FIGURE_LINE = re.compile(r"([a-z_]+) = ([-+]?\d+(?:\.\d+)?)")
+CODES = range(-31, 32)
 LSB = 0.33e-3
-DEFAULTS = {"gain": 1e6, "lsb": LSB, "cm0": 0, "cmc": 0, "cmm": 0, "fail": 10}
+
+specification = importlib.util.spec_from_file_location("trim", SCRIPT)
+trim = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(trim)
 
 
-def run_deck(tmp_path, dut="trim_dac_ota.spice", **parameters):
-    deck = DECK.read_text()
-    assert deck.count(INCLUDE) == 1, "the bench no longer includes the top level as expected"
-    values = DEFAULTS | parameters
-    title, _, body = deck.partition("\n")
-    header = ".param vdd=1.8 " + " ".join(f"{name}={value:g}" for name, value in values.items())
-    text = "\n".join([title, header, ".temp 27", body.replace(INCLUDE, f".include {CASES / dut}")])
-    (tmp_path / "trim_dac.sp").write_text(text)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+# Figures from a known transfer
 
-    print(f"running the trim DAC bench on {dut} with {parameters or 'default parameters'}")
-    done = subprocess.run(["ngspice", "-b", "trim_dac.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          timeout=120)
+def linear(offset, lsb):
+    return {code: offset + code * lsb for code in CODES}
+
+
+def flat(level):
+    return {code: level for code in CODES}
+
+
+def test_linear_dac_known_answer():
+    figures = trim.transfer_figures(linear(1e-3, LSB), flat(0.0))
+    assert figures["range_mv"] == pytest.approx(31 * 0.33)
+    assert figures["step_mv"] == pytest.approx(0.33)
+    assert figures["step_min_mv"] == pytest.approx(0.33)
+    assert figures["offset_zero_mv"] == pytest.approx(1.0)
+    assert figures["cm_span_mv"] == 0
+    assert figures["cm_zero_mv"] == 0
+
+
+def test_reversed_dac_gives_negative_least_step():
+    figures = trim.transfer_figures(linear(-1e-3, -LSB), flat(0.0))
+    assert figures["step_min_mv"] == pytest.approx(-0.33)
+    assert figures["step_mv"] == pytest.approx(0.33)
+    assert figures["range_mv"] == pytest.approx(31 * 0.33)
+    assert figures["offset_zero_mv"] == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("shorter_end", [31, -31])
+def test_range_takes_the_shorter_end_either_side(shorter_end):
+    offsets = linear(0.0, LSB)
+    # pull one end code back by 2 mV: that side now sets the range
+    offsets[shorter_end] -= math.copysign(2e-3, shorter_end)
+    figures = trim.transfer_figures(offsets, flat(0.0))
+    assert figures["range_mv"] == pytest.approx(31 * 0.33 - 2.0)
+
+
+@pytest.mark.parametrize("carry", [-16, 15])
+def test_largest_step_found_at_any_code(carry):
+    offsets = linear(0.0, LSB)
+    for code in CODES:
+        if code > carry:
+            offsets[code] += 0.2e-3
+    figures = trim.transfer_figures(offsets, flat(0.0))
+    assert figures["step_mv"] == pytest.approx(0.53)
+    assert figures["step_min_mv"] == pytest.approx(0.33)
+
+
+@pytest.mark.parametrize("backward", [-20, 20])
+def test_backward_step_sets_the_least_step(backward):
+    offsets = linear(0.0, LSB)
+    offsets[backward] = offsets[backward - 1] - 0.1e-3
+    figures = trim.transfer_figures(offsets, flat(0.0))
+    assert figures["step_min_mv"] == pytest.approx(-0.1)
+
+
+@pytest.mark.parametrize("high, low", [(-31, 31), (31, -31), (5, -7)])
+def test_common_mode_span_wherever_the_ends_fall(high, low):
+    commons = flat(-0.4e-3)
+    commons[high] = 1.0e-3
+    commons[low] = -1.5e-3
+    figures = trim.transfer_figures(linear(0.0, LSB), commons)
+    assert figures["cm_span_mv"] == pytest.approx(2.5)
+    assert figures["cm_zero_mv"] == pytest.approx(-0.4)
+
+
+@pytest.mark.parametrize("damage", ["missing", "extra", "nan", "none"])
+def test_damaged_transfer_is_refused(damage):
+    offsets = linear(0.0, LSB)
+    if damage == "missing":
+        del offsets[7]
+    elif damage == "extra":
+        offsets[32] = 0.0
+    elif damage == "nan":
+        offsets[3] = math.nan
+    else:
+        offsets[-3] = None
+    with pytest.raises(trim.TrimError):
+        trim.transfer_figures(offsets, flat(0.0))
+    with pytest.raises(trim.TrimError):
+        trim.transfer_figures(linear(0.0, LSB), offsets)
+
+
+# End to end through ngspice
+
+def run_transfer(tmp_path, dut="trim_dac_ota.spice", **parameters):
+    header = tmp_path / "header.spice"
+    values = {"cmm": 0, "fail": 10} | parameters
+    overrides = " ".join(f"{name}={value}" for name, value in values.items())
+    header.write_text((CASES / "fake_header.spice").read_text() + f".param {overrides}\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    environment = {name: value for name, value in os.environ.items()
+                   if not name.startswith(("SIGNOFF_", "KAHTO_")) and name != "SPICE_USERINIT_DIR"}
+    environment |= {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder),
+                    "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27", "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt",
+                    "SIGNOFF_SEED": "", "KAHTO_DUT": str(CASES / dut)}
+    print(f"running trim.py --transfer on {dut} with {overrides}")
+    done = subprocess.run([sys.executable, str(SCRIPT), "--transfer"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=120)
+    print(done.stderr)
     figures = {}
     for line in done.stdout.splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if match and match[1] in FIGURES:
-            figures[match[1]] = float(match[2])
-    return done, figures
+        match = FIGURE_LINE.fullmatch(line)
+        assert match, f"stdout holds a line that is not a figure: {line!r}"
+        figures[match[1]] = float(match[2])
+    return done, figures, folder
 
 
 def common_mode_mv(code, cm0=0.0, cmc=0.0, cmm=0.0):
     return (cm0 + cmc * code + cmm * abs(code)) * 1e3
 
 
-@pytest.mark.parametrize("cm0, cmc, cmm", [
-    (0.4e-3, 0.01e-3, 0.1e-3),
-    (0.4e-3, -0.01e-3, 0.1e-3),
-    (-0.4e-3, 0.02e-3, -0.1e-3),
-    (-0.4e-3, -0.02e-3, -0.1e-3),
-    (0.2e-3, 0.05e-3, 0.0),
-    (0.2e-3, -0.05e-3, 0.0),
-])
-def test_common_mode_span_and_zero(tmp_path, cm0, cmc, cmm):
-    done, figures = run_deck(tmp_path, cm0=cm0, cmc=cmc, cmm=cmm)
-    assert done.returncode == 0, done.stdout[-2000:]
-    assert tuple(figures) == FIGURES
-
-    # span over all 63 codes wherever the largest and smallest fall
-    levels = [common_mode_mv(code, cm0, cmc, cmm) for code in range(-31, 32)]
-    assert figures["cm_span_mv"] == pytest.approx(max(levels) - min(levels), abs=1e-4)
-    assert figures["cm_zero_mv"] == pytest.approx(cm0 * 1e3, abs=1e-4)
-
-
-def test_common_mode_known_answer(tmp_path):
-    done, figures = run_deck(tmp_path, cm0=-0.4e-3, cmc=0.01e-3, cmm=0.1e-3)
+def test_transfer_of_synthetic_dac(tmp_path):
+    done, figures, folder = run_transfer(tmp_path, cm0=-0.4e-3, cmc=0.01e-3, cmm=0.1e-3)
     assert done.returncode == 0
+    assert tuple(figures) == FIGURES
+    assert figures["range_mv"] == pytest.approx(31 * 0.33, abs=1e-3)
+    assert figures["step_mv"] == pytest.approx(0.33, abs=1e-4)
+    assert figures["step_min_mv"] == pytest.approx(0.33, abs=1e-4)
+    assert figures["offset_zero_mv"] == pytest.approx(0, abs=1e-4)
     # 0.1 mV per unit of magnitude and 0.01 mV per code: 3.41 mV at code 31 against 0 at code 0
     assert figures["cm_span_mv"] == pytest.approx(3.41, abs=1e-4)
     assert figures["cm_zero_mv"] == pytest.approx(-0.4, abs=1e-4)
 
+    with open(folder / "trim_dac.csv") as handle:
+        rows = list(csv.DictReader(handle))
+    assert [int(row["code"]) for row in rows] == list(CODES)
+    for row in rows:
+        code = int(row["code"])
+        assert float(row["offset_mv"]) == pytest.approx(code * 0.33, abs=1e-3)
+        assert float(row["common_mv"]) == pytest.approx(common_mode_mv(code, -0.4e-3, 0.01e-3, 0.1e-3), abs=1e-4)
 
-def test_offset_figures_unchanged(tmp_path):
-    done, figures = run_deck(tmp_path)
+
+def test_transfer_of_reversed_dac(tmp_path):
+    done, figures, _ = run_transfer(tmp_path, lsb=-LSB)
     assert done.returncode == 0
-    assert figures["range_mv"] == pytest.approx(31 * LSB * 1e3, rel=1e-3)
-    assert figures["step_mv"] == pytest.approx(LSB * 1e3, rel=1e-3)
-    assert figures["step_min_mv"] == pytest.approx(LSB * 1e3, rel=1e-3)
-    assert figures["cm_span_mv"] == pytest.approx(0, abs=1e-6)
+    assert figures["step_min_mv"] == pytest.approx(-0.33, abs=1e-4)
 
 
-def test_reversed_dac_gives_negative_step(tmp_path):
-    done, figures = run_deck(tmp_path, lsb=-LSB)
-    assert done.returncode == 0
-    assert figures["step_min_mv"] == pytest.approx(-LSB * 1e3, rel=1e-3)
-
-
-def test_failed_operating_point_gives_no_figures(tmp_path):
-    done, figures = run_deck(tmp_path, fail=0.5)
+@pytest.mark.parametrize("dut, parameters, message", [
+    ("trim_dac_ota.spice", {"fail": 0.5}, "out of range for sqrt"),
+    ("missing_ota.spice", {}, "no amplifier netlist"),
+    ("misnamed_ota.spice", {}, "unknown subckt"),
+])
+def test_failed_transfer_gives_no_figures(tmp_path, dut, parameters, message):
+    done, figures, folder = run_transfer(tmp_path, dut=dut, **parameters)
+    assert done.returncode != 0
     assert figures == {}
-    assert "Error: trim_dac: an operating point failed" in done.stdout
-
-
-def test_missing_amplifier_gives_no_figures(tmp_path):
-    done, figures = run_deck(tmp_path, dut="missing_ota.spice")
-    assert figures == {}
+    assert message in done.stderr
+    assert not (folder / "trim_dac.csv").exists()
