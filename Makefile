@@ -9,6 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CROSSINGS_RUNS ?= build/crossings
+CROSSINGS_JOBS ?= 2
 NOISE_RUNS ?= build/noise_breakdown
 DATASHEET_RUNS ?= build/datasheet/runs
 STATISTICS_SAMPLES ?= 2000
@@ -78,7 +79,7 @@ test: cells layout model
 
 # short benches once at each crossing, outside CI
 crossings: cells
-	$(PYTHON) scripts/crossings.py --runs $(CROSSINGS_RUNS)
+	$(PYTHON) scripts/crossings.py --runs $(CROSSINGS_RUNS) --jobs $(CROSSINGS_JOBS)
 
 # input-referred noise of each device group at tt and ff_hot
 noise-breakdown: cells layout

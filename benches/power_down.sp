@@ -19,9 +19,18 @@ vreset reset_src 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
 rreset reset_src reset 1k
 
 * input: a -50 mV differential step from 30 us to 130 us ramps the output to about +50 mV;
-* vnull_* is set from the reset phase so the inputs rest at the amplifier's own null
+* bnull_* shift the drive by each integrator's own null from 19 us on, so its inputs rest there
 vstep_p step_p 0 pwl(0 0.9 30u 0.9 30.01u 0.875 130u 0.875 130.01u 0.9)
 vstep_n step_n 0 pwl(0 0.9 30u 0.9 30.01u 0.925 130u 0.925 130.01u 0.9)
+
+* Null sample-and-hold, inside the one transient: with the reset closed each integrator's
+* inputs stand at its null; the switch tracks that difference onto a hold capacitor until
+* 19 us, and the null is applied from 19 us, 1 us before the reset opens. A second
+* transient after alter would need a second operating point, and on the kit's input
+* resistors that one can run an expression of the resistor model out of range.
+vsample sample 0 pwl(0 1 19u 1 19.01u 0)
+vapply apply 0 pwl(0 0 19.01u 0 19.02u 1)
+.model null_switch sw vt=0.5 vh=0 ron=1k roff=1e16
 
 * integrators at codes -31, 0 and +31
 .subckt held_integrator vdd_main sigp sign vcm reset pd sign_pin bits
@@ -36,20 +45,29 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 .ends held_integrator
 
-vnull_pm step_p sigp_m dc 0
-vnull_nm step_n sign_m dc 0
+btrack_m track_m 0 v = v(xint_m.inp) - v(xint_m.inn)
+snull_m track_m hold_m sample 0 null_switch
+chold_m hold_m 0 1n
+bnull_pm step_p sigp_m v = -0.5 * v(hold_m) * v(apply)
+bnull_nm step_n sign_m v = 0.5 * v(hold_m) * v(apply)
 rsigp_m sigp_m insp_m 1k
 rsign_m sign_m insn_m 1k
 xint_m vdd insp_m insn_m vcm reset pd bit_high bit_high held_integrator
 
-vnull_pz step_p sigp_z dc 0
-vnull_nz step_n sign_z dc 0
+btrack_z track_z 0 v = v(xint_z.inp) - v(xint_z.inn)
+snull_z track_z hold_z sample 0 null_switch
+chold_z hold_z 0 1n
+bnull_pz step_p sigp_z v = -0.5 * v(hold_z) * v(apply)
+bnull_nz step_n sign_z v = 0.5 * v(hold_z) * v(apply)
 rsigp_z sigp_z insp_z 1k
 rsign_z sign_z insn_z 1k
 xint_z vdd insp_z insn_z vcm reset pd bit_low bit_low held_integrator
 
-vnull_pp step_p sigp_p dc 0
-vnull_np step_n sign_p dc 0
+btrack_p track_p 0 v = v(xint_p.inp) - v(xint_p.inn)
+snull_p track_p hold_p sample 0 null_switch
+chold_p hold_p 0 1n
+bnull_pp step_p sigp_p v = -0.5 * v(hold_p) * v(apply)
+bnull_np step_n sign_p v = 0.5 * v(hold_p) * v(apply)
 rsigp_p sigp_p insp_p 1k
 rsign_p sign_p insn_p 1k
 xint_p vdd insp_p insn_p vcm reset pd bit_low bit_high held_integrator
@@ -74,17 +92,7 @@ save vdd vcm pd v.xint_m.vammeter#branch v.xint_z.vammeter#branch v.xint_p.vamme
 save xint_m.outp xint_m.outn xint_m.inp xint_m.inn xint_z.outp xint_z.outn xint_z.inp xint_z.inn
 save xint_p.outp xint_p.outn xint_p.inp xint_p.inn xfol_m.outp xfol_m.outn xfol_p.outp xfol_p.outn
 
-* find each integrator's null: with the reset closed its inputs settle where the output stands still
-tran 50n 19u
-foreach tag m z p
-  let null_v = v(xint_{$tag}.inp) - v(xint_{$tag}.inn)
-  let half = null_v[length(null_v) - 1] / 2
-  let minus = -half
-  alter vnull_p{$tag} dc = $&minus
-  alter vnull_n{$tag} dc = $&half
-end
-
-* ramp, hold in power-down, wake up
+* null, ramp, hold in power-down, wake up
 tran 50n 1400u 0 0.5u
 wrdata power_down.txt v(xint_p.outp)-v(xint_p.outn) (v(xint_p.outp)+v(xint_p.outn))/2 v(pd)
 

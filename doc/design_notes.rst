@@ -767,8 +767,38 @@ closes a loop at DC: vbp and vbn set ready, ready sets boost_en, and boost_en
 switches the boost onto vbp. With the ready switches and both boost_en loads
 tied to fixed levels in a copy of the netlist, the count fell to about 820,
 while tying either group alone left it above 1360. Nodesets on ready, boost_en
-and pd_b saved less than 10%. The circuit was left as it is, and CI takes
-longer.
+and pd_b saved less than 10%. The circuit was left as it is, and the CI run
+took 149 min, over the 120 min that CI allows, 89 min of it in ``trim``.
+
+The benches were changed instead. Runs of the trim bench deck at tt with
+ngspice in batch mode showed:
+
+- Plain Newton from the default start fails in the signal path (the
+  differential and common-mode loops), so each cold operating point ends in
+  gmin stepping, about 1700 iterations.
+- ngspice's dc sweep does not continue from the last point here: a sweep of a
+  source that is connected to nothing fell back to gmin stepping at every
+  point, about 1700 iterations each.
+- From nodesets on every node of a solution, Newton converges in 6 iterations,
+  and in 17 to 25 after a change of trim code, supply or temperature, as long
+  as the trim cell's logic and switch nodes and the trim pins get no nodeset
+  (with them, the first change of code fell back to gmin stepping).
+- Newton then stops as soon as no node moves by more than the tolerance: at
+  ngspice's defaults the output came 55 uV from the cold answer after a code
+  change, at reltol 1e-7 still 0.26 uV on a mismatch sample (the pair's tail
+  node, held to vntol), and with vntol 1 nV as well warm and cold agree
+  within 0.001 uV.
+
+``scripts/trim.py`` now reloads its deck with nodesets from each operating
+point that needed stepping and runs every point at reltol 1e-7 and vntol
+1 nV. The ``trim_dac`` bench became its ``--transfer`` mode on the same
+engine, because a plain deck cannot reload itself with nodesets. With
+``signoff sim`` on the first three samples at tt, the codes, offsets and
+common-mode errors agree with those of the CI run within the 0.001 uV of the
+written tables; 2 of 62 operating points start cold, and a sample takes about
+40 s instead of about 360 s. ``trim_dac`` at tt and ss_cold and two samples
+gives the CI run's figures within the five digits the deck printed (step
+0.34697 mV at ss_cold, printed 0.34700 by the deck).
 
 Kit resistor out of range on mismatch samples
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -786,8 +816,20 @@ the gmin stepping. The short deck now uses ideal 20 Mohm arms, which are the
 integrator's own resistors outside the macro. ``power_down`` keeps the kit's
 passives. It met no error at the five corners, but at the crossing
 ss_cold_high_vdd (``make crossings``) the same error stopped the operating
-point of its second transient, so that bench can still fail on a corner
-where the solver's path differs.
+point of its second transient, which followed the ``alter`` of the null
+sources.
+
+``power_down`` now finds the null inside its one transient: a switch tracks
+each integrator's input difference onto a hold capacitor while the reset is
+closed, opens at 19 us, and behavioural sources shift the drive by the held
+null from 19 us on, 1 us before the reset opens. The bench then needs only
+the operating point that its first transient already passed. At tt it gives
+the figures of the CI run (kick 1.7314 against 1.7315 mV, drift 0.0737 mV,
+supply 0.180 nA, held error 2.617 against 2.610 mV, bias settled in 24.40
+against 24.37 us; ``signoff sim signoff/kahto.toml power_down --corner
+tt``), and at ss_cold_high_vdd it now runs through (``signoff sim
+reports/kahto.toml power_down --corner ss_cold_high_vdd``, drift 0.44 mV,
+supply 0.22 nA, kick 1.69 mV).
 
 Ringing on the power-down edges
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

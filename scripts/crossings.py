@@ -289,7 +289,8 @@ def main(argv=None):
     parser.add_argument("--config", default=CONFIG, help="configuration that defines the crossings")
     parser.add_argument("--runs", default="build/crossings", help="folder for the signoff runs")
     parser.add_argument("--page", default="doc/crossings.rst", help="page to write")
-    parser.add_argument("--jobs", type=int, choices=(1, 2), default=2, help="ngspice runs at a time")
+    parser.add_argument("--jobs", type=int, choices=range(1, 9), default=2, metavar="1..8",
+                        help="ngspice runs at a time, one thread each")
     arguments = parser.parse_args(argv)
 
     # read corners and limits before anything runs

@@ -196,6 +196,20 @@ def test_only_looped_measures_may_grow():
                                   "case")
 
 
+def test_command_bench_folder_and_figures(tmp_path):
+    print("finding the one run folder of a command bench and reading its command.log")
+    run = tmp_path / "spec" / "trim_dac" / "tt"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("trim: transfer at corner tt\nrange_mv = 10.600200\nstep_mv = 0.345910\n")
+    assert datasheet.run_folder(tmp_path, "trim_dac") == run
+    assert datasheet.printed_figures(run) == {"range_mv": ["10.600200"], "step_mv": ["0.345910"]}
+    other = tmp_path / "spec" / "trim_dac" / "ss_cold"
+    other.mkdir()
+    (other / "run.log").write_text("range_mv = 1\n")
+    with pytest.raises(datasheet.DatasheetError, match="found 2"):
+        datasheet.run_folder(tmp_path, "trim_dac")
+
+
 def test_empty_log_fails(tmp_path):
     print("reading a run that printed nothing")
     (tmp_path / "run.log").write_text("Note: no figures\n")

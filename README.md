@@ -246,7 +246,8 @@ The last five are reports outside CI. The crossing corners and the noise
 breakdown bench are defined in `reports/kahto.toml`, which includes
 `signoff/kahto.toml`, so CI never signs them off. Each exits non-zero when a
 run fails. Give `CROSSINGS_RUNS=`, `NOISE_RUNS=` or `DATASHEET_RUNS=` to keep
-the runs outside `build/`.
+the runs outside `build/`, and `CROSSINGS_JOBS=` (1 to 8, default 2) for the
+number of ngspice runs of `make crossings` at a time.
 
 `.ci/run` installs the Python packages it needs (pytest, klayout for the
 layout pictures and matplotlib for the tests of the plot script), prints the
@@ -272,7 +273,10 @@ runs beside its bench at the same corner (`signoff sim`, one ngspice thread per
 run and two runs at a time), and the script stops unless both print the same
 figures. It also checks that the written waveforms give the bench's own
 measures (unity-gain frequency, settling time, ramp slope, trim range and
-step), so every plot shows what the bench judges.
+step), so every plot shows what the bench judges. The `trim_dac` bench is the
+`--transfer` mode of `scripts/trim.py` and writes its table of the 63 codes
+(`trim_dac.csv`) into its own run folder, so the trim plot runs that bench
+alone and reads the table, checked against the printed range and step.
 
 | Plot | Bench | Corners |
 |---|---|---|
@@ -374,8 +378,8 @@ ngspice knows it only by that name. You can run the same check with
 | `cells/` | xschem leaf cells, typed out by `cells/table_to_schematic.py` from the device tables in `cells/tables/` (the tables carry the reason for each size and are hand-written, except `kahto_trim.tbl`, which `cells/trim_table.py` generates) |
 | `src/` | the hand-written top level `kahto_ota.spice` and its hand-written Verilog-A model `kahto_ota.va` |
 | `layout/` | Magic Tcl scripts of the drawn pair and quad |
-| `benches/` | ngspice decks of the sign-off benches |
-| `scripts/` | the trim tester, the two report scripts, the layout pictures, the datasheet plots, the bench probe check and the split of kahto_bias for the vbp loop bench |
+| `benches/` | ngspice decks of the sign-off benches (the `trim` and `trim_dac` benches are `scripts/trim.py`) |
+| `scripts/` | the trim tester and DAC transfer bench, the two report scripts, the layout pictures, the datasheet plots, the bench probe check and the split of kahto_bias for the vbp loop bench |
 | `reports/` | the configuration of the reports outside CI |
 | `signoff/` | sign-off configurations of the macro and of the pair and quad, their shared corners, the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
