@@ -676,7 +676,8 @@ On 30 mismatch samples at tt, ``power_down_short`` (code +31, ideal input
 arms) gives an offset change across power-down of 1.8e-5 to 3.0e-5 mV on
 CI's draw and 1.9e-5 to 3.1e-5 mV on seed 2, and a wake-up of 21.1 to 24.4 us
 and 21.3 to 24.5 us (``signoff sim signoff/kahto.toml power_down_short
---corner tt``, with ``--seed 2`` for the second draw).
+--corner tt``, with ``--seed 2`` for the second draw). The next CI run gave
+the same figures on CI's draw: 1.8e-5 to 3.0e-5 mV and 21.1 to 24.4 us.
 
 NMOS feed switch on the lifted vbn_casc
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -756,6 +757,25 @@ pd_kick, pd_wake_up and pd_wake_up_sampled stay in ``signoff/pending`` with
 these figures. Code -31 returns within 1 mV in 21 to 23 us at tt, ss_cold and
 sf_low_cold, and the bias itself settles within 25 us at every corner, so the
 wake-up stays well under the 100 us of the power-up row.
+
+Trim search with pd toggled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Review item R25 asks for the trim search with pd toggled between its
+measurements, since a held DAC line that droops or is robbed at reconnection
+would move the offset that a tester reads after each wake-up.
+``scripts/trim.py --toggled`` (bench ``trim_toggle``) runs the search on
+operating points, then measures the same codes in the same order in one
+transient of the unity-gain bench: pd is high for 100 us between two
+measurements, the code changes halfway through that pulse, and each offset is
+read 100 us after pd falls. The largest change of a searched code's offset
+was 0.079 uV at fs_low_hot and at most 0.025 uV on 5 samples at tt, about
+proportional to the code (0.078 uV at code +31 and -31, 0.0025 uV at +1),
+against the 50 uV of the row (``signoff sim signoff/kahto.toml
+trim_toggle``). The first code, read before any pulse, agrees with its
+operating point within the 1 nV of the table, so the transient itself adds
+nothing visible. A change this size cannot move any decision of the search
+except at a code whose offset lies within it of zero.
 
 Slower operating points
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -266,9 +266,12 @@ description alone, added P1 to P5.
      - The DAC diode's gates stay on the held line. Its sources and its feed
        open in power-down and reclose on ready, a condition, and the DAC
        unit sources open in power-down as well.
-     - ``pd_offset_return`` (followers at codes -31 and +31, five corners)
-       and ``pd_offset_return_sampled`` (code +31, 30 samples at tt). A trim
-       search with pd toggled is not built and stays in the pending list.
+     - ``pd_offset_return`` (followers at codes -31 and +31, five corners),
+       ``pd_offset_return_sampled`` (code +31, 30 samples at tt), and the trim
+       search with pd toggled: ``pd_toggle_search`` (five corners) and
+       ``pd_toggle_search_sampled`` (5 samples at tt), where
+       ``scripts/trim.py --toggled`` measures the search's codes again in one
+       transient with pd high for 100 us between two measurements.
    * - R26
      - A follower driving a long gate line inside a mirror loop is a
        two-pole loop with about 11 deg of phase margin.

@@ -48,6 +48,16 @@ TOLERANCES = "reltol=1e-7 vntol=1e-9"
 # nodeset at the old level stalls Newton.
 NO_NODESET = re.compile(r"^(xdut\.xtrim\.|trim)")
 
+# Search with pd toggled between measurements (review item R25): pd is high for
+# TOGGLE_HOLD between two measurements, the code changes halfway through it, and
+# each offset is read TOGGLE_WAKE after pd falls; the first code is read at
+# TOGGLE_LEAD from the operating point. EDGE is every pin's edge.
+TOGGLE_HOLD = 100e-6
+TOGGLE_WAKE = 100e-6
+TOGGLE_LEAD = 20e-6
+TOGGLE_GAP = 1e-6
+EDGE = 10e-9
+
 # ngspice notes that a cold start fell back from plain Newton iteration
 STEPPING = re.compile(r"gmin stepping|source stepping|transient op", re.I)
 
@@ -216,6 +226,70 @@ def transfer_figures(offsets, commons):
     }
 
 
+def toggle_schedule(codes):
+    """Pin levels over time for measuring the codes in order with pd raised between
+    two measurements. Returns ({pin: [(time, high)]}, [(time, pd high)], [measure time])."""
+    codes = list(codes)
+    if not codes:
+        raise TrimError("no codes to measure")
+    levels = [trim_levels(code) for code in codes]
+    pins = {pin: [(0.0, levels[0][pin])] for pin in TRIM_PINS}
+    pd = [(0.0, False)]
+    times = [TOGGLE_LEAD]
+    for level in levels[1:]:
+        rise = times[-1] + TOGGLE_GAP
+        fall = rise + TOGGLE_HOLD
+        pd += [(rise, True), (fall, False)]
+        for pin in TRIM_PINS:
+            pins[pin].append((rise + TOGGLE_HOLD / 2, level[pin]))
+        times.append(fall + TOGGLE_WAKE)
+    return pins, pd, times
+
+
+def pwl(changes, supply):
+    """A PWL source text from (time, high) level changes, each with an EDGE-long edge."""
+    points = []
+    level = None
+    for time, high in changes:
+        value = supply if high else 0.0
+        if level is None:
+            points.append((0.0, value))
+        elif value != level:
+            points += [(time, level), (time + EDGE, value)]
+        level = value
+    for (first, _), (second, _) in zip(points, points[1:]):
+        if not second > first:
+            raise TrimError(f"PWL times do not increase: {points}")
+    return "pwl(" + " ".join(f"{time:.9g} {value:g}" for time, value in points) + ")"
+
+
+def at_time(times, values, when):
+    """Linear interpolation of a waveform at one time inside it."""
+    if len(times) != len(values) or len(times) < 2:
+        raise TrimError("a waveform needs matching time and value vectors of two points or more")
+    if not times[0] <= when <= times[-1]:
+        raise TrimError(f"{when:g} s lies outside the waveform, {times[0]:g} to {times[-1]:g} s")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    span = times[high] - times[low]
+    if span <= 0:
+        return values[low]
+    return values[low] + (values[high] - values[low]) * (when - times[low]) / span
+
+
+def toggle_shift(direct, toggled):
+    """Largest change (V) of a searched code's offset between its operating point
+    and the toggled transient; both must hold the same codes."""
+    if not direct or set(direct) != set(toggled):
+        raise TrimError(f"the toggled run measured codes {sorted(toggled)}, the search {sorted(direct)}")
+    return largest(toggled[searched] - direct[searched] for searched in direct)
+
+
 # Run settings
 
 @dataclass
@@ -367,6 +441,16 @@ class Ngspice:
         if info.v_length != 1 or not info.v_realdata:
             return None
         return info.v_realdata[0]
+
+    def series(self, name):
+        """A whole real vector of the current plot, or None."""
+        pointer = self.library.ngGet_Vec_Info(name.encode())
+        if not pointer:
+            return None
+        info = pointer.contents
+        if info.v_length < 1 or not info.v_realdata:
+            return None
+        return [info.v_realdata[index] for index in range(info.v_length)]
 
     def op(self, nodes):
         """Node voltages of a new operating point, None for any that it lacks."""
@@ -626,11 +710,96 @@ def run_transfer(settings, dut, library):
     return {name: f"{value:.6f}" for name, value in figures.items()}
 
 
+def toggled_deck(deck, codes, supply):
+    """The trim bench deck with its trim pins and pd driven by the toggled schedule."""
+    pins, pd, _ = toggle_schedule(codes)
+    lines, driven = [], set()
+    for line in deck:
+        words = line.split()
+        pin = words[0][1:] if words and words[0].startswith("v") else None
+        if pin in TRIM_PINS and words[1:] == [f"{pin}_drive", "0", "0"]:
+            lines.append(f"v{pin} {pin}_drive 0 {pwl(pins[pin], supply)}")
+            driven.add(pin)
+        elif words == [f"r{POWER_DOWN_PIN}", "vss", POWER_DOWN_PIN, "1k"]:
+            lines += [f"v{POWER_DOWN_PIN} {POWER_DOWN_PIN}_drive 0 {pwl(pd, supply)}",
+                      f"r{POWER_DOWN_PIN} {POWER_DOWN_PIN}_drive {POWER_DOWN_PIN} 1k"]
+            driven.add(POWER_DOWN_PIN)
+        else:
+            lines.append(line)
+    missing = set(TRIM_PINS + (POWER_DOWN_PIN,)) - driven
+    if missing:
+        raise TrimError(f"the bench deck has no source for {', '.join(sorted(missing))} to drive")
+    return lines
+
+
+def run_toggled(settings, dut, library):
+    """The trim search, then its codes again in one transient with pd raised between measurements."""
+    if not dut.is_file():
+        raise TrimError(f"no amplifier netlist at {dut}")
+    os.chdir(settings.folder)
+    log_path = settings.folder / "trim_toggle_ngspice.log"
+    divert(log_path)
+    say(f"search with pd toggled at corner {settings.corner}, seed {settings.seed or 'none'}, log in {log_path}")
+
+    deck = bench_deck(settings, dut)
+    with open(log_path, "a", buffering=1) as log:
+        spice = Ngspice(library, log)
+        bench = Bench(spice, deck)
+
+        def offset_at(code):
+            vos, _ = bench.measure(code, settings.vdd, settings.temp)
+            say(f"code {code:+d} gives {vos * 1e3:+.5f} mV at its operating point")
+            return vos
+
+        code, direct = search(offset_at)
+        codes = list(direct)
+        say(f"the search chose code {code:+d} after codes {', '.join(f'{c:+d}' for c in codes)}")
+
+        # the same codes in the same order, in one transient with pd toggled between them
+        toggled = toggled_deck(deck, codes, settings.vdd)
+        (settings.folder / "trim_toggle_bench.spice").write_text("\n".join(toggled) + "\n")
+        _, _, times = toggle_schedule(codes)
+        spice.command("remcirc")
+        spice.load(toggled)
+        # ngspice's default tolerances, Gear integration as in the power-down benches
+        spice.command("option reltol=1e-3 vntol=1e-6 method=gear")
+        spice.command(f"option temp={settings.temp:g}")
+        spice.command("save outp outn")
+        spice.command(f"tran 50n {times[-1] + TOGGLE_GAP:.9g} 0 0.5u")
+        plot = (spice.library.ngSpice_CurPlot() or b"").decode()
+        if not plot.startswith("tran"):
+            raise TrimError(f"the transient left no plot (current plot {plot or 'none'})")
+        time, outp, outn = (spice.series(f"{plot}.{name}") for name in ("time", "v(outp)", "v(outn)"))
+        if time is None or outp is None or outn is None:
+            raise TrimError("the transient holds no time, outp or outn")
+        vod = [high - low for high, low in zip(outp, outn)]
+        measured_at = {searched: at_time(time, vod, when) for searched, when in zip(codes, times)}
+
+    shift = toggle_shift(direct, measured_at)
+    write_csv(settings.folder / "trim_toggle.csv", ("order", "code", "time_us", "direct_mv", "toggled_mv", "change_uv"),
+              [(order, searched, f"{when * 1e6:.3f}", f"{direct[searched] * 1e3:.6f}",
+                f"{measured_at[searched] * 1e3:.6f}", f"{(measured_at[searched] - direct[searched]) * 1e6:.4f}")
+               for order, (searched, when) in enumerate(zip(codes, times))])
+    for searched, when in zip(codes, times):
+        say(f"code {searched:+d} at {when * 1e6:.1f} us gives {measured_at[searched] * 1e3:+.5f} mV, "
+            f"{(measured_at[searched] - direct[searched]) * 1e6:+.3f} uV from its operating point")
+    first = codes[0]
+    return {
+        "code": str(code),
+        "shift_mv": f"{shift * 1e3:.6f}",
+        "first_shift_mv": f"{abs(measured_at[first] - direct[first]) * 1e3:.6f}",
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Offset trim search and supply/temperature check of kahto_ota, "
-                                                 "or with --transfer the offset at every trim code.")
-    parser.add_argument("--transfer", action="store_true",
-                        help="the trim_dac bench: offset and common mode at codes -31 to 31, no search")
+                                                 "with --transfer the offset at every trim code, with --toggled the search "
+                                                 "repeated with pd raised between measurements.")
+    modes = parser.add_mutually_exclusive_group()
+    modes.add_argument("--transfer", action="store_true",
+                       help="the trim_dac bench: offset and common mode at codes -31 to 31, no search")
+    modes.add_argument("--toggled", action="store_true",
+                       help="the trim_toggle bench: the search, then its codes with pd raised between them")
     parser.add_argument("--dut", default=os.environ.get("KAHTO_DUT", str(DUT)),
                         help="netlist that defines kahto_ota (default: KAHTO_DUT or src/kahto_ota.spice)")
     parser.add_argument("--library", default=os.environ.get("KAHTO_LIBNGSPICE", LIBRARY),
@@ -639,7 +808,7 @@ def main(argv=None):
 
     try:
         settings = read_environment(os.environ)
-        measure = run_transfer if arguments.transfer else run
+        measure = run_transfer if arguments.transfer else run_toggled if arguments.toggled else run
         figures = measure(settings, Path(arguments.dut).resolve(), arguments.library)
     except TrimError as error:
         print(f"Error: trim: {error}", file=sys.stderr, flush=True)

@@ -267,7 +267,7 @@ def test_environment_rejects_bad_values(tmp_path, name, value):
 
 # End to end through ngspice
 
-def run_trim(tmp_path, dut="synthetic_ota.spice", startup=None, extra=None, **parameters):
+def run_trim(tmp_path, dut="synthetic_ota.spice", startup=None, extra=None, extra_arguments=(), **parameters):
     header = tmp_path / "header.spice"
     overrides = " ".join(f"{name}={value}" for name, value in parameters.items())
     header.write_text((CASES / "fake_header.spice").read_text() + (f".param {overrides}\n" if overrides else ""))
@@ -290,8 +290,8 @@ def run_trim(tmp_path, dut="synthetic_ota.spice", startup=None, extra=None, **pa
             environment[name] = value
 
     print(f"running trim.py on {dut} with {overrides or 'default parameters'}")
-    done = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
+    done = subprocess.run([sys.executable, str(SCRIPT), *extra_arguments], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=120)
     print(done.stderr)
     return done, folder
 
@@ -501,3 +501,97 @@ def test_warm_start_gives_the_cold_answer(spice):
     spice.command(f"option {trim.TOLERANCES}")
     spice.command("alter vsupply dc=1.5")
     assert spice.op(("a",))["a"] == pytest.approx(cold, abs=1e-9)
+
+
+# Search with pd toggled between measurements
+
+def test_toggle_schedule_of_three_codes():
+    pins, pd, times = trim.toggle_schedule([0, 31, -31])
+    assert times == pytest.approx([20e-6, 221e-6, 422e-6])
+    assert [time for time, _ in pd] == pytest.approx([0, 21e-6, 121e-6, 222e-6, 322e-6])
+    assert [high for _, high in pd] == [False, True, False, True, False]
+    # each code changes halfway through the pd pulse before its measurement
+    assert pins["trim4"] == [(0.0, False), (pytest.approx(71e-6), True), (pytest.approx(272e-6), True)]
+    assert [high for _, high in pins["trim_sign"]] == [False, False, True]
+
+
+def test_toggle_schedule_refuses_bad_codes():
+    with pytest.raises(trim.TrimError):
+        trim.toggle_schedule([])
+    with pytest.raises(trim.TrimError):
+        trim.toggle_schedule([0, 32])
+
+
+def test_pwl_from_level_changes():
+    text = trim.pwl([(0.0, False), (1e-6, True), (2e-6, True), (3e-6, False)], 1.8)
+    assert text == "pwl(0 0 1e-06 0 1.01e-06 1.8 3e-06 1.8 3.01e-06 0)"
+    assert trim.pwl([(0.0, True)], 1.62) == "pwl(0 1.62)"
+    with pytest.raises(trim.TrimError):
+        trim.pwl([(0.0, False), (1e-6, True), (1e-6, False)], 1.8)
+
+
+@pytest.mark.parametrize("when, expected", [(0.5, 5.0), (2.25, -1.25), (0.0, 0.0), (3.0, -5.0)])
+def test_at_time_interpolates(when, expected):
+    assert trim.at_time([0.0, 1.0, 2.0, 3.0], [0.0, 10.0, 0.0, -5.0], when) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("times, values, when", [
+    ([0.0, 1.0], [0.0, 1.0], 1.5),
+    ([0.0, 1.0], [0.0, 1.0], -0.1),
+    ([0.0, 1.0, 2.0], [0.0, 1.0], 0.5),
+    ([0.0], [0.0], 0.0),
+])
+def test_at_time_refuses_bad_waveforms(times, values, when):
+    with pytest.raises(trim.TrimError):
+        trim.at_time(times, values, when)
+
+
+@pytest.mark.parametrize("direct, toggled, expected", [
+    ({0: 1e-3, 5: -2e-3}, {0: 1.01e-3, 5: -2.03e-3}, 0.03e-3),
+    ({0: 1e-3, 5: -2e-3}, {0: 0.97e-3, 5: -2.01e-3}, 0.03e-3),
+])
+def test_toggle_shift_takes_the_largest_change_either_way(direct, toggled, expected):
+    assert trim.toggle_shift(direct, toggled) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("direct, toggled", [({0: 1e-3}, {0: 1e-3, 5: 0.0}), ({}, {}), ({0: 1e-3}, {0: math.nan})])
+def test_toggle_shift_refuses_other_codes_or_values(direct, toggled):
+    with pytest.raises(trim.TrimError):
+        trim.toggle_shift(direct, toggled)
+
+
+def test_toggled_deck_drives_every_pin():
+    settings = trim.Settings(header=Path("h.spice"), netlist=Path("n.spice"), folder=Path("."), vdd=1.8, temp=27,
+                             corner="tt", process="tt", seed="")
+    deck = trim.bench_deck(settings, Path("dut.spice"))
+    toggled = trim.toggled_deck(deck, [0, 31], 1.8)
+    assert "vtrim4 trim4_drive 0 pwl(0 0 7.1e-05 0 7.101e-05 1.8)" in toggled
+    assert "vpd pd_drive 0 pwl(0 0 2.1e-05 0 2.101e-05 1.8 0.000121 1.8 0.00012101 0)" in toggled
+    assert "rpd pd_drive pd 1k" in toggled and "rpd vss pd 1k" not in toggled
+    with pytest.raises(trim.TrimError, match="pd"):
+        trim.toggled_deck([line for line in deck if not line.startswith("rpd")], [0, 31], 1.8)
+
+
+def searched_codes(vos0):
+    codes = []
+    trim.search(linear_amplifier(vos0, LSB, codes))
+    return codes
+
+
+@pytest.mark.parametrize("drift, expected_per_pulse", [(0.0, 0.0), (1e-9, 0.18e-3), (-2e-9, -0.36e-3)])
+def test_toggled_search_finds_a_remembered_shift(tmp_path, drift, expected_per_pulse):
+    done, folder = run_trim(tmp_path, dut="toggle_ota.spice", vos0=4.1e-3, drift=drift, memory_gain=1,
+                            extra_arguments=["--toggled"])
+    assert done.returncode == 0
+    values = figures(done.stdout)
+    assert tuple(values) == ("code", "shift_mv", "first_shift_mv")
+    assert values["code"] == -12
+    pulses = len(searched_codes(4.1e-3)) - 1
+    # the last code sees every pulse: a factor of 2 or a lost sign in the memory would show
+    assert values["shift_mv"] == pytest.approx(abs(pulses * expected_per_pulse) * 1e3, abs=2e-4)
+    assert values["first_shift_mv"] == pytest.approx(0, abs=1e-6)
+    with open(folder / "trim_toggle.csv") as handle:
+        rows = list(csv.DictReader(handle))
+    assert [int(row["code"]) for row in rows] == searched_codes(4.1e-3)
+    for order, row in enumerate(rows):
+        assert float(row["change_uv"]) == pytest.approx(order * expected_per_pulse * 1e6, abs=0.2)

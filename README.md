@@ -38,14 +38,11 @@ transistors. Unsampled rows are judged at all five corners: tt (tt, 27 C,
 1.8 V), ss_cold (ss, 0 C, 1.62 V, high passives), ff_hot (ff, 70 C, 1.98 V,
 low passives), fs_low_hot (fs, 70 C, 1.62 V, low passives) and sf_low_cold
 (sf, 0 C, 1.62 V, high passives). Sampled rows use 30 fixed-seed mismatch
-samples at tt, ss_cold and ff_hot, and the trim bench sweeps 1.62, 1.8 and
-1.98 V at 0, 27 and 70 C itself. That run took 149 minutes and ended in
-SIGNOFF FAIL for `signoff/kahto.toml`, so `kahto_pair.toml` and
-`kahto_cmfb_quad.toml` did not run. The two sampled power-down rows were not
-measured: 3 of their 30 samples stopped on an expression of the kit's input
-resistor that ran out of range. The short power-down bench has used ideal
-input arms since (design notes), and that change has not been through CI
-yet. Every other row below was met or is listed in `signoff/pending`. The
+samples (5 for the search with pd toggled) at the corners named, and the
+trim bench sweeps 1.62, 1.8 and 1.98 V at 0, 27 and 70 C itself. That run took 49 minutes on eight cores and
+ended in SIGNOFF OPEN for `signoff/kahto.toml`, whose only failed rows are
+listed in `signoff/pending`, and in SIGNOFF PASS for `kahto_pair.toml` and
+`kahto_cmfb_quad.toml`. The
 datasheet (`doc/datasheet.rst`) gives the minimum, typical and maximum of
 every row, with the plots and the user guide.
 
@@ -84,7 +81,11 @@ every row, with the plots and the user guide.
 | Kick of the held integrator at a power-down edge | at most 1 mV | **2.48 mV (missed)** | fs_low_hot | extracted pair and quad |
 | Wake-up to within 1 mV of the held state | at most 20 us | **never, held error up to 4.3 mV (missed)** | every corner | extracted pair and quad |
 | Wake-up to within 1 mV of the final state | at most 100 us | 25.0 us | ss_cold | extracted pair and quad |
+| Wake-up to within 1 mV of the held state, 30 samples, code +31 | at most 20 us | **24.4 us (missed)** | tt, sample 9 | extracted pair and quad |
 | Unity-gain offset change across power-down | at most 0.05 mV | 0.00008 mV | fs_low_hot | extracted pair and quad |
+| Unity-gain offset change across power-down, 30 samples | at most 0.05 mV | 0.00003 mV | tt, sample 9 | extracted pair and quad |
+| Offset change at each code of a trim search with pd toggled between measurements | at most 0.05 mV | 0.00008 mV | fs_low_hot | extracted pair and quad |
+| The same, 5 samples | at most 0.05 mV | 0.00003 mV | tt, sample 4 | extracted pair and quad |
 | Model unity-gain frequency against the transistors | at most 10% | 5.1% | fs_low_hot | model and extracted pair and quad |
 | Model DC gain | at least 80 dB | 84.7 dB | fs_low_hot | model |
 
