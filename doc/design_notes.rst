@@ -769,7 +769,8 @@ operating points, then measures the same codes in the same order in one
 transient of the unity-gain bench: pd is high for 100 us between two
 measurements, the code changes halfway through that pulse, and each offset is
 read 100 us after pd falls. The largest change of a searched code's offset
-was 0.079 uV at fs_low_hot and at most 0.025 uV on 5 samples at tt, about
+was 0.079 uV at fs_low_hot and at most 0.025 uV on 5 samples at tt (0.016 to
+0.025 uV on seed 2, ``--seed 2``), about
 proportional to the code (0.078 uV at code +31 and -31, 0.0025 uV at +1),
 against the 50 uV of the row (``signoff sim signoff/kahto.toml
 trim_toggle``). The first code, read before any pulse, agrees with its
@@ -849,7 +850,10 @@ supply 0.180 nA, held error 2.617 against 2.610 mV, bias settled in 24.40
 against 24.37 us; ``signoff sim signoff/kahto.toml power_down --corner
 tt``), and at ss_cold_high_vdd it now runs through (``signoff sim
 reports/kahto.toml power_down --corner ss_cold_high_vdd``, drift 0.44 mV,
-supply 0.22 nA, kick 1.69 mV).
+supply 0.22 nA, kick 1.69 mV). ``make crossings`` then ran the bench through
+at all five crossings: drift 0.10 to 0.44 mV, bias settled in 23.7 to
+25.4 us, with the kick (1.39 to 2.52 mV) and the wake-up missed as at the
+corners (``doc/crossings.rst``).
 
 Ringing on the power-down edges
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
