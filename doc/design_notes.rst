@@ -628,9 +628,10 @@ DAC feed against a stack of eight bias units, so it rises once the vbp line
 has brought the feed back to about 58%.
 
 With every bench at pd low, the last CI run held every locked row at five
-corners after the power-down circuits went in (README). The figures of the mode, from ``power_down`` at five
-corners on the schematic with the extracted pair and quad (worst of codes
--31, 0 and +31), are below.
+corners after the power-down circuits went in (README). The figures of the
+mode, from ``power_down`` at five corners on the schematic with the extracted
+pair and quad (worst of codes -31, 0 and +31, the CI run after the null
+sample-and-hold below), are below.
 
 .. list-table::
    :header-rows: 1
@@ -649,20 +650,20 @@ corners on the schematic with the extracted pair and quad (worst of codes
      - 0.15
    * - Drift over 700 us (mV)
      - 0.07
-     - 0.04
+     - 0.05
      - 0.22
      - 0.26
      - 0.06
    * - Kick at the entry edge (mV)
      - 1.73
-     - 1.32
+     - 1.35
      - 2.46
-     - 2.48
+     - 2.50
      - 1.40
    * - Bias settled after pd falls (us)
      - 24.4
-     - 25.0
-     - 24.0
+     - 24.9
+     - 23.8
      - 25.0
      - 24.1
    * - Offset return in unity gain (mV)

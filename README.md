@@ -39,7 +39,7 @@ transistors. Unsampled rows are judged at all five corners: tt (tt, 27 C,
 low passives), fs_low_hot (fs, 70 C, 1.62 V, low passives) and sf_low_cold
 (sf, 0 C, 1.62 V, high passives). Sampled rows use 30 fixed-seed mismatch
 samples (5 for the search with pd toggled) at the corners named, and the
-trim bench sweeps 1.62, 1.8 and 1.98 V at 0, 27 and 70 C itself. That run took 49 minutes on eight cores and
+trim bench sweeps 1.62, 1.8 and 1.98 V at 0, 27 and 70 C itself. That run took 48 minutes on eight cores and
 ended in SIGNOFF OPEN for `signoff/kahto.toml`, whose only failed rows are
 listed in `signoff/pending`, and in SIGNOFF PASS for `kahto_pair.toml` and
 `kahto_cmfb_quad.toml`. The
@@ -78,7 +78,7 @@ every row, with the plots and the user guide.
 | vbp diode loop phase margin, boost off / on | at least 45 deg | 93.2 / 91.5 deg | ff_hot | extracted pair and quad |
 | Supply current in power-down, reference excluded | at most 20 nA | 0.28 nA | ff_hot | extracted pair and quad |
 | Drift of the held integrator over 700 us of power-down | at most 1 mV | 0.26 mV | fs_low_hot | extracted pair and quad |
-| Kick of the held integrator at a power-down edge | at most 1 mV | **2.48 mV (missed)** | fs_low_hot | extracted pair and quad |
+| Kick of the held integrator at a power-down edge | at most 1 mV | **2.50 mV (missed)** | fs_low_hot | extracted pair and quad |
 | Wake-up to within 1 mV of the held state | at most 20 us | **never, held error up to 4.3 mV (missed)** | every corner | extracted pair and quad |
 | Wake-up to within 1 mV of the final state | at most 100 us | 25.0 us | ss_cold | extracted pair and quad |
 | Wake-up to within 1 mV of the held state, 30 samples, code +31 | at most 20 us | **24.4 us (missed)** | tt, sample 9 | extracted pair and quad |
