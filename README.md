@@ -39,7 +39,7 @@ transistors. Unsampled rows are judged at all five corners: tt (tt, 27 C,
 low passives), fs_low_hot (fs, 70 C, 1.62 V, low passives) and sf_low_cold
 (sf, 0 C, 1.62 V, high passives). Sampled rows use 30 fixed-seed mismatch
 samples (5 for the search with pd toggled) at the corners named, and the
-trim bench sweeps 1.62, 1.8 and 1.98 V at 0, 27 and 70 C itself. That run took 48 minutes on eight cores and
+trim bench sweeps 1.62, 1.8 and 1.98 V at 0, 27 and 70 C itself. That run took 52 minutes on eight cores and
 ended in SIGNOFF OPEN for `signoff/kahto.toml`, whose only failed rows are
 listed in `signoff/pending`, and in SIGNOFF PASS for `kahto_pair.toml` and
 `kahto_cmfb_quad.toml`. The
