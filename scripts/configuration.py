@@ -38,3 +38,10 @@ def load_configuration(path, seen=None):
     for table in TABLES:
         merged[table] += [dict(entry, file=path) for entry in data.get(table, [])]
     return merged
+
+
+def run_logs(folder, bench):
+    """The logs of a bench's runs in a signoff output folder: a deck leaves run.log,
+    a command (trim, trim_dac) command.log."""
+    runs = Path(folder) / "spec" / bench
+    return sorted(runs.glob("*/run.log")) + sorted(runs.glob("*/command.log"))

@@ -158,8 +158,7 @@ def collect(bench, folder, returncode, output, limits):
     """Cells of one run, figure name to (value or None, status), and its problems."""
     names = expected_figures(bench, limits)
     failure = signoff_failure(returncode, output)
-    # a deck leaves run.log, a command (trim_dac) command.log
-    logs = sorted((folder / "spec" / bench).glob("*/run.log")) + sorted((folder / "spec" / bench).glob("*/command.log"))
+    logs = configuration.run_logs(folder, bench)
     if failure is None and len(logs) != 1:
         failure = f"expected one run.log or command.log, found {len(logs)}"
     values, problems = {name: [] for name in names}, {}

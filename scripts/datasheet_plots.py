@@ -291,7 +291,7 @@ def signoff_failure(returncode, output, judged):
 
 def run_folder(folder, bench):
     """The one run folder of a bench: a deck leaves run.log, a command command.log."""
-    logs = sorted((folder / "spec" / bench).glob("*/run.log")) + sorted((folder / "spec" / bench).glob("*/command.log"))
+    logs = configurations.run_logs(folder, bench)
     if len(logs) != 1:
         raise DatasheetError(f"expected one run.log or command.log of {bench} under {folder}, found {len(logs)}")
     return logs[0].parent

@@ -434,13 +434,9 @@ class Ngspice:
         self._check("loading the bench", self.library.ngSpice_Circ(array))
 
     def vector(self, name):
-        pointer = self.library.ngGet_Vec_Info(name.encode())
-        if not pointer:
-            return None
-        info = pointer.contents
-        if info.v_length != 1 or not info.v_realdata:
-            return None
-        return info.v_realdata[0]
+        """A real vector of one value, or None."""
+        values = self.series(name)
+        return values[0] if values is not None and len(values) == 1 else None
 
     def series(self, name):
         """A whole real vector of the current plot, or None."""
@@ -544,7 +540,10 @@ class Bench:
 
     def reload(self):
         """Load the deck as it is, with no nodesets."""
-        self.spice.load(self.deck)
+        self.load(self.deck)
+
+    def load(self, lines):
+        self.spice.load(lines)
         self.spice.command(f"option {TOLERANCES}")
 
     def measure(self, code, supply, temperature, swing=0.0):
@@ -568,8 +567,7 @@ class Bench:
     def warm(self, voltages):
         """Reload the deck so that the next operating points start from these voltages."""
         self.spice.command("remcirc")
-        self.spice.load(warm_deck(self.deck, voltages))
-        self.spice.command(f"option {TOLERANCES}")
+        self.load(warm_deck(self.deck, voltages))
 
 
 # Output streams and files
@@ -597,17 +595,23 @@ def divert(log_path):
 
 # One sample
 
-def run(settings, dut, library):
+def start(settings, dut, name, what):
+    """Check the amplifier netlist, move into the run folder, send ngspice's output to
+    NAME_ngspice.log and write the bench deck to NAME_bench.spice. Returns (deck, log path)."""
     if not dut.is_file():
         raise TrimError(f"no amplifier netlist at {dut}")
     os.chdir(settings.folder)
-    log_path = settings.folder / "trim_ngspice.log"
+    log_path = settings.folder / f"{name}_ngspice.log"
     divert(log_path)
-    say(f"corner {settings.corner}, seed {settings.seed or 'none'}, log in {log_path}")
-
-    # one session for the whole sample
+    say(f"{what}corner {settings.corner}, seed {settings.seed or 'none'}, log in {log_path}")
     deck = bench_deck(settings, dut)
-    (settings.folder / "trim_bench.spice").write_text("\n".join(deck) + "\n")
+    (settings.folder / f"{name}_bench.spice").write_text("\n".join(deck) + "\n")
+    return deck, log_path
+
+
+def run(settings, dut, library):
+    # one session for the whole sample
+    deck, log_path = start(settings, dut, "trim", "")
     with open(log_path, "a", buffering=1) as log:
         spice = Ngspice(library, log)
         bench = Bench(spice, deck)
@@ -689,15 +693,7 @@ def run(settings, dut, library):
 
 def run_transfer(settings, dut, library):
     """The trim_dac bench: offset and output common mode at all 63 codes at the run's condition."""
-    if not dut.is_file():
-        raise TrimError(f"no amplifier netlist at {dut}")
-    os.chdir(settings.folder)
-    log_path = settings.folder / "trim_dac_ngspice.log"
-    divert(log_path)
-    say(f"transfer at corner {settings.corner}, seed {settings.seed or 'none'}, log in {log_path}")
-
-    deck = bench_deck(settings, dut)
-    (settings.folder / "trim_dac_bench.spice").write_text("\n".join(deck) + "\n")
+    deck, log_path = start(settings, dut, "trim_dac", "transfer at ")
     offsets, commons = {}, {}
     with open(log_path, "a", buffering=1) as log:
         bench = Bench(Ngspice(library, log), deck)
@@ -734,14 +730,7 @@ def toggled_deck(deck, codes, supply):
 
 def run_toggled(settings, dut, library):
     """The trim search, then its codes again in one transient with pd raised between measurements."""
-    if not dut.is_file():
-        raise TrimError(f"no amplifier netlist at {dut}")
-    os.chdir(settings.folder)
-    log_path = settings.folder / "trim_toggle_ngspice.log"
-    divert(log_path)
-    say(f"search with pd toggled at corner {settings.corner}, seed {settings.seed or 'none'}, log in {log_path}")
-
-    deck = bench_deck(settings, dut)
+    deck, log_path = start(settings, dut, "trim_toggle", "search with pd toggled at ")
     with open(log_path, "a", buffering=1) as log:
         spice = Ngspice(library, log)
         bench = Bench(spice, deck)
@@ -757,7 +746,7 @@ def run_toggled(settings, dut, library):
 
         # the same codes in the same order, in one transient with pd toggled between them
         toggled = toggled_deck(deck, codes, settings.vdd)
-        (settings.folder / "trim_toggle_bench.spice").write_text("\n".join(toggled) + "\n")
+        (settings.folder / "trim_toggle_transient.spice").write_text("\n".join(toggled) + "\n")
         _, _, times = toggle_schedule(codes)
         spice.command("remcirc")
         spice.load(toggled)

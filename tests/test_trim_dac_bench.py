@@ -3,19 +3,14 @@
 import csv
 import importlib.util
 import math
-import os
-import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+from test_trim import figures, run_trim
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "trim.py"
-CASES = Path(__file__).resolve().parent / "cases"
 FIGURES = ("range_mv", "step_mv", "step_min_mv", "offset_zero_mv", "cm_span_mv", "cm_zero_mv")
-FIGURE_LINE = re.compile(r"([a-z_]+) = ([-+]?\d+(?:\.\d+)?)")
 CODES = range(-31, 32)
 LSB = 0.33e-3
 
@@ -110,29 +105,9 @@ def test_damaged_transfer_is_refused(damage):
 # End to end through ngspice
 
 def run_transfer(tmp_path, dut="trim_dac_ota.spice", **parameters):
-    header = tmp_path / "header.spice"
-    values = {"cmm": 0, "fail": 10} | parameters
-    overrides = " ".join(f"{name}={value}" for name, value in values.items())
-    header.write_text((CASES / "fake_header.spice").read_text() + f".param {overrides}\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("")
-    folder = tmp_path / "run"
-    folder.mkdir()
-    environment = {name: value for name, value in os.environ.items()
-                   if not name.startswith(("SIGNOFF_", "KAHTO_")) and name != "SPICE_USERINIT_DIR"}
-    environment |= {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder),
-                    "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27", "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt",
-                    "SIGNOFF_SEED": "", "KAHTO_DUT": str(CASES / dut)}
-    print(f"running trim.py --transfer on {dut} with {overrides}")
-    done = subprocess.run([sys.executable, str(SCRIPT), "--transfer"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=120)
-    print(done.stderr)
-    figures = {}
-    for line in done.stdout.splitlines():
-        match = FIGURE_LINE.fullmatch(line)
-        assert match, f"stdout holds a line that is not a figure: {line!r}"
-        figures[match[1]] = float(match[2])
-    return done, figures, folder
+    done, folder = run_trim(tmp_path, dut=dut, extra_arguments=["--transfer"],
+                            **({"cmm": 0, "fail": 10} | parameters))
+    return done, figures(done.stdout), folder
 
 
 def common_mode_mv(code, cm0=0.0, cmc=0.0, cmm=0.0):
