@@ -821,6 +821,12 @@ written tables; 2 of 62 operating points start cold, and a sample takes about
 40 s instead of about 360 s. ``trim_dac`` at tt and ss_cold and two samples
 gives the CI run's figures within the five digits the deck printed (step
 0.34697 mV at ss_cold, printed 0.34700 by the deck).
+A second mismatch draw at tt on the new engine (``--seed 2``, 30 samples)
+gave, with ``trim``, a trimmed offset of at most 0.169 mV, 0.504 mV over
+supply and temperature, and common-mode errors of at most 3.16 mV (4.48 mV at
+the ends of the range, sigma 1.09 mV); with ``trim_dac``, a sampled range of
+at least 10.28 mV and a sampled step of up to 0.490 mV, as the deck gave on
+that draw.
 
 Kit resistor out of range on mismatch samples
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
