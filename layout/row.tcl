@@ -1,8 +1,18 @@
 # Matched device row
 
+# Origin of the row being drawn, in microns; every procedure below draws relative to it
+set row_x 0
+set row_y 0
+
+# Move the drawing origin
+proc row_origin {x y} {
+    set ::row_x $x
+    set ::row_y $y
+}
+
 # Paint one rectangle, corners in microns
 proc row_rect {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
+    box [expr {$x0 + $::row_x}]um [expr {$y0 + $::row_y}]um [expr {$x1 + $::row_x}]um [expr {$y1 + $::row_y}]um
     paint $layer
 }
 
@@ -13,9 +23,24 @@ proc row_via1 {x y} {
     row_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+# Drop a via2 with its metal pads, centred at x y
+proc row_via2 {x y} {
+    row_rect metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    row_rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    row_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Join metal2 tracks at the heights given with a vertical metal3 riser at x
+proc row_riser {x heights} {
+    set low [tcl::mathfunc::min {*}$heights]
+    set high [tcl::mathfunc::max {*}$heights]
+    row_rect metal3 [expr {$x - 0.25}] [expr {$low - 0.25}] [expr {$x + 0.25}] [expr {$high + 0.25}]
+    foreach y $heights { row_via2 $x $y }
+}
+
 # Label a port on a metal rectangle
 proc row_port {name index layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
+    box [expr {$x0 + $::row_x}]um [expr {$y0 + $::row_y}]um [expr {$x1 + $::row_x}]um [expr {$y1 + $::row_y}]um
     label $name c $layer
     port make $index
 }
@@ -32,8 +57,10 @@ proc row_ports {nets tracks ground bus_x0 ring_x0 ring_y0} {
         [expr {$ring_x0 + 0.3}] [expr {$ring_y0 + 0.3}]
 }
 
-# Draw a substrate ring on li and metal1, centre line on the box given
-proc row_ring {x0 y0 x1 y1} {
+# Draw a tap ring on li and metal1, centre line on the box given
+#   tap: psd for a substrate ring, nsd for an n-well ring (the well is drawn by the caller)
+proc row_ring {x0 y0 x1 y1 {tap psd}} {
+    set contact [expr {$tap eq "psd" ? "psc" : "nsc"}]
     set half 0.3
     foreach side [list \
             [list $x0 $y0 $x1 $y0] [list $x0 $y1 $x1 $y1] \
@@ -43,7 +70,7 @@ proc row_ring {x0 y0 x1 y1} {
         set bottom [expr {$b - $half}]
         set right [expr {$c + $half}]
         set top [expr {$d + $half}]
-        row_rect psd $left $bottom $right $top
+        row_rect $tap $left $bottom $right $top
         row_rect locali $left $bottom $right $top
         row_rect metal1 $left $bottom $right $top
     }
@@ -55,22 +82,37 @@ proc row_ring {x0 y0 x1 y1} {
             [list $x0 [expr {$y0 + 0.5}] $x0 [expr {$y1 - 0.5}]] \
             [list $x1 [expr {$y0 + 0.5}] $x1 [expr {$y1 - 0.5}]]] {
         lassign $side a b c d
-        row_rect psc [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+        row_rect $contact [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
         row_rect viali [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
     }
 }
 
-# Place a row of equal nfets and strap them to metal2 buses
-#   devices: {name gate left right} from left to right; a net of "vss" goes to the ring
+# Place a row of equal transistors and strap them to metal2 buses
+#   devices: {name gate left right} from left to right; a net equal to ground goes to the ring
 #   gate_tracks, drain_tracks: net -> y of its metal2 bus above and below the row
-# The generator draws each device around its origin, with the diffusion 0.155 um below
-# centre when only the top gate contact is drawn, so the straps are placed from w and l.
-proc row_draw {devices w l pitch gate_tracks drain_tracks ground} {
+#   kind: nfet_01v8 or nfet_01v8_lvt in a p+ ring on ground, pfet_01v8 or pfet_01v8_lvt in an
+#         n-well with an n+ ring on ground (vdd)
+#   bus_span: {x0 x1} to run the buses further than the second and last but one device
+# The generator draws each device around its origin, with the diffusion below centre when only
+# the top gate contact is drawn, so the straps are placed from w, l and the kind.
+proc row_draw {devices w l pitch gate_tracks drain_tracks ground {kind nfet_01v8} {bus_span {}}} {
+    set pmos [string match pfet* $kind]
+    if {$pmos} {
+        set diff_shift 0.18
+        set strap_lift 0.255
+        set box_x 0.47
+        set box_y 0.49
+    } else {
+        set diff_shift 0.155
+        set strap_lift 0.235
+        set box_x 0.29
+        set box_y 0.285
+    }
     set half_l [expr {$l / 2.0}]
-    set diff_bottom [expr {-$w / 2.0 - 0.155}]
-    set diff_top [expr {$w / 2.0 - 0.155}]
+    set diff_bottom [expr {-$w / 2.0 - $diff_shift}]
+    set diff_top [expr {$w / 2.0 - $diff_shift}]
     set strap_bottom [expr {$w / 2.0 + 0.005}]
-    set strap_top [expr {$w / 2.0 + 0.235}]
+    set strap_top [expr {$w / 2.0 + $strap_lift}]
     set stripe_inner [expr {$half_l + 0.03}]
     set stripe_outer [expr {$half_l + 0.26}]
     set stripe_centre [expr {$half_l + 0.145}]
@@ -92,10 +134,10 @@ proc row_draw {devices w l pitch gate_tracks drain_tracks ground} {
     set index 0
     foreach device $devices {
         lassign $device name gate left right
-        set x [expr {$index * $pitch}]
-        box [expr {$x - $stripe_outer - 0.03}]um [expr {-$w / 2.0 - 0.285}]um \
-            [expr {$x - $stripe_outer - 0.03}]um [expr {-$w / 2.0 - 0.285}]um
-        magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $w l $l nf 1 guard 0 topc 1 botc 0
+        set x [expr {$index * $pitch + $::row_x}]
+        set y [expr {-$w / 2.0 - $box_y + $::row_y}]
+        box [expr {$x - $half_l - $box_x}]um ${y}um [expr {$x - $half_l - $box_x}]um ${y}um
+        magic::gencell sky130::sky130_fd_pr__$kind $name w $w l $l nf 1 guard 0 topc 1 botc 0
         incr index
     }
 
@@ -130,12 +172,51 @@ proc row_draw {devices w l pitch gate_tracks drain_tracks ground} {
     }
 
     # Run the buses across the row
-    set bus_x0 [expr {$pitch - $stripe_outer}]
-    set bus_x1 [expr {($count - 2) * $pitch + $stripe_outer}]
+    if {[llength $bus_span] == 2} {
+        lassign $bus_span bus_x0 bus_x1
+    } else {
+        set bus_x0 [expr {$pitch - $stripe_outer}]
+        set bus_x1 [expr {($count - 2) * $pitch + $stripe_outer}]
+    }
     dict for {net y} [dict merge $gate_tracks $drain_tracks] {
         row_rect metal2 $bus_x0 [expr {$y - 0.25}] $bus_x1 [expr {$y + 0.25}]
     }
 
-    row_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1
+    # Close the well and its ring, or the substrate ring
+    if {$pmos} {
+        row_rect nwell [expr {$ring_x0 - 0.6}] [expr {$ring_y0 - 0.6}] [expr {$ring_x1 + 0.6}] [expr {$ring_y1 + 0.6}]
+        row_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1 nsd
+    } else {
+        row_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1
+    }
     return [list $bus_x0 $bus_x1 $ring_x0 $ring_y0 $ring_x1 $ring_y1]
+}
+
+# Draw a res_high_po_0p35 of length l as equal series segments side by side, bottom left at x y,
+# joined alternately at top and bottom on metal1; returns the centres of its two end pads
+#   LVS merges the series segments back into one device of length l.
+proc row_resistor {name l segments x y pitch} {
+    set part [expr {double($l) / $segments}]
+    set height [expr {$part + 4.16}]
+    set pads {}
+    for {set index 0} {$index < $segments} {incr index} {
+        set left [expr {$x + $index * $pitch}]
+        box [expr {$left + $::row_x}]um [expr {$y + $::row_y}]um [expr {$left + $::row_x}]um [expr {$y + $::row_y}]um
+        magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 ${name}_[expr {$index + 1}] l $part nx 1 guard 0
+        set centre [expr {$left + 0.175}]
+        set bottom [expr {$y + 1.04}]
+        set top [expr {$y + $height - 1.04}]
+
+        # Join each segment to the next, at the top after an even one and at the bottom after an odd one
+        if {$index < $segments - 1} {
+            set next [expr {$centre + $pitch}]
+            set joint [expr {$index % 2 == 0 ? $top : $bottom}]
+            row_rect metal1 [expr {$centre - 0.125}] [expr {$joint - 0.3}] [expr {$next + 0.125}] [expr {$joint + 0.3}]
+        }
+        if {$index == 0} { lappend pads [list $centre $bottom] }
+        if {$index == $segments - 1} {
+            lappend pads [list $centre [expr {$segments % 2 == 1 ? $top : $bottom}]]
+        }
+    }
+    return $pads
 }
