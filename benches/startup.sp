@@ -80,7 +80,8 @@ xswn_ih outn_ih hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.1
 
 .control
 save vdd vdd_r vcm outp_l outn_l outp_h outn_h outp_r outn_r outp_il outn_il outp_ih outn_ih
-tran 10n 60u
+* Cap the internal step at 100 ns: the 10 ns default tripled the run time and moved no settling time by more than 0.03 us.
+tran 10n 60u 0 100n
 let cm_low = abs((v(outp_l) + v(outn_l)) / 2 - v(vcm))
 let cm_high = abs((v(outp_h) + v(outn_h)) / 2 - v(vcm))
 let cm_ramp = abs((v(outp_r) + v(outn_r)) / 2 - v(vcm))
