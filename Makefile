@@ -69,13 +69,21 @@ build/layout/%.gds: layout/%.tcl layout/row.tcl
 doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
 	$(PYTHON) scripts/layout_png.py $< $@
 
-# own tests, then every sign-off configuration
+# own tests, then every sign-off configuration side by side, each printed whole when all have ended
 test: cells layout model
 	$(PYTHON) -m pytest -q tests
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs
+	@pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # short benches once at each crossing, outside CI
 crossings: cells
