@@ -233,67 +233,3 @@ C {lab_pin.sym} 0 1950 0 0 {name=l140 sig_type=std_logic lab=deg5b_3}
 C {lab_pin.sym} 0 2010 0 0 {name=l141 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 1980 0 0 {name=l142 sig_type=std_logic lab=vss}
 T {sink degeneration, same as R5a_1} 120 1960 0 0 0.25 0.25 {}
-C {capa.sym} 0 2420 0 0 {name=Cw_fold_n m=1 value=6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 2390 0 0 {name=l143 sig_type=std_logic lab=fold_n}
-C {lab_pin.sym} 0 2450 0 0 {name=l144 sig_type=std_logic lab=vss}
-T {folding node: strap from M2a and the pair to M4a and the trim cascodes} 60 2400 0 0 0.25 0.25 {}
-C {capa.sym} 900 2420 0 0 {name=Cw_fold_p m=1 value=6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 2390 0 0 {name=l145 sig_type=std_logic lab=fold_p}
-C {lab_pin.sym} 900 2450 0 0 {name=l146 sig_type=std_logic lab=vss}
-T {folding node: strap from M2b and the pair to M4b and the trim cascodes} 960 2400 0 0 0.25 0.25 {}
-C {capa.sym} 1800 2420 0 0 {name=Cw_outn m=1 value=8f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 2390 0 0 {name=l147 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1800 2450 0 0 {name=l148 sig_type=std_logic lab=vss}
-T {output strap to the pin and the quad} 1860 2400 0 0 0.25 0.25 {}
-C {capa.sym} 2700 2420 0 0 {name=Cw_outp m=1 value=8f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2700 2390 0 0 {name=l149 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 2700 2450 0 0 {name=l150 sig_type=std_logic lab=vss}
-T {output strap to the pin and the quad} 2760 2400 0 0 0.25 0.25 {}
-C {capa.sym} 0 2640 0 0 {name=Cw_tail m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 2610 0 0 {name=l151 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 0 2670 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {tail strap from M0 to the pair} 60 2620 0 0 0.25 0.25 {}
-C {capa.sym} 900 2640 0 0 {name=Cw_cmfb m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 2610 0 0 {name=l153 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 900 2670 0 0 {name=l154 sig_type=std_logic lab=vss}
-T {cmfb strap across the six sink units to kahto_cmfb} 960 2620 0 0 0.25 0.25 {}
-C {capa.sym} 1800 2640 0 0 {name=Cw_sink_n m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 2610 0 0 {name=l155 sig_type=std_logic lab=sink_n}
-C {lab_pin.sym} 1800 2670 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {short strap between M5a units and M3a} 1860 2620 0 0 0.25 0.25 {}
-C {capa.sym} 2700 2640 0 0 {name=Cw_sink_p m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2700 2610 0 0 {name=l157 sig_type=std_logic lab=sink_p}
-C {lab_pin.sym} 2700 2670 0 0 {name=l158 sig_type=std_logic lab=vss}
-T {short strap between M5b units and M3b} 2760 2620 0 0 0.25 0.25 {}
-C {capa.sym} 0 2860 0 0 {name=Cw_deg5a_1 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 2830 0 0 {name=l159 sig_type=std_logic lab=deg5a_1}
-C {lab_pin.sym} 0 2890 0 0 {name=l160 sig_type=std_logic lab=vss}
-T {strap from a sink source to its resistor} 60 2840 0 0 0.25 0.25 {}
-C {capa.sym} 900 2860 0 0 {name=Cw_deg5a_2 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 2830 0 0 {name=l161 sig_type=std_logic lab=deg5a_2}
-C {lab_pin.sym} 900 2890 0 0 {name=l162 sig_type=std_logic lab=vss}
-T {strap from a sink source to its resistor} 960 2840 0 0 0.25 0.25 {}
-C {capa.sym} 1800 2860 0 0 {name=Cw_deg5a_3 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 2830 0 0 {name=l163 sig_type=std_logic lab=deg5a_3}
-C {lab_pin.sym} 1800 2890 0 0 {name=l164 sig_type=std_logic lab=vss}
-T {strap from a sink source to its resistor} 1860 2840 0 0 0.25 0.25 {}
-C {capa.sym} 2700 2860 0 0 {name=Cw_deg5b_1 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2700 2830 0 0 {name=l165 sig_type=std_logic lab=deg5b_1}
-C {lab_pin.sym} 2700 2890 0 0 {name=l166 sig_type=std_logic lab=vss}
-T {strap from a sink source to its resistor} 2760 2840 0 0 0.25 0.25 {}
-C {capa.sym} 0 3080 0 0 {name=Cw_deg5b_2 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 3050 0 0 {name=l167 sig_type=std_logic lab=deg5b_2}
-C {lab_pin.sym} 0 3110 0 0 {name=l168 sig_type=std_logic lab=vss}
-T {strap from a sink source to its resistor} 60 3060 0 0 0.25 0.25 {}
-C {capa.sym} 900 3080 0 0 {name=Cw_deg5b_3 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 3050 0 0 {name=l169 sig_type=std_logic lab=deg5b_3}
-C {lab_pin.sym} 900 3110 0 0 {name=l170 sig_type=std_logic lab=vss}
-T {strap from a sink source to its resistor} 960 3060 0 0 0.25 0.25 {}
-C {capa.sym} 1800 3080 0 0 {name=Cw_vbp m=1 value=6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 3050 0 0 {name=l171 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1800 3110 0 0 {name=l172 sig_type=std_logic lab=vss}
-T {gate strap across fourteen source units} 1860 3060 0 0 0.25 0.25 {}
-C {capa.sym} 2700 3080 0 0 {name=Cw_vbn m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2700 3050 0 0 {name=l173 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2700 3110 0 0 {name=l174 sig_type=std_logic lab=vss}
-T {gate strap across the tail units} 2760 3060 0 0 0.25 0.25 {}
