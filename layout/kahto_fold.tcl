@@ -186,6 +186,17 @@ foreach net {fold_n fold_p outn outp tail cmfb vbn vbp vbn_casc vbp_casc} {
     incr index
 }
 
+# Name the inner nets that the ac bench reads
+set middle [expr {($m3_x + $m3_bus_x1 + $m5_x + $m5_bus_x0) / 2.0}]
+foreach net {sink_n sink_p} y [list $sink_n_y $sink_p_y] {
+    row_label $net metal2 [expr {$middle - 0.25}] [expr {$y - 0.25}] [expr {$middle + 0.25}] [expr {$y + 0.25}]
+}
+set middle [expr {$m5_x + $m5_bus_x1 + 0.5}]
+foreach net {deg5a_1 deg5b_1} {
+    set y [dict get $tracks $net]
+    row_label $net metal2 [expr {$middle - 0.25}] [expr {$y - 0.25}] [expr {$middle + 0.25}] [expr {$y + 0.25}]
+}
+
 select top cell
 writeall force
 gds write kahto_fold

@@ -45,6 +45,12 @@ proc row_port {name index layer x0 y0 x1 y1} {
     port make $index
 }
 
+# Name an inner net on a metal rectangle, for the probes of a bench
+proc row_label {name layer x0 y0 x1 y1} {
+    box [expr {$x0 + $::row_x}]um [expr {$y0 + $::row_y}]um [expr {$x1 + $::row_x}]um [expr {$y1 + $::row_y}]um
+    label $name c $layer
+}
+
 # Label the bus ports in the schematic's order, then the ring as the last
 proc row_ports {nets tracks ground bus_x0 ring_x0 ring_y0} {
     set index 1
