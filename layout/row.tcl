@@ -220,3 +220,112 @@ proc row_resistor {name l segments x y pitch} {
     }
     return $pads
 }
+
+# Place transistors of any size at given x and strap them to metal2 buses
+#   devices: {name kind w l x gate left right}; a net equal to ground goes to the ring
+#   gate_tracks, drain_tracks: net -> y of its metal2 bus above and below the row
+#   reach: net -> x positions its buses must also reach, for example those of its risers
+#   kinds: all NMOS in a p+ ring, or all PMOS in an n-well with an n+ ring, as in row_draw
+# Each bus runs only from its first to its last via, so nets whose spans do not overlap can
+# share a y. A device with its gate on ground must have its left side on ground too.
+proc row_draw_mixed {devices gate_tracks drain_tracks ground {reach {}}} {
+    set pmos [string match pfet* [lindex $devices 0 1]]
+
+    # Find the ring extents from the devices and tracks
+    set left_edge {}
+    set right_edge {}
+    set lowest {}
+    set highest {}
+    foreach device $devices {
+        lassign $device name kind w l x gate left right
+        if {[string match pfet* $kind] != $pmos} {
+            error "row_draw_mixed: $name is not of the same polarity as the row"
+        }
+        set shift [expr {$pmos ? 0.18 : 0.155}]
+        set lift [expr {$pmos ? 0.255 : 0.235}]
+        lappend left_edge [expr {$x - $l / 2.0 - 0.26}]
+        lappend right_edge [expr {$x + $l / 2.0 + 0.26}]
+        lappend lowest [expr {-$w / 2.0 - $shift}]
+        lappend highest [expr {$w / 2.0 + $lift}]
+    }
+    dict for {net y} $drain_tracks { lappend lowest $y }
+    dict for {net y} $gate_tracks { lappend highest $y }
+    set ring_x0 [expr {[tcl::mathfunc::min {*}$left_edge] - 1.2}]
+    set ring_x1 [expr {[tcl::mathfunc::max {*}$right_edge] + 1.2}]
+    set ring_y0 [expr {[tcl::mathfunc::min {*}$lowest] - 1.2}]
+    set ring_y1 [expr {[tcl::mathfunc::max {*}$highest] + 1.2}]
+
+    # Place the devices
+    foreach device $devices {
+        lassign $device name kind w l x gate left right
+        set box_x [expr {$pmos ? 0.47 : 0.29}]
+        set box_y [expr {$pmos ? 0.49 : 0.285}]
+        set corner_x [expr {$x - $l / 2.0 - $box_x + $::row_x}]
+        set corner_y [expr {-$w / 2.0 - $box_y + $::row_y}]
+        box ${corner_x}um ${corner_y}um ${corner_x}um ${corner_y}um
+        magic::gencell sky130::sky130_fd_pr__$kind $name w $w l $l nf 1 guard 0 topc 1 botc 0
+    }
+
+    # Strap gates, sources and drains, and note where each bus has a via
+    set gate_vias [dict create]
+    set drain_vias [dict create]
+    foreach device $devices {
+        lassign $device name kind w l x gate left right
+        set shift [expr {$pmos ? 0.18 : 0.155}]
+        set lift [expr {$pmos ? 0.255 : 0.235}]
+        set half_l [expr {$l / 2.0}]
+        set diff_top [expr {$w / 2.0 - $shift}]
+        set diff_bottom [expr {-$w / 2.0 - $shift}]
+        set strap_bottom [expr {$w / 2.0 + 0.005}]
+        set strap_top [expr {$w / 2.0 + $lift}]
+        set stripe_centre [expr {$half_l + 0.145}]
+
+        if {$gate eq $ground} {
+            if {$left ne $ground} {
+                error "row_draw_mixed: $name has its gate on $ground but not its left side"
+            }
+            row_rect metal1 [expr {$x - $half_l - 0.26}] [expr {$diff_top - 0.05}] \
+                [expr {$x - $half_l + 0.3}] $strap_top
+        } else {
+            set y [dict get $gate_tracks $gate]
+            row_rect metal1 [expr {$x - 0.15}] $strap_bottom [expr {$x + 0.15}] [expr {$y + 0.21}]
+            row_via1 $x $y
+            dict lappend gate_vias $gate $x
+        }
+
+        foreach net [list $left $right] side {-1 1} {
+            set centre [expr {$x + $side * $stripe_centre}]
+            set inner [expr {$centre - 0.115}]
+            set outer [expr {$centre + 0.115}]
+            if {$net eq $ground} {
+                row_rect metal1 $inner $ring_y0 $outer $diff_bottom
+            } else {
+                set y [dict get $drain_tracks $net]
+                row_rect metal1 $inner [expr {$y - 0.21}] $outer $diff_bottom
+                row_via1 $centre $y
+                dict lappend drain_vias $net $centre
+            }
+        }
+    }
+
+    # Run each bus between its outermost vias and reaches
+    foreach tracks [list $gate_tracks $drain_tracks] vias [list $gate_vias $drain_vias] {
+        dict for {net y} $tracks {
+            set xs {}
+            if {[dict exists $vias $net]} { set xs [dict get $vias $net] }
+            if {[dict exists $reach $net]} { lappend xs {*}[dict get $reach $net] }
+            if {[llength $xs] == 0} { error "row_draw_mixed: bus $net has no via" }
+            row_rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$y - 0.25}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$y + 0.25}]
+        }
+    }
+
+    # Close the well and its ring, or the substrate ring
+    if {$pmos} {
+        row_rect nwell [expr {$ring_x0 - 0.6}] [expr {$ring_y0 - 0.6}] [expr {$ring_x1 + 0.6}] [expr {$ring_y1 + 0.6}]
+        row_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1 nsd
+    } else {
+        row_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1
+    }
+    return [list $ring_x0 $ring_y0 $ring_x1 $ring_y1]
+}
