@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] row.tcl]
 load kahto_trim -silent
 snap internal
 
-# Vertical metal3 wires, kept for the spacing check
+# Keep the metal3 wires for the spacing check, and the heights of each net's buses for its riser
 set verticals {}
 set heights [dict create]
 
@@ -36,14 +36,15 @@ proc check_verticals {} {
     }
 }
 
-# Geometry
+# Set the pitches
 set unit_pitch 6.0
 set logic_pitch 1.6
 set cascode_pitch 3.2
 set track_pitch 0.75
 
-# Unit array, five rows of 25 between end dummies, every half point-symmetric about the centre
-# Tokens: bit and half (4a), compensating unit (C), dummy (D)
+# Plan the unit array: five rows of 25 between end dummies, each half point-symmetric about the
+# centre and mirrored about the centre column; tokens are bit and half (4a), compensating unit (C)
+# and dummy (D)
 set side_1 {4a 4b 3a 4a 4b 3b 4b 4a 3a 4b 4a 3b}
 set side_2 {D C C C 2a C C C 2b C C}
 set array_rows [list \
@@ -66,13 +67,13 @@ set array_span [list -2.76 [expr {$array_x1 + 2.76}]]
 
 # Name the dummies; the table's two are the end dummies of the middle row
 set dummy_count 0
+set counts [dict create]
 proc dummy_name {} {
     incr ::dummy_count
     return MDX_$::dummy_count
 }
 
 # Draw the top dummy row
-set counts [dict create]
 proc dummy_row {y} {
     row_origin 0 $y
     set devices {}
@@ -149,8 +150,9 @@ set origin [expr {$next_ring - 2.435}]
 lassign [dummy_row $origin] ring_x0 ring_y0 ring_x1 ring_y1
 set array_bottom [expr {$origin + $ring_y0}]
 
-# Column plan: the sign inverter, then one column of logic and cascodes for each bit, then the
-# compensating cascode and the source switches
+# Plan the columns: the sign inverter, one column of logic and cascodes for each bit, then the
+# compensating cascode and the source switches. Each cascode gate riser must fall on an odd
+# riser slot of its bit's logic column, which fixes the offsets between the two rows.
 set sign_x 28.4
 set logic_x0 [expr {$sign_x + $logic_pitch}]
 set logic_start [list $logic_x0 [expr {$logic_x0 + 16}] [expr {$logic_x0 + 32}] [expr {$logic_x0 + 48}] \
@@ -161,14 +163,10 @@ foreach bit {0 1 2 3} {
 }
 lappend cascode_start [expr {[lindex $logic_start 4] - 4.55}]
 
-# Cascode gates: riser slot in the logic column, and the cascodes of each gate net in the row
-set cascode_slots {an 1 ap 3 bp 5 bn 7}
-set cascode_slots_4 {ap 1 an 3 bn 5 bp 7}
-
-# Cascode row above the array
+# Lay out the cascode row above the array
 # Each half's two cascodes sit side by side around their shared source, and the halves of bit 4
 # nest so that each local bus spans only its own devices.
-set cascode_widths {0 0.5 1 1 2 2 3 4 4 4}
+set cascode_widths {0.5 1 2 4}
 set devices {}
 set gate_level_1 2.7
 set gate_level_2 3.45
@@ -178,10 +176,11 @@ set fold_p_y -4.2
 set gate_tracks [dict create]
 set drain_tracks [dict create fold_n $fold_n_y fold_p $fold_p_y]
 set reach [dict create]
+set riser_x [dict create]
 set cascode_risers {}
 foreach bit {0 1 2 3} {
     set base [lindex $cascode_start $bit]
-    set w [dict get $cascode_widths $bit]
+    set w [lindex $cascode_widths $bit]
     foreach half {a a b b} side {n p p n} left [list fold_n drain${bit}a fold_p drain${bit}b] \
             right [list drain${bit}a fold_p drain${bit}b fold_n] j {0 1 2 3} {
         set x [expr {$base + $j * $cascode_pitch}]
@@ -193,8 +192,8 @@ foreach bit {0 1 2 3} {
     }
     dict set drain_tracks drain${bit}a $local_y
     dict set drain_tracks drain${bit}b $local_y
-    dict set reach drain${bit}a [expr {$base + 1.6}]
-    dict set reach drain${bit}b [expr {$base + 8.0}]
+    dict set riser_x drain${bit}a [expr {$base + 1.6}]
+    dict set riser_x drain${bit}b [expr {$base + 8.0}]
 }
 set base [lindex $cascode_start 4]
 foreach name {AN_1 AP_1 AP_2 AN_2 BN_1 BP_1 BP_2 BN_2} \
@@ -215,10 +214,10 @@ foreach gate {casc_ap4 casc_an4 casc_bn4 casc_bp4} j {2 3 4 5} {
 }
 dict set drain_tracks drain4a $local_y
 dict set drain_tracks drain4b $local_y
-dict set reach drain4a [expr {$base + 1.6}]
-dict set reach drain4b [expr {$base + 20.8}]
+dict set riser_x drain4a [expr {$base + 1.6}]
+dict set riser_x drain4b [expr {$base + 20.8}]
 
-# Compensating cascode and source switches
+# Add the compensating cascode and the source switches
 set mcc_x [expr {$base + 8 * $cascode_pitch}]
 set ground_x [expr {$base + 9 * $cascode_pitch}]
 set ground_ref_x [expr {$base + 10 * $cascode_pitch}]
@@ -228,13 +227,13 @@ lappend devices [list MGROUND_REF nfet_01v8 4 0.5 $ground_ref_x pd_b ref_ground 
 dict set gate_tracks vbn_casc $gate_level_1
 dict set gate_tracks pd_b $gate_level_1
 foreach net {ref drain_ref dac_ground ref_ground} { dict set drain_tracks $net $local_y }
-set riser_x [dict create \
+set riser_x [dict merge $riser_x [dict create \
     ref [expr {$mcc_x - 1.6}] vbn_casc [expr {$mcc_x + 0.55}] drain_ref [expr {$mcc_x + 1.6}] \
     dac_ground [expr {$ground_x + 0.9}] pd_b [expr {$ground_x + 1.6}] ref_ground [expr {$ground_x + 2.3}] \
     vbn_dac [expr {$ground_ref_x + 1.6}] \
-    fold_p [expr {[lindex $cascode_start 2] + 4.8}] fold_n [expr {[lindex $cascode_start 2] + 11.2}]]
-foreach net {ref vbn_casc drain_ref dac_ground pd_b ref_ground fold_p fold_n} {
-    dict lappend reach $net [dict get $riser_x $net]
+    fold_p [expr {[lindex $cascode_start 2] + 4.8}] fold_n [expr {[lindex $cascode_start 2] + 11.2}]]]
+dict for {net x} $riser_x {
+    if {$net ne "vbn_dac"} { dict lappend reach $net $x }
 }
 
 # Sit the cascode ring on the top dummy row's ring
@@ -247,8 +246,8 @@ dict for {net y} $drain_tracks { note_height $net [expr {$cascode_y + $y}] }
 set cascode_gate_y [dict create]
 dict for {net y} $gate_tracks { dict set cascode_gate_y $net [expr {$cascode_y + $y}] }
 
-# Logic rows below the array
-# Band order from the devices outward; local nets of different bits share a y.
+# Order the track bands of the logic rows from the devices outward; the local nets of the
+# bit columns share a y
 set gate_band {trim en_n_b en_p_b en_n en_p sign_b trim_sign}
 set p_drain_band {en_n_b en_n en_p_b en_p casc_an casc_ap casc_bn casc_bp vbn_casc}
 set n_drain_band {en_n_b en_n en_p_b en_p stack_n stack_p casc_an casc_ap casc_bn casc_bp}
@@ -268,7 +267,7 @@ proc band_tracks {band first step bit_nets} {
 # Map each band entry to the nets that use its y
 set bit_nets [dict create]
 foreach generic [lsort -unique [concat $gate_band $p_drain_band $n_drain_band]] {
-    if {$generic in $::global_nets} {
+    if {$generic in $global_nets} {
         dict set bit_nets $generic [list $generic]
         continue
     }
@@ -285,7 +284,7 @@ foreach generic [lsort -unique [concat $gate_band $p_drain_band $n_drain_band]] 
     dict set bit_nets $generic $nets
 }
 
-# The sign inverter's output is local to its column, so it shares the first drain track
+# Give the sign inverter's output, local to its column, the first drain track of each row
 dict lappend bit_nets en_n_b sign_b_out
 
 set p_gate_tracks [band_tracks $gate_band 0.95 $track_pitch $bit_nets]
@@ -296,7 +295,7 @@ dict set p_drain_tracks sign_b [dict get $p_drain_tracks sign_b_out]
 dict set n_drain_tracks sign_b [dict get $n_drain_tracks sign_b_out]
 foreach band {p_gate_tracks p_drain_tracks n_gate_tracks n_drain_tracks} { dict unset $band sign_b_out }
 
-# Logic devices of one bit: {name pmos_kind gate p_left p_right n_gate n_left n_right}
+# List the logic of one bit as PMOS over NMOS: {name kind gate left right name gate left right}
 proc logic_column {bit x0} {
     set n en_n$bit
     set nb en_n${bit}_b
@@ -325,6 +324,7 @@ proc logic_column {bit x0} {
     return [list $p_devices $n_devices]
 }
 
+# Place the sign inverter, then the bit columns with their riser slots
 set p_devices [list [list MSIGNP pfet_01v8 0.42 0.5 $sign_x trim_sign sign_b vdd]]
 set n_devices [list [list MSIGNN nfet_01v8 0.42 0.5 $sign_x trim_sign sign_b vss]]
 set logic_risers [dict create sign_b [expr {$sign_x - 0.8}] trim_sign [expr {$sign_x + 0.8}]]
@@ -369,7 +369,7 @@ set n_top [expr {$n_y + $n_ring_y1}]
 row_rect metal1 [expr {$strap_x - 0.3}] [expr {$n_top - 0.3}] [expr {$n_ring_x0 + 0.3}] [expr {$n_top + 0.3}]
 row_rect metal1 [expr {$strap_x - 0.3}] [expr {$n_top - 0.3}] [expr {$strap_x + 0.3}] [expr {$array_bottom + 0.3}]
 
-# Risers of the logic: bit inputs down to the bottom edge, gate nets between the rows,
+# Run the logic risers: bit inputs down to the bottom edge, gate nets between the rows,
 # cascode gates up to the cascode row
 dict for {net x} $logic_risers {
     set ys [lsort -real [dict get $heights $net]]
@@ -384,26 +384,16 @@ dict for {net x} $logic_risers {
     vertical $net $x $low $high $ys
 }
 
-# Risers of the array: drain nets and unit sources up to the cascode row, unit gates to the top edge
-foreach net {drain0a drain0b drain1a drain1b drain2a drain2b drain3a drain3b drain4a drain4b} {
-    set bit [string index $net 5]
-    set half [string index $net 6]
-    if {$bit == 4} {
-        set x [expr {[lindex $cascode_start 4] + ($half eq "a" ? 1.6 : 20.8)}]
-    } else {
-        set x [expr {[lindex $cascode_start $bit] + ($half eq "a" ? 1.6 : 8.0)}]
-    }
-    set ys [lsort -real [dict get $heights $net]]
-    vertical $net $x [lindex $ys 0] [lindex $ys end] $ys
-}
-foreach net {drain_ref dac_ground ref_ground} {
+# Run the array risers: drain nets and unit sources up to the cascode row, unit gates to the top edge
+foreach net {drain0a drain0b drain1a drain1b drain2a drain2b drain3a drain3b drain4a drain4b
+        drain_ref dac_ground ref_ground} {
     set ys [lsort -real [dict get $heights $net]]
     vertical $net [dict get $riser_x $net] [lindex $ys 0] [lindex $ys end] $ys
 }
 set ys [lsort -real [dict get $heights vbn_dac]]
 vertical vbn_dac [dict get $riser_x vbn_dac] [lindex $ys 0] $top_edge $ys
 
-# Stubs from the cascode row to the top edge
+# Run stubs from the cascode row to the top edge
 foreach net {fold_n fold_p ref} {
     set y [expr {$cascode_y + [dict get $drain_tracks $net]}]
     vertical $net [dict get $riser_x $net] $y $top_edge [list $y]
