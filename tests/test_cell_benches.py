@@ -233,4 +233,4 @@ def test_make_runs_configurations_only():
     loop = re.search(r"for config in ([^;]*);", done.stdout)
     assert loop, done.stdout
     assert sorted(loop[1].split()) == ["signoff/kahto.toml", "signoff/kahto_cmfb_quad.toml",
-                                       "signoff/kahto_pair.toml"]
+                                       "signoff/kahto_pair.toml", "signoff/kahto_trim.toml"]
