@@ -4,6 +4,9 @@
 set row_x 0
 set row_y 0
 
+# Tracks drawn by row_place, {net y x0 x1} in absolute microns, for row_check_tracks
+set row_tracks {}
+
 # Move the drawing origin
 proc row_origin {x y} {
     set ::row_x $x
@@ -219,4 +222,170 @@ proc row_resistor {name l segments x y pitch} {
         }
     }
     return $pads
+}
+
+# Centres of the devices of a row_place row, and the right side of its ring
+proc row_positions {devices kind {gap 0.82} {lvt_gap 1.6}} {
+    set centres {}
+    set edge {}
+    set previous {}
+    foreach device $devices {
+        lassign $device name gate left right w l device_kind
+        if {$device_kind eq ""} { set device_kind $kind }
+        set half_l [expr {$l / 2.0}]
+        if {$edge eq ""} {
+            set x [expr {1.46 + $half_l}]
+        } else {
+            set space [expr {[string match *lvt $previous] != [string match *lvt $device_kind] ? $lvt_gap : $gap}]
+            set x [expr {$edge + $space + 0.29 + $half_l}]
+        }
+        lappend centres $x
+        set edge [expr {$x + $half_l + 0.29}]
+        set previous $device_kind
+    }
+    return [list $centres [expr {$edge - 0.03 + 1.2}]]
+}
+
+# Place a row of transistors of any size, each net on its own short metal2 track
+#   devices: {name gate left right w l ?kind?} from left to right, tops aligned at y 0
+#   gate_tracks, drain_tracks: net -> y of its track above and below the row
+#   ground: the ring's net; kind: nfet_01v8 for a p+ ring, pfet_01v8 for an n-well with an n+ ring
+#   reach: net -> x positions that its tracks must also reach, for risers and ports
+#   gap: diffusion spacing between neighbours, grown to lvt_gap between an lvt and a plain device
+# A track runs only between the devices on it, so nets whose spans do not overlap may share a height.
+# A gate equal to its left or right net is strapped to that side, and a side whose net is the gate
+# needs no track of its own. The ring's left side lies at x 0; returns the ring's box.
+proc row_place {devices gate_tracks drain_tracks ground kind {reach {}} {gap 0.82} {lvt_gap 1.6}} {
+    set pmos [string match pfet* $kind]
+    if {$pmos} {
+        set diff_shift 0.18
+        set strap_lift 0.255
+        set box_x 0.47
+        set box_y 0.49
+    } else {
+        set diff_shift 0.155
+        set strap_lift 0.235
+        set box_x 0.29
+        set box_y 0.285
+    }
+    set diff_top [expr {-$diff_shift}]
+
+    # Space the devices out from the ring's left side
+    lassign [row_positions $devices $kind $gap $lvt_gap] centres ring_x1
+    set placed {}
+    set lowest 0
+    foreach device $devices x $centres {
+        lassign $device name gate left right w l device_kind
+        if {$device_kind eq ""} { set device_kind $kind }
+        lappend placed [list $name $gate $left $right $w $l $device_kind $x]
+        set bottom [expr {-$w - $diff_shift}]
+        if {$bottom < $lowest} { set lowest $bottom }
+    }
+    set highest $strap_lift
+    dict for {net y} $gate_tracks { if {$y > $highest} { set highest $y } }
+    dict for {net y} $drain_tracks { if {$y < $lowest} { set lowest $y } }
+    set ring_y0 [expr {$lowest - 1.2}]
+    set ring_y1 [expr {$highest + 1.2}]
+
+    # Place the devices
+    foreach device $placed {
+        lassign $device name gate left right w l device_kind x
+        box [expr {$x - $l / 2.0 - $box_x + $::row_x}]um [expr {-$w - $box_y + $::row_y}]um \
+            [expr {$x - $l / 2.0 - $box_x + $::row_x}]um [expr {-$w - $box_y + $::row_y}]um
+        magic::gencell sky130::sky130_fd_pr__$device_kind $name w $w l $l nf 1 guard 0 topc 1 botc 0
+    }
+
+    # Strap gates, sources and drains, and note where each track is tapped
+    set taps [dict create]
+    foreach device $placed {
+        lassign $device name gate left right w l device_kind x
+        set half_l [expr {$l / 2.0}]
+        set stripe_outer [expr {$half_l + 0.26}]
+        set stripe_centre [expr {$half_l + 0.145}]
+        set diff_bottom [expr {-$w - $diff_shift}]
+
+        set joined 0
+        if {[dict exists $gate_tracks $gate]} {
+            set y [dict get $gate_tracks $gate]
+            row_rect metal1 [expr {$x - 0.15}] 0.005 [expr {$x + 0.15}] [expr {$y + 0.21}]
+            row_via1 $x $y
+            dict lappend taps gate,$gate $x
+            set joined 1
+        }
+        if {$gate eq $left} {
+            row_rect metal1 [expr {$x - $stripe_outer}] [expr {$diff_top - 0.05}] [expr {$x - $half_l + 0.3}] $strap_lift
+            set joined 1
+        } elseif {$gate eq $right} {
+            row_rect metal1 [expr {$x + $half_l - 0.3}] [expr {$diff_top - 0.05}] [expr {$x + $stripe_outer}] $strap_lift
+            set joined 1
+        }
+        if {!$joined} { error "row_place: gate $gate of $name has no track" }
+
+        foreach net [list $left $right] side {-1 1} {
+            set centre [expr {$x + $side * $stripe_centre}]
+            set inner [expr {$centre - 0.115}]
+            set outer [expr {$centre + 0.115}]
+            if {[dict exists $drain_tracks $net]} {
+                set y [dict get $drain_tracks $net]
+                if {$y > $diff_bottom - 0.5} { error "row_place: track $net runs through $name" }
+                row_rect metal1 $inner [expr {$y - 0.21}] $outer $diff_bottom
+                row_via1 $centre $y
+                dict lappend taps drain,$net $centre
+            } elseif {$net eq $ground} {
+                row_rect metal1 $inner $ring_y0 $outer $diff_bottom
+            } elseif {$net ne $gate} {
+                error "row_place: $net of $name has no track"
+            }
+        }
+    }
+
+    # Tie the ring to the ground's own track, where it has one, on the ring's left side
+    if {[dict exists $drain_tracks $ground]} {
+        row_via1 0 [dict get $drain_tracks $ground]
+        dict lappend taps drain,$ground 0
+    }
+
+    # Run each track between its taps and the places it must reach, refusing two that touch
+    set spans {}
+    foreach {side tracks} [list gate $gate_tracks drain $drain_tracks] {
+        dict for {net y} $tracks {
+            if {![dict exists $taps $side,$net]} { error "row_place: track $net has no tap" }
+            set xs [dict get $taps $side,$net]
+            if {[dict exists $reach $net]} { lappend xs {*}[dict get $reach $net] }
+            set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+            set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+            foreach span $spans {
+                lassign $span other other_y other_x0 other_x1
+                if {abs($other_y - $y) < 0.75 && $x0 < $other_x1 + 0.3 && $other_x0 < $x1 + 0.3} {
+                    error "row_place: tracks $net and $other touch"
+                }
+            }
+            lappend spans [list $net $y $x0 $x1]
+            lappend ::row_tracks [list $net [expr {$y + $::row_y}] [expr {$x0 + $::row_x}] [expr {$x1 + $::row_x}]]
+            row_rect metal2 $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
+        }
+    }
+
+    # Close the well and its ring, or the substrate ring
+    if {$pmos} {
+        row_rect nwell -0.6 [expr {$ring_y0 - 0.6}] [expr {$ring_x1 + 0.6}] [expr {$ring_y1 + 0.6}]
+        row_ring 0 $ring_y0 $ring_x1 $ring_y1 nsd
+    } else {
+        row_ring 0 $ring_y0 $ring_x1 $ring_y1
+    }
+    return [list 0 $ring_y0 $ring_x1 $ring_y1]
+}
+
+# Refuse two tracks of different nets that touch, across every row_place call so far
+proc row_check_tracks {} {
+    set count [llength $::row_tracks]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $::row_tracks $i] net y x0 x1
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $::row_tracks $j] other other_y other_x0 other_x1
+            if {$net ne $other && abs($other_y - $y) < 0.75 && $x0 < $other_x1 + 0.3 && $other_x0 < $x1 + 0.3} {
+                error "row_check_tracks: tracks $net and $other touch at y $y"
+            }
+        }
+    }
 }
