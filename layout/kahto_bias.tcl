@@ -91,7 +91,8 @@ set devices {
     {Mvbp_park_a pd_b     vdd      vbp      5    0.5}
     {Mvbp_park_b pd_b     vbp      vdd      5    0.5}
 }
-set gates {vbp_casc 1.0 pd_b 1.8 boost_en 2.6}
+# The empty height between vbp_casc and pd_b keeps the held line off the pd_b edges.
+set gates {vbp_casc 1.0 pd_b 2.6 boost_en 3.4}
 set drains {vbp_casc -2.0 nc_feed -2.8 vbn_casc -3.6 pc_drain -5.6 pc_level -6.4 pd_mid -10.0 vbp -10.8}
 
 # vbp and pc_level run on past the row to the follower's risers, in the gap before its well
@@ -208,8 +209,13 @@ lappend devices {MD8 vss vss vss 2 5}
 lassign [bias_row 0 $r5_bottom $devices {vbn 1.0 iref 1.8} {vbp_sink -3.0 pc_drain -3.8} vss nfet_01v8] \
     r6_origin r6_right r6_bottom
 
-# DAC diode, nineteen units between dummies, then its source and feed switches
-set devices {{MD9 vss vss vss 2 5}}
+# DAC diode, nineteen units between dummies, its feed and source switches on the core side
+# The switches sit first, so that ready and dac_feed stay off the held vbn_dac track.
+set devices {
+    {Mdac_feed   ready dac_feed vbn_dac    0.42 0.5}
+    {Mdac_source ready vss      dac_source 4    0.5}
+    {MD9         vss   vss      vss        2    5}
+}
 for {set k 1} {$k <= 19} {incr k} {
     if {$k % 2} {
         lappend devices [list Mdac_$k vbn_dac dac_source vbn_dac 2 5]
@@ -217,9 +223,7 @@ for {set k 1} {$k <= 19} {incr k} {
         lappend devices [list Mdac_$k vbn_dac vbn_dac dac_source 2 5]
     }
 }
-lappend devices {MD10 vss vss vss 2 5} \
-    {Mdac_source ready dac_source vss     4    0.5} \
-    {Mdac_feed   ready vbn_dac    dac_feed 0.42 0.5}
+lappend devices {MD10 vss vss vss 2 5}
 lassign [bias_row 0 $r6_bottom $devices {ready 1.0} {vbn_dac -3.0 dac_feed -3.8 dac_source -5.4} vss nfet_01v8] \
     r7_origin r7_right r7_bottom
 
@@ -285,6 +289,15 @@ foreach net {iref vbn vbp vbn_casc vbp_casc vbn_dac pd pd_b} {
     set y [tcl::mathfunc::min {*}[dict get $riser_heights $net]]
     row_port $net $index metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     incr index
+}
+
+# Name the nets that the bench probes, on their risers
+foreach net {ready boost_en} {
+    set x [dict get $risers $net]
+    set y [tcl::mathfunc::min {*}[dict get $riser_heights $net]]
+    row_origin 0 0
+    box [expr {$x - 0.25}]um [expr {$y - 0.25}]um [expr {$x + 0.25}]um [expr {$y + 0.25}]um
+    label $net c metal3
 }
 
 select top cell
