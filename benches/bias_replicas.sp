@@ -81,6 +81,13 @@ save vdd vbn vbp vbn_casc vbp_casc vbn_dac xbias.ready xbias.boost_en sink_a sin
 save vtails#branch vsources#branch vdac#branch @m.xsource_a.xu1.msky130_fd_pr__pfet_01v8[vdsat]
 tran 0.2u 300u 0 0.5u
 
+* A transient that stops early leaves the windows below half empty, and meas then still answers.
+let end_time = time[length(time) - 1]
+if end_time lt 299.999e-6
+  echo "Error: bias_replicas: the transient stopped before the end of the last window"
+  quit 1
+end
+
 * A failed measure leaves its name unset or stale, so each result is preset to a flag first.
 let missing = -1e30
 let tail_early = missing
@@ -124,8 +131,8 @@ end
 let i_tail = -tail_late / 21
 let i_source = source_late / 26
 let i_dac = -dac_late / 42
-if i_tail le 0 or i_source le 0 or i_dac le 0
-  echo "Error: bias_replicas: a replica carries no current"
+if i_tail lt 10e-9 or i_source lt 19e-9 or i_dac lt 0.14e-9
+  echo "Error: bias_replicas: a replica carries under a tenth of its current, so its line is down"
   quit 1
 end
 
