@@ -6,8 +6,8 @@ vsupply vdd 0 {vdd}
 iref vdd iref 1u
 
 * pd high until 2 us, then low with a 10 ns edge through 1 kohm
-* The bias wakes from its parked state, because from a cold operating point the ready loop
-* can settle with the boost on.
+* The run starts parked and wakes the cell as the macro does, so the figures come from the state
+* that the ready loop reaches by itself, not from whichever solution an operating point finds.
 vpd pd_src 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
 rpd pd_src pd 1k
 
@@ -81,7 +81,7 @@ save vdd vbn vbp vbn_casc vbp_casc vbn_dac xbias.ready xbias.boost_en sink_a sin
 save vtails#branch vsources#branch vdac#branch @m.xsource_a.xu1.msky130_fd_pr__pfet_01v8[vdsat]
 tran 0.2u 300u 0 0.5u
 
-* A transient that stops early leaves the windows below half empty, and meas then still answers.
+* meas still answers over a window past the end of the data, so a short run is refused here.
 let end_time = time[length(time) - 1]
 if end_time lt 299.999e-6
   echo "Error: bias_replicas: the transient stopped before the end of the last window"
