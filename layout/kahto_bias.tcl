@@ -4,8 +4,8 @@ source [file join [file dirname [file normalize [info script]]] row.tcl]
 load kahto_bias -silent
 snap internal
 
-# Column of metal3 risers left of the rows, innermost first; the bias lines leave here, on the
-# side that faces the core, and the held lines sit away from the logic nets
+# Column of metal3 risers left of the rows, innermost first
+# The bias lines leave here, on the side that faces the core. The held lines sit away from the logic nets.
 set riser_order {
     pd pd_b boost_en ready vdd dac_feed pc_drain pc_level nc_feed pd_mid vbp_sink
     vbn_dac vbp_casc vbn_casc vbp vbn iref
@@ -117,10 +117,8 @@ set reach [dict create vbp [expr {$follower_vbp - $follower_x}] pc_level [expr {
     vss [expr {$follower_ground - $follower_x}]]
 set origin [expr {$follower_top - 2.2}]
 row_origin $follower_x $origin
-lassign [row_place $devices {vbp 1.0} {pc_level -9.0 vss -9.8} pc_level pfet_01v8 $reach 0.5] \
-    f_x0 f_y0 f_x1 f_y1
+row_place $devices {vbp 1.0} {pc_level -9.0 vss -9.8} pc_level pfet_01v8 $reach 0.5
 row_origin 0 0
-set follower_right [expr {$follower_x + $f_x1}]
 dict lappend follower_heights vbp [expr {$origin + 1.0}]
 dict lappend follower_heights pc_level [expr {$origin - 9.0}]
 set follower_vss [expr {$origin - 9.8}]
@@ -268,7 +266,7 @@ lassign [bias_row [expr {$n_right + 2.5}] $logic_top $devices $gates \
     {pd_b -1.6 boost_en_pm -2.4 boost_en -4.0 vdd -4.8} vdd pfet_01v8] p_origin p_right p_bottom
 
 # Tie the vdd riser to the rings of the PMOS rows
-set tie [expr {$r4_bottom}]
+set tie $r4_bottom
 dict lappend riser_heights vdd $tie
 row_rect metal2 [dict get $risers vdd] [expr {$tie - 0.25}] 0 [expr {$tie + 0.25}]
 lappend row_tracks [list vdd $tie [dict get $risers vdd] 0]
@@ -295,7 +293,6 @@ foreach net {iref vbn vbp vbn_casc vbp_casc vbn_dac pd pd_b} {
 foreach net {ready boost_en} {
     set x [dict get $risers $net]
     set y [tcl::mathfunc::min {*}[dict get $riser_heights $net]]
-    row_origin 0 0
     box [expr {$x - 0.25}]um [expr {$y - 0.25}]um [expr {$x + 0.25}]um [expr {$y + 0.25}]um
     label $net c metal3
 }
