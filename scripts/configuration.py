@@ -5,7 +5,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-TABLES = ("corner", "bench", "spec")
+TABLES = ("corner", "bench", "spec", "cell")
 
 
 class ConfigurationError(Exception):
