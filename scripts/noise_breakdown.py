@@ -8,20 +8,31 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "cells" / "tables"
 
-# the device tables are read by the parser that writes the schematics from them
-_reader_spec = importlib.util.spec_from_file_location("table_to_schematic", ROOT / "cells" / "table_to_schematic.py")
-TABLE_READER = importlib.util.module_from_spec(_reader_spec)
-_reader_spec.loader.exec_module(TABLE_READER)
+
+def load(name, path):
+    specification = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+# the device tables are read by the parser that writes the schematics from them, and the netlists by the probe check
+TABLE_READER = load("table_to_schematic", ROOT / "cells" / "table_to_schematic.py")
+SPICE_READER = load("probes", ROOT / "scripts" / "probes.py")
 CONFIG = "reports/kahto.toml"
 BENCH = "noise_breakdown"
 CORNERS = ("tt", "ff_hot")
 CONTRIBUTIONS = "noise_contributions.txt"
+NETLIST = "cells.spice"
+MACRO = ROOT / "src" / "kahto_ota.spice"
 
 # The groups must add up to the deck's own total within this fraction of the power.
 SUM_TOLERANCE = 1e-3
@@ -35,23 +46,30 @@ MOS_SOURCES = ("1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbp
 RESISTOR_SOURCES = ("1overf", "thermal")
 FLICKER_SOURCE = "1overf"
 
-# label, cell instance, device pattern, unit printed by the deck; at most one may match
-# The pair and the quad are drawn, and their extracted devices are numbered (x0, x1, ...) with the
-# dummies among them, so every device of those cells joins its cell's group.
+KIT_PREFIX = "sky130_fd_pr__"
+DUMMIES = "dummies"
+
+# label, cell instance, kit model, W, L and drain net, where None matches anything
+# A resistor is matched by its model alone, because Magic splits each one into its segments.
 GROUPS = (
-    ("trim DAC", "xtrim", r"", None),
-    ("bias", "xbias", r"", None),
-    ("M1 input pair", "xpair", r"", "m1"),
-    ("M0 tail", "xfold", r"xm0_", "m0"),
-    ("M2 sources", "xfold", r"xm2", "m2"),
-    ("M4 PMOS cascodes", "xfold", r"xm4", "m4"),
-    ("M3 NMOS cascodes", "xfold", r"xm3", "m3"),
-    ("M5 sinks", "xfold", r"xm5|xr5", "m5"),
-    ("M9 quad", "xquad", r"", "m9a"),
-    ("M7 DDA tails", "xcmfb", r"xm7", "m7"),
-    ("Ib fold source", "xcmfb", r"xmib_", "mib"),
-    ("M10 and M11", "xcmfb", r"xm1[01]|xr10", "m10"),
-    ("Is and M12 balance", "xcmfb", r"xmis_|xm12", "mis"),
+    ("trim DAC", "xtrim", None, None, None, None),
+    ("bias", "xbias", None, None, None, None),
+    ("M1 input pair", "xpair", "nfet_01v8", 10, 3.2, None),
+    ("M0 tail", "xfold", "nfet_01v8", 2, 5, None),
+    ("M2 sources", "xfold", "pfet_01v8", 2, 14, None),
+    ("M4 PMOS cascodes", "xfold", "pfet_01v8_lvt", 48, 6, None),
+    ("M3 NMOS cascodes", "xfold", "nfet_01v8", 12, 3, None),
+    ("M5 sinks", "xfold", "nfet_01v8", 0.5, 3.6, None),
+    ("M5 sinks", "xfold", "res_high_po_0p35", None, None, None),
+    ("M9 quad", "xquad", "nfet_01v8", 10, 3.2, None),
+    ("M7 DDA tails", "xcmfb", "nfet_01v8", 2, 5, None),
+    ("Ib fold source", "xcmfb", "pfet_01v8", 2, 14, "ref"),
+    ("M10 and M11", "xcmfb", "nfet_01v8", 0.5, 4.04, None),
+    ("M10 and M11", "xcmfb", "pfet_01v8_lvt", 5.35, 1, None),
+    ("M10 and M11", "xcmfb", "res_high_po_0p35", None, None, None),
+    ("Is and M12 balance", "xcmfb", "pfet_01v8", 2, 14, "sense"),
+    ("Is and M12 balance", "xcmfb", "pfet_01v8_lvt", 4.6, 2, None),
+    ("cmfb park switch", "xcmfb", "nfet_01v8", 0.42, 0.5, None),
 )
 UNITS = {
     "m1": ("xpair", "xm1a_1"), "m0": ("xfold", "xm0_1"), "m2": ("xfold", "xm2a_1"),
@@ -61,9 +79,6 @@ UNITS = {
     "mis": ("xcmfb", "xmis_1"), "m12": ("xcmfb", "xm12"),
 }
 UNIT_FIGURES = ("gm_ua", "id_na", "margin_mv")
-
-# drawn cells, whose units the deck reads from replicas and whose units in parallel come from the device table
-REPLICATED = {"xpair": "kahto_pair", "xquad": "kahto_cmfb_quad"}
 EXTRACTED_DEVICE = re.compile(r"x\d+")
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.()#,]*)\s*=\s*(\S+)\s*$")
@@ -89,6 +104,97 @@ def number(text, name):
 
 
 # Reading the run
+
+@dataclass(frozen=True)
+class Device:
+    model: str
+    width: float | None
+    length: float | None
+    nets: tuple
+
+    @property
+    def dummy(self):
+        return len(set(self.nets)) == 1
+
+    @property
+    def resistor(self):
+        return self.model.startswith("res_")
+
+    def __str__(self):
+        sizes = " ".join(f"{name} {value:g}" for name, value in (("W", self.width), ("L", self.length))
+                         if value is not None)
+        return f"{self.model} {sizes} on {' '.join(self.nets)}"
+
+
+def spice_bodies(text, source):
+    try:
+        bodies, _, _ = SPICE_READER.split_deck(SPICE_READER.spice_lines(text, source), source)
+    except SPICE_READER.ProbeError as error:
+        raise BreakdownError(str(error)) from None
+    return bodies
+
+
+def read_netlist(text, source):
+    """{cell: {device: Device}} of every kit device in the netlist of a run's cells, in lower case."""
+    cells = {}
+    for cell, _, lines in spice_bodies(text, source).values():
+        devices = cells.setdefault(cell, {})
+        for line in lines:
+            fields = line.split()
+            if not fields[0].startswith("x"):
+                continue
+            where = f"{source}: {cell}.{fields[0]}"
+            words = [field for field in fields[1:] if "=" not in field]
+            if len(words) < 3 or not words[-1].startswith(KIT_PREFIX):
+                raise BreakdownError(f"{where} is no kit device")
+            model, nets = words[-1][len(KIT_PREFIX):], tuple(words[:-1])
+            parameters = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
+            width, length = (number(parameters[key], f"{where} {key}") if key in parameters else None
+                             for key in ("w", "l"))
+            device = Device(model, width, length, nets)
+            if not device.resistor and (width is None or length is None or len(nets) != 4):
+                raise BreakdownError(f"{where} is a {model} without four nets, W and L")
+            devices[fields[0]] = device
+    if not any(cells.values()):
+        raise BreakdownError(f"{source} holds no kit devices")
+    return cells
+
+
+def macro_cells(path=MACRO):
+    """{instance: cell} of the leaf cells in kahto_ota."""
+    bodies = spice_bodies(path.read_text(), str(path))
+    if "kahto_ota" not in bodies:
+        raise BreakdownError(f"{path} defines no kahto_ota")
+    return {line.split()[0]: line.split()[-1] for line in bodies["kahto_ota"][2] if line.startswith("x")}
+
+
+INSTANCES = macro_cells()
+
+
+def drawn_cells(config=ROOT / CONFIG):
+    """Cells that have a layout in a configuration or in the files it includes."""
+    try:
+        data = tomllib.loads(config.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BreakdownError(f"{config} cannot be read: {error}") from None
+    drawn = {cell["name"] for cell in data.get("cell", []) if "layout" in cell}
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        drawn |= drawn_cells(ROOT / name)
+    return drawn
+
+
+def views(cells):
+    """Extracted or schematic for each leaf cell of a run, from how its devices are named."""
+    found = {}
+    for cell in INSTANCES.values():
+        devices = cells.get(cell)
+        if not devices:
+            raise BreakdownError(f"the netlist holds no devices of {cell}")
+        extracted = all(EXTRACTED_DEVICE.fullmatch(name) for name in devices)
+        found[cell] = "extracted" if extracted else "schematic"
+    return found
+
 
 def read_values(text, source):
     """Every "name = number" line of an ngspice print, by name."""
@@ -145,24 +251,52 @@ def instance_path(name):
     # so only the bench, the cell and the device name the resistor.
     if parts[0] == "xdut" and len(parts) > 3:
         parts = parts[:3]
+    elif parts[0].startswith(REPLICA_PREFIX):
+        parts = parts[:1]
     return parts
 
 
-def group_of(path):
+def same(value, wanted):
+    return wanted is None or (value is not None and math.isclose(value, wanted, rel_tol=1e-6))
+
+
+def matches(device, model, width, length, drain):
+    # Magic lists the two channel terminals by position, so a drain may stand in the source's place.
+    return ((model is None or device.model == model) and same(device.width, width) and same(device.length, length)
+            and (drain is None or drain in (device.nets[0], device.nets[2])))
+
+
+def cell_device(path, cells):
+    """The netlist entry of a device inside a leaf cell of the macro."""
+    name = ".".join(path)
+    if len(path) != 3 or path[1] not in INSTANCES:
+        raise BreakdownError(f"{name} is no device of a leaf cell")
+    device = cells.get(INSTANCES[path[1]], {}).get(path[2])
+    if device is None:
+        raise BreakdownError(f"{name} is not in the netlist of {INSTANCES[path[1]]}")
+    return device
+
+
+def group_of(path, cells):
     if path[0].startswith(REPLICA_PREFIX):
         return REPLICAS
     if path[0] != "xdut":
         return "bench"
-    if len(path) < 3:
-        return "other"
-    cell, device = path[1], path[2]
-    labels = [label for label, cells, pattern, _ in GROUPS if re.fullmatch(cells, cell) and re.match(pattern, device)]
+    device = cell_device(path, cells)
+
+    # every terminal on one net makes a dummy, whatever its size
+    if device.dummy:
+        return DUMMIES
+    labels = [label for label, instance, model, width, length, drain in GROUPS
+              if instance == path[1] and matches(device, model, width, length, drain)]
+    if not labels:
+        raise BreakdownError(f"{'.'.join(path)} ({device}) falls in no group")
     if len(labels) > 1:
-        raise BreakdownError(f"{'.'.join(path)} falls in more than one group: {', '.join(labels)}")
-    return labels[0] if labels else f"other in {cell}"
+        raise BreakdownError(f"{'.'.join(path)} ({device}) falls in more than one group: {', '.join(labels)}")
+    return labels[0]
 
 
-def breakdown(values):
+def breakdown(values, cells):
     """Input-referred noise of each group, with its share of the total power."""
     for name in ("onoise_spectrum", "inoise_spectrum"):
         if name not in values:
@@ -173,19 +307,26 @@ def breakdown(values):
     total_power = values["onoise_spectrum"] ** 2
 
     # check each device against its sources
-    groups = {}
+    groups, resistors = {}, {}
     for name, device in split_sources(values).items():
         power = device["total"] ** 2
         source_power = sum(value ** 2 for value in device["sources"].values())
         if device["sources"] and abs(source_power - power) > SUM_TOLERANCE * total_power:
             raise BreakdownError(f"the sources of {name} do not add up to its total")
         path = instance_path(name)
-        group = groups.setdefault(group_of(path),
-                                  {"instances": set(), "power": 0.0, "flicker": 0.0, "names": []})
+        label = group_of(path, cells)
+        group = groups.setdefault(label, {"instances": set(), "power": 0.0, "flicker": 0.0, "names": []})
         group["instances"].add(".".join(path))
         group["power"] += power
         group["flicker"] += device["sources"].get(FLICKER_SOURCE, 0.0) ** 2
         group["names"].append(name)
+        if path[0] == "xdut" and label != DUMMIES and cell_device(path, cells).resistor:
+            resistors[".".join(path)] = resistors.get(".".join(path), 0.0) + power
+
+    # check that the poly resistors make noise, which some kit models lose in ngspice
+    silent = sorted(name for name, power in resistors.items() if power == 0)
+    if silent:
+        raise BreakdownError(f"the poly resistors {', '.join(silent[:3])} make no noise")
 
     # check that the replicas stay off the output
     replicas = groups.get(REPLICAS, {"power": 0.0})["power"]
@@ -231,29 +372,24 @@ def table_devices(cell, tables):
 
 def unit_table(figures, rows, tables=TABLES):
     """gm, current and margin of one unit per group, with gm scaled to the parallel units."""
-    names = {row["group"]: row["names"] for row in rows}
-    paths = {tuple(instance_path(name)) for group in names.values() for name in group}
+    paths = {tuple(instance_path(name)) for row in rows for name in row["names"]}
     units = []
-    for key, (cell, device) in UNITS.items():
+    for key, (instance, device) in UNITS.items():
         try:
             gm, current, margin = (figures[f"{key}_{figure}"] for figure in UNIT_FIGURES)
         except KeyError as missing:
             raise BreakdownError(f"the deck printed no {missing.args[0]}") from None
-        devices = [path[2] for path in paths if len(path) == 3 and path[0] == "xdut" and path[1] == cell]
-        if not devices:
-            raise BreakdownError(f"no noise contribution from {cell}")
+        if not any(len(path) == 3 and path[:2] == ("xdut", instance) for path in paths):
+            raise BreakdownError(f"no noise contribution from {instance}")
 
-        # count the units of a drawn cell in its table, since extraction renumbers them
-        label, source = f"{cell}.{device}", f"the noise summary of {cell}"
-        if cell in REPLICATED:
-            devices = table_devices(REPLICATED[cell], tables)
-            label, source = f"{label} (replica)", f"the table of {REPLICATED[cell]}"
+        # count the units in the cell's table, since extraction renumbers them
+        cell = INSTANCES[instance]
         stem = re.sub(r"_\d+$", "", device)
         pattern = re.escape(stem) + (r"_\d+" if stem != device else "")
-        parallel = sum(1 for name in devices if re.fullmatch(pattern, name))
+        parallel = sum(1 for name in table_devices(cell, tables) if re.fullmatch(pattern, name))
         if parallel == 0:
-            raise BreakdownError(f"{source} holds no unit {device}")
-        units.append({"unit": label, "key": key, "parallel": parallel, "gm": gm * parallel,
+            raise BreakdownError(f"the table of {cell} holds no unit {device}")
+        units.append({"unit": f"{instance}.{device}", "key": key, "parallel": parallel, "gm": gm * parallel,
                       "id": current, "gm_id": gm / current * 1e3 if current > 0 else 0.0, "margin": margin})
     gm1 = next(unit["gm"] for unit in units if unit["key"] == "m1")
     for unit in units:
@@ -261,34 +397,33 @@ def unit_table(figures, rows, tables=TABLES):
     return units
 
 
-def check_extracted(rows, corner):
-    """Fail unless the drawn cells of the run are their extractions, whose devices Magic numbers."""
-    paths = [instance_path(name) for row in rows for name in row["names"]]
-    for cell in REPLICATED:
-        devices = {path[2] for path in paths if len(path) == 3 and path[0] == "xdut" and path[1] == cell}
-        drawn = [device for device in devices if not EXTRACTED_DEVICE.fullmatch(device)]
-        if not devices or drawn:
-            raise BreakdownError(f"{corner}: {cell} is not the extracted layout "
-                                 f"(devices {', '.join(sorted(devices)[:4]) or 'none'})")
+def check_views(cells, corner, drawn):
+    """The view of each leaf cell, failing where a drawn cell ran as its schematic."""
+    found = views(cells)
+    schematic = sorted(cell for cell in drawn if found.get(cell) != "extracted")
+    if schematic:
+        raise BreakdownError(f"{corner}: {', '.join(schematic)} drawn but simulated from the schematic")
+    return found
 
 
-def collect(folder, corner):
-    """Breakdown and unit table of one finished run."""
+def collect(folder, corner, drawn=None):
+    """Breakdown, views and unit table of one finished run."""
     runs = list((folder / "spec" / BENCH).glob("*/run.log"))
     if len(runs) != 1:
         raise BreakdownError(f"{corner}: expected one run.log under {folder}, found {len(runs)}")
     run = runs[0].parent
     figures = read_values(runs[0].read_text(errors="replace"), f"{corner} run.log")
-    contributions = run / CONTRIBUTIONS
-    if not contributions.is_file():
-        raise BreakdownError(f"{corner}: the deck wrote no {CONTRIBUTIONS}")
-    values = read_values(contributions.read_text(errors="replace"), f"{corner} {CONTRIBUTIONS}")
-    result = breakdown(values)
+    for name in (CONTRIBUTIONS, NETLIST):
+        if not (run / name).is_file():
+            raise BreakdownError(f"{corner}: the run left no {name}")
+    values = read_values((run / CONTRIBUTIONS).read_text(errors="replace"), f"{corner} {CONTRIBUTIONS}")
+    cells = read_netlist((run / NETLIST).read_text(errors="replace"), f"{corner} {NETLIST}")
+    result = breakdown(values, cells)
     if "vn_nv" not in figures:
         raise BreakdownError(f"{corner}: the deck printed no vn_nv")
     if abs(figures["vn_nv"] - result["total_nv"]) > 1e-4 * figures["vn_nv"]:
         raise BreakdownError(f"{corner}: vn_nv {figures['vn_nv']:.6g} differs from the summary total")
-    check_extracted(result["rows"], corner)
+    result["views"] = check_views(cells, corner, drawn_cells() if drawn is None else drawn)
     result["units"] = unit_table(figures, result["rows"])
     return result
 
@@ -322,11 +457,17 @@ def page(results, command):
         "===============",
         "",
         "This page is generated by ``scripts/noise_breakdown.py``, so edit the script",
-        f"instead and run ``{command}`` again. Every figure comes from the netlist that",
-        "CI signs off: the drawn input pair (kahto_pair) and DDA quad (kahto_cmfb_quad)",
-        "extracted from their layout, and the other cells as schematics. Each corner",
-        f"is one run of ``signoff sim {CONFIG} {BENCH} --corner CORNER``.",
+        f"instead and run ``{command}`` again. Each corner is one run of",
+        f"``signoff sim {CONFIG} {BENCH} --corner CORNER``, which simulates the",
+        "capacitance-only extraction of every cell that has a layout in",
+        "``signoff/kahto.toml`` and the schematic of every other cell. The runs below",
+        "used these views:",
         "",
+    ]
+    cells = list(next(iter(results.values()))["views"])
+    lines += table(["Cell"] + list(results), [[cell] + [result["views"][cell] for result in results.values()]
+                                               for cell in cells])
+    lines += [
         "The deck ``benches/noise_breakdown.sp`` runs ``.noise`` on kahto_ota at",
         "100 kHz as the noise testbench does, and ngspice's summary gives the output",
         "noise of every device source. Each group below is referred to the input",
@@ -334,11 +475,20 @@ def page(results, command):
         "the shares add up to 100%. The flicker column is the part of a group's own",
         "power that comes from its 1/f sources.",
         "",
-        "Extraction numbers the devices of the pair and the quad, so each of those",
-        "groups holds every device of its cell, the end dummies included. The dummies",
-        "have every terminal on vss and make no noise. The operating-point replicas",
-        "of the deck sit on ideal sources and add no noise at the outputs, which the",
-        "script checks.",
+        "Magic numbers the devices of an extracted cell (x0, x1, ...), so a device is",
+        "placed in its group by its kit model, W and L as the run's netlist gives them.",
+        "The Ib and Is sources of kahto_cmfb have one size and are told apart by the",
+        "net on their drain (ref or sense). A degeneration resistor joins the group of",
+        "the device above it. A device with every terminal on one net is a dummy, which",
+        "makes no noise.",
+        "",
+        "Each corner also lists the operating point of one unit of each group. Every",
+        "unit is read from a top-level replica biased as that unit, and the count of its",
+        "units in parallel on one side comes from the cell's device table. The gm column",
+        "is that of all those units together, and the margin is the unit's drain voltage",
+        "over its V_DSsat. The node between an M10 half and its resistor is no port of",
+        "kahto_cmfb, so the M10 replica carries its own copy of R10. The replicas sit on",
+        "ideal sources and add no noise at the outputs, which the script checks.",
         "",
     ]
     for corner, result in results.items():
@@ -351,11 +501,6 @@ def page(results, command):
         lines += table(["Group", "Devices", "nV/rtHz", "Share of power (%)", "Flicker (%)"], rows)
         lines += [f"The deck's own total is {result['total_nv']:.5g} nV/rtHz, and the gain from the",
                   f"input to the output is {result['gain']:.4g} at 100 kHz.", ""]
-        lines += ["The operating point of one unit of each group is listed below. The gm",
-                  "column is that of all the units in parallel on one side, and the margin is",
-                  "the unit's drain voltage over its V_DSsat. A unit of the pair or the quad is",
-                  "read from a top-level replica biased as that unit, and the count of its",
-                  "units in parallel comes from the cell's device table.", ""]
         units = [[unit["unit"], unit["parallel"], f"{unit['gm']:.3g}", f"{unit['gm_ratio']:.2f}",
                   f"{unit['id']:.4g}", f"{unit['gm_id']:.3g}", f"{unit['margin']:.0f}"]
                  for unit in result["units"]]
@@ -383,6 +528,7 @@ def main(argv=None):
 
     for corner, result in results.items():
         say(f"{corner}: {result['total_nv']:.5g} nV/rtHz, groups add up to {result['sum_nv']:.5g}")
+        say(f"  views: {', '.join(f'{cell} {view}' for cell, view in result['views'].items())}")
         for row in result["rows"][:4]:
             say(f"  {row['group']}: {row['nv']:.3g} nV/rtHz, {row['share']:.1f}% of the power")
     (ROOT / arguments.page).write_text(page(results, "make noise-breakdown"))
