@@ -2,7 +2,7 @@
 
 CELLS := kahto_pair kahto_fold kahto_cmfb_quad kahto_cmfb kahto_bias kahto_trim
 NETLISTS := $(CELLS:%=build/%.spice)
-LAYOUTS := kahto_pair kahto_cmfb_quad kahto_fold
+LAYOUTS := kahto_pair kahto_cmfb_quad kahto_fold kahto_cmfb
 MODEL := build/kahto_ota.osdi
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
