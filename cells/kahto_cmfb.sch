@@ -213,39 +213,3 @@ C {lab_pin.sym} -20 1760 0 0 {name=l128 sig_type=std_logic lab=vbp_casc}
 C {lab_pin.sym} 20 1790 0 0 {name=l129 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1760 0 0 {name=l130 sig_type=std_logic lab=vdd}
 T {lvt on vbp_casc near the density of M11 for about 0.27 uA, so sense sits within 15 mV of ref} 120 1740 0 0 0.25 0.25 {}
-C {capa.sym} 0 2200 0 0 {name=Cw_cmfb m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 2170 0 0 {name=l131 sig_type=std_logic lab=cmfb}
-C {lab_pin.sym} 0 2230 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {cmfb strap to the sinks in kahto_fold} 60 2180 0 0 0.25 0.25 {}
-C {capa.sym} 900 2200 0 0 {name=Cw_deg10_1 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 2170 0 0 {name=l133 sig_type=std_logic lab=deg10_1}
-C {lab_pin.sym} 900 2230 0 0 {name=l134 sig_type=std_logic lab=vss}
-T {strap from a diode half to its resistor} 960 2180 0 0 0.25 0.25 {}
-C {capa.sym} 1800 2200 0 0 {name=Cw_deg10_2 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 2170 0 0 {name=l135 sig_type=std_logic lab=deg10_2}
-C {lab_pin.sym} 1800 2230 0 0 {name=l136 sig_type=std_logic lab=vss}
-T {strap from a diode half to its resistor} 1860 2180 0 0 0.25 0.25 {}
-C {capa.sym} 2700 2200 0 0 {name=Cw_sense m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2700 2170 0 0 {name=l137 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 2700 2230 0 0 {name=l138 sig_type=std_logic lab=vss}
-T {strap from the quad to the balance source and M12} 2760 2180 0 0 0.25 0.25 {}
-C {capa.sym} 0 2420 0 0 {name=Cw_ref m=1 value=6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 2390 0 0 {name=l139 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 0 2450 0 0 {name=l140 sig_type=std_logic lab=vss}
-T {strap from the quad to the fold source and M11} 60 2400 0 0 0.25 0.25 {}
-C {capa.sym} 900 2420 0 0 {name=Cw_tail1 m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 2390 0 0 {name=l141 sig_type=std_logic lab=tail1}
-C {lab_pin.sym} 900 2450 0 0 {name=l142 sig_type=std_logic lab=vss}
-T {strap from the quad to M7a} 960 2400 0 0 0.25 0.25 {}
-C {capa.sym} 1800 2420 0 0 {name=Cw_tail2 m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1800 2390 0 0 {name=l143 sig_type=std_logic lab=tail2}
-C {lab_pin.sym} 1800 2450 0 0 {name=l144 sig_type=std_logic lab=vss}
-T {strap from the quad to M7b} 1860 2400 0 0 0.25 0.25 {}
-C {capa.sym} 2700 2420 0 0 {name=Cw_vbn m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2700 2390 0 0 {name=l145 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2700 2450 0 0 {name=l146 sig_type=std_logic lab=vss}
-T {gate strap across the tail units} 2760 2400 0 0 0.25 0.25 {}
-C {capa.sym} 0 2640 0 0 {name=Cw_vbp m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 2610 0 0 {name=l147 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 0 2670 0 0 {name=l148 sig_type=std_logic lab=vss}
-T {gate strap across the source units} 60 2620 0 0 0.25 0.25 {}
