@@ -3,8 +3,8 @@
 
 vvdd vdd 0 {vdd}
 
-* Every bench device has a mult ten thousand times its unit count at the current of its own units.
-* The kit takes mult as a count of units in its mismatch draw only, so the bench devices have a
+* Each bench device carries the current of its own units but has mult set to ten thousand times
+* its unit count. The kit reads mult only in its mismatch draw, so the bench devices have a
 * hundredth of their own mismatch and the figure is the cell's.
 
 * vbp and vbn from one-unit diodes at the unit currents
@@ -31,9 +31,9 @@ vtail2 quad_tail2 tail2 0
 * compensating sink of kahto_trim
 itrim ref 0 83n
 
-* cmfb held at the level of one M10 half on half the design current of 547 nA, that is seven
-* 190 nA units less 700 nA for the quad and 83 nA for the trim sink; its resistor is ten segments,
-* as drawn
+* cmfb held at the level of one M10 half on half the design current of 547 nA, which is seven
+* 190 nA units less 700 nA for the quad and 83 nA for the trim sink. The replica's resistor is ten
+* segments, as drawn.
 xreplica hold hold replica_s 0 sky130_fd_pr__nfet_01v8 L=4.04 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=10000
 xreplica_r1 0 replica_1 0 sky130_fd_pr__res_high_po_0p35 L=52.7 mult=10000
 xreplica_r2 replica_1 replica_2 0 sky130_fd_pr__res_high_po_0p35 L=52.7 mult=10000
@@ -49,6 +49,7 @@ ireplica vdd hold 273.5n
 ehold held 0 hold 0 1
 vhold cmfb held 0
 
+* pd low, and vbn_casc, which no device of the cell uses, on ground
 xcmfb vdd 0 sense ref cmfb tail1 tail2 vbn vbp vbp_casc 0 0 kahto_cmfb
 
 .control

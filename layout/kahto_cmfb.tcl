@@ -65,7 +65,7 @@ set edge [expr {$source_ring_x0 - 0.3}]
 set source_bus [list $edge [expr {12 * $source_pitch + 7.26}]]
 row_origin 0 0
 lassign [row_draw $devices 2 14 $source_pitch {vbp 2.6} {ref -2.6 sense -3.4} vdd pfet_01v8 $source_bus] \
-    - - a_ring_x0 a_ring_y0 a_ring_x1 a_ring_y1
+    - - a_ring_x0 a_ring_y0 - a_ring_y1
 set vbp_y 2.6
 set ref_y -2.6
 set sense_y -3.4
@@ -77,11 +77,11 @@ set b_y [expr {$a_ring_y0 - 4.8}]
 set m12_x [expr {$a_ring_x0 + [ring_reach 2]}]
 set m11_x [expr {$m12_x + [ring_reach 2] + [ring_reach 1]}]
 row_origin $m12_x $b_y
-lassign [row_draw {{M12 vbp_casc sense vss}} 4.6 2 5.0 {vbp_casc 3.6} {sense -3.6 vss -5.2} vdd pfet_01v8_lvt {-1.5 1.5}] \
-    - - - m12_ring_y0
+row_draw {{M12 vbp_casc sense vss}} 4.6 2 5.0 {vbp_casc 3.6} {sense -3.6 vss -5.2} vdd pfet_01v8_lvt \
+    {-1.5 1.5}
 row_origin $m11_x $b_y
-lassign [row_draw {{M11 vbp_casc ref cmfb}} 5.35 1 5.0 {vbp_casc 3.6} {ref -3.6 cmfb -4.4} vdd pfet_01v8_lvt {-1.5 1.5}] \
-    - - - - b_ring_x1
+lassign [row_draw {{M11 vbp_casc ref cmfb}} 5.35 1 5.0 {vbp_casc 3.6} {ref -3.6 cmfb -4.4} vdd \
+    pfet_01v8_lvt {-1.5 1.5}] - - - - b_ring_x1
 set b_ring_x1 [expr {$m11_x + $b_ring_x1}]
 set vbp_casc_y [expr {$b_y + 3.6}]
 set cmfb_y [expr {$b_y - 4.4}]
@@ -94,15 +94,15 @@ row_riser $m11_x [list [expr {$b_y - 3.6}] $ref_y]
 track $vbp_casc_y $edge [expr {$m11_x + 0.5}]
 
 # Draw the park switch and the M10 pair right of the lvt well, the pair mirrored with its drains
-# in the middle; the pair's drains are named cmfb_drain here only so that row_draw draws both of
-# its cmfb buses, which a riser then joins
+# in the middle. The pair's drains are named cmfb_drain here only so that row_draw draws both
+# cmfb buses, which a riser then joins.
 set c_y [expr {$cmfb_y + 1.4}]
 set park_ring_x0 [expr {$b_ring_x1 + 2.1}]
 set park_x [expr {$park_ring_x0 + [ring_reach 0.5]}]
 set m10_x [expr {$park_x + [ring_reach 0.5] + [ring_reach 4.04]}]
 row_origin $park_x $c_y
-lassign [row_draw {{Mcmfb_park pd cmfb vss}} 0.42 0.5 5.0 {pd 1.6} {cmfb -1.4} vss nfet_01v8 [list [expr {$edge - $park_x}] 0.51]] \
-    - - - park_ring_y0
+row_draw {{Mcmfb_park pd cmfb vss}} 0.42 0.5 5.0 {pd 1.6} {cmfb -1.4} vss nfet_01v8 \
+    [list [expr {$edge - $park_x}] 0.51]
 set m10_pitch 5.1
 set devices {
     {MD10_1 vss  vss        vss}
@@ -112,7 +112,7 @@ set devices {
 }
 row_origin $m10_x $c_y
 lassign [row_draw $devices 0.5 4.04 $m10_pitch {cmfb 1.6} {cmfb_drain -1.4 deg10_1 -2.2 deg10_2 -3.0} vss] \
-    m10_bus_x0 m10_bus_x1 - c_ring_y0 c_ring_x1 c_ring_y1
+    m10_bus_x0 m10_bus_x1 - c_ring_y0 c_ring_x1
 row_riser [expr {1.5 * $m10_pitch}] {1.6 -1.4}
 set pd_y [expr {$c_y + 1.6}]
 set deg_y [list [expr {$c_y - 2.2}] [expr {$c_y - 3.0}]]
@@ -169,6 +169,7 @@ row_draw $devices 2 5 $tail_pitch {vbn 2.6} {tail1 -2.6 tail2 -3.4} vss nfet_01v
     [list [expr {$edge - $d_x}] [expr {14 * $tail_pitch + 2.76}]]
 
 # Label the ports in the schematic's order, on the left edge
+# No device of this cell uses vbn_casc, so its port is a short stub at the edge.
 row_origin 0 0
 set vbn_casc_y [expr {$d_y - 0.2}]
 track $vbn_casc_y $edge [expr {$edge + 1.0}]
