@@ -232,5 +232,6 @@ def test_make_runs_configurations_only():
     assert done.returncode == 0, done.stderr
     loop = re.search(r"for config in ([^;]*);", done.stdout)
     assert loop, done.stdout
-    assert sorted(loop[1].split()) == ["signoff/kahto.toml", "signoff/kahto_cmfb_quad.toml",
-                                       "signoff/kahto_fold.toml", "signoff/kahto_pair.toml"]
+    assert sorted(loop[1].split()) == ["signoff/kahto.toml", "signoff/kahto_cmfb.toml",
+                                       "signoff/kahto_cmfb_quad.toml", "signoff/kahto_fold.toml",
+                                       "signoff/kahto_pair.toml"]
