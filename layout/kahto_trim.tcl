@@ -78,9 +78,9 @@ proc dummy_row {y} {
     row_origin 0 $y
     set devices {}
     for {set i 0} {$i < $::columns} {incr i} {
-        lappend devices [list [dummy_name] nfet_01v8 2 5 [expr {$i * $::unit_pitch}] vss vss vss]
+        lappend devices [list [dummy_name] vss vss vss 2 5 nfet_01v8 [expr {$i * $::unit_pitch}]]
     }
-    return [row_draw_mixed $devices {} {} vss]
+    return [row_place $devices {} {} vss nfet_01v8]
 }
 set top_dummy_y 0
 lassign [dummy_row $top_dummy_y] array_ring_x0 dummy_ring_y0 array_ring_x1 dummy_ring_y1
@@ -146,7 +146,7 @@ foreach tokens $array_rows nets $array_tracks row {2 1 0 -1 -2} {
 }
 
 # Draw the bottom dummy row
-set origin [expr {$next_ring - 2.435}]
+set origin [expr {$next_ring - 1.435}]
 lassign [dummy_row $origin] ring_x0 ring_y0 ring_x1 ring_y1
 set array_bottom [expr {$origin + $ring_y0}]
 
@@ -168,11 +168,11 @@ lappend cascode_start [expr {[lindex $logic_start 4] - 4.55}]
 # nest so that each local bus spans only its own devices.
 set cascode_widths {0.5 1 2 4}
 set devices {}
-set gate_level_1 2.7
-set gate_level_2 3.45
-set local_y -2.7
-set fold_n_y -3.45
-set fold_p_y -4.2
+set gate_level_1 0.7
+set gate_level_2 1.45
+set local_y -4.7
+set fold_n_y -5.45
+set fold_p_y -6.2
 set gate_tracks [dict create]
 set drain_tracks [dict create fold_n $fold_n_y fold_p $fold_p_y]
 set reach [dict create]
@@ -185,7 +185,7 @@ foreach bit {0 1 2 3} {
             right [list drain${bit}a fold_p drain${bit}b fold_n] j {0 1 2 3} {
         set x [expr {$base + $j * $cascode_pitch}]
         set gate casc_$half$side$bit
-        lappend devices [list MC$bit[string toupper $half$side] nfet_01v8 $w 2 $x $gate $left $right]
+        lappend devices [list MC$bit[string toupper $half$side] $gate $left $right $w 2 nfet_01v8 $x]
         dict set gate_tracks $gate $gate_level_1
         dict set reach $gate [expr {$x + 0.55}]
         lappend cascode_risers $gate [expr {$x + 0.55}]
@@ -201,7 +201,7 @@ foreach name {AN_1 AP_1 AP_2 AN_2 BN_1 BP_1 BP_2 BN_2} \
         right {drain4a fold_p drain4a fold_n drain4b fold_p drain4b fold_n} j {0 1 2 3 4 5 6 7} {
     set x [expr {$base + $j * $cascode_pitch}]
     set gate casc_[string tolower [string range $name 0 1]]4
-    lappend devices [list MC4$name nfet_01v8 4 2 $x $gate $left $right]
+    lappend devices [list MC4$name $gate $left $right 4 2 nfet_01v8 $x]
 }
 dict set gate_tracks casc_ap4 $gate_level_1
 dict set gate_tracks casc_bp4 $gate_level_1
@@ -221,9 +221,9 @@ dict set riser_x drain4b [expr {$base + 20.8}]
 set mcc_x [expr {$base + 8 * $cascode_pitch}]
 set ground_x [expr {$base + 9 * $cascode_pitch}]
 set ground_ref_x [expr {$base + 10 * $cascode_pitch}]
-lappend devices [list MCC nfet_01v8 0.5 2 $mcc_x vbn_casc ref drain_ref]
-lappend devices [list MGROUND nfet_01v8 4 0.5 $ground_x pd_b vss dac_ground]
-lappend devices [list MGROUND_REF nfet_01v8 4 0.5 $ground_ref_x pd_b ref_ground vss]
+lappend devices [list MCC vbn_casc ref drain_ref 0.5 2 nfet_01v8 $mcc_x]
+lappend devices [list MGROUND pd_b vss dac_ground 4 0.5 nfet_01v8 $ground_x]
+lappend devices [list MGROUND_REF pd_b ref_ground vss 4 0.5 nfet_01v8 $ground_ref_x]
 dict set gate_tracks vbn_casc $gate_level_1
 dict set gate_tracks pd_b $gate_level_1
 foreach net {ref drain_ref dac_ground ref_ground} { dict set drain_tracks $net $local_y }
@@ -239,7 +239,7 @@ dict for {net x} $riser_x {
 # Sit the cascode ring on the top dummy row's ring
 set cascode_y [expr {$array_top - ($fold_p_y - 1.2)}]
 row_origin 0 $cascode_y
-lassign [row_draw_mixed $devices $gate_tracks $drain_tracks vss $reach] \
+lassign [row_place $devices $gate_tracks $drain_tracks vss nfet_01v8 $reach] \
     cascode_ring_x0 cascode_ring_y0 cascode_ring_x1 cascode_ring_y1
 set top_edge [expr {$cascode_y + $cascode_ring_y1 + 1.5}]
 dict for {net y} $drain_tracks { note_height $net [expr {$cascode_y + $y}] }
@@ -287,10 +287,10 @@ foreach generic [lsort -unique [concat $gate_band $p_drain_band $n_drain_band]] 
 # Give the sign inverter's output, local to its column, the first drain track of each row
 dict lappend bit_nets en_n_b sign_b_out
 
-set p_gate_tracks [band_tracks $gate_band 0.95 $track_pitch $bit_nets]
-set p_drain_tracks [band_tracks $p_drain_band -0.95 -$track_pitch $bit_nets]
-set n_gate_tracks [band_tracks $gate_band 0.95 $track_pitch $bit_nets]
-set n_drain_tracks [band_tracks $n_drain_band -0.95 -$track_pitch $bit_nets]
+set p_gate_tracks [band_tracks $gate_band 0.74 $track_pitch $bit_nets]
+set p_drain_tracks [band_tracks $p_drain_band -1.16 -$track_pitch $bit_nets]
+set n_gate_tracks [band_tracks $gate_band 0.74 $track_pitch $bit_nets]
+set n_drain_tracks [band_tracks $n_drain_band -1.16 -$track_pitch $bit_nets]
 dict set p_drain_tracks sign_b [dict get $p_drain_tracks sign_b_out]
 dict set n_drain_tracks sign_b [dict get $n_drain_tracks sign_b_out]
 foreach band {p_gate_tracks p_drain_tracks n_gate_tracks n_drain_tracks} { dict unset $band sign_b_out }
@@ -318,15 +318,15 @@ proc logic_column {bit x0} {
             index {0 1 2 3 4 5 6 7 8 9} {
         lassign $entry p_name kind p_gate p_left p_right n_name n_gate n_left n_right
         set x [expr {$x0 + $index * $::logic_pitch}]
-        lappend p_devices [list $p_name $kind 0.42 0.5 $x $p_gate $p_left $p_right]
-        lappend n_devices [list $n_name nfet_01v8 0.42 0.5 $x $n_gate $n_left $n_right]
+        lappend p_devices [list $p_name $p_gate $p_left $p_right 0.42 0.5 $kind $x]
+        lappend n_devices [list $n_name $n_gate $n_left $n_right 0.42 0.5 nfet_01v8 $x]
     }
     return [list $p_devices $n_devices]
 }
 
 # Place the sign inverter, then the bit columns with their riser slots
-set p_devices [list [list MSIGNP pfet_01v8 0.42 0.5 $sign_x trim_sign sign_b vdd]]
-set n_devices [list [list MSIGNN nfet_01v8 0.42 0.5 $sign_x trim_sign sign_b vss]]
+set p_devices [list [list MSIGNP trim_sign sign_b vdd 0.42 0.5 pfet_01v8 $sign_x]]
+set n_devices [list [list MSIGNN trim_sign sign_b vss 0.42 0.5 nfet_01v8 $sign_x]]
 set logic_risers [dict create sign_b [expr {$sign_x - 0.8}] trim_sign [expr {$sign_x + 0.8}]]
 foreach bit {0 1 2 3 4} {
     set x0 [lindex $logic_start $bit]
@@ -346,12 +346,12 @@ dict for {net x} $logic_risers { dict set logic_reach $net [list $x] }
 set p_ring_y1 [expr {[dict get $p_gate_tracks trim_sign] + 1.2}]
 set p_y [expr {$array_bottom - 0.3 - 1.0 - 0.6 - $p_ring_y1}]
 row_origin 0 $p_y
-lassign [row_draw_mixed $p_devices $p_gate_tracks $p_drain_tracks vdd $logic_reach] \
+lassign [row_place $p_devices $p_gate_tracks $p_drain_tracks vdd pfet_01v8 $logic_reach] \
     p_ring_x0 p_ring_y0 p_ring_x1 p_ring_y1
 set n_ring_y1 [expr {[dict get $n_gate_tracks trim_sign] + 1.2}]
 set n_y [expr {$p_y + $p_ring_y0 - 0.6 - 1.0 - 0.3 - $n_ring_y1}]
 row_origin 0 $n_y
-lassign [row_draw_mixed $n_devices $n_gate_tracks $n_drain_tracks vss $logic_reach] \
+lassign [row_place $n_devices $n_gate_tracks $n_drain_tracks vss nfet_01v8 $logic_reach] \
     n_ring_x0 n_ring_y0 n_ring_x1 n_ring_y1
 set bottom_edge [expr {$n_y + $n_ring_y0 - 1.5}]
 

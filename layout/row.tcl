@@ -230,115 +230,6 @@ proc row_resistor {name l segments x y pitch} {
     return $pads
 }
 
-# Place transistors of any size at given x and strap them to metal2 buses
-#   devices: {name kind w l x gate left right}; a net equal to ground goes to the ring
-#   gate_tracks, drain_tracks: net -> y of its metal2 bus above and below the row
-#   reach: net -> x positions its buses must also reach, for example those of its risers
-#   kinds: all NMOS in a p+ ring, or all PMOS in an n-well with an n+ ring, as in row_draw
-# Each bus runs only from its first to its last via, so nets whose spans do not overlap can
-# share a y. A device with its gate on ground must have its left side on ground too.
-proc row_draw_mixed {devices gate_tracks drain_tracks ground {reach {}}} {
-    set pmos [string match pfet* [lindex $devices 0 1]]
-
-    # Find the ring extents from the devices and tracks
-    set left_edge {}
-    set right_edge {}
-    set lowest {}
-    set highest {}
-    foreach device $devices {
-        lassign $device name kind w l x gate left right
-        if {[string match pfet* $kind] != $pmos} {
-            error "row_draw_mixed: $name is not of the same polarity as the row"
-        }
-        set shift [expr {$pmos ? 0.18 : 0.155}]
-        set lift [expr {$pmos ? 0.255 : 0.235}]
-        lappend left_edge [expr {$x - $l / 2.0 - 0.26}]
-        lappend right_edge [expr {$x + $l / 2.0 + 0.26}]
-        lappend lowest [expr {-$w / 2.0 - $shift}]
-        lappend highest [expr {$w / 2.0 + $lift}]
-    }
-    dict for {net y} $drain_tracks { lappend lowest $y }
-    dict for {net y} $gate_tracks { lappend highest $y }
-    set ring_x0 [expr {[tcl::mathfunc::min {*}$left_edge] - 1.2}]
-    set ring_x1 [expr {[tcl::mathfunc::max {*}$right_edge] + 1.2}]
-    set ring_y0 [expr {[tcl::mathfunc::min {*}$lowest] - 1.2}]
-    set ring_y1 [expr {[tcl::mathfunc::max {*}$highest] + 1.2}]
-
-    # Place the devices
-    foreach device $devices {
-        lassign $device name kind w l x gate left right
-        set box_x [expr {$pmos ? 0.47 : 0.29}]
-        set box_y [expr {$pmos ? 0.49 : 0.285}]
-        set corner_x [expr {$x - $l / 2.0 - $box_x + $::row_x}]
-        set corner_y [expr {-$w / 2.0 - $box_y + $::row_y}]
-        box ${corner_x}um ${corner_y}um ${corner_x}um ${corner_y}um
-        magic::gencell sky130::sky130_fd_pr__$kind $name w $w l $l nf 1 guard 0 topc 1 botc 0
-    }
-
-    # Strap gates, sources and drains, and note where each bus has a via
-    set gate_vias [dict create]
-    set drain_vias [dict create]
-    foreach device $devices {
-        lassign $device name kind w l x gate left right
-        set shift [expr {$pmos ? 0.18 : 0.155}]
-        set lift [expr {$pmos ? 0.255 : 0.235}]
-        set half_l [expr {$l / 2.0}]
-        set diff_top [expr {$w / 2.0 - $shift}]
-        set diff_bottom [expr {-$w / 2.0 - $shift}]
-        set strap_bottom [expr {$w / 2.0 + 0.005}]
-        set strap_top [expr {$w / 2.0 + $lift}]
-        set stripe_centre [expr {$half_l + 0.145}]
-
-        if {$gate eq $ground} {
-            if {$left ne $ground} {
-                error "row_draw_mixed: $name has its gate on $ground but not its left side"
-            }
-            row_rect metal1 [expr {$x - $half_l - 0.26}] [expr {$diff_top - 0.05}] \
-                [expr {$x - $half_l + 0.3}] $strap_top
-        } else {
-            set y [dict get $gate_tracks $gate]
-            row_rect metal1 [expr {$x - 0.15}] $strap_bottom [expr {$x + 0.15}] [expr {$y + 0.21}]
-            row_via1 $x $y
-            dict lappend gate_vias $gate $x
-        }
-
-        foreach net [list $left $right] side {-1 1} {
-            set centre [expr {$x + $side * $stripe_centre}]
-            set inner [expr {$centre - 0.115}]
-            set outer [expr {$centre + 0.115}]
-            if {$net eq $ground} {
-                row_rect metal1 $inner $ring_y0 $outer $diff_bottom
-            } else {
-                set y [dict get $drain_tracks $net]
-                row_rect metal1 $inner [expr {$y - 0.21}] $outer $diff_bottom
-                row_via1 $centre $y
-                dict lappend drain_vias $net $centre
-            }
-        }
-    }
-
-    # Run each bus between its outermost vias and reaches
-    foreach tracks [list $gate_tracks $drain_tracks] vias [list $gate_vias $drain_vias] {
-        dict for {net y} $tracks {
-            set xs {}
-            if {[dict exists $vias $net]} { set xs [dict get $vias $net] }
-            if {[dict exists $reach $net]} { lappend xs {*}[dict get $reach $net] }
-            if {[llength $xs] == 0} { error "row_draw_mixed: bus $net has no via" }
-            row_rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$y - 0.25}] \
-                [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$y + 0.25}]
-        }
-    }
-
-    # Close the well and its ring, or the substrate ring
-    if {$pmos} {
-        row_rect nwell [expr {$ring_x0 - 0.6}] [expr {$ring_y0 - 0.6}] [expr {$ring_x1 + 0.6}] [expr {$ring_y1 + 0.6}]
-        row_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1 nsd
-    } else {
-        row_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1
-    }
-    return [list $ring_x0 $ring_y0 $ring_x1 $ring_y1]
-}
-
 # Centres of the devices of a row_place row, and the right side of its ring
 proc row_positions {devices kind {gap 0.82} {lvt_gap 1.6}} {
     set centres {}
@@ -362,14 +253,16 @@ proc row_positions {devices kind {gap 0.82} {lvt_gap 1.6}} {
 }
 
 # Place a row of transistors of any size, each net on its own short metal2 track
-#   devices: {name gate left right w l ?kind?} from left to right, tops aligned at y 0
+#   devices: {name gate left right w l ?kind? ?x?} from left to right, tops aligned at y 0
 #   gate_tracks, drain_tracks: net -> y of its track above and below the row
 #   ground: the ring's net; kind: nfet_01v8 for a p+ ring, pfet_01v8 for an n-well with an n+ ring
 #   reach: net -> x positions that its tracks must also reach, for risers and ports
 #   gap: diffusion spacing between neighbours, grown to lvt_gap between an lvt and a plain device
-# A track runs only between the devices on it, so nets whose spans do not overlap may share a height.
-# A gate equal to its left or right net is strapped to that side, and a side whose net is the gate
-# needs no track of its own. The ring's left side lies at x 0; returns the ring's box.
+# A track runs only between the devices and places on it, so nets whose spans do not overlap may
+# share a height. A gate equal to its left or right net is strapped to that side, and a side whose
+# net is the gate needs no track of its own. Without x the devices are spaced by gap from the ring's
+# left side at x 0. With x on every device (kind then given, "" for the row's) they sit at those
+# centres and the ring closes 1.2 um outside the outermost ones. Returns the ring's box.
 proc row_place {devices gate_tracks drain_tracks ground kind {reach {}} {gap 0.82} {lvt_gap 1.6}} {
     set pmos [string match pfet* $kind]
     if {$pmos} {
@@ -385,13 +278,30 @@ proc row_place {devices gate_tracks drain_tracks ground kind {reach {}} {gap 0.8
     }
     set diff_top [expr {-$diff_shift}]
 
-    # Space the devices out from the ring's left side
-    lassign [row_positions $devices $kind $gap $lvt_gap] centres ring_x1
+    # Take the centres given, or space the devices out from the ring's left side
+    set given [lmap device $devices { expr {[llength $device] > 7} }]
+    if {1 in $given} {
+        if {0 in $given} { error "row_place: give x on every device of the row or on none" }
+        set centres [lmap device $devices { lindex $device 7 }]
+        set edges {}
+        foreach device $devices x $centres {
+            set half_l [expr {[lindex $device 5] / 2.0}]
+            lappend edges [expr {$x - $half_l - 0.26}] [expr {$x + $half_l + 0.26}]
+        }
+        set ring_x0 [expr {[tcl::mathfunc::min {*}$edges] - 1.2}]
+        set ring_x1 [expr {[tcl::mathfunc::max {*}$edges] + 1.2}]
+    } else {
+        lassign [row_positions $devices $kind $gap $lvt_gap] centres ring_x1
+        set ring_x0 0
+    }
     set placed {}
     set lowest 0
     foreach device $devices x $centres {
         lassign $device name gate left right w l device_kind
         if {$device_kind eq ""} { set device_kind $kind }
+        if {[string match pfet* $device_kind] != $pmos} {
+            error "row_place: $name is not of the same polarity as the row"
+        }
         lappend placed [list $name $gate $left $right $w $l $device_kind $x]
         set bottom [expr {-$w - $diff_shift}]
         if {$bottom < $lowest} { set lowest $bottom }
@@ -456,17 +366,18 @@ proc row_place {devices gate_tracks drain_tracks ground kind {reach {}} {gap 0.8
 
     # Tie the ring to the ground's own track, where it has one, on the ring's left side
     if {[dict exists $drain_tracks $ground]} {
-        row_via1 0 [dict get $drain_tracks $ground]
-        dict lappend taps drain,$ground 0
+        row_via1 $ring_x0 [dict get $drain_tracks $ground]
+        dict lappend taps drain,$ground $ring_x0
     }
 
     # Run each track between its taps and the places it must reach, refusing two that touch
     set spans {}
     foreach {side tracks} [list gate $gate_tracks drain $drain_tracks] {
         dict for {net y} $tracks {
-            if {![dict exists $taps $side,$net]} { error "row_place: track $net has no tap" }
-            set xs [dict get $taps $side,$net]
+            set xs {}
+            if {[dict exists $taps $side,$net]} { set xs [dict get $taps $side,$net] }
             if {[dict exists $reach $net]} { lappend xs {*}[dict get $reach $net] }
+            if {[llength $xs] == 0} { error "row_place: track $net has no tap and nothing to reach" }
             set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
             set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
             foreach span $spans {
@@ -483,12 +394,12 @@ proc row_place {devices gate_tracks drain_tracks ground kind {reach {}} {gap 0.8
 
     # Close the well and its ring, or the substrate ring
     if {$pmos} {
-        row_rect nwell -0.6 [expr {$ring_y0 - 0.6}] [expr {$ring_x1 + 0.6}] [expr {$ring_y1 + 0.6}]
-        row_ring 0 $ring_y0 $ring_x1 $ring_y1 nsd
+        row_rect nwell [expr {$ring_x0 - 0.6}] [expr {$ring_y0 - 0.6}] [expr {$ring_x1 + 0.6}] [expr {$ring_y1 + 0.6}]
+        row_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1 nsd
     } else {
-        row_ring 0 $ring_y0 $ring_x1 $ring_y1
+        row_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1
     }
-    return [list 0 $ring_y0 $ring_x1 $ring_y1]
+    return [list $ring_x0 $ring_y0 $ring_x1 $ring_y1]
 }
 
 # Refuse two tracks of different nets that touch, across every row_place call so far
