@@ -33,6 +33,11 @@ proc row_via2 {x y} {
     row_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+# Run a metal2 track at height y from x0 to x1
+proc row_track {y x0 x1} {
+    row_rect metal2 $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
+}
+
 # Join metal2 tracks at the heights given with a vertical metal3 riser at x
 proc row_riser {x heights} {
     set low [tcl::mathfunc::min {*}$heights]
@@ -96,6 +101,32 @@ proc row_ring {x0 y0 x1 y1 {tap psd}} {
     }
 }
 
+# Offsets of the device generator's drawing for a kind: diffusion shift, gate strap lift and the
+# corner of the placement box
+proc row_offsets {kind} {
+    if {[string match pfet* $kind]} {
+        return {0.18 0.255 0.47 0.49}
+    }
+    return {0.155 0.235 0.29 0.285}
+}
+
+# Ring box of a row_draw row relative to its origin, from its highest and lowest track
+proc row_ring_box {count l pitch top bottom} {
+    set outer [expr {$l / 2.0 + 0.26}]
+    list [expr {-$outer - 1.2}] [expr {$bottom - 1.2}] \
+        [expr {($count - 1) * $pitch + $outer + 1.2}] [expr {$top + 1.2}]
+}
+
+# Close a row's ring, with the n-well under it for a PMOS kind
+proc row_enclose {kind x0 y0 x1 y1} {
+    if {[string match pfet* $kind]} {
+        row_rect nwell [expr {$x0 - 0.6}] [expr {$y0 - 0.6}] [expr {$x1 + 0.6}] [expr {$y1 + 0.6}]
+        row_ring $x0 $y0 $x1 $y1 nsd
+    } else {
+        row_ring $x0 $y0 $x1 $y1
+    }
+}
+
 # Place a row of equal transistors and strap them to metal2 buses
 #   devices: {name gate left right} from left to right; a net equal to ground goes to the ring
 #   gate_tracks, drain_tracks: net -> y of its metal2 bus above and below the row
@@ -105,18 +136,7 @@ proc row_ring {x0 y0 x1 y1 {tap psd}} {
 # The generator draws each device around its origin, with the diffusion below centre when only
 # the top gate contact is drawn, so the straps are placed from w, l and the kind.
 proc row_draw {devices w l pitch gate_tracks drain_tracks ground {kind nfet_01v8} {bus_span {}}} {
-    set pmos [string match pfet* $kind]
-    if {$pmos} {
-        set diff_shift 0.18
-        set strap_lift 0.255
-        set box_x 0.47
-        set box_y 0.49
-    } else {
-        set diff_shift 0.155
-        set strap_lift 0.235
-        set box_x 0.29
-        set box_y 0.285
-    }
+    lassign [row_offsets $kind] diff_shift strap_lift box_x box_y
     set half_l [expr {$l / 2.0}]
     set diff_bottom [expr {-$w / 2.0 - $diff_shift}]
     set diff_top [expr {$w / 2.0 - $diff_shift}]
@@ -126,18 +146,13 @@ proc row_draw {devices w l pitch gate_tracks drain_tracks ground {kind nfet_01v8
     set stripe_outer [expr {$half_l + 0.26}]
     set stripe_centre [expr {$half_l + 0.145}]
 
-    # Find the ring and bus extents
+    # Find the ring extents
     set count [llength $devices]
-    set first_x [expr {-$stripe_outer}]
-    set last_x [expr {($count - 1) * $pitch + $stripe_outer}]
     set lowest 0
     dict for {net y} $drain_tracks { if {$y < $lowest} { set lowest $y } }
     set highest $strap_top
     dict for {net y} $gate_tracks { if {$y > $highest} { set highest $y } }
-    set ring_x0 [expr {$first_x - 1.2}]
-    set ring_x1 [expr {$last_x + 1.2}]
-    set ring_y0 [expr {$lowest - 1.2}]
-    set ring_y1 [expr {$highest + 1.2}]
+    lassign [row_ring_box $count $l $pitch $highest $lowest] ring_x0 ring_y0 ring_x1 ring_y1
 
     # Place the devices
     set index 0
@@ -188,16 +203,11 @@ proc row_draw {devices w l pitch gate_tracks drain_tracks ground {kind nfet_01v8
         set bus_x1 [expr {($count - 2) * $pitch + $stripe_outer}]
     }
     dict for {net y} [dict merge $gate_tracks $drain_tracks] {
-        row_rect metal2 $bus_x0 [expr {$y - 0.25}] $bus_x1 [expr {$y + 0.25}]
+        row_track $y $bus_x0 $bus_x1
     }
 
     # Close the well and its ring, or the substrate ring
-    if {$pmos} {
-        row_rect nwell [expr {$ring_x0 - 0.6}] [expr {$ring_y0 - 0.6}] [expr {$ring_x1 + 0.6}] [expr {$ring_y1 + 0.6}]
-        row_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1 nsd
-    } else {
-        row_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1
-    }
+    row_enclose $kind $ring_x0 $ring_y0 $ring_x1 $ring_y1
     return [list $bus_x0 $bus_x1 $ring_x0 $ring_y0 $ring_x1 $ring_y1]
 }
 
@@ -265,17 +275,7 @@ proc row_positions {devices kind {gap 0.82} {lvt_gap 1.6}} {
 # centres and the ring closes 1.2 um outside the outermost ones. Returns the ring's box.
 proc row_place {devices gate_tracks drain_tracks ground kind {reach {}} {gap 0.82} {lvt_gap 1.6}} {
     set pmos [string match pfet* $kind]
-    if {$pmos} {
-        set diff_shift 0.18
-        set strap_lift 0.255
-        set box_x 0.47
-        set box_y 0.49
-    } else {
-        set diff_shift 0.155
-        set strap_lift 0.235
-        set box_x 0.29
-        set box_y 0.285
-    }
+    lassign [row_offsets $kind] diff_shift strap_lift box_x box_y
     set diff_top [expr {-$diff_shift}]
 
     # Take the centres given, or space the devices out from the ring's left side
@@ -388,17 +388,12 @@ proc row_place {devices gate_tracks drain_tracks ground kind {reach {}} {gap 0.8
             }
             lappend spans [list $net $y $x0 $x1]
             lappend ::row_tracks [list $net [expr {$y + $::row_y}] [expr {$x0 + $::row_x}] [expr {$x1 + $::row_x}]]
-            row_rect metal2 $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
+            row_track $y $x0 $x1
         }
     }
 
     # Close the well and its ring, or the substrate ring
-    if {$pmos} {
-        row_rect nwell [expr {$ring_x0 - 0.6}] [expr {$ring_y0 - 0.6}] [expr {$ring_x1 + 0.6}] [expr {$ring_y1 + 0.6}]
-        row_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1 nsd
-    } else {
-        row_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1
-    }
+    row_enclose $kind $ring_x0 $ring_y0 $ring_x1 $ring_y1
     return [list $ring_x0 $ring_y0 $ring_x1 $ring_y1]
 }
 
