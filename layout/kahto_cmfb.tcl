@@ -4,63 +4,12 @@ source [file join [file dirname [file normalize [info script]]] row.tcl]
 load kahto_cmfb -silent
 snap internal
 
-# Find the ring half-width of a row_draw device, from its gate length
-proc ring_reach {l} {
-    expr {$l / 2.0 + 0.26 + 1.2}
-}
-
-# Run a metal2 track from x0 to x1
-proc track {y x0 x1} {
-    row_rect metal2 $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
-}
-
-# Join a resistor pad on metal1 to a metal2 track or a ring edge at height y
-proc pad_strap {pad y {via 1}} {
-    lassign $pad x end
-    row_rect metal1 [expr {$x - 0.13}] [tcl::mathfunc::min $y $end] [expr {$x + 0.13}] [tcl::mathfunc::max $y $end]
-    if {$via} { row_via1 $x $y }
-}
-
-# Draw a res_high_po_0p35 as series segments like row_resistor, but joined first at the bottom,
-# so that an even count leaves both end pads at the top; returns the centres of the end pads
-proc resistor_pads_up {name l segments x y pitch} {
-    set part [expr {double($l) / $segments}]
-    set height [expr {$part + 4.16}]
-    set pads {}
-    for {set index 0} {$index < $segments} {incr index} {
-        set left [expr {$x + $index * $pitch}]
-        box [expr {$left + $::row_x}]um [expr {$y + $::row_y}]um [expr {$left + $::row_x}]um [expr {$y + $::row_y}]um
-        magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 ${name}_[expr {$index + 1}] l $part nx 1 guard 0
-        set centre [expr {$left + 0.175}]
-        set bottom [expr {$y + 1.04}]
-        set top [expr {$y + $height - 1.04}]
-        if {$index < $segments - 1} {
-            set next [expr {$centre + $pitch}]
-            set joint [expr {$index % 2 == 0 ? $bottom : $top}]
-            row_rect metal1 [expr {$centre - 0.125}] [expr {$joint - 0.3}] [expr {$next + 0.125}] [expr {$joint + 0.3}]
-        }
-        if {$index == 0} { lappend pads [list $centre $top] }
-        if {$index == $segments - 1} {
-            lappend pads [list $centre [expr {$segments % 2 == 1 ? $bottom : $top}]]
-        }
-    }
-    return $pads
-}
-
 # Draw the source units as one PMOS row between dummies: seven Ib units (a) and five balance
 # units (b), b at 1 3 5 8 10 of twelve, so the two centroids sit 0.17 of a pitch apart.
 # Each half turns its sources outward.
-set order {a b a b a b a a b a b a}
-set devices {{MDs_1 vdd vdd vdd}}
-set count_a 0
-set count_b 0
-foreach side $order position [lsearch -all $order *] {
-    if {$side eq "a"} { set net ref; set name MIb_[incr count_a] } else { set net sense; set name MIs_[incr count_b] }
-    if {$position < 6} { lappend devices [list $name vbp vdd $net] } else { lappend devices [list $name vbp $net vdd] }
-}
-lappend devices {MDs_2 vdd vdd vdd}
+set devices [row_units {a b a b a b a a b a b a} {MIb MIs} {ref sense} MDs vbp vdd]
 set source_pitch 15.0
-set source_ring_x0 [expr {-[ring_reach 14]}]
+set source_ring_x0 [expr {-[row_reach 14]}]
 set edge [expr {$source_ring_x0 - 0.3}]
 set source_bus [list $edge [expr {12 * $source_pitch + 7.26}]]
 row_origin 0 0
@@ -74,8 +23,8 @@ set sense_y -3.4
 # M12 drains into a vss track one step lower than the cmfb track of M11, so that cmfb can run
 # through M12 to the left edge.
 set b_y [expr {$a_ring_y0 - 4.8}]
-set m12_x [expr {$a_ring_x0 + [ring_reach 2]}]
-set m11_x [expr {$m12_x + [ring_reach 2] + [ring_reach 1]}]
+set m12_x [expr {$a_ring_x0 + [row_reach 2]}]
+set m11_x [expr {$m12_x + [row_reach 2] + [row_reach 1]}]
 row_origin $m12_x $b_y
 row_draw {{M12 vbp_casc sense vss}} 4.6 2 5.0 {vbp_casc 3.6} {sense -3.6 vss -5.2} vdd pfet_01v8_lvt \
     {-1.5 1.5}
@@ -91,15 +40,15 @@ set vss_y [expr {$b_y - 5.2}]
 row_origin 0 0
 row_riser $m12_x [list [expr {$b_y - 3.6}] $sense_y]
 row_riser $m11_x [list [expr {$b_y - 3.6}] $ref_y]
-track $vbp_casc_y $edge [expr {$m11_x + 0.5}]
+row_track $vbp_casc_y $edge [expr {$m11_x + 0.5}]
 
 # Draw the park switch and the M10 pair right of the lvt well, the pair mirrored with its drains
 # in the middle. The pair's drains are named cmfb_drain here only so that row_draw draws both
 # cmfb buses, which a riser then joins.
 set c_y [expr {$cmfb_y + 1.4}]
 set park_ring_x0 [expr {$b_ring_x1 + 2.1}]
-set park_x [expr {$park_ring_x0 + [ring_reach 0.5]}]
-set m10_x [expr {$park_x + [ring_reach 0.5] + [ring_reach 4.04]}]
+set park_x [expr {$park_ring_x0 + [row_reach 0.5]}]
+set m10_x [expr {$park_x + [row_reach 0.5] + [row_reach 4.04]}]
 row_origin $park_x $c_y
 row_draw {{Mcmfb_park pd cmfb vss}} 0.42 0.5 5.0 {pd 1.6} {cmfb -1.4} vss nfet_01v8 \
     [list [expr {$edge - $park_x}] 0.51]
@@ -121,8 +70,8 @@ set c_ring_y0 [expr {$c_y + $c_ring_y0}]
 
 # Join cmfb from the park switch to the pair, and tie the M12 drain track to the park ring
 row_origin 0 0
-track $cmfb_y [expr {$park_x + 0.3}] [expr {$m10_x + $m10_bus_x0 + 0.1}]
-track $vss_y $edge $park_ring_x0
+row_track $cmfb_y [expr {$park_x + 0.3}] [expr {$m10_x + $m10_bus_x0 + 0.1}]
+row_track $vss_y $edge $park_ring_x0
 row_via1 $park_ring_x0 $vss_y
 
 # Draw the degeneration resistors beside the pair, ten segments each between dummy segments,
@@ -137,32 +86,24 @@ set first [expr {$r_ring_x0 + 1.5}]
 foreach name {RD10_1 RD10_2} x [list $first [expr {$first + 21 * 1.2}]] {
     box [expr {$x}]um ${r_bottom}um ${x}um ${r_bottom}um
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $segment nx 1 guard 0
-    pad_strap [list [expr {$x + 0.175}] [expr {$r_bottom + 1.04}]] $r_ring_y0 0
-    pad_strap [list [expr {$x + 0.175}] $pad_y] $r_ring_y1 0
+    row_pad_strap [list [expr {$x + 0.175}] [expr {$r_bottom + 1.04}]] $r_ring_y0
+    row_pad_strap [list [expr {$x + 0.175}] $pad_y] $r_ring_y1
 }
 foreach name {R10_1 R10_2} position {0 1} y $deg_y {
     set x [expr {$first + 1.2 + $position * 12}]
-    lassign [resistor_pads_up $name [expr {10 * $segment}] 10 $x $r_bottom 1.2] near far
-    track $y [expr {$m10_x + $m10_bus_x1 - 0.1}] [expr {[lindex $near 0] + 0.21}]
-    pad_strap $near $y
-    pad_strap $far $r_ring_y1 0
+    lassign [row_resistor $name [expr {10 * $segment}] 10 $x $r_bottom 1.2 top] near far
+    row_track $y [expr {$m10_x + $m10_bus_x1 - 0.1}] [expr {[lindex $near 0] + 0.21}]
+    row_pad_to_track $near $y
+    row_pad_strap $far $r_ring_y1
 }
 set r_ring_x1 [expr {$first + 21 * 1.2 + 0.35 + 1.5}]
 row_ring $r_ring_x0 $r_ring_y0 $r_ring_x1 $r_ring_y1
 
 # Draw the DDA tail units ABABAB B ABABABA between dummies, right of the resistors, their tracks
 # running left under the lvt well and the pair to the edge
-set order {a b a b a b b a b a b a b a}
-set devices {{MD7_1 vss vss vss}}
-set count_a 0
-set count_b 0
-foreach side $order position [lsearch -all $order *] {
-    if {$side eq "a"} { set net tail1; set name M7a_[incr count_a] } else { set net tail2; set name M7b_[incr count_b] }
-    if {$position < 7} { lappend devices [list $name vbn vss $net] } else { lappend devices [list $name vbn $net vss] }
-}
-lappend devices {MD7_2 vss vss vss}
+set devices [row_units {a b a b a b b a b a b a b a} {M7a M7b} {tail1 tail2} MD7 vbn vss]
 set tail_pitch 6.0
-set d_x [expr {$r_ring_x1 + [ring_reach 5]}]
+set d_x [expr {$r_ring_x1 + [row_reach 5]}]
 set d_y [expr {$c_ring_y0 - 0.9 - 2.6}]
 row_origin $d_x $d_y
 row_draw $devices 2 5 $tail_pitch {vbn 2.6} {tail1 -2.6 tail2 -3.4} vss nfet_01v8 \
@@ -172,7 +113,7 @@ row_draw $devices 2 5 $tail_pitch {vbn 2.6} {tail1 -2.6 tail2 -3.4} vss nfet_01v
 # No device of this cell uses vbn_casc, so its port is a short stub at the edge.
 row_origin 0 0
 set vbn_casc_y [expr {$d_y - 0.2}]
-track $vbn_casc_y $edge [expr {$edge + 1.0}]
+row_track $vbn_casc_y $edge [expr {$edge + 1.0}]
 row_port vdd 1 metal1 $edge [expr {$a_ring_y1 - 0.3}] [expr {$edge + 0.6}] [expr {$a_ring_y1 + 0.3}]
 set ports [dict create vss $vss_y sense $sense_y ref $ref_y cmfb $cmfb_y \
     tail1 [expr {$d_y - 2.6}] tail2 [expr {$d_y - 3.4}] vbn [expr {$d_y + 2.6}] vbp $vbp_y \

@@ -4,31 +4,6 @@ source [file join [file dirname [file normalize [info script]]] row.tcl]
 load kahto_fold -silent
 snap internal
 
-# Find the ring box of a row relative to its origin, as row_draw draws it
-proc ring_box {count l pitch top bottom} {
-    set outer [expr {$l / 2.0 + 0.26}]
-    list [expr {-$outer - 1.2}] [expr {$bottom - 1.2}] \
-        [expr {($count - 1) * $pitch + $outer + 1.2}] [expr {$top + 1.2}]
-}
-
-# Run a metal2 track from x0 to x1
-proc track {y x0 x1} {
-    row_rect metal2 $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
-}
-
-# Join a resistor pad to a metal2 track below it
-proc pad_to_track {pad y} {
-    lassign $pad x top
-    row_rect metal1 [expr {$x - 0.13}] [expr {$y - 0.21}] [expr {$x + 0.13}] $top
-    row_via1 $x $y
-}
-
-# Run a resistor pad on metal1 to a ring edge at height y
-proc pad_to_ring {pad y} {
-    lassign $pad x end
-    row_rect metal1 [expr {$x - 0.13}] [tcl::mathfunc::min $y $end] [expr {$x + 0.13}] [tcl::mathfunc::max $y $end]
-}
-
 # Set the heights of the track field under the rows, shared by rows side by side
 set fold_n_y -25.6
 set fold_p_y -26.4
@@ -55,16 +30,8 @@ set edge [expr {$m4_ring_x0 - 0.3}]
 # Draw the folding sources above, ABABAB B ABABABA between dummies, sharing the cascodes' ring edge
 # Seven units a side cannot lie in a mirror image, so the doubled B left of centre keeps the two
 # centroids within a seventh of a pitch. Each half turns its sources outward.
-set order {a b a b a b b a b a b a b a}
-set devices {{MD2_1 vdd vdd vdd}}
-set count_a 0
-set count_b 0
-foreach side $order position [lsearch -all $order *] {
-    if {$side eq "a"} { set net fold_n; set name M2a_[incr count_a] } else { set net fold_p; set name M2b_[incr count_b] }
-    if {$position < 7} { lappend devices [list $name vbp vdd $net] } else { lappend devices [list $name vbp $net vdd] }
-}
-lappend devices {MD2_2 vdd vdd vdd}
-lassign [ring_box 16 14 15.0 2.6 -3.4] x0 y0
+set devices [row_units {a b a b a b b a b a b a b a} {M2a M2b} {fold_n fold_p} MD2 vbp vdd]
+lassign [row_ring_box 16 14 15.0 2.6 -3.4] x0 y0
 set m2_x [expr {$m4_ring_x0 - $x0}]
 set m2_y [expr {$m4_ring_y1 - $y0}]
 row_origin $m2_x $m2_y
@@ -76,7 +43,7 @@ row_riser 12.6 [list [expr {$m2_y - 2.6}] $fold_n_y]
 row_riser 15.4 [list [expr {$m2_y - 3.4}] $fold_p_y]
 
 # Draw the NMOS cascodes as a mirrored pair, sources outward, right of the cascode well
-lassign [ring_box 4 3 4.2 7.6 -10.0] x0
+lassign [row_ring_box 4 3 4.2 7.6 -10.0] x0
 set m3_x [expr {$m4_ring_x1 + 0.6 + 1.5 - $x0}]
 set m3_y [expr {$outn_y + 7.6}]
 row_origin $m3_x $m3_y
@@ -111,7 +78,7 @@ foreach side $order position {0 1 2 3 4 5} degeneration $degeneration_y {
 }
 set devices [string map {sink_a sink_n sink_b sink_p} $devices]
 lappend devices {MD5_2 vss vss vss}
-lassign [ring_box 8 3.6 4.6 3.45 -7.45] x0
+lassign [row_ring_box 8 3.6 4.6 3.45 -7.45] x0
 set m5_x [expr {$m3_x + $m3_ring_x1 - $x0}]
 set m5_y [expr {$sink_n_y + 1.85}]
 set relative {}
@@ -126,7 +93,7 @@ foreach index {1 2 3 4 5 6 7} {
     if {$index <= 4} { lappend devices [list M0_$index vbn vss tail] } else { lappend devices [list M0_$index vbn tail vss] }
 }
 lappend devices {MD0_2 vss vss vss}
-lassign [ring_box 9 5 6.0 2.6 -2.6] x0 y0
+lassign [row_ring_box 9 5 6.0 2.6 -2.6] x0 y0
 set m0_x [expr {$m3_x + $m3_ring_x0 - $x0}]
 set m0_y [expr {$m3_y + $m3_ring_y1 - $y0}]
 row_origin $m0_x $m0_y
@@ -134,8 +101,8 @@ lassign [row_draw $devices 2 5 6.0 {vbn 2.6} {tail -2.6} vss] m0_bus_x0
 
 # Bridge the shared tracks between rows side by side
 row_origin 0 0
-foreach y [list $outn_y $outp_y] { track $y [expr {$m4_bus_x1 - 0.1}] [expr {$m3_x + $m3_bus_x0 + 0.1}] }
-foreach y [list $sink_n_y $sink_p_y] { track $y [expr {$m3_x + $m3_bus_x1 - 0.1}] [expr {$m5_x + $m5_bus_x0 + 0.1}] }
+foreach y [list $outn_y $outp_y] { row_track $y [expr {$m4_bus_x1 - 0.1}] [expr {$m3_x + $m3_bus_x0 + 0.1}] }
+foreach y [list $sink_n_y $sink_p_y] { row_track $y [expr {$m3_x + $m3_bus_x1 - 0.1}] [expr {$m5_x + $m5_bus_x0 + 0.1}] }
 
 # Draw the degeneration resistors in the sinks' order, one segment of dummy at each end
 # Ten segments put both ends of a resistor at the bottom: the left one goes to its sink's track,
@@ -150,16 +117,16 @@ set ring_y1 [expr {$bottom + $segment + 4.16 + 1.5}]
 foreach name {RD5_1 RD5_2} x [list $first [expr {$first + 61 * 1.2}]] {
     box [expr {$x}]um ${bottom}um ${x}um ${bottom}um
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $segment nx 1 guard 0
-    pad_to_ring [list [expr {$x + 0.175}] [expr {$bottom + 1.04}]] $ring_y0
-    pad_to_ring [list [expr {$x + 0.175}] $top] $ring_y1
+    row_pad_strap [list [expr {$x + 0.175}] [expr {$bottom + 1.04}]] $ring_y0
+    row_pad_strap [list [expr {$x + 0.175}] $top] $ring_y1
 }
 foreach unit $units position {0 1 2 3 4 5} {
     set x [expr {$first + 1.2 + $position * 12}]
     lassign [row_resistor R$unit 470 10 $x $bottom 1.2] left right
     set y [dict get $tracks deg$unit]
-    track $y [expr {$m5_x + $m5_bus_x1 - 0.1}] [expr {[lindex $left 0] + 0.21}]
-    pad_to_track $left $y
-    pad_to_ring $right $ring_y0
+    row_track $y [expr {$m5_x + $m5_bus_x1 - 0.1}] [expr {[lindex $left 0] + 0.21}]
+    row_pad_to_track $left $y
+    row_pad_strap $right $ring_y0
 }
 set ring_x1 [expr {$first + 61 * 1.2 + 0.35 + 1.5}]
 row_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1
@@ -173,7 +140,7 @@ set ends [dict create \
     fold_n $m4_bus_x0 fold_p $m4_bus_x0 outn $m4_bus_x0 outp $m4_bus_x0 \
     tail [expr {$m0_x + $m0_bus_x0}] cmfb [expr {$m5_x + $m5_bus_x0}] vbn [expr {$m0_x + $m0_bus_x0}] \
     vbp [expr {$m2_x + $m2_bus_x0}] vbn_casc [expr {$m3_x + $m3_bus_x0}] vbp_casc $m4_bus_x0]
-dict for {net y} $ports { track $y $edge [expr {[dict get $ends $net] + 0.1}] }
+dict for {net y} $ports { row_track $y $edge [expr {[dict get $ends $net] + 0.1}] }
 
 # Label the ports in the schematic's order, supplies on the outer ring edges
 set supply_top [expr {$m2_y + 3.8}]

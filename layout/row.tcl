@@ -117,6 +117,11 @@ proc row_ring_box {count l pitch top bottom} {
         [expr {($count - 1) * $pitch + $outer + 1.2}] [expr {$top + 1.2}]
 }
 
+# Reach of a row_draw ring to either side of a lone device of gate length l
+proc row_reach {l} {
+    lindex [row_ring_box 1 $l 0 0 0] 2
+}
+
 # Close a row's ring, with the n-well under it for a PMOS kind
 proc row_enclose {kind x0 y0 x1 y1} {
     if {[string match pfet* $kind]} {
@@ -125,6 +130,29 @@ proc row_enclose {kind x0 y0 x1 y1} {
     } else {
         row_ring $x0 $y0 $x1 $y1
     }
+}
+
+# List a common-centroid row of two unit groups between two dummies, each half's sources turned outward
+#   order: a or b for each unit from left to right
+#   names, nets: name prefix and drain net of group a, then of group b; dummy: the dummies' prefix
+proc row_units {order names nets dummy gate ground} {
+    set devices [list [list ${dummy}_1 $ground $ground $ground]]
+    set counts {a 0 b 0}
+    set half [expr {[llength $order] / 2}]
+    set position 0
+    foreach side $order {
+        dict incr counts $side
+        set group [expr {$side eq "a" ? 0 : 1}]
+        set name [lindex $names $group]_[dict get $counts $side]
+        set net [lindex $nets $group]
+        if {$position < $half} {
+            lappend devices [list $name $gate $ground $net]
+        } else {
+            lappend devices [list $name $gate $net $ground]
+        }
+        incr position
+    }
+    lappend devices [list ${dummy}_2 $ground $ground $ground]
 }
 
 # Place a row of equal transistors and strap them to metal2 buses
@@ -213,31 +241,49 @@ proc row_draw {devices w l pitch gate_tracks drain_tracks ground {kind nfet_01v8
 
 # Draw a res_high_po_0p35 of length l as equal series segments side by side, bottom left at x y,
 # joined alternately at top and bottom on metal1; returns the centres of its two end pads
+#   first_pad: bottom or top, the end of the first segment left open as a pad
 #   LVS merges the series segments back into one device of length l.
-proc row_resistor {name l segments x y pitch} {
+proc row_resistor {name l segments x y pitch {first_pad bottom}} {
     set part [expr {double($l) / $segments}]
     set height [expr {$part + 4.16}]
+    set bottom [expr {$y + 1.04}]
+    set top [expr {$y + $height - 1.04}]
+    if {$first_pad eq "top"} {
+        lassign [list $top $bottom] near far
+    } else {
+        lassign [list $bottom $top] near far
+    }
     set pads {}
     for {set index 0} {$index < $segments} {incr index} {
         set left [expr {$x + $index * $pitch}]
         box [expr {$left + $::row_x}]um [expr {$y + $::row_y}]um [expr {$left + $::row_x}]um [expr {$y + $::row_y}]um
         magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 ${name}_[expr {$index + 1}] l $part nx 1 guard 0
         set centre [expr {$left + 0.175}]
-        set bottom [expr {$y + 1.04}]
-        set top [expr {$y + $height - 1.04}]
 
-        # Join each segment to the next, at the top after an even one and at the bottom after an odd one
+        # Join each segment to the next, at the far end after an even one and the near end after an odd one
         if {$index < $segments - 1} {
             set next [expr {$centre + $pitch}]
-            set joint [expr {$index % 2 == 0 ? $top : $bottom}]
+            set joint [expr {$index % 2 == 0 ? $far : $near}]
             row_rect metal1 [expr {$centre - 0.125}] [expr {$joint - 0.3}] [expr {$next + 0.125}] [expr {$joint + 0.3}]
         }
-        if {$index == 0} { lappend pads [list $centre $bottom] }
+        if {$index == 0} { lappend pads [list $centre $near] }
         if {$index == $segments - 1} {
-            lappend pads [list $centre [expr {$segments % 2 == 1 ? $top : $bottom}]]
+            lappend pads [list $centre [expr {$segments % 2 == 1 ? $far : $near}]]
         }
     }
     return $pads
+}
+
+# Run a resistor pad on metal1 up or down to height y, a ring edge for example
+proc row_pad_strap {pad y} {
+    lassign $pad x end
+    row_rect metal1 [expr {$x - 0.13}] [tcl::mathfunc::min $y $end] [expr {$x + 0.13}] [tcl::mathfunc::max $y $end]
+}
+
+# Join a resistor pad to a metal2 track at height y
+proc row_pad_to_track {pad y} {
+    row_pad_strap $pad $y
+    row_via1 [lindex $pad 0] $y
 }
 
 # Centres of the devices of a row_place row, and the right side of its ring
