@@ -20,7 +20,7 @@ set riser_heights [dict create]
 
 # Draw one row with its ring's top left corner at x top, its tracks reaching the risers
 proc bias_row {x top devices gates drains ground kind {reach {}}} {
-    set highest [expr {[string match pfet* $kind] ? 0.255 : 0.235}]
+    set highest [lindex [row_offsets $kind] 1]
     dict for {net y} $gates { if {$y > $highest} { set highest $y } }
     set origin_y [expr {$top - $highest - 1.2}]
     foreach tracks [list $gates $drains] {
@@ -43,15 +43,22 @@ proc stack_via {x y} {
     row_via2 $x $y
 }
 
-# DAC reference stack, drain end on the left
-set devices {{MD1 vdd vdd vdd 2 14}}
-lappend devices {Mdr_7 vbp dac_feed dr_6 2 14}
-for {set k 6} {$k > 1} {incr k -1} {
-    lappend devices [list Mdr_$k vbp dr_$k dr_[expr {$k - 1}] 2 14]
+# List a stack of seven source units between two dummies, its drain end on net top at the left,
+# with the drain tracks of its nodes
+proc source_stack {node top dummies} {
+    lassign $dummies left right
+    set devices [list [list $left vdd vdd vdd 2 14] [list M${node}_7 vbp $top ${node}_6 2 14]]
+    for {set k 6} {$k > 1} {incr k -1} {
+        lappend devices [list M${node}_$k vbp ${node}_$k ${node}_[expr {$k - 1}] 2 14]
+    }
+    lappend devices [list M${node}_1 vbp ${node}_1 vdd 2 14] [list $right vdd vdd vdd 2 14]
+    set drains [list $top -3.0]
+    for {set k 1} {$k < 7} {incr k} { dict set drains ${node}_$k -3.0 }
+    list $devices $drains
 }
-lappend devices {Mdr_1 vbp dr_1 vdd 2 14} {MD2 vdd vdd vdd 2 14}
-set drains {dac_feed -3.0}
-for {set k 1} {$k < 7} {incr k} { dict set drains dr_$k -3.0 }
+
+# DAC reference stack, drain end on the left
+lassign [source_stack dr dac_feed {MD1 MD2}] devices drains
 lassign [bias_row 0 0 $devices {vbp 1.0} $drains vdd pfet_01v8] r1_origin r1_right r1_bottom
 
 # vbp diode units with the single M2 replicas between them
@@ -68,14 +75,7 @@ lassign [bias_row 0 $r1_bottom $devices {vbp 1.0} {pd_mid -3.0 nc_feed -3.8 pc_l
     r2_origin r2_right r2_bottom
 
 # Ready detector feed, a replica of the DAC reference stack, ready on the left
-set devices {{MD5 vdd vdd vdd 2 14}}
-lappend devices {Mready_feed_7 vbp ready ready_feed_6 2 14}
-for {set k 6} {$k > 1} {incr k -1} {
-    lappend devices [list Mready_feed_$k vbp ready_feed_$k ready_feed_[expr {$k - 1}] 2 14]
-}
-lappend devices {Mready_feed_1 vbp ready_feed_1 vdd 2 14} {MD6 vdd vdd vdd 2 14}
-set drains {ready -3.0}
-for {set k 1} {$k < 7} {incr k} { dict set drains ready_feed_$k -3.0 }
+lassign [source_stack ready_feed ready {MD5 MD6}] devices drains
 lassign [bias_row 0 $r2_bottom $devices {vbp 1.0} $drains vdd pfet_01v8] r3_origin r3_right r3_bottom
 
 # Cascodes, vbp_casc diode, switches and the vbp_casc bypass at the core edge
@@ -268,7 +268,7 @@ lassign [bias_row [expr {$n_right + 2.5}] $logic_top $devices $gates \
 # Tie the vdd riser to the rings of the PMOS rows
 set tie $r4_bottom
 dict lappend riser_heights vdd $tie
-row_rect metal2 [dict get $risers vdd] [expr {$tie - 0.25}] 0 [expr {$tie + 0.25}]
+row_track $tie [dict get $risers vdd] 0
 lappend row_tracks [list vdd $tie [dict get $risers vdd] 0]
 row_via1 0 $tie
 row_check_tracks
