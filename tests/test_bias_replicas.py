@@ -1,18 +1,13 @@
 # Bias replica bench tests
 
 import math
-import re
-import subprocess
-import tomllib
-from pathlib import Path
 
 import pytest
+from benches import (CASES, ROOT, cell_configuration, deck_lines, edited, parameter_line, run_bench,
+                     specification_corners, table_ports)
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).resolve().parent / "cases"
 DECK = "bias_replicas.sp"
 CELL = "synthetic_bias.spice"
-FIGURE_LINE = re.compile(r"([a-z0-9_]+) = ([-+]?\d+(?:\.\d+)?(?:e[-+]?\d+)?)")
 VDD = 1.8
 DEVICES = {"vth_n": 0.45, "kp_n": 5e-5, "vth_p": 0.45, "kp_p": 1.2e-4, "vth_lvt": 0.3, "kp_lvt": 1e-4}
 LINES = {"vbn_drift": 0, "vbp_drift": 0, "vbn_dac_drift": 0, "vbn_casc_level": 1.17, "vbp_casc_drop": 0.93, "vbn_dac_level": 0.46,
@@ -38,27 +33,9 @@ def levels(tail_error_pct, source_error_pct):
 
 def run_deck(tmp_path, parameters, cell_edit=None, deck_edit=None):
     """Run the bench deck with kahto_bias and the kit devices replaced by synthetic ones."""
-    deck = (ROOT / "benches" / DECK).read_text()
-    if deck_edit:
-        assert deck.count(deck_edit[0]) == 1, deck_edit[0]
-        deck = deck.replace(deck_edit[0], deck_edit[1])
-    cell = (CASES / CELL).read_text()
-    if cell_edit:
-        assert cell.count(cell_edit[0]) == 1, cell_edit[0]
-        cell = cell.replace(cell_edit[0], cell_edit[1])
-    (tmp_path / CELL).write_text(cell)
-
-    body = [line for line in deck.splitlines()[1:] if not line.startswith(".include")]
-    head = [f"* {DECK} on a synthetic cell", f".param vdd={VDD}",
-            ".param " + " ".join(f"{name}={value:.9g}" for name, value in parameters.items()),
-            f".include {tmp_path / CELL}"]
-    (tmp_path / DECK).write_text("\n".join(head + body) + "\n")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-
-    print(f"running {DECK} on {CELL} with {parameters}")
-    done = subprocess.run(["ngspice", "-b", DECK], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    figures = {match[1]: float(match[2]) for match in map(FIGURE_LINE.fullmatch, done.stdout.splitlines()) if match}
-    return done, figures
+    (tmp_path / CELL).write_text(edited((CASES / CELL).read_text(), cell_edit))
+    head = [f".param vdd={VDD}", parameter_line(parameters, ".9g"), f".include {tmp_path / CELL}"]
+    return run_bench(tmp_path, DECK, head, f"on {CELL} with {parameters}", deck_edit)
 
 
 def expected(parameters):
@@ -158,21 +135,14 @@ def test_short_run_fails(tmp_path):
 # Deck and configuration
 
 def test_deck_instantiates_kahto_bias_once():
-    print(f"checking the instance in benches/{DECK}")
-    lines = (ROOT / "benches" / DECK).read_text().splitlines()
-    assert ".include $ROOT/build/kahto_bias.spice" in lines
+    lines = deck_lines(DECK, "kahto_bias")
     instances = [line for line in lines if line.split()[-1:] == ["kahto_bias"]]
     assert instances == ["xbias vdd 0 iref vbn vbp vbn_casc vbp_casc vbn_dac pd pd_b kahto_bias"]
-    ports = (ROOT / "cells" / "tables" / "kahto_bias.tbl").read_text().splitlines()[1].split()[1:]
-    assert len(ports) == len(instances[0].split()) - 2
+    assert len(table_ports("kahto_bias")) == len(instances[0].split()) - 2
 
 
 def test_configuration():
-    print("checking signoff/kahto_bias.toml")
-    configuration = tomllib.loads((ROOT / "signoff" / "kahto_bias.toml").read_text())
-    assert configuration["kind"] == "analog"
-    assert configuration["include"] == "signoff/kahto_cells.corners.toml"
-    assert configuration["spice"] == tomllib.loads((ROOT / "signoff" / "kahto.toml").read_text())["spice"]
+    configuration = cell_configuration("kahto_bias")
     (cell,) = configuration["cell"]
     assert (cell["name"], cell["schematic"], cell["layout"]) == \
         ("kahto_bias", "build/kahto_bias.spice", "build/layout/kahto_bias.gds")
@@ -181,8 +151,7 @@ def test_configuration():
     (spec,) = configuration["spec"]
     assert (spec["name"], spec["figure"], spec["cell"], spec["samples"], spec["max"]) == \
         ("bias_copy_error", "bias_replicas.copy_error_pct", "kahto_bias", 30, 10)
-    limits = tomllib.loads((ROOT / "signoff" / "kahto.limits.toml").read_text())
-    assert spec["corners"] == [corner["name"] for corner in limits["corner"]]
+    assert spec["corners"] == specification_corners()
     (fault,) = configuration["fault"]
     assert fault["fails"] == "lvs"
     assert (ROOT / fault["patch"]).read_text().startswith("Deliberate test bug:")

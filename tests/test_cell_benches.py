@@ -3,29 +3,17 @@
 import math
 import re
 import subprocess
-import tomllib
-from pathlib import Path
 
 import pytest
+from benches import (CASES, ROOT, bisect, cell_configuration, corners, deck_lines, parameter_line, run_bench,
+                     specification_corners, table_ports)
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).resolve().parent / "cases"
-FIGURE_LINE = re.compile(r"([a-z0-9_]+) = ([-+]?\d+(?:\.\d+)?(?:e[-+]?\d+)?)")
 TAIL = 700e-9
 I0 = 350e-9
 COMMON = 0.9
 PAIR = {"vth_n": 0.56, "vth_p": 0.56, "slope_n": 0.040, "slope_p": 0.042}
 QUAD = {"vth_a": 0.56, "vth_b": 0.56, "vth_c": 0.56, "vth_d": 0.56,
         "slope_a": 0.040, "slope_b": 0.041, "slope_c": 0.043, "slope_d": 0.039}
-
-
-def bisect(function, low, high, steps=200):
-    """Root of an increasing function between low and high."""
-    assert function(low) < 0 < function(high)
-    for _ in range(steps):
-        middle = (low + high) / 2
-        low, high = (middle, high) if function(middle) < 0 else (low, middle)
-    return (low + high) / 2
 
 
 def current(gate, source, vth, slope):
@@ -39,26 +27,12 @@ def tail_voltage(*devices):
 
 def run_deck(tmp_path, deck_name, cell_file, parameters, edit=None):
     """Run a bench deck with its cell replaced by a synthetic one."""
-    deck = (ROOT / "benches" / deck_name).read_text()
-    if edit:
-        assert deck.count(edit[0]) == 1, edit[0]
-        deck = deck.replace(edit[0], edit[1])
-    body = [line for line in deck.splitlines()[1:] if not line.startswith(".include")]
-
     # Start the tails near their level, because Newton runs away on the bare exponentials from zero,
     # and tighten reltol, at whose default these stop up to 0.1% off in current.
     tails = ["tail"] if cell_file == "synthetic_pair.spice" else ["tail1", "tail2"]
-    head = [f"* {deck_name} on a synthetic cell", ".param vdd=1.8", f".param i0={I0:g}",
-            ".param " + " ".join(f"{name}={value:g}" for name, value in parameters.items()),
-            f".include {CASES / cell_file}", ".nodeset " + " ".join(f"v({tail})=0.34" for tail in tails),
-            ".option reltol=1e-6"]
-    (tmp_path / deck_name).write_text("\n".join(head + body) + "\n")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-
-    print(f"running {deck_name} on {cell_file} with {parameters}")
-    done = subprocess.run(["ngspice", "-b", deck_name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    figures = {match[1]: float(match[2]) for match in map(FIGURE_LINE.fullmatch, done.stdout.splitlines()) if match}
-    return done, figures
+    head = [".param vdd=1.8", f".param i0={I0:g}", parameter_line(parameters), f".include {CASES / cell_file}",
+            ".nodeset " + " ".join(f"v({tail})=0.34" for tail in tails), ".option reltol=1e-6"]
+    return run_bench(tmp_path, deck_name, head, f"on {cell_file} with {parameters}", edit)
 
 
 # Input pair
@@ -190,16 +164,9 @@ def test_quad_with_a_dead_half_fails(tmp_path):
     ("quad_balance.sp", "kahto_cmfb_quad", "xquad outp outn vcm_gate sense ref tail1 tail2 0 kahto_cmfb_quad"),
 ])
 def test_deck_instantiates_its_cell_alone(deck, cell, instance):
-    print(f"checking the instance in benches/{deck}")
-    lines = (ROOT / "benches" / deck).read_text().splitlines()
-    assert f".include $ROOT/build/{cell}.spice" in lines
+    lines = deck_lines(deck, cell)
     assert [line for line in lines if line.lower().startswith("x")] == [instance]
-    ports = (ROOT / "cells" / "tables" / f"{cell}.tbl").read_text().splitlines()[1].split()[1:]
-    assert len(ports) == len(instance.split()) - 2
-
-
-def corners(path):
-    return tomllib.loads((ROOT / path).read_text())["corner"]
+    assert len(table_ports(cell)) == len(instance.split()) - 2
 
 
 @pytest.mark.parametrize("config, cell, bench, row, figure", [
@@ -207,18 +174,14 @@ def corners(path):
     ("kahto_cmfb_quad", "kahto_cmfb_quad", "quad_balance", "quad_offset_sigma", "quad_balance.quad_offset_mv"),
 ])
 def test_cell_configuration(config, cell, bench, row, figure):
-    print(f"checking signoff/{config}.toml")
-    configuration = tomllib.loads((ROOT / "signoff" / f"{config}.toml").read_text())
-    assert configuration["kind"] == "analog"
-    assert configuration["include"] == "signoff/kahto_cells.corners.toml"
-    assert configuration["spice"] == tomllib.loads((ROOT / "signoff" / "kahto.toml").read_text())["spice"]
+    configuration = cell_configuration(config)
     assert [entry["name"] for entry in configuration["cell"]] == [cell]
     assert configuration["cell"][0]["schematic"] == f"build/{cell}.spice"
     assert [entry["name"] for entry in configuration["bench"]] == [bench]
     (spec,) = configuration["spec"]
     assert (spec["name"], spec["figure"], spec["samples"], spec["statistic"], spec["max"]) == \
         (row, figure, 30, "sigma", 0.75)
-    assert spec["corners"] == [corner["name"] for corner in corners("signoff/kahto.limits.toml")]
+    assert spec["corners"] == specification_corners()
 
 
 def test_cell_corners_are_the_specification_corners():

@@ -1,17 +1,12 @@
 # DDA amplifier bench tests
 
 import math
-import re
-import subprocess
-import tomllib
-from pathlib import Path
 
 import pytest
+from benches import (CASES, bisect, cell_configuration, deck_lines, parameter_line, run_bench, specification_corners,
+                     table_ports)
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).resolve().parent / "cases"
 DECK = "dda_offset.sp"
-FIGURE_LINE = re.compile(r"([a-z0-9_]+) = ([-+]?\d+(?:\.\d+)?(?:e[-+]?\d+)?)")
 VDD = 1.8
 VCM = 0.9
 TRIM = 83e-9
@@ -25,35 +20,13 @@ DDA = {"slope": 0.04, "i0_n": 100e-9, "i0_p": 190e-9, "rsheet": 1000,
 
 def run_deck(tmp_path, parameters, cell_file="synthetic_cmfb.spice", edit=None):
     """Run the bench deck on a synthetic cell and synthetic kit devices."""
-    deck = (ROOT / "benches" / DECK).read_text()
-    if edit:
-        assert deck.count(edit[0]) == 1, edit[0]
-        deck = deck.replace(edit[0], edit[1])
-    body = [line for line in deck.splitlines()[1:] if not line.startswith(".include")]
-
     # Start the nodes near their levels, because Newton runs away on the bare exponentials from
     # zero, and tighten reltol, at whose default these stop up to 0.1% off in current.
-    head = [f"* {DECK} on a synthetic cell", f".param vdd={VDD:g}",
-            ".param " + " ".join(f"{name}={value:g}" for name, value in parameters.items()),
-            f".include {CASES / cell_file}", f".include {CASES / 'synthetic_dda_kit.spice'}",
+    head = [f".param vdd={VDD:g}", parameter_line(parameters), f".include {CASES / cell_file}",
+            f".include {CASES / 'synthetic_dda_kit.spice'}",
             ".nodeset v(tail1)=0.34 v(tail2)=0.34 v(quad_tail1)=0.34 v(quad_tail2)=0.34 v(ref)=1.4 v(sense)=1.4",
             ".option reltol=1e-6"]
-    (tmp_path / DECK).write_text("\n".join(head + body) + "\n")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-
-    print(f"running {DECK} on {cell_file} with {parameters}")
-    done = subprocess.run(["ngspice", "-b", DECK], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    figures = {match[1]: float(match[2]) for match in map(FIGURE_LINE.fullmatch, done.stdout.splitlines()) if match}
-    return done, figures
-
-
-def bisect(function, low, high, steps=200):
-    """Root of an increasing function between low and high."""
-    assert function(low) < 0 < function(high)
-    for _ in range(steps):
-        middle = (low + high) / 2
-        low, high = (middle, high) if function(middle) < 0 else (low, middle)
-    return (low + high) / 2
+    return run_bench(tmp_path, DECK, head, f"on {cell_file} with {parameters}", edit)
 
 
 def expected(parameters):
@@ -162,26 +135,18 @@ def test_cell_under_another_name_fails(tmp_path):
 
 
 def test_deck_instantiates_the_cell_alone():
-    print(f"checking the instance in benches/{DECK}")
-    lines = (ROOT / "benches" / DECK).read_text().splitlines()
-    assert ".include $ROOT/build/kahto_cmfb.spice" in lines
+    lines = deck_lines(DECK, "kahto_cmfb")
     cells = [line.split() for line in lines if line.lower().startswith("x") and line.split()[-1] == "kahto_cmfb"]
     assert len(cells) == 1
-    ports = (ROOT / "cells" / "tables" / "kahto_cmfb.tbl").read_text().splitlines()[1].split()[1:]
-    assert len(ports) == len(cells[0]) - 2
+    assert len(table_ports("kahto_cmfb")) == len(cells[0]) - 2
 
 
 def test_cmfb_configuration():
-    print("checking signoff/kahto_cmfb.toml")
-    configuration = tomllib.loads((ROOT / "signoff" / "kahto_cmfb.toml").read_text())
-    assert configuration["kind"] == "analog"
-    assert configuration["include"] == "signoff/kahto_cells.corners.toml"
-    assert configuration["spice"] == tomllib.loads((ROOT / "signoff" / "kahto.toml").read_text())["spice"]
+    configuration = cell_configuration("kahto_cmfb")
     assert [(entry["name"], entry["schematic"], entry["layout"]) for entry in configuration["cell"]] == \
         [("kahto_cmfb", "build/kahto_cmfb.spice", "build/layout/kahto_cmfb.gds")]
     assert [entry["name"] for entry in configuration["bench"]] == ["dda_offset"]
     (spec,) = configuration["spec"]
     assert (spec["name"], spec["figure"], spec["cell"], spec["samples"], spec["statistic"], spec["max"]) == \
         ("dda_offset_sigma", "dda_offset.dda_offset_mv", "kahto_cmfb", 30, "sigma", 1.38)
-    limits = tomllib.loads((ROOT / "signoff" / "kahto.limits.toml").read_text())
-    assert spec["corners"] == [corner["name"] for corner in limits["corner"]]
+    assert spec["corners"] == specification_corners()

@@ -1,17 +1,12 @@
 # Fold bench tests
 
 import math
-import re
-import subprocess
-import tomllib
-from pathlib import Path
 
 import pytest
+from benches import (CASES, cell_configuration, deck_lines, parameter_line, run_bench, specification_corners,
+                     table_ports)
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).resolve().parent / "cases"
 DECK = "fold_sources.sp"
-FIGURE_LINE = re.compile(r"([a-z0-9_]+) = ([-+]?\d+(?:\.\d+)?(?:e[-+]?\d+)?)")
 VDD = 1.8
 FEED = 190e-9
 FOLD = {"i0": 190e-9, "slope": 0.1, "vth_diode": 1.0, "vth_n": 1.0, "vth_p": 1.0, "units_n": 7, "units_p": 7}
@@ -19,19 +14,9 @@ FOLD = {"i0": 190e-9, "slope": 0.1, "vth_diode": 1.0, "vth_n": 1.0, "vth_p": 1.0
 
 def run_deck(tmp_path, parameters, cell_file="synthetic_fold.spice"):
     """Run the bench deck on a synthetic fold cell and a synthetic diode."""
-    deck = (ROOT / "benches" / DECK).read_text()
-    body = [line for line in deck.splitlines()[1:] if not line.startswith(".include")]
-    head = [f"* {DECK} on a synthetic cell", f".param vdd={VDD:g}",
-            ".param " + " ".join(f"{name}={value:g}" for name, value in parameters.items()),
-            f".include {CASES / cell_file}", f".include {CASES / 'synthetic_pfet.spice'}",
-            ".option reltol=1e-6"]
-    (tmp_path / DECK).write_text("\n".join(head + body) + "\n")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-
-    print(f"running {DECK} on {cell_file} with {parameters}")
-    done = subprocess.run(["ngspice", "-b", DECK], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    figures = {match[1]: float(match[2]) for match in map(FIGURE_LINE.fullmatch, done.stdout.splitlines()) if match}
-    return done, figures
+    head = [f".param vdd={VDD:g}", parameter_line(parameters), f".include {CASES / cell_file}",
+            f".include {CASES / 'synthetic_pfet.spice'}", ".option reltol=1e-6"]
+    return run_bench(tmp_path, DECK, head, f"on {cell_file} with {parameters}")
 
 
 def expected(parameters):
@@ -79,26 +64,18 @@ def test_cell_under_another_name_fails(tmp_path):
 
 
 def test_deck_instantiates_the_fold_alone():
-    print(f"checking the instance in benches/{DECK}")
-    lines = (ROOT / "benches" / DECK).read_text().splitlines()
-    assert ".include $ROOT/build/kahto_fold.spice" in lines
+    lines = deck_lines(DECK, "kahto_fold")
     cells = [line.split() for line in lines if line.lower().startswith("x") and line.split()[-1] == "kahto_fold"]
     assert len(cells) == 1
-    ports = (ROOT / "cells" / "tables" / "kahto_fold.tbl").read_text().splitlines()[1].split()[1:]
-    assert len(ports) == len(cells[0]) - 2
+    assert len(table_ports("kahto_fold")) == len(cells[0]) - 2
 
 
 def test_fold_configuration():
-    print("checking signoff/kahto_fold.toml")
-    configuration = tomllib.loads((ROOT / "signoff" / "kahto_fold.toml").read_text())
-    assert configuration["kind"] == "analog"
-    assert configuration["include"] == "signoff/kahto_cells.corners.toml"
-    assert configuration["spice"] == tomllib.loads((ROOT / "signoff" / "kahto.toml").read_text())["spice"]
+    configuration = cell_configuration("kahto_fold")
     assert [(entry["name"], entry["schematic"], entry["layout"]) for entry in configuration["cell"]] == \
         [("kahto_fold", "build/kahto_fold.spice", "build/layout/kahto_fold.gds")]
     assert [entry["name"] for entry in configuration["bench"]] == ["fold_sources"]
     (spec,) = configuration["spec"]
     assert (spec["name"], spec["figure"], spec["cell"], spec["samples"], spec["statistic"], spec["max"]) == \
         ("fold_mismatch_sigma", "fold_sources.fold_delta_na", "kahto_fold", 30, "sigma", 11)
-    limits = tomllib.loads((ROOT / "signoff" / "kahto.limits.toml").read_text())
-    assert spec["corners"] == [corner["name"] for corner in limits["corner"]]
+    assert spec["corners"] == specification_corners()

@@ -1,17 +1,12 @@
 # Trim DAC step bench tests
 
 import math
-import re
-import subprocess
-import tomllib
-from pathlib import Path
 
 import pytest
+from benches import (CASES, ROOT, cell_configuration, deck_lines, parameter_line, run_bench, specification_corners,
+                     table_ports)
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).resolve().parent / "cases"
 DECK = "trim_dnl.sp"
-FIGURE_LINE = re.compile(r"([a-z0-9_]+) = ([-+]?\d+(?:\.\d+)?(?:e[-+]?\d+)?)")
 VDD = 1.8
 DIODE_CURRENT = 26.5e-9
 DIODE_UNITS = 19
@@ -24,22 +19,9 @@ SOURCES = {"rise_dac": 45e-6, "rise_ref": 40e-6}
 
 def run_deck(tmp_path, parameters, edit=None):
     """Run the bench deck with the cell and the kit's nfet replaced by synthetic ones."""
-    deck = (ROOT / "benches" / DECK).read_text()
-    if edit:
-        assert deck.count(edit[0]) == 1, edit[0]
-        deck = deck.replace(edit[0], edit[1])
-    body = [line for line in deck.splitlines()[1:] if not line.startswith(".include")]
     values = {"vdd": VDD, "unit_vth": UNIT_VTH, "unit_kp": UNIT_KP} | NOMINAL | DRAINS | SOURCES | parameters
-    head = [f"* {DECK} on a synthetic cell",
-            ".param " + " ".join(f"{name}={value:g}" for name, value in values.items()),
-            f".include {CASES / 'synthetic_trim.spice'}"]
-    (tmp_path / DECK).write_text("\n".join(head + body) + "\n")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-
-    print(f"running {DECK} with {parameters}")
-    done = subprocess.run(["ngspice", "-b", DECK], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    figures = {match[1]: float(match[2]) for match in map(FIGURE_LINE.fullmatch, done.stdout.splitlines()) if match}
-    return done, figures
+    head = [parameter_line(values), f".include {CASES / 'synthetic_trim.spice'}"]
+    return run_bench(tmp_path, DECK, head, f"with {parameters}", edit)
 
 
 def currents(weights, code):
@@ -196,15 +178,12 @@ def test_shifted_sweep_fails(tmp_path):
 # Deck and configuration
 
 def test_deck_instantiates_its_cell_alone():
-    print(f"checking the instances in benches/{DECK}")
-    lines = (ROOT / "benches" / DECK).read_text().splitlines()
-    assert ".include $ROOT/build/kahto_trim.spice" in lines
+    lines = deck_lines(DECK, "kahto_trim")
     instances = [line for line in lines if line.lower().startswith("x")]
     cells = [line for line in instances if "sky130_fd_pr__" not in line]
     assert cells == ["xtrim vdd 0 fold_n fold_p ref trim_sign trim4 trim3 trim2 trim1 trim0 vbn_dac vbn_casc pd_b "
                      "kahto_trim"]
-    ports = (ROOT / "cells" / "tables" / "kahto_trim.tbl").read_text().splitlines()[1].split()[1:]
-    assert len(ports) == len(cells[0].split()) - 2
+    assert len(table_ports("kahto_trim")) == len(cells[0].split()) - 2
 
     # nineteen diode units, each its own instance so that each takes its own mismatch draw
     diode = [line for line in instances if line.startswith("xdac_")]
@@ -213,11 +192,7 @@ def test_deck_instantiates_its_cell_alone():
 
 
 def test_configuration():
-    print("checking signoff/kahto_trim.toml")
-    configuration = tomllib.loads((ROOT / "signoff" / "kahto_trim.toml").read_text())
-    assert configuration["kind"] == "analog"
-    assert configuration["include"] == "signoff/kahto_cells.corners.toml"
-    assert configuration["spice"] == tomllib.loads((ROOT / "signoff" / "kahto.toml").read_text())["spice"]
+    configuration = cell_configuration("kahto_trim")
     assert [entry["name"] for entry in configuration["cell"]] == ["kahto_trim"]
     assert configuration["cell"][0]["schematic"] == "build/kahto_trim.spice"
     assert configuration["cell"][0]["layout"] == "build/layout/kahto_trim.gds"
@@ -226,8 +201,7 @@ def test_configuration():
     assert (spec["name"], spec["figure"], spec["cell"], spec["samples"], spec["max"]) == \
         ("trim_dnl", "trim_dnl.dnl_max_lsb", "kahto_trim", 30, 1.0)
     assert "statistic" not in spec
-    corners = [corner["name"] for corner in tomllib.loads((ROOT / "signoff" / "kahto.limits.toml").read_text())["corner"]]
-    assert spec["corners"] == corners
+    assert spec["corners"] == specification_corners()
     (fault,) = configuration["fault"]
     assert fault["fails"] == "lvs"
     assert (ROOT / fault["patch"]).read_text().startswith("Deliberate test bug:")
