@@ -12,7 +12,7 @@ import configuration
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/kahto.toml"
-DRAWN = ("kahto_pair", "kahto_cmfb_quad")
+CELLS = ("kahto_pair", "kahto_fold", "kahto_cmfb_quad", "kahto_cmfb", "kahto_bias", "kahto_trim")
 TYPICAL = "tt"
 BEGIN = ".. electrical table begins"
 END = ".. electrical table ends"
@@ -126,6 +126,17 @@ def number_text(value):
     return "" if value is None else f"{value:.4g}"
 
 
+def run_view(run):
+    """The view of the transistor rows, from which leaf cells the run simulated as extractions."""
+    netlists = run / "netlists"
+    drawn = [cell for cell in CELLS if (netlists / f"{cell}.spice").is_file()]
+    if not drawn:
+        return "schematic"
+    if len(drawn) == len(CELLS):
+        return "six extracted cells"
+    return "extracted " + ", ".join(cell.removeprefix("kahto_") for cell in drawn)
+
+
 def table(rows, values, view):
     lines = []
     for name, label in LABELS.items():
@@ -178,8 +189,7 @@ def main(argv):
     try:
         say(f"reading {args.run}")
         values = read_values(args.run / "spec" / "values.csv")
-        drawn = all((args.run / "netlists" / f"{cell}.spice").is_file() for cell in DRAWN)
-        view = "extracted pair and quad" if drawn else "schematic"
+        view = run_view(args.run)
         say(f"transistor rows are from the {view}")
         block = render(table(read_rows(CONFIG), values, view), args.command)
         text = splice(args.datasheet.read_text(), block)

@@ -92,3 +92,18 @@ def test_wrong_header_fails(tmp_path):
 def test_unknown_row_fails():
     with pytest.raises(datasheet_table.TableError):
         datasheet_table.table({}, {}, "schematic")
+
+
+def test_view_names_the_extracted_cells(tmp_path):
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    print("naming the view of a run with some cells extracted")
+    for cell in datasheet_table.CELLS:
+        (netlists / f"{cell}.schematic.spice").write_text("")
+    assert datasheet_table.run_view(tmp_path) == "schematic"
+    (netlists / "kahto_pair.spice").write_text("")
+    (netlists / "kahto_trim.spice").write_text("")
+    assert datasheet_table.run_view(tmp_path) == "extracted pair, trim"
+    for cell in datasheet_table.CELLS:
+        (netlists / f"{cell}.spice").write_text("")
+    assert datasheet_table.run_view(tmp_path) == "six extracted cells"
