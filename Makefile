@@ -45,9 +45,12 @@ build/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build $< > build/$*.xschem.log 2>&1
 	@grep -q "^.subckt $* " $@ || { echo "xschem wrote no subcircuit $*"; cat build/$*.xschem.log; exit 1; }
 
-# kahto_bias with the vbp node split for the loop probe of benches/vbp_loop.sp
-build/kahto_bias_vbp_split.spice: build/kahto_bias.spice scripts/split_vbp.py
+# extracted kahto_bias with the vbp node split for the loop probe of benches/vbp_loop.sp
+build/kahto_bias_vbp_split.spice: build/extracted/kahto_bias.spice scripts/split_vbp.py
 	$(PYTHON) scripts/split_vbp.py $< $@
+
+build/extracted/kahto_bias.spice: build/layout/kahto_bias.gds build/kahto_bias.spice signoff/kahto_bias.toml
+	signoff extract signoff/kahto_bias.toml kahto_bias
 
 # compile the Verilog-A model for ngspice
 build/%.osdi: src/%.va

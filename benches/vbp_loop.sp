@@ -49,6 +49,55 @@ cinn inn 0 1
 vprobe vbp_load vbp_drive dc 0 ac 0
 iprobe 0 vbp_drive dc 0 ac 0
 
+* operating-point replicas
+* Extraction renumbers the devices of kahto_bias and splits the wide ones into fingers, so each
+* margin is read from a top-level replica of one unit or finger, the same kit device and size as
+* the extracted one. Its gate, drain and bulk sit on ideal copies of the real unit's V_GS, V_DS
+* and V_BS, taken from named nets, with its source at ground, so it loads no node of the loop.
+* A driver's drain is vbp_drive, which the probe holds at the gate line at DC.
+
+* Mp_diode, one of three units
+egate_diode replica_diode_g 0 vbp_load vdd 1
+edrain_diode replica_diode_d 0 xdut.xbias.pd_mid vdd 1
+ebulk_diode replica_diode_b 0 vdd vdd 1
+xreplica_diode replica_diode_d replica_diode_g 0 replica_diode_b sky130_fd_pr__pfet_01v8 w=2 l=14
++ ad=0.58 pd=4.58 as=0.58 ps=4.58
+
+* Mp_casc, one of three fingers
+egate_casc replica_casc_g 0 xdut.vbp_casc xdut.xbias.pd_mid 1
+edrain_casc replica_casc_d 0 vbp_drive xdut.xbias.pd_mid 1
+ebulk_casc replica_casc_b 0 vdd xdut.xbias.pd_mid 1
+xreplica_casc replica_casc_d replica_casc_g 0 replica_casc_b sky130_fd_pr__pfet_01v8_lvt w=9 l=6
++ ad=2.61 pd=18.58 as=2.61 ps=18.58
+
+* Mp_sink, one of six units
+egate_sink replica_sink_g 0 xdut.vbn 0 1
+edrain_sink replica_sink_d 0 xdut.xbias.vbp_sink 0 1
+ebulk_sink replica_sink_b 0 0 0 1
+xreplica_sink replica_sink_d replica_sink_g 0 replica_sink_b sky130_fd_pr__nfet_01v8 w=2 l=5
++ ad=0.58 pd=4.58 as=0.58 ps=4.58
+
+* Mp_sink_casc, one of eight fingers
+egate_sink_casc replica_sink_casc_g 0 xdut.vbn xdut.xbias.vbp_sink 1
+edrain_sink_casc replica_sink_casc_d 0 vbp_drive xdut.xbias.vbp_sink 1
+ebulk_sink_casc replica_sink_casc_b 0 0 xdut.xbias.vbp_sink 1
+xreplica_sink_casc replica_sink_casc_d replica_sink_casc_g 0 replica_sink_casc_b sky130_fd_pr__nfet_01v8_lvt w=5 l=1
++ ad=1.45 pd=10.58 as=1.45 ps=10.58
+
+* Mboost, one of twelve units
+egate_boost replica_boost_g 0 xdut.vbn 0 1
+edrain_boost replica_boost_d 0 xdut.xbias.boost 0 1
+ebulk_boost replica_boost_b 0 0 0 1
+xreplica_boost replica_boost_d replica_boost_g 0 replica_boost_b sky130_fd_pr__nfet_01v8 w=2 l=5
++ ad=0.58 pd=4.58 as=0.58 ps=4.58
+
+* Mboost_switch
+egate_switch replica_switch_g 0 boost_gate xdut.xbias.boost 1
+edrain_switch replica_switch_d 0 vbp_drive xdut.xbias.boost 1
+ebulk_switch replica_switch_b 0 0 xdut.xbias.boost 1
+xreplica_switch replica_switch_d replica_switch_g 0 replica_switch_b sky130_fd_pr__nfet_01v8 w=2 l=0.5
++ ad=0.58 pd=4.58 as=0.58 ps=4.58
+
 .control
 set units=degrees
 
@@ -76,16 +125,15 @@ while boost lt 2
 
   * operating point of the loop devices
   * ngspice gives a PMOS the signs of an NMOS, so vds - vdsat is the margin of either type.
-  * One unit stands for each group of parallel units, which share all four nets.
   op
-  let diode_v = @m.xdut.xbias.xmp_diode_1.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbias.xmp_diode_1.msky130_fd_pr__pfet_01v8[vdsat]
-  let casc_v = @m.xdut.xbias.xmp_casc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xbias.xmp_casc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  let sink_v = @m.xdut.xbias.xmp_sink_1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmp_sink_1.msky130_fd_pr__nfet_01v8[vdsat]
-  let sink_casc_v = @m.xdut.xbias.xmp_sink_casc.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xbias.xmp_sink_casc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let boost_unit_v = @m.xdut.xbias.xmboost_1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmboost_1.msky130_fd_pr__nfet_01v8[vdsat]
-  let switch_v = @m.xdut.xbias.xmboost_switch.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xmboost_switch.msky130_fd_pr__nfet_01v8[vdsat]
+  let diode_v = @m.xreplica_diode.msky130_fd_pr__pfet_01v8[vds] - @m.xreplica_diode.msky130_fd_pr__pfet_01v8[vdsat]
+  let casc_v = @m.xreplica_casc.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xreplica_casc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  let sink_v = @m.xreplica_sink.msky130_fd_pr__nfet_01v8[vds] - @m.xreplica_sink.msky130_fd_pr__nfet_01v8[vdsat]
+  let sink_casc_v = @m.xreplica_sink_casc.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xreplica_sink_casc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let boost_unit_v = @m.xreplica_boost.msky130_fd_pr__nfet_01v8[vds] - @m.xreplica_boost.msky130_fd_pr__nfet_01v8[vdsat]
+  let switch_v = @m.xreplica_switch.msky130_fd_pr__nfet_01v8[vds] - @m.xreplica_switch.msky130_fd_pr__nfet_01v8[vdsat]
   * current of the three diode units
-  let diode_na = @m.xdut.xbias.xmp_diode_1.msky130_fd_pr__pfet_01v8[id] * 3e9
+  let diode_na = @m.xreplica_diode.msky130_fd_pr__pfet_01v8[id] * 3e9
   echo "vbp_loop: $case"
   print v(vbp_load) v(xdut.xbias.pd_mid) v(xdut.vbp_casc) v(xdut.xbias.vbp_sink) v(xdut.xbias.boost) v(boost_gate)
   print diode_na diode_v casc_v sink_v sink_casc_v boost_unit_v switch_v

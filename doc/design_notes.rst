@@ -480,10 +480,18 @@ resistance of the node while the diode runs at three times its current.
 
 The ``vbp_loop`` bench measures the loop gain with a Tian probe, combined
 after Middlebrook as in ``cmloop``. ``make cells`` writes
-``build/kahto_bias_vbp_split.spice`` from the netlist of kahto_bias with
-``scripts/split_vbp.py``. It moves the drains of Mp_casc, Mp_sink_casc and
-Mboost_switch to a driver net, vbp_drive, and leaves every gate and the wire
-load on vbp, so the split follows any change of the table. The deck places
+``build/kahto_bias_vbp_split.spice`` from the extracted kahto_bias
+(``signoff extract signoff/kahto_bias.toml kahto_bias``) with
+``scripts/split_vbp.py``. Extraction renumbers the devices and splits the
+wide ones into fingers, so the script finds the drivers by their gate net and
+kit device: the three lvt PMOS fingers of Mp_casc on vbp_casc, the eight lvt
+NMOS fingers of Mp_sink_casc on vbn and the switch on boost_en. It moves
+their vbp end to a driver net, vbp_drive, and leaves every gate and the
+extracted wiring capacitance on vbp, so the split follows any change of the
+table or the layout. The deck reads each device margin from a top-level
+replica of one unit or finger whose gate, drain and bulk copy the real
+unit's voltages from labelled nets (pd_mid, vbp_sink and boost are labelled
+in the bias layout for this). The deck places
 the probe between the two nets. For the boost case it moves the gate of
 Mboost_switch from the NOR output to vdd and leaves boost_en on the NOR, so
 the vbn_casc feed stays closed. The loop is then measured at the operating
@@ -545,6 +553,15 @@ The phase at the crossover lies 81 to 88 deg behind, so the rows
 ``vbp_loop_phase_margin`` and ``vbp_loop_phase_margin_boost`` (at least
 45 deg) hold at every corner with a wide margin. With the extracted pair and
 quad, tt gives the same figures to within 0.01 deg.
+
+On the split of the extracted bias, with the other five cells extracted too
+(``signoff sim signoff/kahto.toml vbp_loop`` at the five corners), the
+wiring of the vbp net (about 200 fF beside the gate line of every M2 unit)
+moves the loop little: the unity-gain frequency with the boost off is 118.8
+to 129.4 kHz and the phase margin 92.8 to 93.9 deg, with the boost on 120.7
+to 179.9 kHz and 91.2 to 96.6 deg, the worst of both at ff_hot. The gain
+at 0.1 Hz is 68.0 to 71.7 dB off and 33.8 to 40.2 dB on. Mp_sink_casc keeps
+8 mV over V_DSsat at sf_low_cold with the boost on, as on the schematic.
 
 With the boost off, every device of the loop keeps at least 0.099 V over its
 V_DSsat, the sinks being the closest. With the boost on, the diode carries

@@ -289,12 +289,20 @@ foreach net {iref vbn vbp vbn_casc vbp_casc vbn_dac pd pd_b} {
     incr index
 }
 
-# Name the nets that the bench probes, on their risers
-foreach net {ready boost_en} {
+# Name the nets that the benches probe, on their risers
+foreach net {ready boost_en pd_mid vbp_sink} {
     set x [dict get $risers $net]
     set y [tcl::mathfunc::min {*}[dict get $riser_heights $net]]
-    box [expr {$x - 0.25}]um [expr {$y - 0.25}]um [expr {$x + 0.25}]um [expr {$y + 0.25}]um
-    label $net c metal3
+    row_label $net metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+# Name boost at the left end of its track, which has no riser
+foreach track $row_tracks {
+    lassign $track net y x0 x1
+    if {$net eq "boost"} {
+        row_label boost metal2 $x0 [expr {$y - 0.25}] [expr {$x0 + 0.5}] [expr {$y + 0.25}]
+        break
+    }
 }
 
 select top cell

@@ -2,17 +2,24 @@
 # Split vbp of kahto_bias
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
 CELL = "kahto_bias"
 SPLIT = "kahto_bias_vbp_split"
 
-# The drains that sum the current of the vbp node go to vbp_drive. Every other pin on vbp,
-# the gates of the diode and of every source unit, stays on the vbp port as the gate line.
-DRIVERS = ("XMp_casc", "XMp_sink_casc", "XMboost_switch")
-SWITCH = "XMboost_switch"
+# Drivers of the vbp node by gate net, and the kit device each must be: the cascode Mp_casc,
+# the sink cascode Mp_sink_casc and the boost switch. Extraction renumbers and splits devices,
+# so a driver is every finger of that kind whose channel touches vbp.
+DRIVERS = {
+    "vbp_casc": "sky130_fd_pr__pfet_01v8_lvt",
+    "vbn": "sky130_fd_pr__nfet_01v8_lvt",
+    "boost_en": "sky130_fd_pr__nfet_01v8",
+}
+SWITCH_GATE = "boost_en"
 NEW_PORTS = ("vbp_drive", "boost_en", "boost_gate")
+TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 
 
 class SplitError(Exception):
@@ -60,8 +67,17 @@ def cell_cards(text, name):
     return ports, body
 
 
+def transistor(words):
+    """(drain, gate, source, bulk, model) of a kit transistor card, or None for any other card."""
+    if len(words) < 6 or words[0][0].lower() not in "xm" or any("=" in word for word in words[1:6]):
+        return None
+    if not TRANSISTOR.fullmatch(words[5]):
+        return None
+    return tuple(words[1:6])
+
+
 def split(text):
-    """Netlist text of kahto_bias_vbp_split, made from the netlist of kahto_bias."""
+    """Netlist text of kahto_bias_vbp_split, made from a schematic or extracted netlist of kahto_bias."""
     ports, body = cell_cards(text, CELL)
     if "vbp" not in ports:
         raise SplitError(f"{CELL} has no port vbp")
@@ -71,30 +87,38 @@ def split(text):
     if "boost_en" in ports:
         raise SplitError(f"{CELL} has boost_en as a port, not as an internal net")
 
-    # drains of the drivers, then the gate of the boost switch
-    seen = {name: 0 for name in DRIVERS}
+    # Move the vbp end of each driver finger to vbp_drive, and the switch gate to boost_gate.
+    # Every other pin on vbp stays on the gate line, and so does every capacitor, so the wiring
+    # capacitance of the vbp net sits on the gate-line side of the probe.
+    fingers = {gate: [] for gate in DRIVERS}
     lines = []
     for words in body:
         words = list(words)
-        if words[0] in seen:
-            seen[words[0]] += 1
-            if words[1] != "vbp":
-                raise SplitError(f"{words[0]} has its drain on {words[1]}, not on vbp")
-            words[1] = "vbp_drive"
-            if words[0] == SWITCH:
-                if words[2] != "boost_en":
-                    raise SplitError(f"{SWITCH} has its gate on {words[2]}, not on boost_en")
+        device = transistor(words)
+        if device and device[1] in DRIVERS and "vbp" in (device[0], device[2]):
+            drain, gate, source, _, model = device
+            if model != DRIVERS[gate]:
+                raise SplitError(f"{words[0]} on vbp has its gate on {gate} but is a {model}, not a {DRIVERS[gate]}")
+            if drain == source:
+                raise SplitError(f"{words[0]} has both channel ends on vbp")
+            words[1 if drain == "vbp" else 3] = "vbp_drive"
+            if gate == SWITCH_GATE:
                 words[2] = "boost_gate"
+            fingers[gate].append(words[0])
         lines.append(" ".join(words))
-    if wrong := [name for name, count in seen.items() if count != 1]:
-        raise SplitError(f"{CELL} holds {', '.join(wrong)} other than once")
+
+    # report each driver
+    for gate, names in fingers.items():
+        if not names:
+            raise SplitError(f"{CELL} has no {DRIVERS[gate]} on vbp with its gate on {gate}")
+        say(f"{len(names)} {DRIVERS[gate]} on vbp with the gate on {gate}: {' '.join(names)}")
 
     head = [f"* {SPLIT}", f".subckt {SPLIT} {' '.join(ports + list(NEW_PORTS))}"]
     return "\n".join(head + lines + [f".ends {SPLIT}", ""])
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=f"Write {SPLIT} from the netlist of {CELL}.")
+    parser = argparse.ArgumentParser(description=f"Write {SPLIT} from a netlist of {CELL}.")
     parser.add_argument("netlist", type=Path)
     parser.add_argument("output", type=Path)
     arguments = parser.parse_args(argv[1:])

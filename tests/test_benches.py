@@ -147,7 +147,9 @@ def test_cmloop_stops_on_each_failed_measure(tmp_path, name):
 # vbp diode loop deck
 
 SPLIT_PORTS = ["vbp_drive", "boost_en", "boost_gate"]
-DRIVERS = ["XMp_casc", "XMp_sink_casc", "XMboost_switch"]
+
+# schematic driver of the vbp node behind each gate net
+DRIVERS = {"vbp_casc": "XMp_casc", "vbn": "XMp_sink_casc", "boost_en": "XMboost_switch"}
 
 
 def joined(text):
@@ -159,6 +161,11 @@ def built(name):
     path = ROOT / "build" / name
     assert path.is_file(), f"{path} is missing; make cells writes it"
     return path.read_text()
+
+
+def sizes(fields):
+    """Instance parameters of one card, names in lower case."""
+    return {key.lower(): value for key, _, value in (word.partition("=") for word in fields if "=" in word)}
 
 
 def test_vbp_loop_copy_matches_top():
@@ -178,25 +185,44 @@ def test_vbp_loop_copy_matches_top():
     assert not any("vbp" in fields for fields in copy)
 
 
-def test_vbp_loop_split_bias_matches_netlist():
-    print("comparing build/kahto_bias_vbp_split.spice with the netlisted kahto_bias")
-    ports, cell = subckt_body(joined(built("kahto_bias.spice")), "kahto_bias")
+def test_vbp_loop_split_bias_matches_extraction():
+    print("comparing build/kahto_bias_vbp_split.spice with build/extracted/kahto_bias.spice")
+    schematic_ports, _ = subckt_body(joined(built("kahto_bias.spice")), "kahto_bias")
+    ports, cell = subckt_body(joined(built("extracted/kahto_bias.spice")), "kahto_bias")
     split_ports, split = subckt_body(joined(built("kahto_bias_vbp_split.spice")), "kahto_bias_vbp_split")
+    assert ports == schematic_ports
     assert split_ports == ports + SPLIT_PORTS
 
-    # the driver drains and the boost switch gate are the only pins moved
-    assert [fields[0] for fields in split if "vbp_drive" in fields] == DRIVERS
-    assert [fields[0] for fields in split if "boost_gate" in fields] == ["XMboost_switch"]
+    # only channel ends of transistors move to vbp_drive, and only the switch gate to boost_gate
+    assert sum("boost_gate" in fields for fields in split) == 1
     restored = []
     for fields in split:
-        if fields[0] in DRIVERS:
-            assert fields[1] == "vbp_drive" and "vbp" not in fields
-            fields = [fields[0], "vbp", *fields[2:]]
-        if fields[0] == "XMboost_switch":
-            assert fields[2] == "boost_gate"
-            fields[2] = "boost_en"
+        if "boost_gate" in fields:
+            assert fields.index("boost_gate") == 2 and "vbp_drive" in fields
+            fields = [*fields[:2], "boost_en", *fields[3:]]
+        if "vbp_drive" in fields:
+            assert fields[0].startswith("X") and fields[2] in DRIVERS and "vbp" not in fields[1:5]
+            assert [index for index, net in enumerate(fields) if net == "vbp_drive"] in ([1], [3])
+            fields = [("vbp" if net == "vbp_drive" else net) for net in fields]
         restored.append(fields)
     assert restored == cell
+
+
+def test_vbp_loop_split_moves_the_schematic_drivers():
+    print("comparing the fingers moved to vbp_drive with the schematic drivers of kahto_bias")
+    _, schematic = subckt_body(joined(built("kahto_bias.spice")), "kahto_bias")
+    _, split = subckt_body(joined(built("kahto_bias_vbp_split.spice")), "kahto_bias_vbp_split")
+    devices = {fields[0]: fields for fields in schematic}
+
+    for gate, name in DRIVERS.items():
+        device = devices[name]
+        want = (device[5], float(sizes(device)["l"]), float(sizes(device)["w"]) * float(sizes(device).get("m", 1)))
+        fingers = [fields for fields in split if "vbp_drive" in fields
+                   and fields[2] == ("boost_gate" if gate == "boost_en" else gate)]
+        lengths = {float(sizes(fields)["l"]) for fields in fingers}
+        got = ({fields[5] for fields in fingers}, lengths, sum(float(sizes(fields)["w"]) for fields in fingers))
+        print(f"{name}: {len(fingers)} fingers of {got[0]}, L {got[1]}, W {got[2]:g}, schematic {want}")
+        assert got == ({want[0]}, {want[1]}, pytest.approx(want[2]))
 
 
 def test_vbp_loop_deck_includes_the_split_bias():
@@ -207,10 +233,71 @@ def test_vbp_loop_deck_includes_the_split_bias():
     assert "iprobe 0 vbp_drive dc 0 ac 0" in lines
 
 
-# vbp loop deck on a synthetic loop: two poles, with the boost raising the first and lowering the gain
+def test_vbp_loop_deck_reads_no_device_inside_the_macro():
+    print("checking that benches/vbp_loop.sp reads no device of the bias by name")
+    assert "@m.xdut." not in (ROOT / "benches/vbp_loop.sp").read_text().lower()
+
+
+def deck_to_bias(net, deck):
+    """Net of kahto_bias_vbp_split that a top-level net of benches/vbp_loop.sp names, or None."""
+    ota_ports, ota = subckt_body(deck, "kahto_ota_vbpprobe")
+    bias_ports, _ = subckt_body(joined(built("kahto_bias_vbp_split.spice")), "kahto_bias_vbp_split")
+    top = [fields for fields in map(str.split, joined(deck).splitlines()) if fields and fields[0] == "xdut"]
+    assert len(top) == 1
+    bias = [fields for fields in ota if fields[0] == "xbias"]
+    assert len(bias) == 1
+    if net.startswith("xdut.xbias."):
+        return net.removeprefix("xdut.xbias.")
+    if net.startswith("xdut."):
+        inner = net.removeprefix("xdut.")
+    else:
+        outer = dict(zip(top[0][1:-1], ota_ports))
+        inner = outer.get(net)
+    return dict(zip(bias[0][1:-1], bias_ports)).get(inner)
+
+
+def test_vbp_loop_replicas_copy_extracted_fingers():
+    print("matching each replica of benches/vbp_loop.sp with a finger of the extracted bias")
+    deck = (ROOT / "benches/vbp_loop.sp").read_text()
+    lines = [fields for fields in map(str.split, joined(deck).splitlines()) if fields]
+    sources = {fields[0]: fields[1:] for fields in lines if fields[0].startswith("e")}
+    replicas = {fields[0].removeprefix("xreplica_"): fields[1:] for fields in lines if fields[0].startswith("xreplica_")}
+    _, split = subckt_body(joined(built("kahto_bias_vbp_split.spice")), "kahto_bias_vbp_split")
+    assert set(replicas) == {"diode", "casc", "sink", "sink_casc", "boost", "switch"}
+
+    for name, instance in replicas.items():
+        assert instance[:4] == [f"replica_{name}_d", f"replica_{name}_g", "0", f"replica_{name}_b"]
+        copied = {}
+        for terminal in ("gate", "drain", "bulk"):
+            node, ground, plus, minus, gain = sources[f"e{terminal}_{name}"]
+            assert (node, ground, gain) == (f"replica_{name}_{terminal[0]}", "0", "1")
+            copied[terminal], copied["source"] = plus, minus
+        nets = {terminal: deck_to_bias(net, deck) for terminal, net in copied.items()}
+        assert None not in nets.values(), (name, copied)
+
+        # a finger of the same device, size and nets, in either orientation
+        matches = [fields for fields in split if fields[0].startswith("X") and fields[5] == instance[4]
+                   and sizes(fields) == sizes(instance) and fields[2] == nets["gate"] and fields[4] == nets["bulk"]
+                   and {fields[1], fields[3]} == {nets["drain"], nets["source"]}]
+        print(f"replica {name}: {instance[4]} on {nets}, {len(matches)} fingers")
+        assert matches, name
+
+
+def test_vbp_loop_probed_bias_nets_are_labelled(tmp_path):
+    print("extracting the bias layout with Magic and checking the labels of the probed nets")
+    import probes
+    deck = (ROOT / "benches/vbp_loop.sp").read_text().lower()
+    probed = set(re.findall(r"xdut\.xbias\.(\w+)", deck))
+    assert {"pd_mid", "vbp_sink", "boost"} <= probed
+    cell = probes.extracted(probes.extract(ROOT / "build/layout/kahto_bias.gds", "kahto_bias", tmp_path))
+    assert probed <= cell.nets, sorted(probed - cell.nets)
+
+
+# vbp loop deck on a synthetic loop: two poles, with the boost raising the first and lowering the gain,
+# and the loop devices as level 1 stand-ins on fixed nets
 
 VBP_SYNTHETIC = {"loop_gain": 3000, "boost_gain": 100, "boost_load": 9, "loop_cap": 1e-9, "loop_pole2": 2e6,
-                 "diode_vds": 0.3, "casc_vds": 0.5, "sink_vds": 0.25, "sink_casc_vds": 0.4, "boost_vds": 0.35}
+                 "vbp_v": 1.0, "pd_mid_v": 1.25, "vbp_casc_v": 1.0, "vbn_v": 0.7, "vbp_sink_v": 0.35, "boost_v": 0.6}
 VBP_MEASURES = {
     "gain_low": "meas ac gain_low find vdb(tloop) at=0.1",
     "ugf_loop": "meas ac ugf_loop when vdb(tloop)=0 fall=1",
@@ -218,11 +305,31 @@ VBP_MEASURES = {
 }
 VBP_FIGURES = {"gain_db", "ugf_khz", "pm_deg", "sat_margin_v", "gain_boost_db", "ugf_boost_khz", "pm_boost_deg",
                "sat_margin_boost_v"}
-STAND_IN_VDSAT = 0.1
+
+# threshold, transconductance parameter and channel-length modulation of the stand-ins
+STAND_IN_VTO = {"": 0.5, "lvt": 0.2}
+STAND_IN_KP = 1e-4
+STAND_IN_LAMBDA = 0.01
+
+
+def stand_in_margins(parameters):
+    """V_DS less V_DSsat of each stand-in, and the current of three diode units in nA."""
+    vdd, vbp, pd_mid, vbn, vbp_sink = 1.8, *(parameters[name] for name in ("vbp_v", "pd_mid_v", "vbn_v", "vbp_sink_v"))
+    devices = {
+        "diode": (vdd - vbp, vdd - pd_mid, ""),
+        "casc": (pd_mid - parameters["vbp_casc_v"], pd_mid - vbp, "lvt"),
+        "sink": (vbn, vbp_sink, ""),
+        "sink_casc": (vbn - vbp_sink, vbp - vbp_sink, "lvt"),
+        "boost": (vbn, parameters["boost_v"], ""),
+    }
+    margins = {name: vds - max(vgs - STAND_IN_VTO[kind], 0) for name, (vgs, vds, kind) in devices.items()}
+    vgs, vds, _ = devices["diode"]
+    diode_na = 3e9 * STAND_IN_KP / 2 * (vgs - STAND_IN_VTO[""]) ** 2 * (1 + STAND_IN_LAMBDA * vds)
+    return margins, diode_na
 
 
 def expected_vbp_figures(parameters):
-    """Figures of benches/vbp_loop.sp on the synthetic loop, worked from its poles."""
+    """Figures of benches/vbp_loop.sp on the synthetic loop, worked from its poles and stand-ins."""
     pole1 = 1 / (2 * math.pi * 1e6 * parameters["loop_cap"])
     figures = {}
     for suffix, gain, pole in (("", parameters["loop_gain"], pole1),
@@ -232,9 +339,10 @@ def expected_vbp_figures(parameters):
         low = abs(gain / math.prod(1 + 0.1j / one for one in poles))
         figures |= {f"gain{suffix}_db": 20 * math.log10(low), f"ugf{suffix}_khz": ugf / 1e3,
                     f"pm{suffix}_deg": 180 + phase}
-    devices = [parameters[name] for name in ("diode_vds", "casc_vds", "sink_vds", "sink_casc_vds")]
-    figures["sat_margin_v"] = min(devices) - STAND_IN_VDSAT
-    figures["sat_margin_boost_v"] = min(devices + [parameters["boost_vds"]]) - STAND_IN_VDSAT
+    margins, figures["diode_na"] = stand_in_margins(parameters)
+    figures["sat_margin_v"] = min(margins[name] for name in ("diode", "casc", "sink", "sink_casc"))
+    figures["sat_margin_boost_v"] = min(margins.values())
+    figures["vbp_v"] = figures["vbp_boost_v"] = parameters["vbp_v"]
     return figures
 
 
@@ -259,22 +367,35 @@ def run_vbp_loop(tmp_path, edit=None, **overrides):
     return done, figures, parameters
 
 
-# The worst device is a different one in each case: a sink, then the diode with the boost units
-# worse still, so the boost-off figure must leave them out.
-@pytest.mark.parametrize("overrides", [{}, {"diode_vds": 0.2, "boost_vds": 0.15}, {"sink_casc_vds": 0.12}])
-def test_vbp_loop_figures_on_synthetic_loop(tmp_path, overrides):
+# The worst device is a different one in each case, and in the second the boost unit is worse
+# still, so the boost-off figure must leave it out.
+VBP_WORST = [
+    ({}, "sink", "sink"),
+    ({"pd_mid_v": 1.4, "boost_v": 0.25}, "diode", "boost"),
+    ({"vbn_v": 1.1, "vbp_sink_v": 0.8, "boost_v": 0.9}, "sink_casc", "sink_casc"),
+    ({"vbp_casc_v": 0.9}, "casc", "casc"),
+]
+
+
+@pytest.mark.parametrize("overrides, worst, worst_boost", VBP_WORST)
+def test_vbp_loop_figures_on_synthetic_loop(tmp_path, overrides, worst, worst_boost):
+    margins, _ = stand_in_margins(VBP_SYNTHETIC | overrides)
+    assert min(margins, key=lambda name: margins[name] if name != "boost" else math.inf) == worst
+    assert min(margins, key=margins.get) == worst_boost
+
     done, figures, parameters = run_vbp_loop(tmp_path, **overrides)
     assert done.returncode == 0, done.stdout[-2000:]
     expected = expected_vbp_figures(parameters)
-    print(f"expected {expected}")
+    print(f"expected {expected}, worst device {worst}, with the boost {worst_boost}")
     for name in ("gain_db", "gain_boost_db"):
         assert figures[name] == pytest.approx(expected[name], abs=0.05), name
     for name in ("ugf_khz", "ugf_boost_khz"):
         assert figures[name] == pytest.approx(expected[name], rel=0.01), name
     for name in ("pm_deg", "pm_boost_deg"):
         assert figures[name] == pytest.approx(expected[name], abs=0.5), name
-    for name in ("sat_margin_v", "sat_margin_boost_v"):
+    for name in ("sat_margin_v", "sat_margin_boost_v", "vbp_v", "vbp_boost_v"):
         assert figures[name] == pytest.approx(expected[name], abs=1e-3), name
+    assert figures["diode_na"] == pytest.approx(expected["diode_na"], rel=1e-3)
 
     # the boost lowers the gain and raises the dominant pole, so the two cases differ
     assert figures["gain_boost_db"] < figures["gain_db"] - 20
