@@ -1,4 +1,6 @@
 * kahto bias lines
+* It reads devices of kahto_bias, kahto_cmfb and kahto_fold by their schematic names, so it runs on the
+* schematic only: signoff sim reports/kahto.toml bias_lines --corner CORNER --schematic
 .include $ROOT/src/kahto_ota.spice
 
 * supply, reference and trim pins at code zero, pd low through 1 kohm
