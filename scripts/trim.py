@@ -45,8 +45,13 @@ TOLERANCES = "reltol=1e-7 vntol=1e-9"
 
 # Nodes that get no nodeset in a warm start: the trim cell's logic and switch nodes
 # and the pins that drive them move between the rails when the code changes, and a
-# nodeset at the old level stalls Newton.
-NO_NODESET = re.compile(r"^(xdut\.xtrim\.|trim)")
+# nodeset at the old level stalls Newton. Inside the other drawn cells only the
+# labelled nets get one: the unlabelled nets, which the extraction names net_X_Y by
+# position (resistor segments, stacked units), and the inner nodes of the kit's device
+# subcircuits follow their neighbours. Every nodeset costs each Newton iteration a
+# search of its matrix row, so on the extracted macro the 288 nodesets of every node
+# made a trim sample take 131 s, and the 63 labelled ones 69 s, with the same figures.
+NO_NODESET = re.compile(r"^(xdut\.xtrim\.|trim|xdut\.x\w+\.(net_|x\w*\.))")
 
 # Search with pd toggled between measurements (review item R25): pd is high for
 # TOGGLE_HOLD between two measurements, the code changes halfway through it, and

@@ -452,15 +452,17 @@ def test_common_mode_at_trim_code_and_end_codes(tmp_path, cmc):
 
 # Warm starts
 
-def test_warm_deck_sets_each_node_but_the_trim_cell():
+def test_warm_deck_sets_each_node_but_the_trim_cell_and_unlabelled_nets():
     deck = ["* bench", "vsupply vdd 0 1.8", ".end"]
     voltages = {"outp": 0.91, "xdut.tail": 0.3401234567891, "xdut.xtrim.stack_p0": 1.37, "trim4": 1.8,
-                "trim4_drive": 1.8, "trim_sign": 0.0}
+                "trim4_drive": 1.8, "trim_sign": 0.0, "xdut.xbias.net_100_22_n27_86": 0.4,
+                "xdut.xfold.net_3_1_n5_2": 1.2, "xdut.xfold.x12.x0.rb": 1.1, "xdut.xfold.sink_n": 0.2}
     warm = trim.warm_deck(deck, voltages)
     assert warm[:2] == deck[:2]
     assert warm[-1] == ".end" and warm.count(".end") == 1
     nodesets = [line for line in warm if line.startswith(".nodeset")]
-    assert nodesets == [".nodeset v(outp)=0.91", ".nodeset v(xdut.tail)=0.3401234567891"]
+    assert nodesets == [".nodeset v(outp)=0.91", ".nodeset v(xdut.tail)=0.3401234567891",
+                        ".nodeset v(xdut.xfold.sink_n)=0.2"]
 
 
 def test_warm_deck_refuses_a_solution_without_nodes():

@@ -233,9 +233,9 @@ that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the six leaf cells into `build/`, draws the pair and the quad, compiles the model and runs the integrator bench at tt with `signoff sim` |
+| `make` | netlists the six leaf cells into `build/`, draws them, compiles the model and runs the integrator bench at tt with `signoff sim` |
 | `make model` | compiles `src/kahto_ota.va` with OpenVAF into `build/kahto_ota.osdi` |
-| `make layout` | draws the pair and the quad with Magic into `build/layout/` and their pictures into `doc/` |
+| `make layout` | draws the six leaf cells with Magic into `build/layout/` and their pictures into `doc/` |
 | `make test` | builds the netlists, the model and the layouts, runs the pytest cases in `tests/`, then `signoff run` on every configuration in `signoff/` |
 | `make crossings` | runs every short bench once at each of the five crossings and writes the crossings page in `doc/` |
 | `make noise-breakdown` | lists the input-referred noise of each device group at tt and ff_hot on the noise breakdown page in `doc/` |
@@ -312,56 +312,68 @@ open_loop,cm_loop,startup,integrator,trim,cm_speed`.
 
 ![offset before and after trim](doc/datasheet_offset.png)
 
-## Layout of the pair and the quad
+## Layout of the leaf cells
 
-The input pair and the DDA quad are drawn, because their matching sets the
-offset and the common-mode error. `layout/kahto_pair.tcl` and
-`layout/kahto_cmfb_quad.tcl` place the kit's nfet generator (W 10, L 3.2) in
-one row each, ABBA and ABCDDCBA, with a dummy of the same size at each end.
-The second half of each row mirrors the first, and each half turns its
-source outward. Gates are contacted on top and strapped to metal2 buses
-above the row, sources and drains to metal2 buses below it, and a p+ ring
-with taps on li and metal1 carries vss. `layout/row.tcl` holds the row
-procedure that both scripts call. `make layout` runs Magic in batch, writes
-the GDS into `build/layout/` and draws the pictures below with
+All six leaf cells are drawn. Each has a short Magic Tcl script in `layout/`
+that places the kit's device generators in rows and straps the nets by
+coordinates. The shared row procedures are in `layout/row.tcl`: NMOS rows in
+a p+ ring, PMOS rows in an n-well with an n+ ring, rows of unequal devices at
+given centres, metal2 buses and tracks, via risers, segmented poly resistors
+and labels. There is no general router. `make layout` runs Magic in batch,
+writes the GDS into `build/layout/` and draws the pictures below with
 `scripts/layout_png.py`.
+
+| Cell | Script | Arrangement |
+|---|---|---|
+| kahto_pair | `layout/kahto_pair.tcl` | one NMOS row ABBA (W 10, L 3.2), a dummy at each end, each half mirrored with its sources outward |
+| kahto_cmfb_quad | `layout/kahto_cmfb_quad.tcl` | one NMOS row ABCDDCBA, dummies at the ends |
+| kahto_fold | `layout/kahto_fold.tcl` | folding sources ABABAB B ABABABA in one PMOS row between dummies; PMOS and NMOS cascodes as mirrored pairs; sinks ABABBA between dummies beside their degeneration resistors; tail units above the NMOS rows |
+| kahto_cmfb | `layout/kahto_cmfb.tcl` | DDA source units (seven Ib, five balance) in one PMOS row between dummies; M12 and M11 side by side; the M10 pair mirrored beside its segmented resistors (M10 stays in this cell, next to the M11 branch that feeds it); DDA tail units interleaved between dummies |
+| kahto_bias | `layout/kahto_bias.tcl` | matched rows of the reference, DAC and M2-unit diodes in common centroid between dummies; cascodes, the level follower in its own well, Rnc in 32 segments; logic row at the bottom edge; a column of metal3 risers on the side facing the core |
+| kahto_trim | `layout/kahto_trim.tcl` | DAC half-units in a common-centroid array of five rows of 25, point-symmetric and mirrored about the centre column, with dummy rows above and below; cascode row above; decoder logic in two rows at the bottom edge |
 
 ![kahto_pair layout](doc/kahto_pair_layout.png)
 
 ![kahto_cmfb_quad layout](doc/kahto_cmfb_quad_layout.png)
 
+![kahto_fold layout](doc/kahto_fold_layout.png)
+
+![kahto_cmfb layout](doc/kahto_cmfb_layout.png)
+
+![kahto_bias layout](doc/kahto_bias_layout.png)
+
+![kahto_trim layout](doc/kahto_trim_layout.png)
+
 Every bench of `signoff/kahto.toml` simulates the capacitance-only netlists
-that `signoff` extracts from these two cells, and the other four cells as
-schematics. Each drawn cell also has a configuration of its own, which runs
-DRC (Magic and KLayout), LVS, the extraction and one row on the cell alone.
+that `signoff` extracts from the six drawn cells ("six extracted cells"
+below); the top level `src/kahto_ota.spice` connects them. Each cell also has
+a configuration of its own, which runs DRC (Magic and KLayout), LVS, the
+extraction, one row on the cell alone and (all but the quad) a planted
+layout fault that LVS must catch. The rows take 30 mismatch samples at each of the five corners,
+which the configurations include from `signoff/kahto_cells.corners.toml`
+(`make test` does not run that file as a configuration).
 
-| Configuration | Bench | Row |
-|---|---|---|
-| `signoff/kahto_pair.toml` | `pair_offset`: 700 nA from an ideal source into the tail, both drains at vdd less 0.35 V, inputs about 0.9 V | `pair_offset_sigma`, sigma of the differential input at which the drain currents are equal, at most 0.75 mV |
-| `signoff/kahto_cmfb_quad.toml` | `quad_balance`: 700 nA into each tail, sense and ref at vdd less 0.38 V, vcm at 0.9 V, outp and outn together | `quad_offset_sigma`, sigma of the output common mode less vcm at which the sense and ref currents are equal, at most 0.75 mV |
+| Configuration | Bench | Row and limit | Planted fault |
+|---|---|---|---|
+| `signoff/kahto_pair.toml` | `pair_offset`: 700 nA from an ideal source into the tail, both drains at vdd less 0.35 V | `pair_offset_sigma`, sigma of the input offset, at most 0.75 mV | a finger of M1a strapped to fold_p |
+| `signoff/kahto_cmfb_quad.toml` | `quad_balance`: 700 nA into each tail, sense and ref at vdd less 0.38 V, vcm at 0.9 V | `quad_offset_sigma`, sigma of the output common mode at which sense and ref balance, at most 0.75 mV | none of its own; `signoff/kahto.toml` swaps the quad's drains in table, schematic and layout |
+| `signoff/kahto_fold.toml` | `fold_sources`: vbp from a bench M2 unit on 190 nA, folding nodes at vdd less 0.35 V | `fold_mismatch_sigma`, sigma of the fold_n less fold_p source current, at most 11 nA | the fold_n riser lands on the fold_p track |
+| `signoff/kahto_cmfb.toml` | `dda_offset`: the quad, bias diodes and an M10 replica on the bench with a hundredth of their mismatch | `dda_offset_sigma`, sigma of the output common mode at which cmfb reaches an M10 half's level, at most 1.38 mV | the M12 source riser lands on the ref track |
+| `signoff/kahto_bias.toml` | `bias_replicas`: wakes the cell from power-down into tail, source, cascode and DAC replicas | `bias_copy_error`, larger error of the tail and source unit currents, at most 10% | the middle vbp diode unit drains into nc_feed |
+| `signoff/kahto_trim.toml` | `trim_dnl`: the 62 adjacent-code steps of the fold_n less fold_p current | `trim_dnl`, largest step error, at most 1 LSB | the ref cascode strapped to fold_n |
 
-Both rows take 30 mismatch samples at each of the five corners, which the two
-configurations include from `signoff/kahto_cells.corners.toml` (`make test`
-does not run that file as a configuration). On the extracted cells the pair
-gives 0.64 mV and the quad 0.36 mV at every corner. The benches also print
-each side's gm (about 8.5 uA/V at tt), and the quad bench prints the largest
-deviation of a half's gm from the mean of the four. The pair's configuration
-also plants a layout fault, a finger of M1a strapped to fold_p, which LVS
-must catch.
+FIGURES_OF_CELLS
 
-| Cell | Area | Wiring capacitance |
-|---|---|---|
-| kahto_pair | 565 um2 | 26.8 fF |
-| kahto_cmfb_quad | 989 um2 | 63.4 fF |
-
-Extraction renumbers the devices inside a drawn cell, so the ac bench reads
-every saturation margin (one unit of each of M1 to M5, M9, Ib and M11) from a
-replica at the top level. Each is a device of the same type and size whose
-gate, drain and bulk are held at the real unit's V_GS, V_DS and V_BS by ideal
-sources, taken from named nets, with its source at ground, so it loads no
-node of the macro. A PMOS replica sees the same negative V_GS and V_DS as its
-unit. Without mismatch a replica's V_DS and V_DSsat equal those of its unit
-to well under a microvolt, and under mismatch each replica takes its own draw.
+Extraction renumbers the devices inside a drawn cell, so the benches read
+every saturation margin from a replica at the top level. Each is a device of
+the same type and size whose gate, drain and bulk are held at the real unit's
+V_GS, V_DS and V_BS by ideal sources, taken from named nets, with its source
+at ground, so it loads no node of the macro. A PMOS replica sees the same
+negative V_GS and V_DS as its unit. Without mismatch a replica's V_DS and
+V_DSsat equal those of its unit to well under a microvolt, and under mismatch
+each replica takes its own draw. The vbp loop bench breaks the vbp node of
+kahto_bias: `scripts/split_vbp.py` moves the drivers of that node in the
+extracted bias (found by gate net and kit device) to a net of their own.
 
 Every net and device that a bench of `signoff/kahto.toml` probes must resolve
 in the netlists the benches simulate (`tests/test_probes.py`). The test
@@ -378,10 +390,10 @@ ngspice knows it only by that name. You can run the same check with
 |---|---|
 | `cells/` | xschem leaf cells, typed out by `cells/table_to_schematic.py` from the device tables in `cells/tables/` (the tables carry the reason for each size and are hand-written, except `kahto_trim.tbl`, which `cells/trim_table.py` generates) |
 | `src/` | the hand-written top level `kahto_ota.spice` and its hand-written Verilog-A model `kahto_ota.va` |
-| `layout/` | Magic Tcl scripts of the drawn pair and quad |
+| `layout/` | Magic Tcl scripts of the six drawn leaf cells and their shared row procedures (`row.tcl`) |
 | `benches/` | ngspice decks of the sign-off benches (the `trim` and `trim_dac` benches are `scripts/trim.py`) |
 | `scripts/` | the trim tester and DAC transfer bench, the two report scripts, the layout pictures, the datasheet plots, the bench probe check and the split of kahto_bias for the vbp loop bench |
 | `reports/` | the configuration of the reports outside CI |
-| `signoff/` | sign-off configurations of the macro and of the pair and quad, their shared corners, the locked limits and the pending list |
+| `signoff/` | sign-off configurations of the macro and of each drawn leaf cell, their shared corners, the locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review table, design notes, the generated crossings and noise breakdown pages, the layout pictures that `make layout` draws and the datasheet plots that `make datasheet` draws |
