@@ -13,11 +13,11 @@ set source_ring_x0 [expr {-[row_reach 14]}]
 set edge [expr {$source_ring_x0 - 0.3}]
 set source_bus [list $edge [expr {12 * $source_pitch + 7.26}]]
 row_origin 0 0
-lassign [row_draw $devices 2 14 $source_pitch {vbp 2.6} {ref -2.6 sense -3.4} vdd pfet_01v8 $source_bus] \
+lassign [row_draw $devices 2 14 $source_pitch {vbp 2.6} {ref -2.6 sense -5.0} vdd pfet_01v8 $source_bus] \
     - - a_ring_x0 a_ring_y0 - a_ring_y1
 set vbp_y 2.6
 set ref_y -2.6
-set sense_y -3.4
+set sense_y -5.0
 
 # Draw M12 and M11 side by side under the source row, sharing its bottom ring edge
 # M12 drains into a vss track one step lower than the cmfb track of M11, so that cmfb can run
@@ -70,7 +70,7 @@ set c_ring_y0 [expr {$c_y + $c_ring_y0}]
 
 # Join cmfb from the park switch to the pair, and tie the M12 drain track to the park ring
 row_origin 0 0
-row_track $cmfb_y [expr {$park_x + 0.3}] [expr {$m10_x + $m10_bus_x0 + 0.1}]
+row_track $cmfb_y [expr {$park_x + 0.3}] [expr {$m10_x + $m10_bus_x0 + 0.1}] 0.2
 row_track $vss_y $edge $park_ring_x0
 row_via1 $park_ring_x0 $vss_y
 

@@ -140,7 +140,9 @@ set ends [dict create \
     fold_n $m4_bus_x0 fold_p $m4_bus_x0 outn $m4_bus_x0 outp $m4_bus_x0 \
     tail [expr {$m0_x + $m0_bus_x0}] cmfb [expr {$m5_x + $m5_bus_x0}] vbn [expr {$m0_x + $m0_bus_x0}] \
     vbp [expr {$m2_x + $m2_bus_x0}] vbn_casc [expr {$m3_x + $m3_bus_x0}] vbp_casc $m4_bus_x0]
-dict for {net y} $ports { row_track $y $edge [expr {[dict get $ends $net] + 0.1}] }
+dict for {net y} $ports {
+    row_track $y $edge [expr {[dict get $ends $net] + 0.1}] [expr {$net eq "cmfb" ? 0.2 : 0.5}]
+}
 
 # Label the ports in the schematic's order, supplies on the outer ring edges
 set supply_top [expr {$m2_y + 3.8}]

@@ -34,8 +34,9 @@ proc row_via2 {x y} {
 }
 
 # Run a metal2 track at height y from x0 to x1
-proc row_track {y x0 x1} {
-    row_rect metal2 $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
+proc row_track {y x0 x1 {width 0.5}} {
+    set half [expr {$width / 2.0}]
+    row_rect metal2 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
 }
 
 # Join metal2 tracks at the heights given with a vertical metal3 riser at x
