@@ -397,6 +397,130 @@ order of the devices and so the draw of each fixed seed. On 300 samples at
 tt the quad gives 0.40 mV extracted and 0.44 mV on the schematic, so the
 difference is mostly sampling.
 
+Layout of the fold, the DDA amplifier, the bias generator and the trim DAC
+--------------------------------------------------------------------------
+
+The four cells are drawn with the row procedures of the pair and the quad,
+extended for PMOS rows in an n-well, rows of unequal devices at given
+centres, metal3 risers and segmented poly resistors. Each cell met Magic's
+and KLayout's DRC, LVS and the extraction in its own configuration, and
+each has one row on the cell alone, judged on its extraction at five corners
+on 30 samples, with the limit derived in its configuration from the
+macro's budget: the fold's source current mismatch (at most 11 nA, a share of
+the 17 nA that five sigma of the trim range allows at the folding nodes), the
+DDA amplifier's common-mode offset (at most 1.38 mV, a share of the 2.5 mV of
+cm_sigma), the bias generator's copy error (at most 10%) and the trim DAC's
+step error (at most 1 LSB). In the CI run of commit a4aab4a the worst
+figures are 6.57 nA, 0.99 mV, 4.91% and 0.462 LSB, and all four cells sign
+off (README, layout of the leaf cells).
+
+Common-mode phase margin 48.9 deg. The first run with all six cells
+extracted (``signoff run`` of ``signoff/kahto.toml`` at commit 4a38143)
+met every row at five corners but the common-mode phase margin: 48.9 deg at
+ss_cold, 49.3 deg at sf_low_cold and 50.9 deg at tt, where the schematic
+without wire loads gives 60.0, 60.6 and 62.1 deg. The extraction added 531.5
+fF of wiring in the DDA amplifier and 897 fF in the fold, and the cmloop bench
+at ss_cold with 20 fF added on one net at a time found the nets that take the
+margin: 3.6 deg on cmfb, 1.0 deg on ref, 0.5 deg on the tails and none on
+sense. The cmfb tracks ran at the 0.5 um width of the other tracks through the DDA amplifier and along the M5 rows of
+the fold, with the sense track beside ref. The cmfb runs are now drawn 0.2 um
+wide in both cells and the sense track sits 2.4 um from ref (commit
+ec0438e). The cmloop bench on that commit gives 52.9, 50.8, 55.6, 54.9 and
+51.2 deg at tt, ss_cold, ff_hot, fs_low_hot and sf_low_cold, with the
+circuit unchanged. If the wiring between the cells takes the margin again,
+the next lever is a capacitor across R10.
+
+Trim slow on extraction. A trim sample took 131 s on the six extracted
+cells. The warm start of each search step set a nodeset on every node of the
+previous operating point, 288 of them on the extracted macro, and every
+nodeset costs each Newton iteration a search of its matrix row. Inside the
+drawn cells the warm start now sets only the labelled nets; the nets that the
+extraction names by position (resistor segments, stacked units) and the inner
+nodes of the kit's device subcircuits follow their neighbours. The 63
+nodesets left bring a sample to 69 s with the same figures (commit c918e83).
+
+Probed nets. Extraction renumbers the devices and the inner nets of a drawn
+cell, so every net that a bench reads is now labelled in the layout: sink_n,
+sink_p, deg5a_1 and deg5b_1 in the fold for the saturation replicas of the ac
+bench, and ready, boost_en, pd_mid and vbp_sink in the bias generator for the
+power-down benches and the vbp loop bench, which now finds the drivers of
+the loop by gate net and kit device. The bias_lines report bench reads
+devices by their schematic names and so runs on the schematic.
+
+Stale planted faults. Three planted faults changed only the device tables and
+schematics of cells that are now drawn, while the benches simulate the
+layouts, so the extraction carried the good circuit: the NMOS cascode gates
+on cmfb (fold), vbn left on in power-down (bias) and the M12 riser on ref,
+whose patch no longer applied after the DDA amplifier's tracks moved. The
+first two patches now change the layout scripts as well and their builds
+draw the patched cell; the third was remade against the current layout.
+``signoff run --only faults`` on commit a1d7304 then caught each of them: the
+model bench gave 67.97 dB of transistor DC gain at tt with the cascode gates
+on cmfb, the short power-down bench 574 to 584 nA of supply current with vbn
+left on, and LVS of the DDA amplifier the riser on ref.
+
+The table gives the figures at each corner on the schematic without wire
+loads and on the six extracted cells. The schematic figures come from
+``signoff sim --schematic`` of the ac, cmloop and power_up benches, and of
+the trim bench on 30 samples at tt, ss_cold and ff_hot (the rows of
+cm_sigma), on circuits that no commit since 4a38143 has changed. The
+extracted figures come from the CI run of commit a4aab4a. cm_sigma is a row
+of those three corners only, so fs_low_hot and sf_low_cold have no figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Unity-gain frequency (MHz), schematic / extracted
+     - Phase margin (deg), schematic / extracted
+     - Common-mode phase margin (deg), schematic / extracted
+     - Speed ratio, schematic / extracted
+     - Common-mode sigma (mV), schematic / extracted
+     - Power-up (us), schematic / extracted
+   * - tt
+     - 1.093 / 1.048
+     - 75.9 / 73.9
+     - 62.1 / 52.9
+     - 1.60 / 1.56
+     - 1.33 / 1.26
+     - 42.9 / 41.0
+   * - ss_cold
+     - 1.167 / 1.119
+     - 76.9 / 74.9
+     - 60.0 / 50.8
+     - 1.58 / 1.53
+     - 1.30 / 1.24
+     - 45.0 / 45.0
+   * - ff_hot
+     - 0.985 / 0.944
+     - 74.7 / 72.8
+     - 64.5 / 55.6
+     - 1.62 / 1.59
+     - 1.37 / 1.29
+     - 41.8 / 37.0
+   * - fs_low_hot
+     - 0.971 / 0.930
+     - 73.9 / 72.0
+     - 63.5 / 54.9
+     - 1.61 / 1.58
+     - not run
+     - 43.9 / 43.3
+   * - sf_low_cold
+     - 1.182 / 1.134
+     - 77.4 / 75.4
+     - 60.6 / 51.2
+     - 1.58 / 1.53
+     - not run
+     - 44.5 / 43.5
+
+The wiring lowers the unity-gain frequency by 4 to 5% and the phase margin by
+about 2 deg, and takes 9 to 10 deg of common-mode phase margin, the figure
+with the least room (50.8 deg at ss_cold against 50). Power-up moves by
+less than 5 us. The common-mode
+sigma is lower on the extraction, because extraction reorders the devices
+and so the draw of each fixed seed; the 30 samples of each view differ by
+about the sampling spread of a sigma on 30 samples (13%).
+
 Verilog-A model fit
 -------------------
 

@@ -31,63 +31,65 @@ mode.
 
 All figures below come from the last run of `.ci/run` on a clean clone, which
 runs `signoff run signoff/kahto.toml` (`make test`). Every bench simulates
-the capacitance-only netlists that `signoff` extracts from the drawn input
-pair and DDA quad, with the other four cells as schematics ("extracted pair and quad" below).
+the capacitance-only netlists that `signoff` extracts from the six drawn leaf
+cells, connected by the schematic top level `src/kahto_ota.spice` ("six
+extracted cells" below). The macro that places the cells is not drawn yet, so
+no figure carries the wiring between the cells.
 The model rows compare the Verilog-A model, fitted at each corner, with those
 transistors. Unsampled rows are judged at all five corners: tt (tt, 27 C,
 1.8 V), ss_cold (ss, 0 C, 1.62 V, high passives), ff_hot (ff, 70 C, 1.98 V,
 low passives), fs_low_hot (fs, 70 C, 1.62 V, low passives) and sf_low_cold
 (sf, 0 C, 1.62 V, high passives). Sampled rows use 30 fixed-seed mismatch
 samples (5 for the search with pd toggled) at the corners named, and the
-trim bench sweeps 1.62, 1.8 and 1.98 V at 0, 27 and 70 C itself. That run took 52 minutes on eight cores and
-ended in SIGNOFF OPEN for `signoff/kahto.toml`, whose only failed rows are
-listed in `signoff/pending`, and in SIGNOFF PASS for `kahto_pair.toml` and
-`kahto_cmfb_quad.toml`. The
+trim bench sweeps 1.62, 1.8 and 1.98 V at 0, 27 and 70 C itself. That run
+(commit a4aab4a) took 46 minutes on eight cores and ended in SIGNOFF OPEN for
+`signoff/kahto.toml`, whose only failed rows are listed in `signoff/pending`,
+and in SIGNOFF PASS for the configurations of the six leaf cells. The
 datasheet (`doc/datasheet.rst`) gives the minimum, typical and maximum of
 every row, with the plots and the user guide.
 
 | Figure | Limit | Worst | Where | View |
 |---|---|---|---|---|
-| DC gain | at least 80 dB | 85.0 dB | fs_low_hot | extracted pair and quad |
-| Unity-gain frequency, 1 pF per output | at least 0.8 MHz | 0.955 MHz | fs_low_hot | extracted pair and quad |
-| Phase margin | at least 60 deg | 73.6 deg | fs_low_hot | extracted pair and quad |
-| Common-mode over differential loop speed | at least 1.0 | 1.55 | ss_cold | extracted pair and quad |
-| Common-mode phase margin | at least 50 deg | 55.8 deg | ss_cold | extracted pair and quad |
-| Loop speed at Vod = +-0.1 V | at least 1.0 | 1.08 | sf_low_cold | extracted pair and quad |
-| Common-mode phase margin at Vod = +-0.1 V | at least 50 deg | 66.1 deg | ss_cold | extracted pair and quad |
-| Start-up from the low rail | at most 20 us | 1.9 us | ss_cold | extracted pair and quad |
-| Start-up from the high rail | at most 20 us | 6.3 us | ff_hot | extracted pair and quad |
-| Integrator start-up, reset closed, from either rail | at most 20 us | 6.0 us | ff_hot | extracted pair and quad |
-| Power-up from a supply ramp, common mode within 1 mV | at most 100 us | 45 us | ss_cold | extracted pair and quad |
-| Offset after trim, 27 C, 1.8 V | at most 0.4 mV | 0.17 mV | ff_hot, sample 6 | extracted pair and quad |
-| Offset over supply and temperature | at most 1.5 mV | 0.44 mV | ff_hot, sample 8 | extracted pair and quad |
-| Output common-mode error | at most 10 mV | 3.1 mV | ff_hot, sample 10 | extracted pair and quad |
-| Output common-mode error at Vod = +-0.1 V | at most 10 mV | 4.5 mV | ff_hot, sample 10 | extracted pair and quad |
-| Output common-mode error without mismatch, codes -31, 0, +31 | at most 2 mV | 0.12 mV | fs_low_hot | extracted pair and quad |
-| Output common-mode error, sigma | at most 2.5 mV | 1.46 mV | ff_hot | extracted pair and quad |
-| Output common-mode error, mean | reported | -0.27 to -0.23 mV | tt | extracted pair and quad |
-| Untrimmed offset, sigma | reported | 1.28 to 1.46 mV | tt | extracted pair and quad |
-| Trim range | at least 10 mV | 10.56 mV | ff_hot | extracted pair and quad |
-| Trim step | at most 0.35 mV | 0.347 mV | ss_cold | extracted pair and quad |
-| Trim range on samples (reported) | at least 10 mV | 10.29 mV | tt, sample 16 | extracted pair and quad |
-| Trim step on samples (reported) | at most 0.35 mV | **0.480 mV (missed)** | tt, sample 4 | extracted pair and quad |
-| Worst saturation margin (M1 to M5, M9, Ib, M11) | at least 0.1 V | 0.152 V | ss_cold | extracted pair and quad |
-| Supply current with the reference | at most 8 uA | 7.00 uA | tt | extracted pair and quad |
-| Integrator ramp error | at most 2% | 0.75% / 1.02% | tt / fs_low_hot | extracted pair and quad |
-| Input noise at 100 kHz (stretch) | at most 150 nV/rtHz | 148.2 nV/rtHz | fs_low_hot | extracted pair and quad |
-| vbp diode loop phase margin, boost off / on | at least 45 deg | 93.2 / 91.5 deg | ff_hot | extracted pair and quad |
-| Supply current in power-down, reference excluded | at most 20 nA | 0.28 nA | ff_hot | extracted pair and quad |
-| Drift of the held integrator over 700 us of power-down | at most 1 mV | 0.26 mV | fs_low_hot | extracted pair and quad |
-| Kick of the held integrator at a power-down edge | at most 1 mV | **2.50 mV (missed)** | fs_low_hot | extracted pair and quad |
-| Wake-up to within 1 mV of the held state | at most 20 us | **never, held error up to 4.3 mV (missed)** | every corner | extracted pair and quad |
-| Wake-up to within 1 mV of the final state | at most 100 us | 25.0 us | ss_cold | extracted pair and quad |
-| Wake-up to within 1 mV of the held state, 30 samples, code +31 | at most 20 us | **24.4 us (missed)** | tt, sample 9 | extracted pair and quad |
-| Unity-gain offset change across power-down | at most 0.05 mV | 0.00008 mV | fs_low_hot | extracted pair and quad |
-| Unity-gain offset change across power-down, 30 samples | at most 0.05 mV | 0.00003 mV | tt, sample 9 | extracted pair and quad |
-| Offset change at each code of a trim search with pd toggled between measurements | at most 0.05 mV | 0.00008 mV | fs_low_hot | extracted pair and quad |
-| The same, 5 samples | at most 0.05 mV | 0.00003 mV | tt, sample 4 | extracted pair and quad |
-| Model unity-gain frequency against the transistors | at most 10% | 5.1% | fs_low_hot | model and extracted pair and quad |
-| Model DC gain | at least 80 dB | 84.7 dB | fs_low_hot | model |
+| DC gain | at least 80 dB | 85.1 dB | fs_low_hot | six extracted cells |
+| Unity-gain frequency, 1 pF per output | at least 0.8 MHz | 0.930 MHz | fs_low_hot | six extracted cells |
+| Phase margin | at least 60 deg | 72.0 deg | fs_low_hot | six extracted cells |
+| Common-mode over differential loop speed | at least 1.0 | 1.53 | sf_low_cold | six extracted cells |
+| Common-mode phase margin | at least 50 deg | 50.8 deg | ss_cold | six extracted cells |
+| Loop speed at Vod = +-0.1 V | at least 1.0 | 1.07 | sf_low_cold | six extracted cells |
+| Common-mode phase margin at Vod = +-0.1 V | at least 50 deg | 62.2 deg | ss_cold | six extracted cells |
+| Start-up from the low rail | at most 20 us | 2.3 us | ss_cold | six extracted cells |
+| Start-up from the high rail | at most 20 us | 6.3 us | ff_hot | six extracted cells |
+| Integrator start-up, reset closed, from either rail | at most 20 us | 6.0 us | ff_hot | six extracted cells |
+| Power-up from a supply ramp, common mode within 1 mV | at most 100 us | 45 us | ss_cold | six extracted cells |
+| Offset after trim, 27 C, 1.8 V | at most 0.4 mV | 0.18 mV | ss_cold, sample 3 | six extracted cells |
+| Offset over supply and temperature | at most 1.5 mV | 0.56 mV | ss_cold, sample 22 | six extracted cells |
+| Output common-mode error | at most 10 mV | 2.5 mV | ff_hot, sample 8 | six extracted cells |
+| Output common-mode error at Vod = +-0.1 V | at most 10 mV | 4.1 mV | ff_hot, sample 8 | six extracted cells |
+| Output common-mode error without mismatch, codes -31, 0, +31 | at most 2 mV | 0.18 mV | sf_low_cold | six extracted cells |
+| Output common-mode error, sigma | at most 2.5 mV | 1.29 mV | ff_hot | six extracted cells |
+| Output common-mode error, mean | reported | -0.25 to -0.18 mV | tt, ss_cold, ff_hot | six extracted cells |
+| Untrimmed offset, sigma | reported | 1.77 to 1.94 mV | tt, ss_cold, ff_hot | six extracted cells |
+| Trim range | at least 10 mV | 10.57 mV | ff_hot | six extracted cells |
+| Trim step | at most 0.35 mV | 0.347 mV | ss_cold | six extracted cells |
+| Trim range on samples (reported) | at least 10 mV | 10.27 mV | tt, sample 26 | six extracted cells |
+| Trim step on samples (reported) | at most 0.35 mV | **0.499 mV (missed)** | tt, sample 9 | six extracted cells |
+| Worst saturation margin (M1 to M5, M9, Ib, M11) | at least 0.1 V | 0.157 V | ss_cold | six extracted cells |
+| Supply current with the reference | at most 8 uA | 7.00 uA | tt | six extracted cells |
+| Integrator ramp error | at most 2% | 0.75% / 1.02% | tt / fs_low_hot | six extracted cells |
+| Input noise at 100 kHz (stretch) | at most 150 nV/rtHz | 148.0 nV/rtHz | fs_low_hot | six extracted cells |
+| vbp diode loop phase margin, boost off / on | at least 45 deg | 92.8 / 91.2 deg | ff_hot | six extracted cells |
+| Supply current in power-down, reference excluded | at most 20 nA | 0.32 nA | ff_hot | six extracted cells |
+| Drift of the held integrator over 700 us of power-down | at most 1 mV | 0.50 mV | tt | six extracted cells |
+| Kick of the held integrator at a power-down edge | at most 1 mV | **2.62 mV (missed)** | fs_low_hot | six extracted cells |
+| Wake-up to within 1 mV of the held state | at most 20 us | **never, held error up to 4.7 mV (missed)** | every corner | six extracted cells |
+| Wake-up to within 1 mV of the final state | at most 100 us | 26.7 us | fs_low_hot | six extracted cells |
+| Wake-up to within 1 mV of the held state, 30 samples, code +31 | at most 20 us | **28.3 us (missed)** | tt, sample 22 | six extracted cells |
+| Unity-gain offset change across power-down | at most 0.05 mV | 0.00023 mV | fs_low_hot | six extracted cells |
+| Unity-gain offset change across power-down, 30 samples | at most 0.05 mV | 0.00009 mV | tt, sample 18 | six extracted cells |
+| Offset change at each code of a trim search with pd toggled between measurements | at most 0.05 mV | 0.00026 mV | fs_low_hot | six extracted cells |
+| The same, 5 samples | at most 0.05 mV | 0.00010 mV | tt, sample 2 | six extracted cells |
+| Model unity-gain frequency against the transistors | at most 10% | 7.6% | fs_low_hot | model and six extracted cells |
+| Model DC gain | at least 80 dB | 84.6 dB | fs_low_hot | model |
 
 The sampled trim step is a report beside the locked trim rows, which judge
 the DAC without mismatch, and it gates nothing. The missed stretch rows and
@@ -121,14 +123,14 @@ input-referred offset by about c times 0.34 mV.
 - In the integrator, keep the reset switches across the feedback capacitors
   closed for at least 100 us after the supply and the 1 uA reference are
   applied. The trim reference charges its unit gates with about 27 nA, and
-  with the wake-up boost on its feed it settles within 1% in 46 to 48 us
-  after a supply ramp (`power_up` at five corners, extracted pair and quad,
+  with the wake-up boost on its feed it settles within 1% in 42 to 47 us
+  after a supply ramp (`power_up` at five corners, six extracted cells,
   last CI run). With reset closed the macro
   starts from either rail within a few microseconds once the bias has
   settled. The datasheet gives the whole reset sequence.
 - Raise pd to power the macro down with the integrator's state held; it then
   draws well under 1 nA besides the reference current, which its pin keeps
-  sinking. After pd falls, allow 25 us before you use the output. The held
+  sinking. After pd falls, allow 30 us before you use the output. The held
   differential output comes back within a few millivolts (`power_down` at
   five corners); the datasheet gives the figures and the sequence.
 - The trim code is found at 27 C and 1.8 V by `scripts/trim.py`, which works
@@ -145,7 +147,7 @@ the `.control` block and place it with an N line that names a `.model` card
 of the module `kahto_ota`:
 
 ```
-.model kahto_fit kahto_ota gm_dm=8.34u r_out=2.32g c_out=0.225p p2=4.31meg
+.model kahto_fit kahto_ota gm_dm=8.34u r_out=2.95g c_out=0.251p p2=3.76meg
 n1 vdd 0 inp inn outp outn vcm iref trim_sign trim4 trim3 trim2 trim1 trim0 pd kahto_fit
 ```
 
@@ -165,18 +167,18 @@ a fixed level and vcm draws no current.
 |---|---|---|---|
 | gm_dm | A/V | 8.34u | differential transconductance |
 | i_max | A | 0.69u | largest differential output current |
-| r_out | ohm | 2.32g | output resistance of each side |
-| c_out | F | 0.225p | own capacitance of each output, beside the load |
-| p2 | Hz | 4.31meg | second pole of the differential path |
-| gm_cm | A/V | 14.0u | common-mode error to the current into each output |
-| p_cm | Hz | 2.76meg | pole of the common-mode loop |
+| r_out | ohm | 2.95g | output resistance of each side |
+| c_out | F | 0.251p | own capacitance of each output, beside the load |
+| p2 | Hz | 3.76meg | second pole of the differential path |
+| gm_cm | A/V | 14.4u | common-mode error to the current into each output |
+| p_cm | Hz | 2.40meg | pole of the common-mode loop |
 | v_sense | V | 0.084 | width of the tanh sense of each output |
-| cm_error, cm_per_code | V | 0.12m, 0 | output common mode less vcm at code 0, and its change per code |
-| vos, lsb | V | 0, 0.336m | input offset at code 0, and its change per code |
+| cm_error, cm_per_code | V | 0.07m, 0 | output common mode less vcm at code 0, and its change per code |
+| vos, lsb | V | 0, 0.342m | input offset at code 0, and its change per code |
 | tc_vos, sv_vos | V/K, V/V | 0, 0 | drift of vos with temperature and supply from 27 C and 1.8 V |
 | tc_lsb, sv_lsb | 1/K, 1/V | 0, 0 | relative drift of lsb with temperature and supply |
-| vout_high, vout_low, v_soft | V | 1.293, 0.493, 0.060 | edges and width of the output fade |
-| idd | A | 5.99u | supply current without the reference |
+| vout_high, vout_low, v_soft | V | 1.238, 0.630, 0.069 | edges and width of the output fade |
+| idd | A | 6.00u | supply current without the reference |
 | v_iref, r_iref | V, ohm | 0.552, 44.6k | iref pin voltage at 1 uA and its resistance |
 
 The `model` bench (`scripts/model.py`) fits every parameter at the corner of
@@ -194,33 +196,34 @@ you can also run by hand, and writes the fitted values to
 unity-gain frequency within 10% of the transistors', and `model_dc_gain`
 holds the model's DC gain to 80 dB.
 
-Figures of `signoff sim` at each corner with the extracted pair and quad:
+Figures of the `model` bench at each corner on the six extracted cells, in the CI run of commit a4aab4a:
 
 | Corner | UGF, transistors / model | Error | DC gain, transistors / model | Phase margin, transistors / model | CM over DM speed, transistors / model | CM phase margin, transistors / model |
 |---|---|---|---|---|---|---|
-| tt | 1.075 / 1.054 MHz | 2.0% | 85.72 / 85.72 dB | 75.6 / 76.3 deg | 1.56 / 1.50 | 55.8 / 60.3 deg |
-| ss_cold | 1.149 / 1.128 MHz | 1.8% | 84.87 / 84.87 dB | 76.6 / 77.2 deg | 1.55 / 1.48 | 54.0 / 58.7 deg |
-| ff_hot | 0.970 / 0.947 MHz | 2.3% | 85.80 / 85.80 dB | 74.4 / 75.3 deg | 1.57 / 1.52 | 57.8 / 61.9 deg |
-| fs_low_hot | 0.956 / 0.930 MHz | 2.7% | 84.24 / 84.21 dB | 73.6 / 74.6 deg | 1.57 / 1.52 | 56.5 / 60.7 deg |
-| sf_low_cold | 1.164 / 1.144 MHz | 1.7% | 84.03 / 84.03 dB | 77.1 / 77.6 deg | 1.55 / 1.48 | 55.3 / 59.9 deg |
+| tt | 1.047 / 1.024 MHz | 2.2% | 87.83 / 87.83 dB | 73.9 / 74.7 deg | 1.56 / 1.51 | 52.9 / 57.3 deg |
+| ss_cold | 1.119 / 1.097 MHz | 2.0% | 86.63 / 86.63 dB | 74.9 / 75.6 deg | 1.52 / 1.49 | 50.8 / 54.6 deg |
+| ff_hot | 0.944 / 0.921 MHz | 2.4% | 87.97 / 87.97 dB | 72.8 / 73.8 deg | 1.59 / 1.54 | 55.6 / 59.7 deg |
+| fs_low_hot | 0.930 / 0.860 MHz | 7.6% | 85.05 / 84.56 dB | 72.0 / 74.0 deg | 1.58 / 1.56 | 54.9 / 59.7 deg |
+| sf_low_cold | 1.134 / 1.113 MHz | 1.9% | 86.62 / 86.62 dB | 75.4 / 76.0 deg | 1.52 / 1.48 | 51.2 / 55.5 deg |
 
 Note these limits of the model:
 
 - The transistors' feedforward zero keeps their magnitude up near the
   unity-gain frequency while the phase falls, which two poles cannot follow.
   The model's unity-gain frequency is therefore about 2% low and its phase
-  margin 0.5 to 1 deg high.
+  margin 0.7 to 1 deg high at four corners.
 - The single common-mode pole cannot follow the sense and fold nodes either,
-  so the model's common-mode loop is 3 to 4% slow and has 4 to 5 deg more
+  so the model's common-mode loop is 1 to 4% slow and has 4 to 5 deg more
   phase margin than the transistors. Judge the common-mode stability on the
   transistors.
-- The fade is fitted deep in clipping. At fs_low_hot its upper edge lies
-  0.12 V above the output common mode, so at Vod = 0.1 V the model's
-  unity-gain frequency falls by 1.7%, where that of the transistors stays
-  within 1.3%.
-- The LSB follows absolute temperature (0.306 mV at ss_cold, 0 C, to
-  0.385 mV at ff_hot, 70 C), which tc_lsb near 3.3e-3 per kelvin describes
-  around 27 C. Its fit at 27 C and 1.8 V is 0.336 mV.
+- The fade is fitted deep in clipping. At fs_low_hot, where the low supply
+  and the hot corner leave the least headroom, its upper edge lies only
+  0.065 V above the output common mode with a width of 0.082 V, so the fade
+  already acts at rest: the model's DC gain is 0.5 dB low, its unity-gain
+  frequency 7.6% low and its phase margin 1.9 deg high there.
+- The LSB follows absolute temperature (0.313 mV at ss_cold, 0 C, to
+  0.391 mV at ff_hot, 70 C), which tc_lsb near 3.3e-3 per kelvin describes
+  around 27 C. Its fit at 27 C and 1.8 V is 0.342 mV.
 
 ## Building and testing
 
@@ -362,7 +365,19 @@ which the configurations include from `signoff/kahto_cells.corners.toml`
 | `signoff/kahto_bias.toml` | `bias_replicas`: wakes the cell from power-down into tail, source, cascode and DAC replicas | `bias_copy_error`, larger error of the tail and source unit currents, at most 10% | the middle vbp diode unit drains into nc_feed |
 | `signoff/kahto_trim.toml` | `trim_dnl`: the 62 adjacent-code steps of the fold_n less fold_p current | `trim_dnl`, largest step error, at most 1 LSB | the ref cascode strapped to fold_n |
 
-FIGURES_OF_CELLS
+The figures of each cell come from its own `signoff run` in the last CI run,
+on its extracted netlist; the row is the worst of the five corners on 30
+samples, and the wiring capacitance is the sum of the capacitors in the
+cell's capacitance-only extraction.
+
+| Cell | Area | Wiring capacitance | Row on the cell alone, worst of five corners |
+|---|---|---|---|
+| kahto_pair | 565 um2 | 26.8 fF | 0.64 mV (at most 0.75 mV) |
+| kahto_cmfb_quad | 989 um2 | 63.4 fF | 0.36 mV (at most 0.75 mV) |
+| kahto_fold | 17,462 um2 | 897.0 fF | 6.57 nA at sf_low_cold (at most 11 nA) |
+| kahto_cmfb | 17,123 um2 | 566.5 fF | 0.99 mV at fs_low_hot (at most 1.38 mV) |
+| kahto_bias | 14,259 um2 | 1,202.6 fF | 4.91% at ff_hot, sample 13 (at most 10%) |
+| kahto_trim | 17,100 um2 | 1,806.3 fF | 0.462 LSB at ss_cold, sample 18 (at most 1 LSB) |
 
 Extraction renumbers the devices inside a drawn cell, so the benches read
 every saturation margin from a replica at the top level. Each is a device of
