@@ -459,6 +459,11 @@ model bench gave 67.97 dB of transistor DC gain at tt with the cascode gates
 on cmfb, the short power-down bench 574 to 584 nA of supply current with vbn
 left on, and LVS of the DDA amplifier the riser on ref.
 
+``make crossings`` on the six extracted cells (commit a4aab4a) misses what
+it missed on the extracted pair and quad, the trim DAC's range or step at
+each crossing and the power-down kick and wake-up, and meets every other
+figure at all five crossings (``doc/crossings.rst``).
+
 The table gives the figures at each corner on the schematic without wire
 loads and on the six extracted cells. The schematic figures come from
 ``signoff sim --schematic`` of the ac, cmloop and power_up benches, and of
