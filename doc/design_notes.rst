@@ -416,14 +416,17 @@ off (README, layout of the leaf cells).
 
 Common-mode phase margin 48.9 deg. The first run with all six cells
 extracted (``signoff run`` of ``signoff/kahto.toml`` at commit 4a38143)
-met every row at five corners but the common-mode phase margin: 48.9 deg at
+met at five corners every row that is not in ``signoff/pending`` but the
+common-mode phase margin: 48.9 deg at
 ss_cold, 49.3 deg at sf_low_cold and 50.9 deg at tt, where the schematic
 without wire loads gives 60.0, 60.6 and 62.1 deg. The extraction added 531.5
-fF of wiring in the DDA amplifier and 897 fF in the fold, and the cmloop bench
+fF of wiring in the DDA amplifier (566.5 fF after the mend below) and 897 fF
+in the fold, and the cmloop bench
 at ss_cold with 20 fF added on one net at a time found the nets that take the
 margin: 3.6 deg on cmfb, 1.0 deg on ref, 0.5 deg on the tails and none on
-sense. The cmfb tracks ran at the 0.5 um width of the other tracks through the DDA amplifier and along the M5 rows of
-the fold, with the sense track beside ref. The cmfb runs are now drawn 0.2 um
+sense. The cmfb tracks ran at the 0.5 um width of the other tracks through
+the DDA amplifier and along the M5 rows of the fold, with the sense track
+beside ref. The cmfb runs are now drawn 0.2 um
 wide in both cells and the sense track sits 2.4 um from ref (commit
 ec0438e). The cmloop bench on that commit gives 52.9, 50.8, 55.6, 54.9 and
 51.2 deg at tt, ss_cold, ff_hot, fs_low_hot and sf_low_cold, with the
@@ -447,17 +450,28 @@ power-down benches and the vbp loop bench, which now finds the drivers of
 the loop by gate net and kit device. The bias_lines report bench reads
 devices by their schematic names and so runs on the schematic.
 
-Stale planted faults. Three planted faults changed only the device tables and
-schematics of cells that are now drawn, while the benches simulate the
-layouts, so the extraction carried the good circuit: the NMOS cascode gates
-on cmfb (fold), vbn left on in power-down (bias) and the M12 riser on ref,
-whose patch no longer applied after the DDA amplifier's tracks moved. The
-first two patches now change the layout scripts as well and their builds
-draw the patched cell; the third was remade against the current layout.
+Stale planted faults. Two planted faults of ``signoff/kahto.toml`` changed
+only the device tables and schematics of cells that are now drawn, while the
+benches simulate the layouts, so the extraction carried the good circuit:
+the NMOS cascode gates on cmfb (fold) and vbn left on in power-down (bias).
+Both patches now change the layout scripts as well, and their builds draw
+the patched cell. The layout fault of the DDA amplifier, the M12 riser on
+ref, no longer applied after its tracks moved and was remade against the
+current layout.
 ``signoff run --only faults`` on commit a1d7304 then caught each of them: the
 model bench gave 67.97 dB of transistor DC gain at tt with the cascode gates
 on cmfb, the short power-down bench 574 to 584 nA of supply current with vbn
 left on, and LVS of the DDA amplifier the riser on ref.
+
+CI time. ``.ci/run`` on a clean clone of commit a4aab4a took 46 minutes on
+eight cores, against the 30 minutes it should take. The benches of
+``signoff/kahto.toml`` on six extracted cells add up to about 18,700 s, of
+which the trim bench takes 6,300 s (95 runs, a third of each sample in the
+code sweep at -31, 0 and +31 that only the row without mismatch reads),
+power_down_short 3,800 s (35 runs) and power_down 2,000 s, and the planted
+faults follow for 300 s. Leaving that code sweep out of the mismatch samples
+would save about 2,000 s, which alone does not reach 30 minutes, and has not
+been done; the time stays open in ``signoff/pending``.
 
 ``make crossings`` on the six extracted cells (commit a4aab4a) misses what
 it missed on the extracted pair and quad, the trim DAC's range or step at
