@@ -463,8 +463,10 @@ model bench gave 67.97 dB of transistor DC gain at tt with the cascode gates
 on cmfb, the short power-down bench 574 to 584 nA of supply current with vbn
 left on, and LVS of the DDA amplifier the riser on ref.
 
-CI time. ``.ci/run`` on a clean clone of commit a4aab4a took 46 minutes on
-eight cores, against the 30 minutes it should take. The benches of
+CI time. ``.ci/run`` on a clean clone of commit 444dc17 took 36 minutes on
+eight cores, against the 30 minutes it should take (46 minutes for commit
+a4aab4a, whose first 18 minutes shared the machine with two other ngspice
+runs). The benches of
 ``signoff/kahto.toml`` on six extracted cells add up to about 18,700 s, of
 which the trim bench takes 6,300 s (95 runs, a third of each sample in the
 code sweep at -31, 0 and +31 that only the row without mismatch reads),

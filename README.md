@@ -42,9 +42,11 @@ low passives), fs_low_hot (fs, 70 C, 1.62 V, low passives) and sf_low_cold
 (sf, 0 C, 1.62 V, high passives). Sampled rows use 30 fixed-seed mismatch
 samples (5 for the search with pd toggled) at the corners named, and the
 trim bench sweeps 1.62, 1.8 and 1.98 V at 0, 27 and 70 C itself. That run
-(commit a4aab4a) took 46 minutes on eight cores and ended in SIGNOFF OPEN for
+(commit a4aab4a) ended in SIGNOFF OPEN for
 `signoff/kahto.toml`, whose only failed rows are listed in `signoff/pending`,
-and in SIGNOFF PASS for the configurations of the six leaf cells. The
+and in SIGNOFF PASS for the configurations of the six leaf cells. The CI
+run of commit 444dc17, which changed only documents, gave the same figures
+and verdicts in 36 minutes on eight cores. The
 datasheet (`doc/datasheet.rst`) gives the minimum, typical and maximum of
 every row, with the plots and the user guide.
 
