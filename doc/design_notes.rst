@@ -480,6 +480,16 @@ it missed on the extracted pair and quad, the trim DAC's range or step at
 each crossing and the power-down kick and wake-up, and meets every other
 figure at all five crossings (``doc/crossings.rst``).
 
+A second draw of every sampled row (``signoff sim --seed 2`` of the six
+cell benches and of the trim, trim_dac, power_down_short and trim_toggle
+benches on commit 444dc17) meets every row that the CI run meets: pair 0.66
+mV, quad 0.35 mV, fold 8.68 nA, DDA amplifier 1.09 mV, bias 3.75%, trim DAC
+0.388 LSB, offset after trim 0.19 mV, over supply and temperature 0.43 mV,
+cm_error 2.93 mV, cm_error_swing 4.69 mV, cm_sigma 1.34 mV, sampled trim
+range 10.24 mV and the pd rows. It misses the two rows that the CI run
+misses, the sampled trim step (0.544 mV) and the sampled wake-up (22.7 to
+25.0 us), which stay in ``signoff/pending``.
+
 The table gives the figures at each corner on the schematic without wire
 loads and on the six extracted cells. The schematic figures come from
 ``signoff sim --schematic`` of the ac, cmloop and power_up benches, and of
