@@ -12,12 +12,12 @@ set source_pitch 15.0
 set source_ring_x0 [expr {-[row_reach 14]}]
 set edge [expr {$source_ring_x0 - 0.3}]
 set source_bus [list $edge [expr {12 * $source_pitch + 7.26}]]
-row_origin 0 0
-lassign [row_draw $devices 2 14 $source_pitch {vbp 2.6} {ref -2.6 sense -5.0} vdd pfet_01v8 $source_bus] \
-    - - a_ring_x0 a_ring_y0 - a_ring_y1
 set vbp_y 2.6
 set ref_y -2.6
 set sense_y -5.0
+row_origin 0 0
+lassign [row_draw $devices 2 14 $source_pitch [list vbp $vbp_y] [list ref $ref_y sense $sense_y] vdd pfet_01v8 \
+    $source_bus] - - a_ring_x0 a_ring_y0 - a_ring_y1
 
 # Draw M12 and M11 side by side under the source row, sharing its bottom ring edge
 # M12 drains into a vss track one step lower than the cmfb track of M11, so that cmfb can run
