@@ -10,7 +10,7 @@ once more with the folded sense current (R14 to R18). A last reading of the
 plan as built on the schematic, with single-device and sub-circuit runs,
 added R19 to R22. The plan for power-down, the degenerated sinks and the drawn
 macro added R23 to R28, and a reading of the power-down as built, from its
-description alone, added P1 to P5.
+description alone, added P1 to P5. A later reading of the documents added P6.
 
 .. list-table::
    :header-rows: 1
@@ -319,8 +319,9 @@ description alone, added P1 to P5.
      - The DAC diode's source switch leaks from the held vbn_dac line, so a
        long power-down lowers the DAC current at wake-up.
      - risks the offset after long holds at 70 C
-     - The switch is L 0.5. Holds of 1 ms are verified; longer holds are not
-       run, and the datasheet gives 1 ms as the verified hold.
+     - The switch is L 0.5. Holds of 1 ms run at five corners; longer holds
+       are not run here, and the datasheet states the 30 us wait only after
+       holds of at most 1 ms.
      - ``pd_offset_return`` at five corners after 1 ms
    * - P4
      - ngspice's gmin across every junction is the size of the leakage
@@ -338,6 +339,12 @@ description alone, added P1 to P5.
        measured by themselves.
      - ``pd_offset_return`` 100 us after pd falls and ``pd_wake_settled``
        cover the state after the edge, not the dip
+   * - P6
+     - The 30 us wake-up wait was stated without its conditions, and the 1 pF
+       output load that the common-mode margin needs not as required.
+     - misleads a user
+     - The datasheet and README state both.
+     - ``power_down`` (1 ms hold), ``cmloop`` (1 pF)
 
 The last reading also checked and found consistent: the supply-current sum
 (7.0 uA with the reference), the vbp generator over 1.5 to 2.0 V at five

@@ -132,9 +132,16 @@ input-referred offset by about c times 0.34 mV.
   settled. The datasheet gives the whole reset sequence.
 - Raise pd to power the macro down with the integrator's state held; it then
   draws well under 1 nA besides the reference current, which its pin keeps
-  sinking. After pd falls, allow 30 us before you use the output. The held
+  sinking. After a power-down of at most 1 ms that followed normal
+  operation, allow 30 us after pd falls before you use the integrator's
+  output, which is then within 1 mV of its final value. In unity-gain
+  feedback after a 1 ms hold, after longer holds, and when pd was high from
+  power-up, 30 us is too short. The held
   differential output comes back within a few millivolts (`power_down` at
   five corners); the datasheet gives the figures and the sequence.
+- The common-mode loop needs the 1 pF on each output for its phase margin,
+  which falls below 50 deg with a lighter load, so add capacitance where the
+  next stage's gates load less.
 - The trim code is found at 27 C and 1.8 V by `scripts/trim.py`, which works
   as a production tester would (bisection on operating points in unity-gain
   feedback). The datasheet describes the procedure step by step, and the
