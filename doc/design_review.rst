@@ -340,11 +340,12 @@ description alone, added P1 to P5. A later reading of the documents added P6.
      - ``pd_offset_return`` 100 us after pd falls and ``pd_wake_settled``
        cover the state after the edge, not the dip
    * - P6
-     - The 30 us wake-up wait was stated without its conditions, and the 1 pF
-       output load that the common-mode margin needs not as required.
+     - The 30 us wake-up wait lacked its conditions; the 1 pF load that the
+       common-mode margin needs was not stated as required.
      - misleads a user
      - The datasheet and README state both.
-     - ``power_down`` (1 ms hold), ``cmloop`` (1 pF)
+     - ``power_down`` (1 ms hold), ``cmloop`` (1 pF); lighter loads and other
+       holds are not run here
 
 The last reading also checked and found consistent: the supply-current sum
 (7.0 uA with the reference), the vbp generator over 1.5 to 2.0 V at five

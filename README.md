@@ -136,9 +136,9 @@ input-referred offset by about c times 0.34 mV.
   operation, allow 30 us after pd falls before you use the integrator's
   output, which is then within 1 mV of its final value. In unity-gain
   feedback after a 1 ms hold, after longer holds, and when pd was high from
-  power-up, 30 us is too short. The held
-  differential output comes back within a few millivolts (`power_down` at
-  five corners); the datasheet gives the figures and the sequence.
+  power-up, 30 us is too short. The held differential output comes back
+  within a few millivolts (`power_down` at five corners); the datasheet gives
+  the figures and the sequence.
 - The common-mode loop needs the 1 pF on each output for its phase margin,
   which falls below 50 deg with a lighter load, so add capacitance where the
   next stage's gates load less.
